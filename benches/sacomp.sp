@@ -89,7 +89,7 @@ let sacomp_az_expected_trim = 0
 let sacomp_az_shift_codes = 0
 
 * Source 0 is the QEC detector's last section (337k, 1.6 fF), source 1 the
-* DCC detector's (180k, 3 fF), source 2 a stiff source. Source 0 steps across
+* DCC detector's (170k, 3 fF), source 2 a stiff source. Source 0 steps across
 * every carry of bits 3 to 6.
 let trims[0] = -64
 let source[0] = 0
@@ -150,7 +150,7 @@ while k lt nentry
     alterparam csrc = 1.6f
   end
   if source[k] = 1
-    alterparam rsrc = 180k
+    alterparam rsrc = 170k
     alterparam csrc = 3f
   end
   if source[k] = 2

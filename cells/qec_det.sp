@@ -46,8 +46,9 @@ Npb4 sb x2 ub vdd pmos_lvt nfin=3 l=20n $ drives the first section
 
 * three RC sections a side, impedance rising along the ladder
 * The first resistor is several times the gate's stacked on-resistance, so the
-* gate switches a voltage and the average is vdd x duty. The last capacitor is
-* small because the gate's own resistance adds to the first section at ss_hot.
+* gate switches a voltage and the average is vdd x duty. The later capacitors
+* are small so that a chop reversal is 80 % settled 5 ns later at ss_hot, where
+* the gate's own resistance adds to the first section.
 Rp1 sa p1 {25.7k*rscale}
 Cp1 p1 vss {18.1f*cscale}
 Rp2 p1 p2 {94k*rscale}

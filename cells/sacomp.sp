@@ -39,9 +39,9 @@ Naz inp az inn vss nmos_lvt nfin=4 l=20n $ 2k at mid-rail against the detector
 * reference on the n side, so the trim is static and switches nothing on the
 * integrating nodes. The separate tail keeps the pair's current off the input
 * pair's source and makes the trim odd about code 0.
-Ntaux taux clk vss vss nmos_lvt nfin=10 l=20n $ 150 uA, 80 mV drop
-Nauxp dp trp taux vss nmos_lvt nfin=4 l=20n $ 0.4 of the input pair's gm
-Nauxn dn trn taux vss nmos_lvt nfin=4 l=20n $ 0.4 of the input pair's gm
+Ntaux taux clk vss vss nmos_lvt nfin=10 l=20n $ own tail, off the input pair's source
+Nauxp dp trp taux vss nmos_lvt nfin=4 l=20n $ trim gain with the ladder scale
+Nauxn dn trn taux vss nmos_lvt nfin=4 l=20n $ trim gain with the ladder scale
 Npt6 t6b t6 vdd vdd pmos_lvt nfin=2 l=20n $ x1 logic drive, matches the other legs
 Nnt6 t6b t6 vss vss nmos_lvt nfin=2 l=20n $ x1 logic drive, matches the other legs
 
@@ -62,12 +62,12 @@ Rleg5 t5 r5 {800k*rscale}
 Rser6 r5 trp {400k*rscale}
 Rleg6 t6b trp {800k*rscale}
 
-* 0.205 of the ladder around 0.785 vdd, about 1 mV a code at the inputs once
+* 0.21 of the ladder around 0.785 vdd, about 1 mV a code at the inputs once
 * the comparator's kickback has pulled them down during a decision
-Rtpu vdd trp {120k*rscale}
-Rtpd trp vss {728k*rscale}
-Rtnu vdd trn {104k*rscale}
-Rtnd trn vss {381k*rscale}
+Rtpu vdd trp {123.5k*rscale}
+Rtpd trp vss {764k*rscale}
+Rtnu vdd trn {107k*rscale}
+Rtnd trn vss {391k*rscale}
 Ctp trp vss {6f*cscale} $ 0.5 ns, settles a trim step in 5 ns
 Ctn trn vss {6f*cscale} $ 0.5 ns, settles a trim step in 5 ns
 
