@@ -1,9 +1,9 @@
 # rampart-quad build and test targets
 CONFIG := signoff/quadclk.toml
 CORNER ?= tt
-BLOCK_BENCHES := dcc_cell qec_cell retime tspc_div2 sacomp dcc_det qec_det chop
+BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop benches plot clean
+.PHONY: test pytest signoff loop model logic benches plot clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -17,9 +17,17 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is neither PASS nor OPEN"; exit 1; }
 	@echo "== pending items (signoff/pending)"; cat signoff/pending
 
-# whole loop at one corner, while designing
+# whole loop, or the model from reset, at one corner, while designing
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the logic's own benches around the model
+logic:
+	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) reset
 
 # block benches at one corner, outside sign-off
 benches:

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Whole-generator bench: the transistor deck at 6.4 GHz with the logic co-simulated.
+"""Model and whole-loop benches of the generator (`loop.py model`, `loop.py loop`).
 
-Run by signoff as a command bench (`python3 benches/loop.py loop`), once a corner.
-It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
+Run by signoff as command benches, once a corner, with $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR. Both measure the blocks and write the model's
+parameters; `model` runs the model from reset, `loop` goes on to the transistor
+deck at 6.4 GHz with the logic co-simulated and compares the model with it.
 """
 import os
 import resource
@@ -18,18 +20,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 FIN = 6.4e9
+RATES = (4.8e9, 6.4e9)
+DUTIES = (0.45, 0.50, 0.55)
+SEEDS = range(1, 9)
+RESET_CYCLES_MAX = 4000
 DIVIDE = 64
-PRESET_CYCLES = 1
-RUN_CYCLES = 20
 HOLD_CYCLES = 3
+LAST_ROW = 16 + HOLD_CYCLES
 PRESET_OFFSET = 2
 CLOCK_EDGE = 12e-12
 SOURCE_OHMS = 100.0
 LOAD = 20e-15
 BIT_EDGE = 15e-12
+OPEN_LOOP_NS = 10.0
 
 CELLS = ["ibuf", "dcc_cell", "split", "div2", "rflop", "qec_cell", "obuf",
-         "dcc_det", "qec_det", "sacomp", "tspc_div2"]
+         "dcc_det", "qec_det", "sacomp", "tspc_div2", "bitdrv"]
 
 # logic boundary, in the order of the cosim module's vectors
 COSIM_IN = ["clk_div8", "rst_n", "dcc_dec", "qec_dec"]
@@ -40,15 +46,8 @@ COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + [f"df{b}" for b in range(5, -1, -1)]
              + [f"qi{b}" for b in range(5, -1, -1)]
              + [f"qq{b}" for b in range(5, -1, -1)]
-             + ["locked", "lol", "cal_fail", "ctl_clk"])
-
-TOP_PORTS = ("ck_in out_i out_q out_ib out_qb clk_div8 cmp_clk chop dcc_az qec_az "
-             + " ".join(f"dt{b}" for b in range(6, -1, -1)) + " "
-             + " ".join(f"qt{b}" for b in range(6, -1, -1)) + " "
-             + " ".join(f"dr{b}" for b in range(5, -1, -1)) + " "
-             + " ".join(f"df{b}" for b in range(5, -1, -1)) + " "
-             + " ".join(f"qi{b}" for b in range(5, -1, -1)) + " "
-             + " ".join(f"qq{b}" for b in range(5, -1, -1)) + " dcc_dec qec_dec vdd vss")
+             + ["locked", "lol", "cal_fail", "ctl_clk", "settled"])
+STATUS = ["locked", "lol", "cal_fail", "ctl_clk", "settled"]
 
 
 class BenchError(RuntimeError):
@@ -93,9 +92,39 @@ def run_ngspice(folder, deck_name, text, marker):
         raise BenchError(f"ngspice did not finish {deck_name} (exit {result.returncode}):\n{tail}")
     for line in body.splitlines():
         low = line.lower()
-        if low.startswith("error") or "fatal" in low or "timestep too small" in low:
+        if (low.startswith("error") or "fatal" in low or "timestep too small" in low
+                or "non-existent node" in low):
             raise BenchError(f"ngspice error in {deck_name}: {line}")
     return body, cpu
+
+
+def cpu_seconds():
+    """CPU time of this process and every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def read_params(path):
+    """The model's parameter file as a dict: one float, or a list where a line holds several."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] in params:
+            raise BenchError(f"{path}:{number}: {words[0]} given twice")
+        if words[0] == "corner":
+            params["corner"] = words[1]
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: value of {words[0]} does not parse") from None
+        if not values:
+            raise BenchError(f"{path}:{number}: {words[0]} has no value")
+        params[words[0]] = values[0] if len(values) == 1 else values
+    return params
 
 
 def meas_values(body):
@@ -110,19 +139,22 @@ def meas_values(body):
     return values
 
 
+def joined_lines(path):
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
 def transistor_count(files, top="quadclk"):
     """Count MOS devices below the top subckt, through every instance."""
     subckts = {}
     current = None
     for path in files:
-        lines = Path(path).read_text().splitlines()
-        joined = []
-        for line in lines:
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
+        for line in joined_lines(path):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
@@ -148,6 +180,31 @@ def transistor_count(files, top="quadclk"):
         return cell["mos"] + sum(count(child, depth + 1) for child in cell["inst"])
 
     return count(top)
+
+
+def top_ports():
+    """Port list of the top subckt, as cells/quadclk.sp writes it."""
+    for line in joined_lines(ROOT / "cells" / "quadclk.sp"):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "quadclk":
+            return words[2:]
+    raise BenchError("no .subckt quadclk in cells/quadclk.sp")
+
+
+def boundary_nodes():
+    """Top-level node of each logic output: its own name, or NAME_n where bitdrv takes it active low."""
+    ports = set(top_ports())
+    nodes = {}
+    for name in COSIM_OUT:
+        if name in STATUS:
+            nodes[name] = name
+        elif name in ports:
+            nodes[name] = name
+        elif name + "_n" in ports:
+            nodes[name] = name + "_n"
+        else:
+            raise BenchError(f"logic output {name} reaches no port of quadclk")
+    return nodes
 
 
 def bits(value, width):
@@ -198,18 +255,30 @@ def behavioural_swap(env, names):
     env["netlist"] = str(netlist)
 
 
-def start_state(env):
+def start_state(env, detector_levels=None):
     """Start values: the divider's and flops' dynamic nodes, which no DC path sets when cold,
-    and the detectors' RC nodes at mid-rail, near where they settle."""
+    and the detectors' RC nodes, at mid-rail or at the levels given (volts by node side)."""
     vdd = env["vdd"]
     swapped = env.get("behavioural_names", ())
+    levels = detector_levels or {}
+    ladder = {}
+    for det in ("dcc", "qec"):
+        p_level = levels.get(f"{det}_avp", vdd / 2)
+        n_level = levels.get(f"{det}_avn", vdd / 2)
+        # port nets are reached by their top-level names
+        ladder[f"{det}_det"] = {f"xdut.x{det}_det.p1": p_level, f"xdut.x{det}_det.p2": p_level,
+                                f"xdut.{det}_avp": p_level, f"xdut.x{det}_det.n1": n_level,
+                                f"xdut.x{det}_det.n2": n_level, f"xdut.{det}_avn": n_level}
     nodes = {
-        "div2": {"xdut.d0": 0, "xdut.d90": vdd, "xdut.d180": vdd, "xdut.d270": 0},
+        # ck_in starts low, so ckt is low and the divider's slave is open: d90 and d270
+        # follow not d180 and not d0. xtspc3's clock p2 starts high, which leaves p3b
+        # and its precharge node to these values.
+        "div2": {"xdut.d0": 0, "xdut.d90": 0, "xdut.d180": vdd, "xdut.d270": vdd},
         "rflop": {"xdut.xrf_i.slave": 0, "xdut.xrf_ib.slave": vdd,
                   "xdut.xrf_q.master": 0, "xdut.xrf_qb.master": vdd},
-        "tspc_div2": {"xdut.p1": 0, "xdut.p2": vdd, "clk_div8": 0},
-        "dcc_det": {f"xdut.xdcc_det.{node}": vdd / 2 for node in ("p1", "p2", "avp", "n1", "n2", "avn")},
-        "qec_det": {f"xdut.xqec_det.{node}": vdd / 2 for node in ("p1", "p2", "avp", "n1", "n2", "avn")},
+        "tspc_div2": {"xdut.p1": 0, "xdut.p2": vdd, "clk_div8": 0,
+                      "xdut.p3b": 0, "xdut.xtspc3.precharge": vdd},
+        **ladder,
     }
     values = {}
     for block, start in nodes.items():
@@ -217,177 +286,174 @@ def start_state(env):
             values.update(start)
     if not values:
         return []
-    return [".ic " + " ".join(f"v({node})={level}" for node, level in values.items())]
+    return [".ic " + " ".join(f"v({node})={level:.5g}" for node, level in values.items())]
 
 
-def clock_source(vdd, cycles_ns):
+def deck_head(env, title, detector_levels=None):
+    """Title, models and cells, supplies, the input clock through the PLL's wire, the
+    generator, its output loads and its start values: the same for every whole-generator deck."""
+    vdd = env["vdd"]
     period = 1.0 / FIN
     high = period / 2 - CLOCK_EDGE
-    return [
+    lines = [f"* {title}"] + header_lines(env)
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
         "* input clock through the PLL wire",
         f"vck ck_src 0 pulse(0 {vdd} 20p {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})",
         f"rck ck_src ck_in {SOURCE_OHMS}",
         "cck ck_in 0 2f",
+        f"xdut {' '.join(top_ports())} quadclk",
     ]
+    lines += [f"cl_{p} out_{p} 0 {LOAD}" for p in ("i", "q", "ib", "qb")]
+    lines += start_state(env, detector_levels)
 
-
-def output_loads():
-    return [f"cl_{p} out_{p} 0 {LOAD}" for p in ("i", "q", "ib", "qb")]
+    # The compiled BSIM-CMG keeps 1 mOhm to each device's internal source and drain and
+    # puts no gmin on its junctions, so the switched loads, with source and drain on the
+    # bit line, are nearly singular when cold. 1 GOhm on every node moves no edge by
+    # more than 0.005 ps at tt.
+    lines.append(".option rshunt=1e9")
+    return lines
 
 
 def open_loop_deck(env, dcc_code, qec_code, stop_ns):
-    """Path with fixed codes and idle comparators, for the lock-point estimate."""
+    """Path with fixed codes and idle comparators, for the lock point and the trims."""
     vdd = env["vdd"]
     rise, fall = sign_magnitude_loads(dcc_code)
     qi, qq = sign_magnitude_loads(qec_code)
-    levels = {}
-    levels.update({f"dr{5 - k}": v for k, v in enumerate(bits(rise, 6))})
-    levels.update({f"df{5 - k}": v for k, v in enumerate(bits(fall, 6))})
-    levels.update({f"qi{5 - k}": v for k, v in enumerate(bits(qi, 6))})
-    levels.update({f"qq{5 - k}": v for k, v in enumerate(bits(qq, 6))})
+    levels = {"cmp_clk": 0, "dcc_az": 0, "qec_az": 0}
+    for prefix, value in (("dr", rise), ("df", fall), ("qi", qi), ("qq", qq)):
+        levels.update({f"{prefix}{5 - k}": v for k, v in enumerate(bits(value, 6))})
     for b in range(7):
         levels[f"dt{b}"] = 0
         levels[f"qt{b}"] = 0
-    levels.update({"cmp_clk": 0, "dcc_az": 0, "qec_az": 0})
-    lines = [f"* quadclk open loop, dcc {dcc_code}, qec {qec_code}"] + header_lines(env)
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"] + clock_source(vdd, stop_ns)
+    nodes = boundary_nodes()
+    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}")
     for name, level in levels.items():
-        lines.append(f"v_{name} {name} 0 {vdd * level}")
+        node = nodes[name]
+        if node != name:
+            level = 1 - level
+        lines.append(f"v_{node} {node} 0 {vdd * level}")
+
+    # chop low for the first half, then high
     exchange = stop_ns / 2
-    lines.append(f"v_chop chop 0 pwl(0 0 {exchange}n 0 {exchange + 0.02}n {vdd})")
-    lines.append(f"xdut {TOP_PORTS} quadclk")
-    lines += output_loads()
-    lines += start_state(env)
-    lines += [
-        ".control",
-        f"tran 0.5p {stop_ns}n 0 1p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata open.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt)",
-        "let dcc_diff = v(xdut.dcc_avp) - v(xdut.dcc_avn)",
-        "let qec_diff = v(xdut.qec_avp) - v(xdut.qec_avn)",
-        f"meas tran dcc_det avg dcc_diff from={stop_ns - 0.5}n to={stop_ns}n",
-        f"meas tran qec_direct avg qec_diff from={exchange - 0.5}n to={exchange}n",
-        f"meas tran qec_exchanged avg qec_diff from={stop_ns - 0.5}n to={stop_ns}n",
-        "echo open_loop_done",
-        ".endc",
-        ".end",
-    ]
+    low, high = (vdd, 0) if nodes["chop"] != "chop" else (0, vdd)
+    lines.append(f"v_chop {nodes['chop']} 0 pwl(0 {low} {exchange}n {low} {exchange + 0.02}n {high})")
+
+    average = {"dcc_p": "v(xdut.dcc_avp)", "dcc_n": "v(xdut.dcc_avn)",
+               "qec_p": "v(xdut.qec_avp)", "qec_n": "v(xdut.qec_avn)"}
+    lines += [".control", f"tran 0.5p {stop_ns}n 0 1p",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata open.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt)"]
+    for key, vector in average.items():
+        lines.append(f"meas tran {key}_direct avg {vector} from={exchange - 1}n to={exchange}n")
+        lines.append(f"meas tran {key}_exchanged avg {vector} from={stop_ns - 1}n to={stop_ns}n")
+    lines += ["echo open_loop_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def open_loop_errors(folder, env, dcc_code, qec_code):
-    stop_ns = 8.0
+def open_loop(folder, env, dcc_code, qec_code):
+    """Detector levels (mV) in both exchange states and edge errors (ps) at fixed codes."""
     body, cpu = run_ngspice(folder, f"open_{dcc_code}_{qec_code}.sp",
-                            open_loop_deck(env, dcc_code, qec_code, stop_ns), "open_loop_done")
+                            open_loop_deck(env, dcc_code, qec_code, OPEN_LOOP_NS), "open_loop_done")
+    values = meas_values(body)
+    levels = {}
+    for det in ("dcc", "qec"):
+        for side in ("p", "n"):
+            for state in ("direct", "exchanged"):
+                key = f"{det}_{side}_{state}"
+                if key not in values:
+                    raise BenchError(f"open loop: {key} not measured")
+                levels[key] = values[key] * 1e3
+
     waves = measure.read_wrdata(folder / "open.txt")
     vdd = env["vdd"]
     t = waves["time"]
     period_out = 2.0 / FIN
-    window = (stop_ns * 1e-9 - 6 * period_out, stop_ns * 1e-9)
-    rising = {p: measure.crossings(t, waves[f"v(out_{p})"], vdd / 2, "rise") for p in ("i", "q")}
+    window = (OPEN_LOOP_NS * 1e-9 - 6 * period_out, OPEN_LOOP_NS * 1e-9)
+    i_rise = measure.crossings(t, waves["v(out_i)"], vdd / 2, "rise")
+    q_rise = measure.crossings(t, waves["v(out_q)"], vdd / 2, "rise")
     ckt_rise = measure.crossings(t, waves["v(xdut.ckt)"], vdd / 2, "rise")
     ckt_fall = measure.crossings(t, waves["v(xdut.ckt)"], vdd / 2, "fall")
     high = measure.high_time_errors(ckt_rise, ckt_fall, 1.0 / FIN, window)
-    iq = measure.iq_spacing_error(rising["i"], rising["q"], period_out, window)
-    values = meas_values(body)
-    if any(name not in values for name in ("dcc_det", "qec_direct", "qec_exchanged")):
-        raise BenchError("open loop: detector outputs not measured")
-    # the exchange cancels the detector's own offset, as the loop's pairs do
-    qec = (values["qec_direct"] - values["qec_exchanged"]) / 2
-    return {"high_ps": float(np.mean(high[0])), "iq_ps": iq,
-            "dcc_mv": values["dcc_det"] * 1e3, "qec_mv": qec * 1e3,
-            "qec_offset_mv": (values["qec_direct"] + values["qec_exchanged"]) / 2 * 1e3, "cpu": cpu}
 
+    def difference(det, state):
+        return levels[f"{det}_p_{state}"] - levels[f"{det}_n_{state}"]
 
-def estimate_lock(folder, env):
-    """Lock codes from three open-loop runs, where each detector output crosses zero.
-
-    The detector outputs are linear in the two codes near lock, so a 2 x 2 solve
-    from codes (0, 0), (8, 0) and (0, 8) gives the real-valued lock point.
-    """
-    step = 8
-    runs = [open_loop_errors(folder, env, 0, 0),
-            open_loop_errors(folder, env, step, 0),
-            open_loop_errors(folder, env, 0, step)]
-    base, dcc_run, qec_run = runs
-    keys = ("dcc_mv", "qec_mv")
-    jac = np.array([[dcc_run[k] - base[k], qec_run[k] - base[k]] for k in keys]) / step
-    lock = np.linalg.solve(jac, -np.array([base[k] for k in keys]))
-    slopes = {
-        "dcc_ps_per_code": (dcc_run["high_ps"] - base["high_ps"]) / step,
-        "qec_ps_per_code": (qec_run["iq_ps"] - base["iq_ps"]) / step,
-        "dcc_det_mv_per_code": jac[0][0],
-        "qec_det_mv_per_code": jac[1][1],
+    return {
+        "levels": levels,
+        "dcc_mv": (difference("dcc", "direct") + difference("dcc", "exchanged")) / 2,
+        # the exchange cancels the detector's own offset, as the loop's pairs do
+        "qec_mv": (difference("qec", "direct") - difference("qec", "exchanged")) / 2,
+        "qec_offset_mv": (difference("qec", "direct") + difference("qec", "exchanged")) / 2,
+        "high_ps": float(np.mean(high.errors_ps)),
+        "iq_ps": measure.iq_spacing_error(i_rise, q_rise, period_out, window),
+        "cpu": cpu,
     }
-    return lock, slopes, base, sum(run["cpu"] for run in runs)
 
 
-def trim_null(folder, env):
-    """Auto-zero trim of sacomp at this corner: the lowest trim whose decision is 1 with tied inputs."""
-    vdd = env["vdd"]
-    low, high = -64, 63
-    cpu = 0.0
-
-    def decide(trim):
-        nonlocal cpu
-        tbits = bits(trim & 0x7F, 7)
-        lines = [f"* sacomp auto-zero, trim {trim}"] + header_lines(env)
-        lines += ["vdd vdd 0 {vdd}", "vss vss 0 0",
-                  f"vcm cm 0 {vdd / 2}",
-                  f"vclk clk_src 0 pulse(0 {vdd} 0.3n 15p 15p 1n 4n)",
-                  "xclk1 clk_src clk_b vdd vss ibuf",
-                  "xclk2 clk_b clk vdd vss ibuf",
-                  f"vaz az 0 {vdd}"]
-        for k, level in enumerate(tbits):
-            lines.append(f"vt{6 - k} t{6 - k} 0 {vdd * level}")
-        lines += ["xcmp clk cm cm az t6 t5 t4 t3 t2 t1 t0 dec vdd vss sacomp",
-                  ".control", "tran 1p 1.2n 0 2p", "meas tran vdec find v(dec) at=1.15n",
-                  "echo trim_done", ".endc", ".end"]
-        body, run_cpu = run_ngspice(folder, "trim.sp", "\n".join(lines) + "\n", "trim_done")
-        cpu += run_cpu
-        values = meas_values(body)
-        if "vdec" not in values:
-            raise BenchError("trim search: no decision measured")
-        return values["vdec"] > vdd / 2
-
-    if decide(low) or not decide(high):
-        raise BenchError("trim search: decision does not reverse over the trim range")
-    while high - low > 1:
-        mid = (low + high) // 2
-        if decide(mid):
-            high = mid
-        else:
-            low = mid
-    return high, cpu
+def code_slopes(params):
+    """Detector mV per code near code 0, from the block measurements: DCC on its own
+    detector, QEC on its own, and the DCC's pull on the QEC detector through ckt's high time."""
+    span = 8
+    dcc_ps = (params["dcc_fall_ps"][span] + params["dcc_rise_ps"][span]) / (2 * span)
+    qec_ps = (params["qec_rise_ps"][span] + params["qec_fall_ps"][span]) / (2 * span)
+    return {
+        "dcc": params["dcc_det_gain"] * dcc_ps,
+        "qec": params["qec_det_gain"] * qec_ps,
+        "dcc_on_qec": params["qec_det_gain"] * dcc_ps,
+    }
 
 
-def loop_deck(env, stop_ns):
+def lock_point(run, slopes, dcc_code, qec_code):
+    """Codes where both detectors read zero, one linear step from a run at (dcc_code, qec_code)."""
+    dcc = dcc_code - run["dcc_mv"] / slopes["dcc"]
+    qec = qec_code - (run["qec_mv"] + slopes["dcc_on_qec"] * (dcc - dcc_code)) / slopes["qec"]
+    return dcc, qec
+
+
+def probe_midpoint(reversal_direct, reversal_exchanged):
+    """Stored QEC trim as the logic's offset measurement leaves it: each probe keeps the
+    lower trim of its bracket, and the midpoint rounds as quadclk_search does."""
+    probe_direct = reversal_direct - 1
+    probe_exchanged = reversal_exchanged - 1
+    return (probe_direct + probe_exchanged + 2) // 2
+
+
+def loop_deck(env, stop_ns, detector_levels):
     vdd = env["vdd"]
     half = vdd / 2
-    lines = ["* quadclk whole loop at 6.4 GHz, logic co-simulated"] + header_lines(env)
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"] + clock_source(vdd, stop_ns)
+    nodes = boundary_nodes()
+    lines = deck_head(env, "quadclk whole loop at 6.4 GHz, logic co-simulated", detector_levels)
     lines.append("vrst rst_n 0 {vdd}")
-    lines.append(f"xdut {TOP_PORTS} quadclk")
-    lines += output_loads()
-    lines += start_state(env)
+
+    # logic boundary: the logic's own output inverters where bitdrv takes a line active low
+    digital_out, inverters = [], []
+    for name in COSIM_OUT:
+        if nodes[name] != name:
+            inverters.append(f"ainv_{name} d_{name} d_{nodes[name]} boundary_inverter")
+        digital_out.append("d_" + nodes[name])
     lines += [
         "* logic boundary",
         f"abr_in [{' '.join(COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_IN)}] to_logic",
         f".model to_logic adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
         f"actl [{' '.join('d_' + n for n in COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_OUT)}] ctl",
         '.model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1p',
-        f"abr_out [{' '.join('d_' + n for n in COSIM_OUT)}] [{' '.join(COSIM_OUT)}] from_logic",
+        *inverters,
+        ".model boundary_inverter d_inverter rise_delay=1p fall_delay=1p",
+        f"abr_out [{' '.join(digital_out)}] [{' '.join(nodes[n] for n in COSIM_OUT)}] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={half} "
         f"t_rise={BIT_EDGE} t_fall={BIT_EDGE}",
-        "rlocked locked 0 1meg", "rlol lol 0 1meg", "rcal cal_fail 0 1meg", "rctl ctl_clk 0 1meg",
-        ".save v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd)",
+    ]
+    lines += [f"r{name} {name} 0 1meg" for name in STATUS]
+    lines += [
+        ".save v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd) v(settled)",
         ".control",
+        f"stop when v(settled) > {half}",
         f"tran 0.5p {stop_ns}n 0 1p",
-        f"meas tran supply_a avg i(vdd) from={stop_ns - HOLD_CYCLES * DIVIDE / FIN * 1e9}n to={stop_ns}n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt)",
+        "wrdata loop.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd)",
         "echo loop_done",
         ".endc",
         ".end",
@@ -403,53 +469,106 @@ def compile_logic(folder):
         raise BenchError("iverilog failed:\n" + result.stderr)
 
 
-def run_loop(env):
-    folder = env["dir"]
+def measure_blocks(env, fin):
+    import blocks
+    folder = env["dir"] / f"blocks_{fin / 1e9:.1f}g"
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    path = Path(blocks.measure(dict(env, dir=folder), fin))
+    return path, read_params(path)
+
+
+def run_model(env):
+    """Reset convergence of the model over input duty, rate and mismatch seeds."""
+    import model_run
+    folder = env["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    model_run.compile_model(folder)
+    worst = 0
+    failures = 0
+    for fin in RATES:
+        path, params = measure_blocks(env, fin)
+        for seed in SEEDS:
+            rng = np.random.default_rng(seed)
+            offsets = {
+                "dcc_cmp": rng.normal(0, params["cmp_offset_sigma_mv"]),
+                "qec_cmp": rng.normal(0, params["cmp_offset_sigma_mv"]),
+                "dcc_det": rng.normal(0, params["dcc_det_offset_sigma_mv"]),
+                "qec_det": rng.normal(0, params["qec_det_offset_sigma_mv"]),
+            }
+            for duty in DUTIES:
+                result = model_run.reset_run(folder, path, fin, duty, offsets, seed, RESET_CYCLES_MAX)
+                name = f"{fin / 1e9:.1f}g_duty{round(duty * 100)}_seed{seed}"
+                cycles = result["reset_cycles"]
+                bad = result["cal_fail"] or result["lol"] or result["assert_failures"] or cycles is None
+                print(f"case {name}: reset_cycles {cycles}, cal_fail {int(result['cal_fail'])}, "
+                      f"lol {int(result['lol'])}, assertion failures {result['assertions']}, "
+                      + ", ".join(f"{k} {v:+.2f} mV" for k, v in offsets.items()))
+                if bad:
+                    failures += 1
+                    cycles = RESET_CYCLES_MAX if cycles is None else max(cycles, RESET_CYCLES_MAX)
+                worst = max(worst, cycles)
+    print(f"model_cases_failed = {failures}")
+    print(f"reset_cycles = {worst}")
+
+
+def run_loop(env):
+    folder = env["dir"]
     compile_logic(folder)
-    cpu_total = 0.0
 
     sources = [env["netlist"], ROOT / "cells" / "quadclk.sp"]
     if env.get("behavioural"):
         sources.insert(0, env["behavioural"])
-    transistors = transistor_count(sources)
-    print(f"transistors = {transistors}")
+    print(f"transistors = {transistor_count(sources)}")
 
-    trim, cpu = trim_null(folder, env)
-    cpu_total += cpu
-    print(f"autozero_trim = {trim}")
-
-    lock, slopes, base, cpu = estimate_lock(folder, env)
-    cpu_total += cpu
-    print(f"open_loop_high_time_error_ps = {base['high_ps']:.3f}")
-    print(f"open_loop_iq_error_ps = {base['iq_ps']:.3f}")
-    print(f"qec_det_offset_mv = {base['qec_offset_mv']:.3f}")
+    # blocks, lock point and trims on the transistor detector and comparator
+    params_path, params = measure_blocks(env, FIN)
+    slopes = code_slopes(params)
+    first = open_loop(folder, env, 0, 0)
+    estimate = lock_point(first, slopes, 0, 0)
+    near = (int(round(estimate[0])), int(round(estimate[1])))
+    second = open_loop(folder, env, *near)
+    lock = lock_point(second, slopes, *near)
+    print(f"open_loop_high_time_error_ps = {first['high_ps']:.3f}")
+    print(f"open_loop_iq_error_ps = {first['iq_ps']:.3f}")
+    print(f"qec_det_offset_mv = {second['qec_offset_mv']:.3f}")
     for name, value in slopes.items():
-        print(f"{name} = {value:.4f}")
-    dcc_start = int(round(lock[0])) + PRESET_OFFSET
-    qec_start = int(round(lock[1])) + PRESET_OFFSET
+        print(f"slope_{name}_mv_per_code = {value:.4f}")
     print(f"dcc_lock_estimate = {lock[0]:.2f}")
     print(f"qec_lock_estimate = {lock[1]:.2f}")
 
-    (folder / "preset.txt").write_text(
-        f"dcc_code {dcc_start}\nqec_code {qec_start}\ndcc_trim {trim}\nqec_trim {trim}\n")
+    import blocks
+    levels = second["levels"]
+    dcc_common = (levels["dcc_p_direct"] + levels["dcc_n_direct"]) / 2
+    dcc_trim = blocks.comparator_reversal(env, folder, dcc_common, dcc_common, "dcc")
+    direct = blocks.comparator_reversal(env, folder, levels["qec_p_direct"],
+                                        levels["qec_n_direct"], "qec")
+    exchanged = blocks.comparator_reversal(env, folder, levels["qec_p_exchanged"],
+                                           levels["qec_n_exchanged"], "qec")
+    qec_trim = probe_midpoint(direct, exchanged)
+    print(f"dcc_autozero_trim = {dcc_trim}")
+    print(f"qec_reversal_direct = {direct}")
+    print(f"qec_reversal_exchanged = {exchanged}")
+    print(f"qec_calibrated_trim = {qec_trim}")
 
+    dcc_start = int(round(lock[0])) + PRESET_OFFSET
+    qec_start = int(round(lock[1])) + PRESET_OFFSET
+    preset = {"dcc_code": dcc_start, "qec_code": qec_start, "dcc_trim": dcc_trim, "qec_trim": qec_trim}
+    (folder / "preset.txt").write_text("".join(f"{k} {v}\n" for k, v in preset.items()))
+    detector_levels = {"dcc_avp": levels["dcc_p_direct"] / 1e3, "dcc_avn": levels["dcc_n_direct"] / 1e3,
+                       "qec_avp": levels["qec_p_direct"] / 1e3, "qec_avn": levels["qec_n_direct"] / 1e3}
+
+    # whole loop, ended by the wrapper once the codes have held
     control = DIVIDE / FIN
-    cycles = RUN_CYCLES
-    if os.environ.get("LOOP_CYCLES"):
-        cycles = int(os.environ["LOOP_CYCLES"])
-        print(f"bring-up run: {cycles} control cycles; not a sign-off figure")
-    stop_ns = cycles * control * 1e9
+    stop_ns = (LAST_ROW + 2) * control * 1e9
     started = time.time()
-    body, cpu = run_ngspice(folder, "loop.sp", loop_deck(env, stop_ns), "loop_done")
-    cpu_total += cpu
-    print(f"loop_run_cpu_minutes = {cpu / 60:.2f}")
+    body, loop_cpu = run_ngspice(folder, "loop.sp", loop_deck(env, stop_ns, detector_levels), "loop_done")
 
     log = measure.read_ctl_log(folder / "ctl_log.txt")
     settle = measure.settle_cycles(log, step_cycle=0, hold=HOLD_CYCLES)
     final_dcc = int(log["dcc_code"][-1])
     final_qec = int(log["qec_code"][-1])
+    print(f"control_cycles_run = {len(log['dcc_code'])}")
     print(f"dcc_start_offset_codes = {dcc_start - final_dcc}")
     print(f"qec_start_offset_codes = {qec_start - final_qec}")
 
@@ -457,65 +576,94 @@ def run_loop(env):
     t = waves["time"]
     vdd = env["vdd"]
     period_out = 2.0 / FIN
-    window = (stop_ns * 1e-9 - HOLD_CYCLES * control, stop_ns * 1e-9)
-    edges = {p: measure.crossings(t, waves[f"v(out_{p})"], vdd / 2, "rise") for p in ("i", "q", "ib", "qb")}
-    spacing = measure.worst_spacing_error_ps(edges["i"], edges["q"], edges["ib"], edges["qb"], period_out, window)
-    residue = measure.iq_residue(edges["i"], edges["q"], period_out, window)
-
-    values = meas_values(body)
-    if "supply_a" not in values:
-        raise BenchError("supply current not measured")
+    end = float(t[-1])
+    window = (end - HOLD_CYCLES * control, end)
+    phases = ("i", "q", "ib", "qb")
+    rises = {p: measure.crossings(t, waves[f"v(out_{p})"], vdd / 2, "rise") for p in phases}
+    falls = {p: measure.crossings(t, waves[f"v(out_{p})"], vdd / 2, "fall") for p in phases}
+    spacing = measure.worst_spacing_error_ps(rises["i"], rises["q"], rises["ib"], rises["qb"],
+                                             period_out, window)
+    residue = measure.iq_residue(rises["i"], rises["q"], period_out, window)
+    high_worst = 0.0
+    for p in phases:
+        high = measure.high_time_errors(rises[p], falls[p], period_out, window)
+        mean = float(np.mean(high.errors_ps))
+        print(f"high_time_error_ps_{p} = {mean:.3f}")
+        high_worst = max(high_worst, abs(mean))
     power = None
-    if values["supply_a"] < 0:
-        power = -values["supply_a"] * vdd * 1e3
-    elif not env.get("behavioural"):
-        raise BenchError(f"supply current {values['supply_a']} A does not deliver power")
+    if not env.get("behavioural"):
+        power = measure.power_mw(t, waves["i(vdd)"], vdd, window)
 
-    write_lock_data(folder, log, edges, period_out)
+    write_lock_data(folder, log, rises, period_out)
+
+    # the model from the same preset, cycle by cycle
+    import model_run
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model_run.compile_model(model_folder)
+    model_preset = dict(preset, dcc_det_mv=(levels["dcc_p_direct"] - levels["dcc_n_direct"]),
+                        qec_det_mv=(levels["qec_p_direct"] - levels["qec_n_direct"]))
+    model_rows = model_run.preset_run(model_folder, params_path, FIN, model_preset, len(log["dcc_code"]))
+    transistor_rows = lock_rows(log, rises, period_out)
+    agreement = measure.model_error_pct(transistor_rows, model_rows, HOLD_CYCLES)
 
     print(f"settle_cycles = {settle}")
     print(f"spacing_error_ps = {spacing:.3f}")
     print(f"iq_residue_ps = {residue:.3f}")
+    print(f"high_time_error_ps = {high_worst:.3f}")
     if power is not None:
         print(f"power_mw = {power:.3f}")
-    print(f"cpu_minutes = {cpu_total / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"model_error_codes_pct = {agreement.codes_pct:.1f}")
+    print(f"model_error_iq_pct = {agreement.iq_pct:.1f}")
+    print(f"model_error_pct = {agreement.worst_pct:.1f}")
+    print(f"cpu_minutes = {loop_cpu / 60:.2f}")
+    print(f"loop_wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
-def write_lock_data(folder, log, edges, period_out):
-    """I-to-Q spacing error per control cycle, beside the codes, for the lock plot."""
+def lock_rows(log, rises, period_out):
+    """Codes and I-to-Q spacing error (ps) for every control cycle of the log but the last."""
     times = log["time_ps"] * 1e-12
-    rows = ["cycle dcc_code qec_code iq_error_ps"]
+    rows = []
     for k in range(len(times) - 1):
-        window = (times[k], times[k + 1])
-        try:
-            error = measure.iq_spacing_error(edges["i"], edges["q"], period_out, window)
-        except ValueError as error:
-            print(f"lock data: cycle {k} has no I-to-Q spacing ({error})", file=sys.stderr)
-            continue
-        rows.append(f"{k} {int(log['dcc_code'][k])} {int(log['qec_code'][k])} {error:.4f}")
+        error = measure.iq_spacing_error(rises["i"], rises["q"], period_out, (times[k], times[k + 1]))
+        rows.append((k, int(log["dcc_code"][k]), int(log["qec_code"][k]), error))
+    return np.array(rows, dtype=float)
+
+
+def write_lock_data(folder, log, rises, period_out):
+    """I-to-Q spacing error per control cycle, beside the codes, for the lock plot."""
+    rows = ["cycle dcc_code qec_code iq_error_ps"]
+    for cycle, dcc, qec, error in lock_rows(log, rises, period_out):
+        rows.append(f"{int(cycle)} {int(dcc)} {int(qec)} {error:.4f}")
     (folder / "lock_data.txt").write_text("\n".join(rows) + "\n")
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] != "loop":
-        print("usage: loop.py loop [--behavioural=BLOCK,BLOCK,...]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("loop", "model"):
+        print("usage: loop.py loop|model [--behavioural=BLOCK,BLOCK,...]", file=sys.stderr)
         return 2
+    started = cpu_seconds()
     try:
         env = corner_env()
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        spiceinit(env["dir"])
         if len(argv) == 3:
-            if not argv[2].startswith("--behavioural="):
+            if argv[1] != "loop" or not argv[2].startswith("--behavioural="):
                 raise BenchError(f"unknown option {argv[2]}")
             names = argv[2].split("=", 1)[1].split(",")
             unknown = sorted(set(names) - set(CELLS))
             if unknown:
                 raise BenchError("no such blocks: " + ", ".join(unknown))
-            env["dir"].mkdir(parents=True, exist_ok=True)
             behavioural_swap(env, names)
             print("bring-up run: behavioural " + ", ".join(names) + "; not a sign-off figure")
-        run_loop(env)
-    except (BenchError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        if argv[1] == "model":
+            run_model(env)
+        else:
+            run_loop(env)
+        # the whole bench: blocks, open-loop runs, trims, the loop and the model
+        print(f"bench_cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
+    except (BenchError, ValueError, RuntimeError) as error:
+        print(f"{argv[1]} bench failed: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -5,10 +5,15 @@
 //   cosim_in    = clk_div8 rst_n dcc_dec qec_dec
 //   cosim_out_a = cmp_clk chop dcc_az qec_az dcc_trim[6:0] qec_trim[6:0]
 //   cosim_out_b = dcc_rise_b[5:0] dcc_fall_b[5:0] qec_i_b[5:0] qec_q_b[5:0]
-//                 locked lol cal_fail ctl_clk
+//                 locked lol cal_fail ctl_clk settled
 // The outputs take two vectors because the Icarus shim of d_cosim carries at
-// most 32 bits a port. The instance lists the 46 output nodes in the order above
+// most 32 bits a port. The instance lists the 47 output nodes in the order above
 // and needs delay=1p, since the default output delay of d_cosim is 1 ns.
+//
+// settled is no logic output. It rises at the falling ctl_clk after the row of
+// the log in which the codes have held for HOLD_CYCLES rows since their last
+// change, or after row LAST_ROW, whichever comes first, so that the deck can end
+// the run with `stop when`. The log is flushed before it rises.
 //
 // Preset: if preset.txt exists in the working folder, the loops start in
 // tracking. Each line holds a name and a signed decimal, '#' starts a comment:
@@ -30,7 +35,7 @@
 module loop_cosim (
   input  wire [3:0]  cosim_in,
   output wire [17:0] cosim_out_a,
-  output wire [27:0] cosim_out_b
+  output wire [28:0] cosim_out_b
 );
 
   wire       clk_div8, rst_in, dcc_dec, qec_dec;
@@ -39,6 +44,7 @@ module loop_cosim (
   wire [5:0] dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b;
   wire [7:0] reg_rdata;
   wire       locked, lol, cal_fail;
+  logic      settle_due = 1'b0, settled = 1'b0;
 
   assign {clk_div8, rst_in, dcc_dec, qec_dec} = cosim_in;
 
@@ -49,7 +55,8 @@ module loop_cosim (
   wire  rst_n = rst_in & power_on_n;
 
   assign cosim_out_a = {cmp_clk, chop, dcc_az, qec_az, dcc_trim, qec_trim};
-  assign cosim_out_b = {dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b, locked, lol, cal_fail, ctl_clk};
+  assign cosim_out_b = {dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b, locked, lol, cal_fail, ctl_clk,
+                        settled};
 
   quadclk_ctl u_ctl (
     .clk_div8,
@@ -190,6 +197,28 @@ module loop_cosim (
              log_dcc_code, log_qec_code, log_dcc_trim, log_qec_trim,
              chop, dcc_dec, qec_dec, locked, lol, cal_fail, log_state);
   end
+
+  // end of run
+  localparam int HOLD_CYCLES = 3;
+  localparam int LAST_ROW    = 16 + HOLD_CYCLES;
+
+  int               row = -1, last_change = 0;
+  logic signed [7:0] row_dcc, row_qec;
+
+  always @(posedge ctl_clk) begin
+    #1;
+    row = row + 1;
+    if (row > 0 && (log_dcc_code != row_dcc || log_qec_code != row_qec)) last_change = row;
+    row_dcc = log_dcc_code;
+    row_qec = log_qec_code;
+    if (row - last_change >= HOLD_CYCLES || row >= LAST_ROW) settle_due = 1'b1;
+  end
+
+  always @(negedge ctl_clk)
+    if (settle_due && !settled) begin
+      $fflush(log_fd);
+      settled = 1'b1;
+    end
 
   final $fclose(log_fd);
 

@@ -324,3 +324,63 @@ def power_mw(t, i_supply, vdd, window):
         raise ValueError(f"supply current averages {mean_current:.3e} A, positive: "
                          "the source absorbs power, so check the vector and its sign")
     return float(-mean_current * vdd * 1e3)
+
+
+# model against transistors
+
+class Agreement(NamedTuple):
+    codes_pct: float
+    iq_pct: float
+    worst_pct: float
+
+
+def _lock_rows(name, rows):
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] < 2:
+        raise ValueError(f"{name} rows must be (cycle, dcc_code, qec_code, iq_error_ps), two or more")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"non-finite value in the {name} rows")
+    if np.any(np.diff(rows[:, 0]) != 1):
+        raise ValueError(f"{name} cycles are not consecutive")
+    return rows
+
+
+def model_error_pct(transistor, model, hold):
+    """How far the model's settling of a skew step lies from the transistors', in %.
+
+    Each row is (cycle, dcc_code, qec_code, iq_error_ps), one a control cycle, both
+    runs started from the same preset. Codes: the largest |dcc difference| +
+    |qec difference| in any cycle, over the codes that the transistor run moved from
+    its first row to its last. I-to-Q error: each run's error less its own mean over
+    its last `hold` rows, so that only the settling is compared; the largest
+    difference in any cycle, over the largest settling error of the transistor run.
+    A model with twice the code step doubles the settling error (100 %), and one
+    that steps a cycle late is a whole code out at every step (25 % or more from
+    two codes on each loop).
+    """
+    transistor = _lock_rows("transistor", transistor)
+    model = _lock_rows("model", model)
+    if int(hold) != hold or not 1 <= hold < transistor.shape[0]:
+        raise ValueError(f"hold {hold!r} must leave at least one row before it")
+    start = np.searchsorted(model[:, 0], transistor[0, 0])
+    if start >= model.shape[0] or model[start, 0] != transistor[0, 0]:
+        raise ValueError(f"the model has no cycle {int(transistor[0, 0])}")
+    model = model[start:start + transistor.shape[0]]
+    if model.shape[0] < transistor.shape[0]:
+        raise ValueError("the model run is shorter than the transistor run")
+
+    moved = abs(transistor[0, 1] - transistor[-1, 1]) + abs(transistor[0, 2] - transistor[-1, 2])
+    if moved == 0:
+        raise ValueError("the transistor run moved no code, so there is no step to compare")
+    code_gap = np.abs(model[:, 1] - transistor[:, 1]) + np.abs(model[:, 2] - transistor[:, 2])
+    codes_pct = float(100 * np.max(code_gap) / moved)
+
+    def settling(rows):
+        return rows[:, 3] - np.mean(rows[-int(hold):, 3])
+
+    reference = settling(transistor)
+    scale = np.max(np.abs(reference))
+    if scale == 0:
+        raise ValueError("the transistor run's I-to-Q error never moved")
+    iq_pct = float(100 * np.max(np.abs(settling(model) - reference)) / scale)
+    return Agreement(codes_pct, iq_pct, max(codes_pct, iq_pct))

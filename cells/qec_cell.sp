@@ -2,10 +2,13 @@
 .subckt qec_cell in out b5 b4 b3 b2 b1 b0 vdd vss
 
 * two inverters, one loaded node each
-Np1 mid in vdd vdd pmos_lvt nfin=9 l=20n $ sets the LSB on mid
-Nn1 mid in vss vss nmos_lvt nfin=9 l=20n $ sets the LSB on mid
-Np2 out mid vdd vdd pmos_lvt nfin=10 l=20n $ evens rise and fall shift
-Nn2 out mid vss vss nmos_lvt nfin=9 l=20n $ sets the LSB on out
+* The loads on out engage late in a falling edge, at vdd less the PMOS
+* threshold, and that point moves with the corner. A strong pull-down keeps
+* that part of the edge short, so the rise and fall shift track over corners.
+Np1 mid in vdd vdd pmos_lvt nfin=8 l=20n $ sets the LSB on mid
+Nn1 mid in vss vss nmos_lvt nfin=8 l=20n $ sets the LSB on mid
+Np2 out mid vdd vdd pmos_lvt nfin=12 l=20n $ evens rise and fall shift at tt
+Nn2 out mid vss vss nmos_lvt nfin=18 l=20n $ rise and fall shift equal over corners
 
 * A load engages on the low part of a swing, and mid and out swing in
 * opposite directions. Each bit loads both nodes alike, so rising and

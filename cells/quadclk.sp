@@ -1,10 +1,17 @@
 * quadclk: quadrature clock generator, top level
 .subckt quadclk ck_in out_i out_q out_ib out_qb clk_div8
-+ cmp_clk chop dcc_az qec_az
++ cmp_clk chop_n dcc_az_n qec_az_n
 + dt6 dt5 dt4 dt3 dt2 dt1 dt0 qt6 qt5 qt4 qt3 qt2 qt1 qt0
-+ dr5 dr4 dr3 dr2 dr1 dr0 df5 df4 df3 df2 df1 df0
-+ qi5 qi4 qi3 qi2 qi1 qi0 qq5 qq4 qq3 qq2 qq1 qq0
++ dr5_n dr4_n dr3_n dr2_n dr1_n dr0_n df5_n df4_n df3_n df2_n df1_n df0_n
++ qi5_n qi4_n qi3_n qi2_n qi1_n qi0_n qq5_n qq4_n qq3_n qq2_n qq1_n qq0_n
 + dcc_dec qec_dec vdd vss
+
+* bit drivers from the logic, active low except cmp_clk
+xbitdrv dr5_n dr4_n dr3_n dr2_n dr1_n dr0_n dr5 dr4 dr3 dr2 dr1 dr0
++ df5_n df4_n df3_n df2_n df1_n df0_n df5 df4 df3 df2 df1 df0
++ qi5_n qi4_n qi3_n qi2_n qi1_n qi0_n qi5 qi4 qi3 qi2 qi1 qi0
++ qq5_n qq4_n qq3_n qq2_n qq1_n qq0_n qq5 qq4 qq3 qq2 qq1 qq0
++ cmp_clk cmp_clk_buf chop_n chop dcc_az_n dcc_az qec_az_n qec_az vdd vss bitdrv
 
 * input and duty-cycle correction
 xibuf ck_in ckb vdd vss ibuf
@@ -32,8 +39,8 @@ xobuf_qb eqb out_qb vdd vss obuf
 * detectors and comparators
 xdcc_det ckt ckc dcc_avp dcc_avn vdd vss dcc_det
 xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd vss qec_det
-xdcc_cmp cmp_clk dcc_avp dcc_avn dcc_az dt6 dt5 dt4 dt3 dt2 dt1 dt0 dcc_dec vdd vss sacomp
-xqec_cmp cmp_clk qec_avp qec_avn qec_az qt6 qt5 qt4 qt3 qt2 qt1 qt0 qec_dec vdd vss sacomp
+xdcc_cmp cmp_clk_buf dcc_avp dcc_avn dcc_az dt6 dt5 dt4 dt3 dt2 dt1 dt0 dcc_dec vdd vss sacomp
+xqec_cmp cmp_clk_buf qec_avp qec_avn qec_az qt6 qt5 qt4 qt3 qt2 qt1 qt0 qec_dec vdd vss sacomp
 
 * control clock prescaler, fin/8
 xtspc1 ckb p1 p1b vdd vss tspc_div2

@@ -1,9 +1,8 @@
-# Control logic: lint, self-checking bench, synthesis check and the d_cosim image
+# Control logic: lint, the logic and reset benches around the model, synthesis check and the d_cosim image
 
 TOP   := quadclk_ctl
 SRC   := $(abspath $(wildcard *.sv))
 BUILD := $(abspath ../build/rtl)
-BENCH := $(abspath ../tests/cases/rtl_tb.sv)
 COSIM := $(abspath ../benches/loop_cosim.sv)
 
 .PHONY: all lint sim synth cosim clean
@@ -13,8 +12,9 @@ all: lint sim synth cosim
 lint:
 	verilator --lint-only -Wall --top-module $(TOP) $(SRC)
 
-sim: $(BUILD)/rtl_tb.vvp
-	cd $(BUILD) && vvp -n rtl_tb.vvp
+sim: | $(BUILD)
+	cd .. && SIGNOFF_DIR=$(BUILD)/logic python3 benches/logic.py logic
+	cd .. && SIGNOFF_DIR=$(BUILD)/reset python3 benches/logic.py reset
 
 # abc stalls when TMPDIR is long
 synth: | $(BUILD)
@@ -22,9 +22,6 @@ synth: | $(BUILD)
 
 # loop_cosim.vvp goes beside the deck that runs it (sim_args=["loop_cosim.vvp"])
 cosim: $(BUILD)/loop_cosim.vvp
-
-$(BUILD)/rtl_tb.vvp: $(BENCH) $(SRC) | $(BUILD)
-	iverilog -g2012 -o $@ $(BENCH) $(SRC)
 
 $(BUILD)/loop_cosim.vvp: $(COSIM) $(SRC) | $(BUILD)
 	iverilog -g2012 -s loop_cosim -o $@ $(COSIM) $(SRC)

@@ -202,3 +202,71 @@ def test_read_ctl_log_rejects(tmp_path):
         path.write_text(text)
         with pytest.raises(ValueError):
             measure.read_ctl_log(path)
+
+
+# model against transistors
+
+def settling_run(step_ps=0.3, late=0, cycles=12):
+    """Rows of a run that starts two codes above lock on both loops and steps one code a
+    cycle from cycle 2, DCC then QEC, with `late` cycles of extra latency."""
+    rows = []
+    dcc, qec = 7, -3
+    for cycle in range(cycles):
+        step = cycle - 2 - late
+        if 0 <= step < 4:
+            if step % 2 == 0:
+                dcc -= 1
+            else:
+                qec -= 1
+        rows.append((cycle, dcc, qec, step_ps * ((dcc - 5) + (qec + 5)) + 0.2))
+    return np.array(rows, dtype=float)
+
+
+def test_model_error_zero_for_the_same_run():
+    run = settling_run()
+    result = measure.model_error_pct(run, run, 3)
+    assert result == (0.0, 0.0, 0.0)
+
+
+def test_model_error_catches_step_size_and_latency():
+    reference = settling_run()
+    double = measure.model_error_pct(reference, settling_run(step_ps=0.6), 3)
+    half = measure.model_error_pct(reference, settling_run(step_ps=0.15), 3)
+    late = measure.model_error_pct(reference, settling_run(late=1), 3)
+    assert double.iq_pct == pytest.approx(100) and double.codes_pct == 0
+    assert half.iq_pct == pytest.approx(50)
+    assert late.codes_pct == pytest.approx(25) and late.iq_pct == pytest.approx(25)
+    assert min(double.worst_pct, half.worst_pct, late.worst_pct) > 20
+
+
+def test_model_error_ignores_a_constant_offset_and_is_not_symmetric_in_scale():
+    reference = settling_run()
+    shifted = reference.copy()
+    shifted[:, 3] += 0.4
+    assert measure.model_error_pct(reference, shifted, 3).worst_pct == pytest.approx(0)
+    # scaled by the transistor run's own settling, so the order of the runs matters
+    forward = measure.model_error_pct(reference, settling_run(step_ps=0.6), 3).iq_pct
+    backward = measure.model_error_pct(settling_run(step_ps=0.6), reference, 3).iq_pct
+    assert forward == pytest.approx(100) and backward == pytest.approx(50)
+
+
+def test_model_error_aligns_cycles_and_rejects_bad_rows():
+    reference = settling_run()
+    longer = settling_run(cycles=15)
+    assert measure.model_error_pct(reference, longer, 3).worst_pct == 0
+    with pytest.raises(ValueError):
+        measure.model_error_pct(reference, settling_run(cycles=8), 3)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(reference, longer[1:], 3)
+    held = reference.copy()
+    held[:, 1:3] = held[0, 1:3]
+    with pytest.raises(ValueError):
+        measure.model_error_pct(held, reference, 3)
+    garbled = reference.copy()
+    garbled[4, 3] = np.nan
+    with pytest.raises(ValueError):
+        measure.model_error_pct(reference, garbled, 3)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(reference[:, :3], reference, 3)
+    with pytest.raises(ValueError):
+        measure.model_error_pct(reference, reference, 0)

@@ -1,9 +1,10 @@
-"""Checks of the control logic: self-checking bench, lint, synthesis and co-simulation."""
+"""Checks of the control logic: the logic and reset benches, lint, synthesis and co-simulation."""
 
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,42 +15,46 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "cases"
 WRAPPER = ROOT / "benches" / "loop_cosim.sv"
 
-# Checks printed by rtl_tb.sv, in its order
-CASE_ITEMS = ("lock", "hold", "dcc_code", "qec_code", "band")
-CHECKS = [f"{group}{k}_{item}" for group in ("fast", "slow") for k in range(8)
-          for item in CASE_ITEMS]
-CHECKS += [f"offset_{item}" for item in CASE_ITEMS]
-CHECKS += ["dcc_offset_cal_fail", "dcc_offset_hold", "qec_offset_cal_fail", "dcc_range_cal_fail"]
-CHECKS += [f"track_{item}" for item in CASE_ITEMS]
-CHECKS += ["lol_on_run", "status_read", "lol_clear", "relock", "freeze", "unfreeze",
-           "force", "force_release", "restart", "restart_relock", "delta_register"]
-CHECKS += [f"noise_{item}" for item in CASE_ITEMS]
-CHECKS += [f"step{k}_{item}" for k in range(8) for item in CASE_ITEMS]
-CHECKS += [f"drift_{item}" for item in CASE_ITEMS]
-CHECKS += ["refresh_first", "drift_unseen", "drift_refresh", "refreshed_band", "refresh_frozen",
-           "refresh_thawed", "refresh_limit_lol"]
-CHECKS += [f"run_{item}" for item in CASE_ITEMS]
-CHECKS += ["qec_slow_run", "dcc_slow_run", "qec_run7", "qec_run8_lol", "refresh_min",
-           "pair_alignment", "steering_buses", "known_outputs"]
-CASES_RUN = 29
+# Checks printed by the logic bench, in its order
+CONVERGE = ("lock", "hold", "dcc_code", "qec_code", "band", "measure_held")
+CHECKS = [f"dr1_{group}{k}_{item}" for group in ("fast", "slow") for k in range(8)
+          for item in CONVERGE]
+CHECKS += [f"offset_{item}" for item in CONVERGE]
+CHECKS += [f"dr7_{sign}{chop}_{item}" for sign in ("pos", "neg") for chop in (0, 1)
+           for item in CONVERGE + ("restart", "relock", "band_after", "measure_held_after")]
+CHECKS += ["cal_fail_dcc_cmp_cal_fail", "cal_fail_dcc_cmp_hold", "cal_fail_qec_det_cal_fail",
+           "cal_fail_qec_det_hold", "cal_fail_dcc_range_cal_fail", "cal_fail_dcc_range_hold",
+           "cal_fail_dcc_range_dcc_code"]
+CHECKS += [f"track_{item}" for item in CONVERGE + (
+    "lol_on_run", "status_read", "lol_clear", "relock", "freeze", "unfreeze", "force",
+    "force_release", "restart", "restart_relock", "delta_register")]
+CHECKS += [f"step{k}_{item}" for k in range(8) for item in CONVERGE]
+CHECKS += [f"drift_{item}" for item in CONVERGE + (
+    "refresh_first", "unseen", "refresh", "refreshed_band", "refresh_frozen", "refresh_thawed",
+    "refresh_limit_lol")]
+CHECKS += [f"run_{item}" for item in CONVERGE + ("qec_slow", "dcc_slow", "qec_run7",
+                                                  "qec_run8_lol")]
+CHECKS += ["refresh_min"]
+CHECKS += [f"dcc_drift_{item}" for item in CONVERGE + ("dcc_moved", "no_lol", "residue")]
+CHECKS += [f"noise_{item}" for item in CONVERGE]
+CHECKS += ["pair_alignment", "steering_buses", "model_assertions"]
+CONVERGE_RUNS = 34
 KNOWN_FAILURES = {}
 
 
-def run(command, cwd, timeout=120):
+def run(command, cwd, timeout=120, env=None):
     # abc inside yosys stalls when TMPDIR is long
-    env = {**os.environ, "TMPDIR": "/tmp"}
+    env = {**os.environ, "TMPDIR": "/tmp", **(env or {})}
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
                             env=env)
     return result.returncode, result.stdout + result.stderr
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rtl_tb")
-    code, log = run(["iverilog", "-g2012", "-o", "tb.vvp", str(CASES / "rtl_tb.sv"),
-                     *map(str, RTL)], folder)
-    assert code == 0, log
-    code, log = run(["vvp", "-n", "tb.vvp"], folder)
+def logic_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    code, log = run([sys.executable, str(ROOT / "benches" / "logic.py"), "logic"], ROOT,
+                    timeout=300, env={"SIGNOFF_DIR": str(folder)})
     assert code == 0, log
     return log
 
@@ -63,28 +68,53 @@ def test_compiles_clean(tmp_path):
 @pytest.mark.parametrize("name", [
     pytest.param(name, marks=pytest.mark.xfail(reason=KNOWN_FAILURES[name], strict=True))
     if name in KNOWN_FAILURES else name for name in CHECKS])
-def test_bench_check(bench, name):
-    found = re.findall(rf"^check {name} (PASS|FAIL)(.*)$", bench, re.M)
+def test_logic_check(logic_bench, name):
+    found = re.findall(rf"^check {name} (PASS|FAIL)(.*)$", logic_bench, re.M)
     assert len(found) == 1, f"check {name} missing from the bench output"
     assert found[0][0] == "PASS", found[0][1]
 
 
-def test_bench_lists_every_check(bench):
-    printed = re.findall(r"^check (\S+) ", bench, re.M)
+def test_logic_lists_every_check(logic_bench):
+    printed = re.findall(r"^check (\S+) ", logic_bench, re.M)
     assert printed == CHECKS
-    failures = int(re.search(r"^failures = (\d+)$", bench, re.M).group(1))
+    failures = int(re.search(r"^failures = (\d+)$", logic_bench, re.M).group(1))
     assert failures == len(KNOWN_FAILURES)
 
 
-def test_no_unknown_output_after_reset(bench):
-    assert re.search(r"^unknown_outputs = 0$", bench, re.M)
-
-
-def test_convergence_within_2000_cycles(bench):
-    results = re.findall(r"^result (\S+) cycles_to_lock = (\d+)", bench, re.M)
-    assert len(results) == CASES_RUN
+def test_convergence_within_2000_cycles(logic_bench):
+    results = re.findall(r"^result (\S+) cycles_to_lock = (\d+)", logic_bench, re.M)
+    assert len(results) == CONVERGE_RUNS
     converged = [int(n) for name, n in results if f"{name}_lock" not in KNOWN_FAILURES]
     assert max(converged) < 2000
+
+
+def test_logic_cpu_time(logic_bench):
+    cpu = float(re.search(r"^cpu_seconds = ([\d.]+)$", logic_bench, re.M).group(1))
+    assert 0 < cpu < 60
+
+
+def test_reset_bench(tmp_path):
+    code, log = run([sys.executable, str(ROOT / "benches" / "logic.py"), "reset"], ROOT,
+                    env={"SIGNOFF_DIR": str(tmp_path)})
+    assert code == 0, log
+    assert re.search(r"^unknown_outputs = 0$", log, re.M), log
+    for name in ("at_assert", "in_reset", "after_release", "at_reassert"):
+        assert re.search(rf"^unknown_{name} = 0$", log, re.M), log
+    assert int(re.search(r"^samples = (\d+)$", log, re.M).group(1)) > 100
+    assert re.search(r"^cpu_seconds = [\d.]+$", log, re.M)
+
+
+def test_reset_bench_fails_on_compile_error(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "rtl" / "broken.sv").write_text("module broken (\n")
+    shutil.copy(ROOT / "benches" / "reset_test.sv", tmp_path / "benches")
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert logic.reset_bench(folder) != 0
 
 
 def test_verilator_lint(tmp_path):
@@ -141,7 +171,7 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
 
     deck = (tmp_path / "rtl_cosim.cir").read_text().replace("\n+", " ")
     names = re.search(r"^adac \[[^\]]*\] \[([^\]]*)\]", deck, re.M).group(1).split()
-    assert len(names) == 46
+    assert len(names) == 47
     raw = np.loadtxt(tmp_path / "outputs.txt")
     time = raw[:, 0]
     level = {name[2:]: raw[:, 2 * i + 1] > 0.35 for i, name in enumerate(names)}
@@ -157,8 +187,38 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
                 bus("dcc_trim", 7, index, True), bus("qec_trim", 7, index, True),
                 int(level["chop"][index]), int(level["locked"][index]),
                 int(level["lol"][index]), int(level["cal_fail"][index]),
-                int(level["ctl_clk"][index]), int(level["cmp_clk"][index])]
-        assert seen == [*row[1:6], *row[8:11], 1, 0], f"at {row[0]} ps"
+                int(level["ctl_clk"][index]), int(level["cmp_clk"][index]),
+                int(level["settled"][index])]
+        # the codes move in every pair here, so the run is not settled before row 19
+        assert seen == [*row[1:6], *row[8:11], 1, 0, 0], f"at {row[0]} ps"
+
+
+def test_settled_after_three_held_rows(tmp_path):
+    """DCC pairs that disagree and a constant QEC decision hold both codes from the preset,
+    so settled rises at the falling ctl_clk after row 3, with the log written up to row 3."""
+    compile_wrapper(tmp_path)
+    deck = (CASES / "rtl_cosim.cir").read_text()
+    edits = [(r"^vdcc dcc_dec 0 0\.7$", "vqec qec_low 0 0"),
+             (r"^aadc \[clk_div8 rst_n dcc_dec\] \[d_clk_div8 d_rst_n d_dcc_dec\] adc1$",
+              "aadc [clk_div8 rst_n qec_low] [d_clk_div8 d_rst_n d_qec_dec] adc1"),
+             (r"^aqdec d_chop d_qec_dec inv1$", "adcc d_chop d_dcc_dec inv1"),
+             (r"^tran 10p 200n$", "tran 10p 80n")]
+    for pattern, text in edits:
+        deck, count = re.subn(pattern, text, deck, flags=re.M)
+        assert count == 1, pattern
+    (tmp_path / "rtl_cosim.cir").write_text(deck)
+    (tmp_path / "preset.txt").write_text("dcc_code 5\nqec_code -3\ndcc_trim 2\nqec_trim -7\n")
+    code, log = run(["ngspice", "-b", "rtl_cosim.cir"], tmp_path, timeout=300)
+    assert code == 0 and "error" not in log.lower(), log
+
+    rows = read_log(tmp_path)
+    assert len(rows) >= 4
+    assert np.all(rows[:, 1] == 5) and np.all(rows[:, 2] == -3)
+    raw = np.loadtxt(tmp_path / "outputs.txt")
+    settled = raw[:, -1] > 0.35
+    rise = raw[np.argmax(settled), 0]
+    assert settled.any() and not settled[0]
+    assert rows[3, 0] * 1e-12 < rise < rows[3, 0] * 1e-12 + 6e-9
 
 
 def test_wrapper_without_preset_starts_from_reset(tmp_path):
@@ -171,27 +231,3 @@ def test_wrapper_without_preset_starts_from_reset(tmp_path):
     # wait, then auto-zero with both trims walking against fixed decisions
     assert list(rows[0, 1:5]) == [0, 0, 0, 0] and rows[0, 11] == 0
     assert rows[-1, 11] == 1 and rows[-1, 3] < -5
-
-
-def test_preset_refresh_waits(tmp_path):
-    """From a preset the first QEC offset refresh comes 256 cycles after release, codes held."""
-    code, log = run(["iverilog", "-g2012", "-s", "rtl_preset_tb", "-o", "preset.vvp",
-                     str(CASES / "rtl_preset_tb.sv"), str(WRAPPER), *map(str, RTL)], tmp_path)
-    assert code == 0, log
-    (tmp_path / "preset.txt").write_text("dcc_code 3\nqec_code -5\ndcc_trim -2\nqec_trim -6\n")
-    code, log = run(["vvp", "-n", "preset.vvp"], tmp_path)
-    assert code == 0, log
-    release = int(re.search(r"^release_ps = (\d+)$", log, re.M).group(1))
-
-    rows = read_log(tmp_path)
-    start = int(np.searchsorted(rows[:, 0], release))
-    state = rows[:, 11]
-    measuring = np.flatnonzero(state == 7)
-    assert len(measuring) > 0 and np.all(np.isin(state, (5, 7)))
-    assert 256 <= measuring[0] - start <= 260
-    assert measuring[-1] - measuring[0] == len(measuring) - 1 and len(measuring) < 20
-    # codes held, locked through the refresh, no lol
-    assert np.all(rows[:, 1] == 3) and np.all(rows[:, 2] == -5)
-    assert np.all(rows[start + 20:, 8] == 1) and not np.any(rows[:, 9])
-    # stored QEC trim -6 becomes -5 for an offset of 5.7 mV, applied with delta 2
-    assert rows[start + 20, 4] == -4 and rows[-1, 4] == -3

@@ -1,0 +1,148 @@
+"""Runs of the real-number model around the logic in Icarus."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OFFSET_NAMES = ("dcc_cmp", "qec_cmp", "dcc_det", "qec_det")
+PRESET_CODES = ("dcc_code", "qec_code", "dcc_trim", "qec_trim")
+PRESET_NAMES = PRESET_CODES + ("dcc_det_mv", "qec_det_mv")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def sources(top_files=()):
+    """Model, logic and wrapper sources in compile order (the parameter package first)."""
+    model = ROOT / "model"
+    files = [model / "params.sv"] + sorted(p for p in model.glob("*.sv") if p.name != "params.sv")
+    files += [ROOT / "benches" / "loop_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    return [str(p) for p in files] + [str(p) for p in top_files]
+
+
+def compile_model(folder, top="quadclk_model", top_files=(), name="model.vvp"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", name] + sources(top_files),
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / name).exists():
+        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return folder / name
+
+
+def run_vvp(folder, plusargs, name="model.vvp", timeout=600):
+    """Run a compiled image in folder; return its output. $fatal or a crash raises ModelError."""
+    folder = Path(folder)
+    if not (folder / name).exists():
+        raise ModelError(f"no compiled model {folder / name}")
+    command = ["vvp", "-n", name] + [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output or "parameter file error" in output:
+        tail = "\n".join(output.splitlines()[-12:])
+        raise ModelError(f"model run failed (exit {result.returncode}):\n{tail}")
+    return output
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (-?\d+)$", output, re.M)
+    if len(found) != 1:
+        raise ModelError(f"model output has {len(found)} lines '{name} = N'")
+    return int(found[0])
+
+
+def read_table(path):
+    """A log with a header row of names: list of dicts, one a row, values as floats."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"no log {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ModelError(f"{path}: no rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ModelError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append({n: float(v) for n, v in zip(names, fields)})
+        except ValueError:
+            raise ModelError(f"{path}:{number}: non-numeric field") from None
+    return rows
+
+
+def run_plusargs(params, fin_hz, duty, offsets_mv, seed):
+    unknown = set(offsets_mv) - set(OFFSET_NAMES)
+    if unknown:
+        raise ModelError("unknown offsets: " + ", ".join(sorted(unknown)))
+    plusargs = {"params": Path(params).resolve(), "fin_hz": f"{fin_hz:.6e}",
+                "duty": f"{duty:.6f}", "seed": int(seed)}
+    for name in OFFSET_NAMES:
+        plusargs[f"{name}_mv"] = f"{float(offsets_mv.get(name, 0.0)):.4f}"
+    return plusargs
+
+
+def logs(folder):
+    """The wrapper's control log and the model's log, checked to share their rows."""
+    control = read_table(Path(folder) / "ctl_log.txt")
+    model = read_table(Path(folder) / "model_log.txt")
+    if len(control) != len(model):
+        raise ModelError(f"ctl_log.txt has {len(control)} rows, model_log.txt {len(model)}")
+    for row, (a, b) in enumerate(zip(control, model)):
+        if a["time_ps"] != b["time_ps"]:
+            raise ModelError(f"row {row}: ctl_log.txt at {a['time_ps']} ps, "
+                             f"model_log.txt at {b['time_ps']} ps")
+    return control, model
+
+
+def reset_run(folder, params, fin_hz, duty, offsets_mv, seed, max_cycles):
+    """From reset to lock, cal_fail or max_cycles control cycles.
+
+    Returns reset_cycles (the control cycle, counted from the first ctl_clk edge
+    after reset, in which locked rises, or None), cal_fail, lol, assert_failures
+    and rows.
+    """
+    folder = Path(folder)
+    (folder / "preset.txt").unlink(missing_ok=True)
+    plusargs = run_plusargs(params, fin_hz, duty, offsets_mv, seed)
+    plusargs.update(max_cycles=int(max_cycles), until_lock=1)
+    output = run_vvp(folder, plusargs)
+    control, _ = logs(folder)
+    locked = [k for k, row in enumerate(control) if row["locked"]]
+    return {
+        "reset_cycles": locked[0] if locked else None,
+        "cal_fail": any(row["cal_fail"] for row in control),
+        "lol": any(row["lol"] for row in control),
+        "assert_failures": figure(output, "assert_failures"),
+        "rows": len(control),
+    }
+
+
+def preset_run(folder, params, fin_hz, preset, cycles, duty=0.5, seed=1, offsets_mv=None):
+    """From the wrapper's preset in tracking, one row a control cycle.
+
+    preset holds dcc_code, qec_code, dcc_trim, qec_trim (as in preset.txt) and
+    the detectors' start voltages dcc_det_mv and qec_det_mv (avp - avn).
+    Rows are (cycle, dcc_code, qec_code, iq_error_ps); row k is row k of ctl_log.txt.
+    """
+    folder = Path(folder)
+    unknown = set(preset) - set(PRESET_NAMES)
+    if unknown:
+        raise ModelError("unknown preset names: " + ", ".join(sorted(unknown)))
+    (folder / "preset.txt").write_text(
+        "".join(f"{name} {int(preset.get(name, 0))}\n" for name in PRESET_CODES))
+    plusargs = run_plusargs(params, fin_hz, duty, offsets_mv or {}, seed)
+    plusargs.update(max_cycles=int(cycles), until_lock=0,
+                    dcc_det_start_mv=f"{float(preset.get('dcc_det_mv', 0.0)):.4f}",
+                    qec_det_start_mv=f"{float(preset.get('qec_det_mv', 0.0)):.4f}")
+    output = run_vvp(folder, plusargs)
+    if "loop_cosim: preset" not in output:
+        raise ModelError("the wrapper did not take the preset")
+    failures = figure(output, "assert_failures")
+    if failures:
+        raise ModelError(f"{failures} assertion failures in the preset run")
+    control, model = logs(folder)
+    return [(k, int(a["dcc_code"]), int(a["qec_code"]), b["iq_error_ps"])
+            for k, (a, b) in enumerate(zip(control, model))]

@@ -1,0 +1,296 @@
+"""Tests of the block measurement functions against signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+NS = 1e-9
+PERIOD = 156.25 * PS
+
+
+def square(delay, high=PERIOD / 2, cycles=8, edge=12 * PS, step=0.25 * PS):
+    """Trapezoid clock 0 to 0.7 V rising at delay + k * PERIOD."""
+    t = np.arange(0, cycles * PERIOD, step)
+    phase = np.mod(t - delay, PERIOD)
+    rising = np.clip((phase + edge / 2) / edge, 0, 1)
+    falling = np.clip((phase - high + edge / 2) / edge, 0, 1)
+    wrapped = np.clip((phase - PERIOD + edge / 2) / edge, 0, 1)
+    return t, 0.7 * (rising - falling + wrapped)
+
+
+def edges(delay, direction, **kwargs):
+    return measure.crossings(*square(delay, **kwargs), 0.35, direction)
+
+
+# edge shifts
+
+def test_edge_delay_reads_each_edge_of_a_stretched_clock():
+    ref_rise, ref_fall = edges(20 * PS, "rise"), edges(20 * PS, "fall")
+    out_rise = edges(57 * PS, "rise", high=PERIOD / 2 + 3 * PS)
+    out_fall = edges(57 * PS, "fall", high=PERIOD / 2 + 3 * PS)
+    window = (2 * PERIOD, 3 * PERIOD)
+    assert blocks.edge_delay(ref_rise, out_rise, *window, PERIOD) == pytest.approx(37 * PS, abs=0.01 * PS)
+    assert blocks.edge_delay(ref_fall, out_fall, *window, PERIOD) == pytest.approx(40 * PS, abs=0.01 * PS)
+
+    # swapped roles read the wrong way round and land far from 37 ps
+    swapped = blocks.edge_delay(out_rise, ref_rise, *window, PERIOD)
+    assert swapped == pytest.approx(PERIOD - 37 * PS, abs=0.01 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay(out_rise, ref_rise, *window, PERIOD / 2)
+
+
+def test_edge_delay_fails_on_missing_or_garbled_edges():
+    ref, out = edges(20 * PS, "rise"), edges(57 * PS, "rise")
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay(ref, out, 2 * PERIOD, 4 * PERIOD, PERIOD)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay(ref, out[:2], 6 * PERIOD, 7 * PERIOD, PERIOD)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay(ref, np.where(out > 3 * PERIOD, np.nan, out), 2 * PERIOD, 3 * PERIOD, PERIOD)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delay(ref[::-1], out, 2 * PERIOD, 3 * PERIOD, PERIOD)
+
+
+def test_code_table_against_code_zero():
+    delays = (40 + 0.25 * np.arange(64) + 0.01 * np.sin(np.arange(64))) * PS
+    table = blocks.code_table(delays, "test")
+    assert table[0] == 0
+    assert table[63] == pytest.approx(0.25 * 63 + 0.01 * np.sin(63), abs=1e-9)
+    assert table[1] == pytest.approx(0.25 + 0.01 * np.sin(1), abs=1e-9)
+
+
+def test_code_table_fails_where_a_step_goes_back():
+    delays = (40 + 0.25 * np.arange(64)) * PS
+    for bad in (32, 63):
+        wrong = delays.copy()
+        wrong[bad] = wrong[bad - 1] - 0.1 * PS
+        with pytest.raises(blocks.BlockError, match=f"code {bad - 1} to {bad}"):
+            blocks.code_table(wrong, "test")
+    with pytest.raises(blocks.BlockError):
+        blocks.code_table(delays[::-1], "test")
+    with pytest.raises(blocks.BlockError):
+        blocks.code_table(delays[:63], "test")
+    with pytest.raises(blocks.BlockError):
+        blocks.code_table(np.where(np.arange(64) == 5, np.nan, delays), "test")
+
+
+def test_launch_delay_follows_the_flop_past_a_clock_period():
+    clock = np.arange(1, 12) * PERIOD
+    flop = clock[::2] + 0.3 * PERIOD
+    out = flop + 0.9 * PERIOD
+    delays = blocks.launch_delays(clock, flop, out, 2 * PERIOD, 8 * PERIOD, PERIOD)
+    assert delays == pytest.approx(np.full(3, 1.2 * PERIOD))
+
+    # reading the last clock before the output would give 0.2 periods
+    near = blocks.launch_delays(clock, flop, flop + 20 * PS, 2 * PERIOD, 8 * PERIOD, PERIOD)
+    assert near == pytest.approx(np.full(3, 0.3 * PERIOD + 20 * PS))
+
+
+def test_launch_delay_fails_without_a_flop_edge():
+    clock = np.arange(1, 12) * PERIOD
+    flop = clock[::2] + 0.3 * PERIOD
+    out = flop + 0.2 * PERIOD
+    with pytest.raises(blocks.BlockError):
+        blocks.launch_delays(clock, flop[:1], out, 2 * PERIOD, 8 * PERIOD, PERIOD)
+    with pytest.raises(blocks.BlockError):
+        blocks.launch_delays(clock, flop, out, 20 * PERIOD, 30 * PERIOD, PERIOD)
+
+
+def test_nearest_skew_sign_in_both_orders():
+    assert blocks.nearest_skew(100 * PS, [40 * PS, 101.5 * PS, 190 * PS], 20 * PS) == pytest.approx(1.5 * PS)
+    assert blocks.nearest_skew(100 * PS, [40 * PS, 98.5 * PS, 190 * PS], 20 * PS) == pytest.approx(-1.5 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_skew(100 * PS, [40 * PS, 190 * PS], 20 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_skew(100 * PS, [], 20 * PS)
+
+
+# averages and ripple
+
+def pulse_train(amplitude, duty=0.25, offset=0.1, cycles=6, step=0.1 * PS):
+    t = np.arange(0, cycles * PERIOD + step / 2, step)
+    high = np.mod(t, PERIOD) < duty * PERIOD
+    return t, offset + amplitude * high
+
+
+def test_period_means_of_a_pulse_train():
+    t, v = pulse_train(2.0)
+    middles, means = blocks.period_means(t, v, PERIOD, PERIOD, 4)
+    assert middles == pytest.approx((np.arange(4) + 1.5) * PERIOD)
+    assert means == pytest.approx(np.full(4, 0.6), abs=2e-3)
+
+    ramp = 3.0 * t / t[-1]
+    _, ramp_means = blocks.period_means(t, ramp, 0.0, PERIOD, 6)
+    assert ramp_means == pytest.approx(3.0 * (np.arange(6) + 0.5) * PERIOD / t[-1], rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.period_means(t, v, 4 * PERIOD, PERIOD, 4)
+
+
+def test_sampled_ripple_takes_the_larger_side_with_its_sign():
+    t, v = pulse_train(2.0)
+    assert blocks.sampled_ripple(t, v, PERIOD, PERIOD, 4) == pytest.approx(1.5, abs=5e-3)
+    t, v = pulse_train(-2.0)
+    assert blocks.sampled_ripple(t, v, PERIOD, PERIOD, 4) == pytest.approx(-1.5, abs=5e-3)
+    t, v = pulse_train(2.0, duty=0.75)
+    assert blocks.sampled_ripple(t, v, PERIOD, PERIOD, 4) == pytest.approx(-1.5, abs=5e-3)
+
+
+def test_sampled_ripple_fails_on_garbled_samples():
+    t, v = pulse_train(2.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampled_ripple(t, np.where(t > 2 * PERIOD, np.nan, v), PERIOD, PERIOD, 4)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampled_ripple(t[::-1], v, PERIOD, PERIOD, 4)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampled_ripple(t, v, PERIOD, 5 * PERIOD, 4)
+
+
+# settling
+
+def test_time_constant_of_a_rise_and_a_fall():
+    t = np.linspace(0, 6 * NS, 40)
+    for amplitude in (2.0, -2.0):
+        tau, final, found = blocks.fit_settling(t, 3.0 + amplitude * np.exp(-t / (1.5 * NS)))
+        assert tau == pytest.approx(1.5 * NS, rel=1e-3)
+        assert final == pytest.approx(3.0, abs=1e-6)
+        assert found == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_fixed_time_constant_extrapolates_the_final_value():
+    t = np.linspace(2 * NS, 4 * NS, 12)
+    v = 0.02 - 0.05 * np.exp(-t / (1.5 * NS))
+    tau, final, _ = blocks.fit_settling(t, v, 1.5 * NS)
+    assert tau == 1.5 * NS
+    assert final == pytest.approx(0.02, abs=1e-9)
+    assert v[-1] < 0.02 - 1e-3
+
+
+def test_time_constant_fails_without_settling():
+    t = np.linspace(0, 6 * NS, 40)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_settling(t, np.full(t.size, 0.3))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_settling(t, np.sin(t / NS * 7))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_settling(t[:3], np.exp(-t[:3] / NS))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_settling(t, np.where(t > NS, np.nan, np.exp(-t / NS)))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_settling(t, np.exp(-t / NS), -1.0)
+
+
+# mismatch
+
+def test_pelgrom_sigma_scales_with_area():
+    assert blocks.pelgrom_sigma(3, 20e-9) == pytest.approx(0.015)
+    assert blocks.pelgrom_sigma(12, 20e-9) == pytest.approx(0.0075)
+    assert blocks.pelgrom_sigma(1, 120e-9) == pytest.approx(0.015 * np.sqrt(0.5))
+    with pytest.raises(blocks.BlockError):
+        blocks.pelgrom_sigma(0, 20e-9)
+
+
+def test_spice_numbers():
+    assert blocks.spice_number("20n") == pytest.approx(20e-9)
+    assert blocks.spice_number("1.5k") == pytest.approx(1500)
+    assert blocks.spice_number("3meg") == pytest.approx(3e6)
+    assert blocks.spice_number("120") == 120
+    with pytest.raises(blocks.BlockError):
+        blocks.spice_number("twenty")
+
+
+def test_mismatch_copy_draws_one_value_a_device():
+    text = (CASES / "blocks_cell.sp").read_text()
+    name, copy = blocks.mismatch_copy(text, "pair", 3)
+    assert name == "pair_seed3"
+    lines = copy.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "pair_seed3"]
+    assert lines[-1] == ".ends pair_seed3"
+    found = [float(line.split("delvtrand=")[1].split()[0]) for line in lines if "delvtrand=" in line]
+    rng = np.random.default_rng(3)
+    expected = [rng.standard_normal() * sigma for sigma in (0.015, 0.0075, 0.015 * np.sqrt(0.5))]
+    assert found == pytest.approx(expected, rel=1e-5)
+    assert "$ reference size" in lines[1] and lines[1].index("delvtrand") < lines[1].index("$")
+    assert "Cw_out out vss {cwire}" in lines
+
+    other = blocks.mismatch_copy(text, "pair", 4)[1]
+    assert other != copy.replace("seed3", "seed4")
+
+
+def test_mismatch_copy_fails_on_a_missing_cell_or_size():
+    text = (CASES / "blocks_cell.sp").read_text()
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_copy(text, "nokit_cell", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_copy(text, "nosize", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_copy(blocks.mismatch_copy(text, "other", 1)[1].replace("other_seed1", "other"), "other", 2)
+
+
+def test_offset_sigma_of_eight_seeds():
+    assert blocks.offset_sigma(np.arange(1, 9)) == pytest.approx(np.sqrt(6.0))
+    assert blocks.offset_sigma(10 + 2 * np.arange(1, 9)) == pytest.approx(2 * np.sqrt(6.0))
+    with pytest.raises(blocks.BlockError):
+        blocks.offset_sigma(np.arange(1, 8))
+    with pytest.raises(blocks.BlockError):
+        blocks.offset_sigma([1, 2, 3, np.nan, 5, 6, 7, 8])
+
+
+# stimulus and parameter file
+
+def test_code_bits_are_active_low_and_weighted():
+    changes = [(0.0, 0), (1 * NS, 5), (2 * NS, 4)]
+    assert blocks._code_pwl(0.7, changes, 0) == "pwl(0.000000e+00 0.7 1.000000e-09 0.7 1.015000e-09 0 " \
+                                                  "2.000000e-09 0 2.015000e-09 0.7)"
+    assert blocks._code_pwl(0.7, changes, 2) == "pwl(0.000000e+00 0.7 1.000000e-09 0.7 1.015000e-09 0)"
+    assert blocks._code_pwl(0.7, changes, 1) == "pwl(0.000000e+00 0.7)"
+    assert blocks._code_pwl(0.7, [(0.0, 32)], 5) == "0"
+    assert blocks._trim_levels(-1) == [1] * 7
+    assert blocks._trim_levels(5) == [0, 0, 0, 0, 1, 0, 1]
+    with pytest.raises(blocks.BlockError):
+        blocks._trim_levels(64)
+
+
+def contract_values():
+    values = {name: np.arange(count, dtype=float) + 0.5 for name, count in blocks.CONTRACT}
+    values["corner"] = "tt"
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model_params.txt"
+    blocks.write_params(path, contract_values(), {"cmp_noise_mv": ["estimate from the pair"]})
+    lines = path.read_text().splitlines()
+    entries = [line.split() for line in lines if not line.startswith("#")]
+    assert [words[0] for words in entries] == [name for name, _ in blocks.CONTRACT]
+    for words, (name, count) in zip(entries, blocks.CONTRACT):
+        assert len(words) == count + 1
+    assert entries[0] == ["corner", "tt"]
+    noise = [number for number, line in enumerate(lines) if line.startswith("cmp_noise_mv")][0]
+    assert lines[noise - 1] == "# estimate from the pair"
+
+
+def test_parameter_file_fails_on_a_bad_entry(tmp_path):
+    path = tmp_path / "model_params.txt"
+    missing = contract_values()
+    del missing["cmp_noise_mv"]
+    short = contract_values()
+    short["dcc_rise_ps"] = short["dcc_rise_ps"][:63]
+    garbled = contract_values()
+    garbled["qec_det_gain"] = np.nan
+    extra = contract_values()
+    extra["qec_det_zero_ps"] = 1.0
+    corner = contract_values()
+    corner["corner"] = "tt hot"
+    for values in (missing, short, garbled, extra, corner):
+        with pytest.raises(blocks.BlockError):
+            blocks.write_params(path, values, {})
