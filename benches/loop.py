@@ -32,7 +32,7 @@ CLOCK_EDGE = 12e-12
 SOURCE_OHMS = 100.0
 LOAD = 20e-15
 BIT_EDGE = 15e-12
-OPEN_LOOP_NS = 10.0
+OPEN_LOOP_NS = 18.0
 
 CELLS = ["ibuf", "dcc_cell", "split", "div2", "rflop", "qec_cell", "obuf",
          "dcc_det", "qec_det", "sacomp", "tspc_div2", "bitdrv"]
@@ -316,8 +316,11 @@ def deck_head(env, title, detector_levels=None):
     return lines
 
 
-def open_loop_deck(env, dcc_code, qec_code, stop_ns):
-    """Path with fixed codes and idle comparators, for the lock point and the trims."""
+def open_loop_deck(env, dcc_code, qec_code, stop_ns, detector_levels=None):
+    """Path with fixed codes and idle comparators, for the lock point and the trims.
+
+    Each exchange state lasts half the run, so the detectors settle for about six
+    time constants before they are read, as they do before a decision in the loop."""
     vdd = env["vdd"]
     rise, fall = sign_magnitude_loads(dcc_code)
     qi, qq = sign_magnitude_loads(qec_code)
@@ -328,7 +331,7 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns):
         levels[f"dt{b}"] = 0
         levels[f"qt{b}"] = 0
     nodes = boundary_nodes()
-    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}")
+    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}", detector_levels)
     for name, level in levels.items():
         node = nodes[name]
         if node != name:
@@ -352,10 +355,10 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-def open_loop(folder, env, dcc_code, qec_code):
+def open_loop(folder, env, dcc_code, qec_code, detector_levels=None):
     """Detector levels (mV) in both exchange states and edge errors (ps) at fixed codes."""
-    body, cpu = run_ngspice(folder, f"open_{dcc_code}_{qec_code}.sp",
-                            open_loop_deck(env, dcc_code, qec_code, OPEN_LOOP_NS), "open_loop_done")
+    deck = open_loop_deck(env, dcc_code, qec_code, OPEN_LOOP_NS, detector_levels)
+    body, cpu = run_ngspice(folder, f"open_{dcc_code}_{qec_code}.sp", deck, "open_loop_done")
     values = meas_values(body)
     levels = {}
     for det in ("dcc", "qec"):
@@ -390,6 +393,13 @@ def open_loop(folder, env, dcc_code, qec_code):
         "iq_ps": measure.iq_spacing_error(i_rise, q_rise, period_out, window),
         "cpu": cpu,
     }
+
+
+def direct_levels(run):
+    """Detector output levels (V) of an open-loop run in the direct state, to start a deck."""
+    levels = run["levels"]
+    return {f"{det}_av{side}": levels[f"{det}_{side}_direct"] / 1e3
+            for det in ("dcc", "qec") for side in ("p", "n")}
 
 
 def code_slopes(params):
@@ -486,8 +496,10 @@ def run_model(env):
     model_run.compile_model(folder)
     worst = 0
     failures = 0
+    # Delays do not depend on the rate, and the model scales the detectors' gain with
+    # it, so one measurement at 6.4 GHz serves both rates.
+    path, params = measure_blocks(env, FIN)
     for fin in RATES:
-        path, params = measure_blocks(env, fin)
         for seed in SEEDS:
             rng = np.random.default_rng(seed)
             offsets = {
@@ -502,7 +514,7 @@ def run_model(env):
                 cycles = result["reset_cycles"]
                 bad = result["cal_fail"] or result["lol"] or result["assert_failures"] or cycles is None
                 print(f"case {name}: reset_cycles {cycles}, cal_fail {int(result['cal_fail'])}, "
-                      f"lol {int(result['lol'])}, assertion failures {result['assertions']}, "
+                      f"lol {int(result['lol'])}, assertion failures {result['assert_failures']}, "
                       + ", ".join(f"{k} {v:+.2f} mV" for k, v in offsets.items()))
                 if bad:
                     failures += 1
@@ -527,11 +539,11 @@ def run_loop(env):
     first = open_loop(folder, env, 0, 0)
     estimate = lock_point(first, slopes, 0, 0)
     near = (int(round(estimate[0])), int(round(estimate[1])))
-    second = open_loop(folder, env, *near)
+    second = open_loop(folder, env, *near, detector_levels=direct_levels(first))
     lock = lock_point(second, slopes, *near)
     print(f"open_loop_high_time_error_ps = {first['high_ps']:.3f}")
     print(f"open_loop_iq_error_ps = {first['iq_ps']:.3f}")
-    print(f"qec_det_offset_mv = {second['qec_offset_mv']:.3f}")
+    print(f"open_loop_qec_offset_mv = {second['qec_offset_mv']:.3f}")
     for name, value in slopes.items():
         print(f"slope_{name}_mv_per_code = {value:.4f}")
     print(f"dcc_lock_estimate = {lock[0]:.2f}")
@@ -555,8 +567,7 @@ def run_loop(env):
     qec_start = int(round(lock[1])) + PRESET_OFFSET
     preset = {"dcc_code": dcc_start, "qec_code": qec_start, "dcc_trim": dcc_trim, "qec_trim": qec_trim}
     (folder / "preset.txt").write_text("".join(f"{k} {v}\n" for k, v in preset.items()))
-    detector_levels = {"dcc_avp": levels["dcc_p_direct"] / 1e3, "dcc_avn": levels["dcc_n_direct"] / 1e3,
-                       "qec_avp": levels["qec_p_direct"] / 1e3, "qec_avn": levels["qec_n_direct"] / 1e3}
+    detector_levels = direct_levels(second)
 
     # whole loop, ended by the wrapper once the codes have held
     control = DIVIDE / FIN
@@ -594,8 +605,6 @@ def run_loop(env):
     if not env.get("behavioural"):
         power = measure.power_mw(t, waves["i(vdd)"], vdd, window)
 
-    write_lock_data(folder, log, rises, period_out)
-
     # the model from the same preset, cycle by cycle
     import model_run
     model_folder = folder / "model"
@@ -606,6 +615,7 @@ def run_loop(env):
     model_rows = model_run.preset_run(model_folder, params_path, FIN, model_preset, len(log["dcc_code"]))
     transistor_rows = lock_rows(log, rises, period_out)
     agreement = measure.model_error_pct(transistor_rows, model_rows, HOLD_CYCLES)
+    write_lock_data(folder, transistor_rows, model_rows)
 
     print(f"settle_cycles = {settle}")
     print(f"spacing_error_ps = {spacing:.3f}")
@@ -630,11 +640,12 @@ def lock_rows(log, rises, period_out):
     return np.array(rows, dtype=float)
 
 
-def write_lock_data(folder, log, rises, period_out):
-    """I-to-Q spacing error per control cycle, beside the codes, for the lock plot."""
-    rows = ["cycle dcc_code qec_code iq_error_ps"]
-    for cycle, dcc, qec, error in lock_rows(log, rises, period_out):
-        rows.append(f"{int(cycle)} {int(dcc)} {int(qec)} {error:.4f}")
+def write_lock_data(folder, transistor_rows, model_rows):
+    """Codes and I-to-Q spacing error per control cycle of both runs, for the lock plot."""
+    rows = ["cycle dcc_code qec_code iq_error_ps model_dcc_code model_qec_code model_iq_error_ps"]
+    for (cycle, dcc, qec, error), (_, model_dcc, model_qec, model_error) in zip(transistor_rows, model_rows):
+        rows.append(f"{int(cycle)} {int(dcc)} {int(qec)} {error:.4f} "
+                    f"{int(model_dcc)} {int(model_qec)} {model_error:.4f}")
     (folder / "lock_data.txt").write_text("\n".join(rows) + "\n")
 
 

@@ -17,32 +17,35 @@ Np4 q chopb x2 vdd pmos_lvt nfin=3 l=20n $ 1.3k with its pair
 
 * i complement
 * Half the I edges reach the gates through this inverter and every Q edge
-* through a pass gate. The inverter is sized so its delay is twice the pass
-* gate's, which leaves the I and Q paths equal on average.
-Npi ib i vdd vdd pmos_lvt nfin=3 l=20n $ delay twice the pass gate
-Nni ib i vss vss nmos_lvt nfin=3 l=20n $ delay twice the pass gate
+* through a pass gate. The two paths are balanced by the gate devices that
+* load them, not by the inverter alone, so check the static term of
+* measure_qec_det at every corner after any change here or in the gates.
+Npi ib i vdd vdd pmos_lvt nfin=3 l=20n $ ib delay with the 4p/5n ib gates
+Nni ib i vss vss nmos_lvt nfin=3 l=20n $ ib delay with the 4p/5n ib gates
 
 * gate A, sa = not(i x1 + ib x2), XOR(i, q) while chop is low
 * Stack order puts one I input and one Q input near the output in each
-* network, so rise and fall see the two paths alike.
-Nna1 sa i ma1 vss nmos_lvt nfin=3 l=20n $ drives the first section
-Nna2 ma1 x1 vss vss nmos_lvt nfin=3 l=20n $ drives the first section
-Nna3 sa x2 ma2 vss nmos_lvt nfin=3 l=20n $ drives the first section
-Nna4 ma2 ib vss vss nmos_lvt nfin=3 l=20n $ drives the first section
-Npa1 ua ib vdd vdd pmos_lvt nfin=3 l=20n $ drives the first section
-Npa2 ua x2 vdd vdd pmos_lvt nfin=3 l=20n $ drives the first section
-Npa3 sa i ua vdd pmos_lvt nfin=3 l=20n $ drives the first section
-Npa4 sa x1 ua vdd pmos_lvt nfin=3 l=20n $ drives the first section
+* network, so rise and fall see the two paths alike. The 1-fin NMOS on x1 and
+* x2 holds the static term flat from ss_hot to ff_cold, and the wide i and ib
+* devices win back the stack resistance it adds to the first section.
+Nna1 sa i ma1 vss nmos_lvt nfin=6 l=20n $ i edge, low stack resistance beside the 1-fin x
+Nna2 ma1 x1 vss vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nna3 sa x2 ma2 vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nna4 ma2 ib vss vss nmos_lvt nfin=5 l=20n $ loads ib to match Q, shortens the settling
+Npa1 ua ib vdd vdd pmos_lvt nfin=4 l=20n $ loads ib to match Q, shortens the settling
+Npa2 ua x2 vdd vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
+Npa3 sa i ua vdd pmos_lvt nfin=4 l=20n $ i edge, trims the static term
+Npa4 sa x1 ua vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
 
 * gate B, sb = not(i x2 + ib x1), XOR(i, qb) while chop is low
-Nnb1 sb i mb1 vss nmos_lvt nfin=3 l=20n $ drives the first section
-Nnb2 mb1 x2 vss vss nmos_lvt nfin=3 l=20n $ drives the first section
-Nnb3 sb x1 mb2 vss nmos_lvt nfin=3 l=20n $ drives the first section
-Nnb4 mb2 ib vss vss nmos_lvt nfin=3 l=20n $ drives the first section
-Npb1 ub ib vdd vdd pmos_lvt nfin=3 l=20n $ drives the first section
-Npb2 ub x1 vdd vdd pmos_lvt nfin=3 l=20n $ drives the first section
-Npb3 sb i ub vdd pmos_lvt nfin=3 l=20n $ drives the first section
-Npb4 sb x2 ub vdd pmos_lvt nfin=3 l=20n $ drives the first section
+Nnb1 sb i mb1 vss nmos_lvt nfin=6 l=20n $ i edge, low stack resistance beside the 1-fin x
+Nnb2 mb1 x2 vss vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nnb3 sb x1 mb2 vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nnb4 mb2 ib vss vss nmos_lvt nfin=5 l=20n $ loads ib to match Q, shortens the settling
+Npb1 ub ib vdd vdd pmos_lvt nfin=4 l=20n $ loads ib to match Q, shortens the settling
+Npb2 ub x1 vdd vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
+Npb3 sb i ub vdd pmos_lvt nfin=4 l=20n $ i edge, trims the static term
+Npb4 sb x2 ub vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
 
 * three RC sections a side, impedance rising along the ladder
 * The first resistor is several times the gate's stacked on-resistance, so the

@@ -47,20 +47,29 @@ def read_lock_data(path):
     cycles = table["cycle"]
     if np.any(cycles != np.round(cycles)) or np.any(np.diff(cycles) <= 0):
         raise ValueError(f"{path}: cycle numbers must be whole and increasing")
-    return cycles, table["dcc_code"], table["qec_code"], table["iq_error_ps"]
+    model = None
+    if all(f"model_{name}" in table for name in ("dcc_code", "qec_code", "iq_error_ps")):
+        model = (table["model_dcc_code"], table["model_qec_code"], table["model_iq_error_ps"])
+    return cycles, table["dcc_code"], table["qec_code"], table["iq_error_ps"], model
 
 
-def plot(cycles, dcc_code, qec_code, errors, out, title):
+def plot(cycles, dcc_code, qec_code, errors, model, out, title):
     figure, (codes, spacing) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100)
 
-    codes.step(cycles, dcc_code, where="post", label="DCC code")
-    codes.step(cycles, qec_code, where="post", label="QEC code")
+    codes.step(cycles, dcc_code, where="post", label="DCC code", color="tab:blue")
+    codes.step(cycles, qec_code, where="post", label="QEC code", color="tab:orange")
+    if model is not None:
+        codes.step(cycles, model[0], where="post", linestyle="--", color="tab:blue", label="DCC, model")
+        codes.step(cycles, model[1], where="post", linestyle="--", color="tab:orange", label="QEC, model")
     codes.set_ylabel("code")
     codes.legend(loc="best", fontsize="small")
     codes.grid(alpha=0.3)
     codes.set_title(title)
 
-    spacing.plot(cycles, errors, marker=".", color="tab:green")
+    spacing.plot(cycles, errors, marker=".", color="tab:green", label="transistors")
+    if model is not None:
+        spacing.plot(cycles, model[2], marker=".", linestyle="--", color="tab:red", label="model")
+        spacing.legend(loc="best", fontsize="small")
     spacing.axhline(0, color="grey", linewidth=0.8)
     spacing.set_xlabel("control cycle")
     spacing.set_ylabel("I-to-Q error (ps)")
@@ -86,7 +95,7 @@ def main():
     if args.wrdata:
         log = measure.read_ctl_log(args.data, columns=("time_ps", "dcc_code", "qec_code"))
         errors = spacing_from_wrdata(args.wrdata, log, args.i_name, args.q_name)
-        series = (np.arange(errors.size), log["dcc_code"], log["qec_code"], errors)
+        series = (np.arange(errors.size), log["dcc_code"], log["qec_code"], errors, None)
     else:
         series = read_lock_data(args.data)
     plot(*series, args.output, args.title)

@@ -20,6 +20,10 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Switched loads need stiff bit drivers.** Each bit line supplies its loads' charge at every clock edge. With 3 kOhm on every bit the dcc_cell's 31 to 32 step went to -34 LSB, and with 1 kOhm to -8 LSB. Drivers whose conductance follows the bit weight (8 kOhm / 2^k) keep the step error at 0.08 LSB. The bit drivers of DR-6, retimed beside each cell, must be sized that way. The block benches and the loop run drive the bits from the logic boundary with 15 to 20 ps edges and no output resistance, so they do not show this yet.
 
+**Every phase's high time sat 0.8 to 1.1 ps above half its period.** Each phase rises and falls on the same ckt or ckc edge one input period apart, so its high-time error is the difference between the rising and the falling delay of the rflop, qec_cell and obuf path. On the old sizes `benches/high_time.sp` split it by stage (6.4 GHz, tt / ss_hot / ff_cold): rflop +0.36 / +0.85 / -0.03 ps, qec_cell at the codes that correct 15 ps -0.13 / -0.18 / -0.09 ps, obuf +0.70 / +0.89 / +0.53 ps. The rflop's slave rises only after the local `ck_bar`, one inverter late, and falls straight off `ck`, and that lag grows at ss_hot. The qec_cell's `out` loads engage late in a falling edge, at vdd less the PMOS threshold, which moves with the corner. Resizing any one stage left 0.7 to 1.1 ps of spread between ss_hot and ff_cold, so we balanced all three: a strong second-inverter pull-down in qec_cell (18 fins) cuts its corner spread from 0.73 to about 0.1 ps, a long output PMOS in rflop (l = 32 nm) slows q's rise most at ss_hot and cancels the flop's drift, and a 12-fin first-stage NMOS in obuf takes up the early fall that the N-heavy qec_cell now gives. The worst high-time error on `benches/high_time.sp` (no mismatch, codes 0 and +-15 ps, 4.8 and 6.4 GHz) is now 0.22 ps at tt, 0.15 ps at ss_hot and 0.21 ps at ff_cold. The rflop's result moves about 0.13 ps per nm of that PMOS length at tt.
+
+**Bit drivers sized by weight keep the step, but an update on an edge still moves it.** `cells/bitdrv.sp` gives each code bit one inverter with one PMOS fin per load unit and an NMOS half that size, which holds every step within 0.09 LSB of an ideal driver at all three corners (`benches/bit_step.sp`). An update that lands while a cell's loaded node is switching still moves that edge by 1.5 to 2.9 LSB with no bit skew, and by 21 to 27 LSB at a carry with the +-25 ps of skew that bits have as they leave the logic. A bit line caught between the rails engages its MOS-capacitor loads over part of the swing only, and its swing couples through the loads into the loaded node. The driver ratio only tunes this: NMOS equal to the PMOS gave 4.3 / 6.6 LSB, a quarter 3.7 / 4.9 LSB and the half we kept 2.3 / 1.1 LSB (dcc / qec, tt, exploratory runs). Excursions above 1 LSB come only from updates between about 25 ps before and 15 ps after the rising input edge. The cure is the retiming of DR-6 into the cells' quiet phase. A dynamic flop beside each bit adds 8 devices a bit (about 543 in the whole deck) and a static one about 16 (about 735), against the deck's budget of 360, so it is not built and the item stays open. Timing the update inside the logic costs no transistors, with the rise-cell and I bits updated away from the rising input edge and the fall-cell and Q bits half a period later. Note also that the weight sets each driver's input gate, so the logic's bit-5 outputs see 48 fins and need about x4 output cells on bits 3 to 5.
+
 ## Detectors and comparators
 
 **A MOS-capacitor trim on the StrongARM's integrating nodes was not monotonic.** During integration the capacitor current bounced the lines that drive the capacitors, so trim -1 tripped at -6.8 mV. The offset follows the ratio of the two node capacitances, so a scheme whose total capacitance changes at a carry steps the wrong way there (15 to 16 moved the trip by 10 mV). The trim is now a 4-fin auxiliary pair on its own tail, whose gates take an offset-binary R-2R level against a fixed reference, so nothing switches on the integrating nodes.
@@ -33,6 +37,14 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 **The first dcc_det ran in current mode.** Its first resistor (1.7 kOhm) was below the inverter's on-resistance, so the gain was 14 instead of 9.5 mV/ps and 37 % of a step was left at ss_hot. A first resistor of about three times the on-resistance fixed it.
 
 **Ripple and settling in qec_det cannot both be met.** Even three ideal isolated RC poles leave 17 % of a chop reversal at the decision when the sampled ripple is 0.3 mV. The ladder is sized for the 20 % settling. In the detector bench runs of the last sizing tried during design (not yet committed), that left 0.65 mV of sampled ripple at ff_cold and 4.8 GHz (about 0.07 ps) against the 0.3 mV budget. This stays open.
+
+**The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We gave the input pair 28 fins at 80 nm, the regeneration NMOS 10 fins at 100 nm and the PMOS 60 nm, made the trim pair long (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and put 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. The offset is now 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), the decision takes 138 to 188 ps, and the model from reset converges in every case. The price is the trim range. The step depends on the source behind the comparator's inputs (0.24 mV from a stiff source, 0.63 mV behind the DCC detector and 1.03 mV behind the QEC detector at tt), so the range is only +-36 to +-39 mV behind the DCC detector and -51.5 mV behind the QEC detector at ss_hot, and the largest step is 1.68 mV at ff_cold. The kickback during a decision also grew, to a 10.3 mV differential peak with 118 mV of common-mode fall, of which 0.007 mV is left at the next decision. The larger input capacitance slows the detectors' last sections: the QEC detector's settling time constant went from 1.5 to 3.0 ns at tt and to 3.5 ns at ss_hot, where 25 % of a chop reversal is now left at the decision against the 20 % aim. Firing the comparators late in the control cycle instead of at its middle would give the detectors 8.75 ns instead of 5 ns; we tried it, and one case of bench `logic` (the slow QEC drift, a case whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in this design yet.
+
+**qec_det read zero about 0.3 ps from quadrature.** Besides the offset that the exchange cancels, the detector had a static term of 2.5 to 3.2 mV that changes sign with the exchange like the signal, so the loop locked there. In the tt whole-loop run the QEC settled 2 codes past the detector's open-loop zero, with 0.61 ps of I-to-Q residue (`signoff sim` of bench `loop`, schematic). The I path was effectively faster than the Q path. Resizing the I inverter or the pass gates moved ss_hot 1.2 to 1.4 times as much as tt and ff_cold 0.7 to 0.85 times, so nulling tt left the other corners 1 to 1.5 mV out. A 1-fin NMOS on each exchanged input with a 5-fin PMOS made the term flat over the corners, and wider I and Ib devices then zeroed it: +0.03, +0.05 and -0.03 mV at tt, ss_hot and ff_cold at 6.4 GHz (`measure_qec_det` of `benches/blocks.py`). Its fit is not reliable at 4.8 GHz, where it reads -0.86 mV at tt. The output common mode rose by 50 to 60 mV, to about 0.4 V. The model carries the term in `qec_det_ripple_mv`, beside the sampled ripple.
+
+**The open-loop lock estimate read the detector before it had settled.** The first lock estimate read each exchange state 4 to 5 ns after the ladders started at mid-rail, 14 mV from their level, and was about 1 mV off, which is two QEC codes. Each state now lasts 9 ns, and the second run starts the ladders at the first run's levels.
+
+**A decision kicks the detector by about 3 mV.** Its sign follows the outcome, and it decays with the ladder (about 1 % is left after 10 ns at ss_hot). The model does not include it.
 
 ## Divider and flops
 
@@ -62,7 +74,13 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **qec_det read a skew of its own.** With the first qec_det the loop settled about 2.3 ps away from quadrature (bring-up run `swap11`, 2.65 ps of I-to-Q residue). Half the I edges reach the XOR gates through the local I inverter and every Q edge through a pass gate, and the 1-fin inverter was much slower than twice the pass gate, so the detector saw Q early. The exchange does not cancel this, because it is a delay in the I path and not an offset. A 3-fin inverter and 3-fin gates brought the whole-loop residue at tt to 0.36 ps (bring-up run `full1`, 14 cycles).
 
-**The whole deck has no operating point at ff_cold.** In the CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. The dynamic nodes of the flops, the divider and the TSPC stages that the `.ic` lines do not reach float at DC when cold, as in the block benches. A 1 GOhm shunt on every node (`.option rshunt=1e9`) let the operating point of the same deck converge in a trial outside CI, and it moves a dynamic node by well under 1 mV in 100 ps. It goes into the loop decks with the corner work, and the corner stays open until then. The `.ic` lines for the last node of each detector ladder also name the node inside the detector, where ngspice wants the port's net at the top (`xdut.dcc_avp`), so those two nodes start from the operating point.
+**The whole deck had no operating point at ff_cold.** In the first CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. There were two causes. First, the deck's start values contradicted the state at time zero: `ck_in` starts low, so ckt is low, the divider's slave is open and drives d90 to not d180 and d270 to not d0, and the third TSPC stage's clock starts high, which leaves `p3b` and its precharge node floating. The old values (d90 = vdd, d270 = 0, and nothing on the third stage) fought that, and at tt they gave a spurious `clk_div8` edge within 5 ps. They now start at d90 = 0, d270 = vdd, `p3b` = 0 and precharge = vdd. Second, the compiled BSIM-CMG keeps 1 mOhm between each device's external and internal source and drain and puts no gmin on its junctions, so the switched MOS loads, with source and drain on the bit line and the well at vdd, leave pivots near 1000 S against fA of real conductance when cold. An inverter driving two such loads fails Newton alone at FF -40 C. No circuit change should fix this, because the loads must sit as in silicon, so the decks carry `.option rshunt=1e9`, which moves no output edge by more than 0.005 ps at tt. With both changes the open-loop deck finds its operating point at 9 code pairs at each of ff_cold, ss_hot, tt and ss at -40 C, where 5, 0, 0 and 9 of them failed before. The `.ic` lines for the detectors' last nodes now name the port nets at the top (`xdut.dcc_avp`), and the bench fails on ngspice's "IC on non-existent node" warning.
+
+## Model
+
+**DR-1 cases with comparator noise take one late step.** With 0.3 mV of noise, the QEC search can end 0.75 to 0.83 codes from its goal, inside the +-delta band, and noise then completes one pair at the band edge, so the code takes a single step after `locked` has risen. There is no limit cycle and `locked` holds. The DR-1 cases of bench `logic` run without noise as the review states the problem, and the `noise` case keeps noise on.
+
+**A preset test of the wrapper broke when `settled` was added.** The old preset testbench read fixed bit fields of the wrapper's output vector, so one more bit shifted them. Its check moved onto the model (`tests/test_model.py`), which reads the logic by name.
 
 ## Bring-up models
 
