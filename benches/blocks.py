@@ -51,7 +51,10 @@ CONTRACT = [
 ]
 
 PHASES = ("i", "q", "ib", "qb")
-FAST_OP = ".options gminsteps=0"
+# Gmin stepping fails on the switched MOS loads and costs half a short run, so the
+# decks go straight to source stepping. The compiled BSIM-CMG has no gmin on its
+# junctions, so the loads are nearly singular when cold without the 1 GOhm shunt.
+FAST_OP = ".options gminsteps=0 rshunt=1e9"
 
 SUPPORT = """\
 * bench stand-ins
