@@ -614,7 +614,7 @@ def run_loop(env):
                         qec_det_mv=(levels["qec_p_direct"] - levels["qec_n_direct"]))
     model_rows = model_run.preset_run(model_folder, params_path, FIN, model_preset, len(log["dcc_code"]))
     transistor_rows = lock_rows(log, rises, period_out)
-    agreement = measure.model_error_pct(transistor_rows, model_rows, HOLD_CYCLES)
+    agreement = measure.model_error_pct(transistor_rows, model_rows)
     write_lock_data(folder, transistor_rows, model_rows)
 
     print(f"settle_cycles = {settle}")

@@ -345,23 +345,22 @@ def _lock_rows(name, rows):
     return rows
 
 
-def model_error_pct(transistor, model, hold):
+def model_error_pct(transistor, model):
     """How far the model's settling of a skew step lies from the transistors', in %.
 
     Each row is (cycle, dcc_code, qec_code, iq_error_ps), one a control cycle, both
-    runs started from the same preset. Codes: the largest |dcc difference| +
-    |qec difference| in any cycle, over the codes that the transistor run moved from
-    its first row to its last. I-to-Q error: each run's error less its own mean over
-    its last `hold` rows, so that only the settling is compared; the largest
-    difference in any cycle, over the largest settling error of the transistor run.
-    A model with twice the code step doubles the settling error (100 %), and one
-    that steps a cycle late is a whole code out at every step (25 % or more from
-    two codes on each loop).
+    runs started from the same preset. Each run is taken against its own last row,
+    so that only the settling is compared and not a constant offset of the model. Codes: the sum over the cycles of
+    |dcc difference| + |qec difference| between the runs, over the same sum of the
+    transistor run's own distance from its final codes. I-to-Q error: the sum over
+    the cycles of the difference of the settling errors, over the sum of the
+    transistor run's. A model with twice the code step doubles the settling error
+    (100 %), half the step gives 50 %, and one that steps a cycle late on every step
+    of two codes on each loop gives 29 %, while a single decision that falls the
+    other way at the edge of a dead band moves one step by one cycle.
     """
     transistor = _lock_rows("transistor", transistor)
     model = _lock_rows("model", model)
-    if int(hold) != hold or not 1 <= hold < transistor.shape[0]:
-        raise ValueError(f"hold {hold!r} must leave at least one row before it")
     start = np.searchsorted(model[:, 0], transistor[0, 0])
     if start >= model.shape[0] or model[start, 0] != transistor[0, 0]:
         raise ValueError(f"the model has no cycle {int(transistor[0, 0])}")
@@ -369,18 +368,18 @@ def model_error_pct(transistor, model, hold):
     if model.shape[0] < transistor.shape[0]:
         raise ValueError("the model run is shorter than the transistor run")
 
-    moved = abs(transistor[0, 1] - transistor[-1, 1]) + abs(transistor[0, 2] - transistor[-1, 2])
-    if moved == 0:
+    distance = np.abs(transistor[:, 1] - transistor[-1, 1]) + np.abs(transistor[:, 2] - transistor[-1, 2])
+    if np.sum(distance) == 0:
         raise ValueError("the transistor run moved no code, so there is no step to compare")
     code_gap = np.abs(model[:, 1] - transistor[:, 1]) + np.abs(model[:, 2] - transistor[:, 2])
-    codes_pct = float(100 * np.max(code_gap) / moved)
+    codes_pct = float(100 * np.sum(code_gap) / np.sum(distance))
 
     def settling(rows):
-        return rows[:, 3] - np.mean(rows[-int(hold):, 3])
+        return rows[:, 3] - rows[-1, 3]
 
     reference = settling(transistor)
-    scale = np.max(np.abs(reference))
+    scale = np.sum(np.abs(reference))
     if scale == 0:
         raise ValueError("the transistor run's I-to-Q error never moved")
-    iq_pct = float(100 * np.max(np.abs(settling(model) - reference)) / scale)
+    iq_pct = float(100 * np.sum(np.abs(settling(model) - reference)) / scale)
     return Agreement(codes_pct, iq_pct, max(codes_pct, iq_pct))

@@ -224,49 +224,58 @@ def settling_run(step_ps=0.3, late=0, cycles=12):
 
 def test_model_error_zero_for_the_same_run():
     run = settling_run()
-    result = measure.model_error_pct(run, run, 3)
+    result = measure.model_error_pct(run, run)
     assert result == (0.0, 0.0, 0.0)
 
 
 def test_model_error_catches_step_size_and_latency():
     reference = settling_run()
-    double = measure.model_error_pct(reference, settling_run(step_ps=0.6), 3)
-    half = measure.model_error_pct(reference, settling_run(step_ps=0.15), 3)
-    late = measure.model_error_pct(reference, settling_run(late=1), 3)
+    double = measure.model_error_pct(reference, settling_run(step_ps=0.6))
+    half = measure.model_error_pct(reference, settling_run(step_ps=0.15))
+    late = measure.model_error_pct(reference, settling_run(late=1))
     assert double.iq_pct == pytest.approx(100) and double.codes_pct == 0
     assert half.iq_pct == pytest.approx(50)
-    assert late.codes_pct == pytest.approx(25) and late.iq_pct == pytest.approx(25)
+    # the run is 4, 4, 3, 2, 1 codes from its end in cycles 0 to 4: 14 code-cycles
+    assert late.codes_pct == pytest.approx(100 * 4 / 14) and late.iq_pct == pytest.approx(100 * 4 / 14)
     assert min(double.worst_pct, half.worst_pct, late.worst_pct) > 20
+
+
+def test_model_error_one_step_late_at_a_band_edge():
+    """A single decision that falls the other way moves one DCC step by one cycle."""
+    reference = settling_run()
+    model = reference.copy()
+    model[2, 1], model[2, 3] = 7, model[2, 3] + 0.3
+    result = measure.model_error_pct(reference, model)
+    assert result.codes_pct == pytest.approx(100 / 14)
+    assert result.iq_pct == pytest.approx(100 * 0.3 / (0.3 * 14))
 
 
 def test_model_error_ignores_a_constant_offset_and_is_not_symmetric_in_scale():
     reference = settling_run()
     shifted = reference.copy()
     shifted[:, 3] += 0.4
-    assert measure.model_error_pct(reference, shifted, 3).worst_pct == pytest.approx(0)
+    assert measure.model_error_pct(reference, shifted).worst_pct == pytest.approx(0)
     # scaled by the transistor run's own settling, so the order of the runs matters
-    forward = measure.model_error_pct(reference, settling_run(step_ps=0.6), 3).iq_pct
-    backward = measure.model_error_pct(settling_run(step_ps=0.6), reference, 3).iq_pct
+    forward = measure.model_error_pct(reference, settling_run(step_ps=0.6)).iq_pct
+    backward = measure.model_error_pct(settling_run(step_ps=0.6), reference).iq_pct
     assert forward == pytest.approx(100) and backward == pytest.approx(50)
 
 
 def test_model_error_aligns_cycles_and_rejects_bad_rows():
     reference = settling_run()
     longer = settling_run(cycles=15)
-    assert measure.model_error_pct(reference, longer, 3).worst_pct == 0
+    assert measure.model_error_pct(reference, longer).worst_pct == 0
     with pytest.raises(ValueError):
-        measure.model_error_pct(reference, settling_run(cycles=8), 3)
+        measure.model_error_pct(reference, settling_run(cycles=8))
     with pytest.raises(ValueError):
-        measure.model_error_pct(reference, longer[1:], 3)
+        measure.model_error_pct(reference, longer[1:])
     held = reference.copy()
     held[:, 1:3] = held[0, 1:3]
     with pytest.raises(ValueError):
-        measure.model_error_pct(held, reference, 3)
+        measure.model_error_pct(held, reference)
     garbled = reference.copy()
     garbled[4, 3] = np.nan
     with pytest.raises(ValueError):
-        measure.model_error_pct(reference, garbled, 3)
+        measure.model_error_pct(reference, garbled)
     with pytest.raises(ValueError):
-        measure.model_error_pct(reference[:, :3], reference, 3)
-    with pytest.raises(ValueError):
-        measure.model_error_pct(reference, reference, 0)
+        measure.model_error_pct(reference[:, :3], reference)
