@@ -19,7 +19,7 @@ Findings of the first review
      - With "step after two agreeing decisions" and a deterministic comparator, the target lies between two codes, so each loop steps back and forth forever and ``locked`` never rises.
      - serious
      - The two decisions of a DCC pair are taken at trim +Δ and -Δ, and a code steps only when both agree. The QEC holds its trim at the calibrated value plus Δ, which the Q/Qb exchange turns into a ±Δ band. The DCC steps only between QEC pairs.
-     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: @@DR1_LOOP@@
+     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: in the CI run the codes last changed in cycle 5 at tt, 7 at ss_hot and 5 at ff_cold, and held 3 cycles after.
    * - DR-2
      - The comparators sample the detector ripple at one phase of fin, and the Q/Qb exchange inverts the ripple together with the signal, so two RC sections leave 15 mV of ripple that the loop nulls as 2.1 ps of skew.
      - serious
@@ -29,7 +29,7 @@ Findings of the first review
      - An untrimmed DCC comparator offset of 15 to 21 mV sigma moves the DCC target by 2 to 3 ps sigma and one seed in ten hits a code limit at 45 % input duty.
      - serious
      - Both comparators are auto-zeroed with their inputs tied, the input pair is four times the 3-fin unit, and both trims cover ±60 mV in 1 mV steps.
-     - The block measurements of bench ``model`` found the comparator at 46 to 54 mV sigma with every device mismatched, and 12 of 48 reset cases at tt ended in ``cal_fail``. The comparator was resized to 7.45 / 7.93 / 7.52 mV sigma at tt / ss_hot / ff_cold (8 seeds), and bench ``model`` (CI) then converges in every case at every corner: @@DR3_MODEL@@. The trim covers only ±36 to ±39 mV behind the DCC detector (``benches/sacomp.sp``), so ``sacomp_trim_range`` stands in ``signoff/pending``. Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
+     - The block measurements of bench ``model`` found the comparator at 46 to 54 mV sigma with every device mismatched, and 12 of 48 reset cases at tt ended in ``cal_fail``. The comparator was resized to 7.45 / 7.93 / 7.52 mV sigma at tt / ss_hot / ff_cold (8 seeds), and bench ``model`` (CI) then converges in every case at every corner: it does not, because on the old sizes that stay in the design the CI run measures 34 / 37 / 33 mV sigma and 6 / 12 / 6 of 48 reset cases end in ``cal_fail``, so ``reset_convergence`` and ``comparator_offset`` stand in ``signoff/pending``. The resized comparator (7.45 / 7.93 / 7.52 mV sigma) converged every case at tt (worst 187 cycles) but made the QEC hunt at ss_hot, see the design notes. The trim covers only ±36 to ±39 mV behind the DCC detector (``benches/sacomp.sp``), so ``sacomp_trim_range`` stands in ``signoff/pending``. Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
    * - DR-4
      - Terms the detector cannot see (half the Q/Qb path mismatch, rise/fall asymmetry, the spread of the load step) took the I-to-Q residue to 1.5 to 2 ps.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - Splitting devices for matching took the loop deck to about 1,300 transistors and 100 CPU minutes a corner.
      - serious
      - Mismatch scaled by Pelgrom's law for each instance, the loop deck held under 360 transistors, and the two-run form above 30 CPU minutes.
-     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: @@DR5_LOOP@@. The 10 ns timing slice at ss_hot is not yet run.
+     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 351 transistors, and in the CI run the transistor loop took 8.9, 10.6 and 9.8 CPU minutes at tt, ss_hot and ff_cold (the whole bench 16.7, 18.5 and 17.4 with its block measurements and open-loop runs), within 30, so the two-run form is not needed. The 10 ns timing slice at ss_hot is not yet run.
    * - DR-6
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
@@ -110,12 +110,12 @@ Cases of the review of the first closed loop
      - At ff_cold the whole deck fails gmin and source stepping, so the loop never starts there.
      - serious
      - Two causes. The start values fought the state at time zero (the divider's open slave and the third TSPC stage's floating nodes), and now follow it. The compiled BSIM-CMG keeps 1 mOhm to each device's internal source and drain with no gmin on its junctions, so the switched MOS loads are nearly singular when cold; the decks carry ``.option rshunt=1e9``, which moves no edge by more than 0.005 ps at tt.
-     - Open-loop decks at 9 code pairs each found their operating point at ff_cold, tt, ss_hot and ss at -40 C (where 5, 0, 0 and 9 had failed). Bench ``loop`` at ff_cold (CI): @@L1@@
+     - Open-loop decks at 9 code pairs each found their operating point at ff_cold, tt, ss_hot and ss at -40 C (where 5, 0, 0 and 9 had failed). Bench ``loop`` at ff_cold (CI): the loop locks at ff_cold in the CI run (5 cycles, spacing 0.27 ps, residue 0.17 ps).
    * - L-2
      - The loop ran 20 control cycles although the codes settled by cycle 5: 50 to 56 CPU minutes a corner and 63 minutes of CI.
      - serious
      - The d_cosim wrapper raises ``settled`` at the falling ``ctl_clk`` after the codes have held 3 rows, or after row 19, and the deck ends on it with ``stop when``; a loop that has not settled by then fails ``settle_cycles``. Each bench prints its CPU minutes, and ``.ci/run`` prints the wall and CPU minutes of the whole run.
-     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): @@L2@@
+     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 9, 11 and 9 control cycles run at tt, ss_hot and ff_cold, 8.9 to 10.6 CPU minutes a corner, and the whole CI run took 17 minutes of wall time and 64.5 CPU minutes.
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
@@ -125,7 +125,7 @@ Cases of the review of the first closed loop
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
      - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``).
-     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz): worst 0.22 ps at tt, 0.15 ps at ss_hot, 0.21 ps at ff_cold. Bench ``loop`` prints each phase's high-time error (CI): @@L4@@
+     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz): worst 0.22 ps at tt, 0.15 ps at ss_hot, 0.21 ps at ff_cold. Bench ``loop`` prints each phase's high-time error (CI): in the CI run the worst phase is Qb at 0.56 ps (tt), 0.60 ps (ss_hot) and 0.41 ps (ff_cold), above the 0.3 ps aim and above the block bench. The difference between the loop and the block bench is not explained yet, and the row ``high_time`` waits for the path bench.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate
@@ -140,4 +140,4 @@ Cases of the review of the first closed loop
      - The power row left out the drivers and the logic without saying so.
      - moderate
      - ``bitdrv`` is in the deck, and the README states what the figure holds.
-     - Bench ``loop`` at tt (CI): @@L7@@
+     - Bench ``loop`` at tt (CI): 0.369 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.

@@ -2,7 +2,7 @@
 
 rampart-quad is the quadrature clock generator of a wide stacked-memory PHY. It takes the 4.8 to 6.4 GHz clock of the chip's PLL and delivers four phases (I, Q, Ib, Qb) at half that rate to the DQ serialisers, each phase driving 20 fF. It is built from ASAP7 LVT FinFETs at 0.7 V ±5 % over -40 to 125 °C, as a pre-layout design on the kit's predictive models.
 
-A divide-by-2 makes the four phases, and flops clocked on both edges of the input clock retime them, so the divider's own delay drops out and the input's high time sets the I-to-Q spacing. Two loops hold that spacing. A duty-cycle corrector (DCC) ahead of the divider moves one input edge against the other with switched MOS loads, read by an RC-averaging detector and a StrongARM comparator. A quadrature-error corrector (QEC) after the retimers trims the rest with switched-load delay cells, read by an XOR/XNOR detector whose Q/Qb inputs are exchanged on alternate decisions so that detector offset cancels. The control logic is SystemVerilog clocked at the input divided by 64.
+A divide-by-2 makes the four phases, and flops clocked on both edges of the input clock retime them, so the divider's own delay drops out and the input's high time sets the I-to-Q spacing. Two loops hold that spacing. A duty-cycle corrector (DCC) ahead of the divider moves one input edge against the other with switched MOS loads, read by an RC-averaging detector and a StrongARM comparator. A quadrature-error corrector (QEC) after the retimers trims the rest with switched-load delay cells, read by an XOR/XNOR detector whose Q/Qb inputs are exchanged on alternate decisions so that detector offset cancels. The control logic is SystemVerilog clocked at the input divided by 64, and every code bit, the comparator clock, the exchange and the auto-zero lines reach the analog blocks through transistor drivers (`bitdrv`).
 
 ```
  ck_in ─ ibuf ─┬─ dcc_cell(rise) ─ dcc_cell(fall) ─ split ─┬─ ckt ──┬─ div2 ─ rflop x4 ─ qec_cell x4 ─ obuf x4 ─ out_i/q/ib/qb
@@ -10,33 +10,41 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
                │                          dcc_det (RC average of ckt, ckc at the rflop pins) ─ sacomp ─┐          │
                │                          qec_det (XOR/XNOR of the output pins, Q/Qb chop) ── sacomp ──┤          │
                └─ tspc_div2 x3 (÷8) ─ clk_div8 ► quadclk_ctl (÷8 to ctl_clk, searches, sequencer, registers)
+                                                  └─ bitdrv (code bits sized by weight, cmp_clk, chop, auto-zero) ─┘
 ```
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a fresh clone of this repository (the run of 2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic: the whole generator on transistors (293 MOS devices) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. Nothing is drawn yet, and no figure comes from the model, which is not built yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 09d202a (2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 17 minutes of wall time and 64.5 CPU minutes on 8 cores. The loop figures are from the schematic: the whole generator on transistors (351 MOS devices, the bit drivers included) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
-| Row | Limit | tt | ss_hot | ff_cold |
+| Row | Limit | tt | ss_hot | ff_cold | From |
+|---|---|---|---|---|---|
+| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 5 (met) | 7 (met) | 5 (met) | schematic |
+| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.15 ps (met) | 0.67 ps (met) | 0.27 ps (met) | schematic |
+| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.01 ps (met) | 0.48 ps (met) | 0.17 ps (met) | schematic |
+| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.37 mW (met) | 0.32 mW (printed only) | 0.45 mW (printed only) | schematic |
+| `model_agreement`: model against transistors on the settling | ≤ 20 % | 37.4 % (missed) | 39.2 % (missed) | 63.8 % (missed) | model and schematic |
+| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 4,000 (missed, 6 cases `cal_fail`) | 4,000 (missed, 12 `cal_fail`) | 4,000 (missed, 6 `cal_fail`) | model |
+| `logic_bench`: failed checks around the model | 0 | 0 (met, 256 checks) | | | RTL and model |
+| `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | RTL |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 8.9 | 10.6 | 9.8 | |
+
+The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies 0.41 to 0.60 ps above half its period at the worst phase (Qb), above the 0.3 ps budget for the systematic part. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
+
+The model misses two rows. Its reset convergence fails because the StrongARM comparator's offset with mismatch on every device is 33 to 37 mV sigma (bench `model`, 8 seeds), against an 8 mV budget and a trim of about ±86 mV, so seed 3 ends in `cal_fail` at every corner and seed 6 at ss_hot as well. A resized comparator (7.5 mV sigma) converged every case at tt, but shrank the trim step at ss_hot so far that the QEC hunted in the whole loop, so the design keeps the old sizes for now (see `doc/design_notes.md`). The model's settling differs from the transistors' because at equal codes its I-to-Q error lies 0.12 to 0.22 ps below theirs. Both rows stand in `signoff/pending` with every other open item. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
+
+Block figures (schematic), each from the named block bench run outside CI on the cells of this commit (`benches/run_block.sh benches/NAME.sp CORNER`):
+
+| Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 5 (met) | 5 (met) | not run, see below |
-| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.52 ps (met) | 0.74 ps (met) | not run |
-| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.36 ps (met) | 0.56 ps (met) | not run |
-| `power`: supply power of the analog blocks at 6.4 GHz | ≤ 4 mW | 0.36 mW (met) | 0.31 mW (printed only) | not run |
-| `loop_cpu` (stretch): CPU minutes of the whole-loop bench | 30 | 55.9 | 49.5 | not run |
+| worst high-time error, codes 0 and ±15 ps, 4.8 and 6.4 GHz | 0.22 ps | 0.15 ps | 0.21 ps | `high_time` |
+| QEC step and range | 0.300 ps, 18.9 ps | 0.361 ps, 22.8 ps | 0.276 ps, 17.4 ps | `qec_cell` |
+| retiming margin at 6.4 GHz | 66.8 ps | 62.7 ps | 69.3 ps | `retime` |
+| obuf edge, 20 to 80 % into 20 fF | 9.3 ps | 13.0 ps | 6.8 ps | `qec_cell` |
+| step through `bitdrv` against an ideal driver, worst | 0.075 LSB | 0.067 LSB | 0.088 LSB | `bit_step` |
+| worst edge excursion at a code step, no bit skew / ±25 ps | 2.2 / 24.4 LSB | 2.2 / 26.9 LSB | 2.9 / 21.2 LSB | `bit_step` |
 
-The run starts from preset codes two codes above the detector's zero on each loop (the skew step), with the detector ladders at mid-rail, and runs 20 control cycles. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. At ss_hot the QEC preset landed one code, not two, from where the loop settled, because the open-loop estimate of the lock point was one code off there. The power figure covers the transistor blocks and the 20 fF loads, not the logic, which runs in Icarus. At ff_cold the operating point of the whole deck did not converge, so the bench failed before the loop started; that corner stays open in `signoff/pending` together with every row whose bench is not built yet. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error against control cycles.
-
-Block figures from the block benches at tt on the cells of the same commit (`benches/run_block.sh benches/NAME.sp tt`, schematic):
-
-| Figure | tt | Bench |
-|---|---|---|
-| DCC step (rising / falling edge) | 0.250 / 0.251 ps | `benches/dcc_cell.sp` |
-| DCC range, worse edge | 15.8 ps | `benches/dcc_cell.sp` |
-| QEC step | 0.319 ps | `benches/qec_cell.sp` |
-| QEC range | 20.1 ps | `benches/qec_cell.sp` |
-| retiming margin at 6.4 GHz | 66.9 ps | `benches/retime.sp` |
-| comparator trim step and range | 1.15 mV, ±86 mV | `benches/sacomp.sp` |
-| comparator decision time | 35 ps | `benches/sacomp.sp` |
+The bit-step excursions miss the one-LSB aim of the architecture, because the retiming of the code bits into each cell's quiet phase is not built. The `high_time`, `qec_cell` and `retime` figures were taken before the quadrature detector's gates were resized, which moves only the detector's own input load.
 
 ## Set-up and use
 
@@ -46,18 +54,19 @@ Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the whole loop on transistors at tt (`signoff sim signoff/quadclk.toml loop --corner tt`), about 56 CPU minutes |
-| `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), about 17 CPU minutes |
+| `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
-`make benches CORNER=tt` runs the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt.
+`make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top netlist `quadclk.sp` |
-| `benches/` | block benches (plain ngspice decks), the whole-loop bench `loop.py` and its measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
+| `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
+| `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic |
 | `rtl/` | the control logic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement functions and the logic, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurement functions, the model and the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review table and the plot generator |

@@ -20,7 +20,7 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Switched loads need stiff bit drivers.** Each bit line supplies its loads' charge at every clock edge. With 3 kOhm on every bit the dcc_cell's 31 to 32 step went to -34 LSB, and with 1 kOhm to -8 LSB. Drivers whose conductance follows the bit weight (8 kOhm / 2^k) keep the step error at 0.08 LSB. The bit drivers of DR-6, retimed beside each cell, must be sized that way. The block benches and the loop run drive the bits from the logic boundary with 15 to 20 ps edges and no output resistance, so they do not show this yet.
 
-**Every phase's high time sat 0.8 to 1.1 ps above half its period.** Each phase rises and falls on the same ckt or ckc edge one input period apart, so its high-time error is the difference between the rising and the falling delay of the rflop, qec_cell and obuf path. On the old sizes `benches/high_time.sp` split it by stage (6.4 GHz, tt / ss_hot / ff_cold): rflop +0.36 / +0.85 / -0.03 ps, qec_cell at the codes that correct 15 ps -0.13 / -0.18 / -0.09 ps, obuf +0.70 / +0.89 / +0.53 ps. The rflop's slave rises only after the local `ck_bar`, one inverter late, and falls straight off `ck`, and that lag grows at ss_hot. The qec_cell's `out` loads engage late in a falling edge, at vdd less the PMOS threshold, which moves with the corner. Resizing any one stage left 0.7 to 1.1 ps of spread between ss_hot and ff_cold, so we balanced all three: a strong second-inverter pull-down in qec_cell (18 fins) cuts its corner spread from 0.73 to about 0.1 ps, a long output PMOS in rflop (l = 32 nm) slows q's rise most at ss_hot and cancels the flop's drift, and a 12-fin first-stage NMOS in obuf takes up the early fall that the N-heavy qec_cell now gives. The worst high-time error on `benches/high_time.sp` (no mismatch, codes 0 and +-15 ps, 4.8 and 6.4 GHz) is now 0.22 ps at tt, 0.15 ps at ss_hot and 0.21 ps at ff_cold. The rflop's result moves about 0.13 ps per nm of that PMOS length at tt.
+**Every phase's high time sat 0.8 to 1.1 ps above half its period.** Each phase rises and falls on the same ckt or ckc edge one input period apart, so its high-time error is the difference between the rising and the falling delay of the rflop, qec_cell and obuf path. On the old sizes `benches/high_time.sp` split it by stage (6.4 GHz, tt / ss_hot / ff_cold): rflop +0.36 / +0.85 / -0.03 ps, qec_cell at the codes that correct 15 ps -0.13 / -0.18 / -0.09 ps, obuf +0.70 / +0.89 / +0.53 ps. The rflop's slave rises only after the local `ck_bar`, one inverter late, and falls straight off `ck`, and that lag grows at ss_hot. The qec_cell's `out` loads engage late in a falling edge, at vdd less the PMOS threshold, which moves with the corner. Resizing any one stage left 0.7 to 1.1 ps of spread between ss_hot and ff_cold, so we balanced all three: a strong second-inverter pull-down in qec_cell (18 fins) cuts its corner spread from 0.73 to about 0.1 ps, a long output PMOS in rflop (l = 32 nm) slows q's rise most at ss_hot and cancels the flop's drift, and a 12-fin first-stage NMOS in obuf takes up the early fall that the N-heavy qec_cell now gives. The worst high-time error on `benches/high_time.sp` (no mismatch, codes 0 and +-15 ps, 4.8 and 6.4 GHz) is now 0.22 ps at tt, 0.15 ps at ss_hot and 0.21 ps at ff_cold. The rflop's result moves about 0.13 ps per nm of that PMOS length at tt. In the whole loop the worst phase is still Qb, 0.56 ps above half its period at tt, 0.60 ps at ss_hot and 0.41 ps at ff_cold (CI run, no mismatch), so the loop's paths differ from the block bench's in a way we have not found yet.
 
 **Bit drivers sized by weight keep the step, but an update on an edge still moves it.** `cells/bitdrv.sp` gives each code bit one inverter with one PMOS fin per load unit and an NMOS half that size, which holds every step within 0.09 LSB of an ideal driver at all three corners (`benches/bit_step.sp`). An update that lands while a cell's loaded node is switching still moves that edge by 1.5 to 2.9 LSB with no bit skew, and by 21 to 27 LSB at a carry with the +-25 ps of skew that bits have as they leave the logic. A bit line caught between the rails engages its MOS-capacitor loads over part of the swing only, and its swing couples through the loads into the loaded node. The driver ratio only tunes this: NMOS equal to the PMOS gave 4.3 / 6.6 LSB, a quarter 3.7 / 4.9 LSB and the half we kept 2.3 / 1.1 LSB (dcc / qec, tt, exploratory runs). Excursions above 1 LSB come only from updates between about 25 ps before and 15 ps after the rising input edge. The cure is the retiming of DR-6 into the cells' quiet phase. A dynamic flop beside each bit adds 8 devices a bit (about 543 in the whole deck) and a static one about 16 (about 735), against the deck's budget of 360, so it is not built and the item stays open. Timing the update inside the logic costs no transistors, with the rise-cell and I bits updated away from the rising input edge and the fall-cell and Q bits half a period later. Note also that the weight sets each driver's input gate, so the logic's bit-5 outputs see 48 fins and need about x4 output cells on bits 3 to 5.
 
@@ -38,7 +38,7 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Ripple and settling in qec_det cannot both be met.** Even three ideal isolated RC poles leave 17 % of a chop reversal at the decision when the sampled ripple is 0.3 mV. The ladder is sized for the 20 % settling. In the detector bench runs of the last sizing tried during design (not yet committed), that left 0.65 mV of sampled ripple at ff_cold and 4.8 GHz (about 0.07 ps) against the 0.3 mV budget. This stays open.
 
-**The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We tried a resizing: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is not in the design, for two reasons. The trim step depends on the source behind the inputs (0.24 mV from a stiff source, 0.63 mV behind the DCC detector and 1.03 mV behind the QEC detector at tt) and on the corner (0.66 mV behind the QEC detector at ss_hot), so the range was only +-36 to +-39 mV behind the DCC detector. And the larger input capacitance slowed the detectors' last sections (the QEC detector's time constant went from 1.5 to 3.0 ns at tt and to 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). With a dead band of 2 trim steps of 0.66 mV against a code step of about 1.7 mV at the decision, the QEC then hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. The offset stays open with the old sizes. A fix must hold the trim step within a narrow spread over the corners, or set the dead band in units of signal rather than trim steps. We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
+**The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold on the detectors of that time, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. On the final detectors, whose output common mode is 50 to 60 mV higher, the CI run measures 34, 37 and 33 mV. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We tried a resizing: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is not in the design, for two reasons. The trim step depends on the source behind the inputs (0.24 mV from a stiff source, 0.63 mV behind the DCC detector and 1.03 mV behind the QEC detector at tt) and on the corner (0.66 mV behind the QEC detector at ss_hot), so the range was only +-36 to +-39 mV behind the DCC detector. And the larger input capacitance slowed the detectors' last sections (the QEC detector's time constant went from 1.5 to 3.0 ns at tt and to 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). With a dead band of 2 trim steps of 0.66 mV against a code step of about 1.7 mV at the decision, the QEC then hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. The offset stays open with the old sizes. A fix must hold the trim step within a narrow spread over the corners, or set the dead band in units of signal rather than trim steps. We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
 
 **qec_det read zero about 0.3 ps from quadrature.** Besides the offset that the exchange cancels, the detector had a static term of 2.5 to 3.2 mV that changes sign with the exchange like the signal, so the loop locked there. In the tt whole-loop run the QEC settled 2 codes past the detector's open-loop zero, with 0.61 ps of I-to-Q residue (`signoff sim` of bench `loop`, schematic). The I path was effectively faster than the Q path. Resizing the I inverter or the pass gates moved ss_hot 1.2 to 1.4 times as much as tt and ff_cold 0.7 to 0.85 times, so nulling tt left the other corners 1 to 1.5 mV out. A 1-fin NMOS on each exchanged input with a 5-fin PMOS made the term flat over the corners, and wider I and Ib devices then zeroed it: +0.03, +0.05 and -0.03 mV at tt, ss_hot and ff_cold at 6.4 GHz (`measure_qec_det` of `benches/blocks.py`). Its fit is not reliable at 4.8 GHz, where it reads -0.86 mV at tt. The output common mode rose by 50 to 60 mV, to about 0.4 V. The model carries the term in `qec_det_ripple_mv`, beside the sampled ripple.
 
@@ -74,7 +74,7 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **qec_det read a skew of its own.** With the first qec_det the loop settled about 2.3 ps away from quadrature (bring-up run `swap11`, 2.65 ps of I-to-Q residue). Half the I edges reach the XOR gates through the local I inverter and every Q edge through a pass gate, and the 1-fin inverter was much slower than twice the pass gate, so the detector saw Q early. The exchange does not cancel this, because it is a delay in the I path and not an offset. A 3-fin inverter and 3-fin gates brought the whole-loop residue at tt to 0.36 ps (bring-up run `full1`, 14 cycles).
 
-**The whole deck had no operating point at ff_cold.** In the first CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. There were two causes. First, the deck's start values contradicted the state at time zero: `ck_in` starts low, so ckt is low, the divider's slave is open and drives d90 to not d180 and d270 to not d0, and the third TSPC stage's clock starts high, which leaves `p3b` and its precharge node floating. The old values (d90 = vdd, d270 = 0, and nothing on the third stage) fought that, and at tt they gave a spurious `clk_div8` edge within 5 ps. They now start at d90 = 0, d270 = vdd, `p3b` = 0 and precharge = vdd. Second, the compiled BSIM-CMG keeps 1 mOhm between each device's external and internal source and drain and puts no gmin on its junctions, so the switched MOS loads, with source and drain on the bit line and the well at vdd, leave pivots near 1000 S against fA of real conductance when cold. An inverter driving two such loads fails Newton alone at FF -40 C. No circuit change should fix this, because the loads must sit as in silicon, so the decks carry `.option rshunt=1e9`, which moves no output edge by more than 0.005 ps at tt. With both changes the open-loop deck finds its operating point at 9 code pairs at each of ff_cold, ss_hot, tt and ss at -40 C, where 5, 0, 0 and 9 of them failed before. The `.ic` lines for the detectors' last nodes now name the port nets at the top (`xdut.dcc_avp`), and the bench fails on ngspice's "IC on non-existent node" warning.
+**The whole deck had no operating point at ff_cold.** In the first CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. There were two causes. First, the deck's start values contradicted the state at time zero: `ck_in` starts low, so ckt is low, the divider's slave is open and drives d90 to not d180 and d270 to not d0, and the third TSPC stage's clock starts high, which leaves `p3b` and its precharge node floating. The old values (d90 = vdd, d270 = 0, and nothing on the third stage) fought that, and at tt they gave a spurious `clk_div8` edge within 5 ps. They now start at d90 = 0, d270 = vdd, `p3b` = 0 and precharge = vdd. Second, the compiled BSIM-CMG keeps 1 mOhm between each device's external and internal source and drain and puts no gmin on its junctions, so the switched MOS loads, with source and drain on the bit line and the well at vdd, leave pivots near 1000 S against fA of real conductance when cold. An inverter driving two such loads fails Newton alone at FF -40 C. No circuit change should fix this, because the loads must sit as in silicon, so the decks carry `.option rshunt=1e9`, which moves no output edge by more than 0.005 ps at tt. With both changes the open-loop deck finds its operating point at 9 code pairs at each of ff_cold, ss_hot, tt and ss at -40 C, where 5, 0, 0 and 9 of them failed before. The `.ic` lines for the detectors' last nodes now name the port nets at the top (`xdut.dcc_avp`), and the bench fails on ngspice's "IC on non-existent node" warning. The block measurements of `benches/blocks.py` first went without the shunt, and in the first CI attempt their path deck failed at ff_cold ("Timestep too small" at the first time point, with a nan operating point), which stopped both the model and the loop bench there. They now carry the same option.
 
 ## Model
 
