@@ -38,6 +38,7 @@ CELLS = ["ibuf", "dcc_cell", "split", "div2", "rflop", "qec_cell", "obuf",
          "dcc_det", "qec_det", "sacomp", "tspc_div2", "bitdrv"]
 
 # logic boundary, in the order of the cosim module's vectors
+STATUS = ["locked", "lol", "cal_fail", "ctl_clk", "settled"]
 COSIM_IN = ["clk_div8", "rst_n", "dcc_dec", "qec_dec"]
 COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + [f"dt{b}" for b in range(6, -1, -1)]
@@ -46,8 +47,7 @@ COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + [f"df{b}" for b in range(5, -1, -1)]
              + [f"qi{b}" for b in range(5, -1, -1)]
              + [f"qq{b}" for b in range(5, -1, -1)]
-             + ["locked", "lol", "cal_fail", "ctl_clk", "settled"])
-STATUS = ["locked", "lol", "cal_fail", "ctl_clk", "settled"]
+             + STATUS)
 
 
 class BenchError(RuntimeError):
@@ -358,7 +358,7 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns, detector_levels=None):
 def open_loop(folder, env, dcc_code, qec_code, detector_levels=None):
     """Detector levels (mV) in both exchange states and edge errors (ps) at fixed codes."""
     deck = open_loop_deck(env, dcc_code, qec_code, OPEN_LOOP_NS, detector_levels)
-    body, cpu = run_ngspice(folder, f"open_{dcc_code}_{qec_code}.sp", deck, "open_loop_done")
+    body, _ = run_ngspice(folder, f"open_{dcc_code}_{qec_code}.sp", deck, "open_loop_done")
     values = meas_values(body)
     levels = {}
     for det in ("dcc", "qec"):
@@ -391,7 +391,6 @@ def open_loop(folder, env, dcc_code, qec_code, detector_levels=None):
         "qec_offset_mv": (difference("qec", "direct") + difference("qec", "exchanged")) / 2,
         "high_ps": float(np.mean(high.errors_ps)),
         "iq_ps": measure.iq_spacing_error(i_rise, q_rise, period_out, window),
-        "cpu": cpu,
     }
 
 
