@@ -39,7 +39,7 @@ Findings of the first review
      - Splitting devices for matching took the loop deck to about 1,300 transistors and 100 CPU minutes a corner.
      - serious
      - Mismatch scaled by Pelgrom's law for each instance, the loop deck held under 360 transistors, and the two-run form above 30 CPU minutes.
-     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 351 transistors, and in the CI run the transistor loop took 8.9, 10.6 and 9.8 CPU minutes at tt, ss_hot and ff_cold (the whole bench 16.7, 18.5 and 17.4 with its block measurements and open-loop runs), within 30, so the two-run form is not needed. The 10 ns timing slice at ss_hot is not yet run.
+     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 351 transistors, and in the CI run the transistor loop took 14.6, 17.4 and 16.3 CPU minutes at tt, ss_hot and ff_cold (the whole bench 24.0, 27.0 and 25.3 with its block measurements and open-loop runs), within 30, so the two-run form is not needed. The 10 ns timing slice at ss_hot is not yet run.
    * - DR-6
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
@@ -115,7 +115,7 @@ Cases of the review of the first closed loop
      - The loop ran 20 control cycles although the codes settled by cycle 5: 50 to 56 CPU minutes a corner and 63 minutes of CI.
      - serious
      - The d_cosim wrapper raises ``settled`` at the falling ``ctl_clk`` after the codes have held 3 rows, or after row 19, and the deck ends on it with ``stop when``; a loop that has not settled by then fails ``settle_cycles``. Each bench prints its CPU minutes, and ``.ci/run`` prints the wall and CPU minutes of the whole run.
-     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 9, 11 and 9 control cycles run at tt, ss_hot and ff_cold, 8.9 to 10.6 CPU minutes a corner, and the whole CI run took 17 minutes of wall time and 64.5 CPU minutes.
+     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 9, 11 and 9 control cycles run at tt, ss_hot and ff_cold, 14.6 to 17.4 CPU minutes a corner, and the whole CI run took 26 minutes of wall time and 88.6 CPU minutes.
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious

@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 09d202a (2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 17 minutes of wall time and 64.5 CPU minutes on 8 cores. The loop figures are from the schematic: the whole generator on transistors (351 MOS devices, the bit drivers included) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit cbe5545 (2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 26 minutes of wall time and 88.6 CPU minutes on 8 cores (an earlier run of the same code, commit 09d202a, gave the same figures in 17 and 64.5). The loop figures are from the schematic: the whole generator on transistors (351 MOS devices, the bit drivers included) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below come from one run of `bash .ci/run` with an empty HOME on a fr
 | `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 4,000 (missed, 6 cases `cal_fail`) | 4,000 (missed, 12 `cal_fail`) | 4,000 (missed, 6 `cal_fail`) | model |
 | `logic_bench`: failed checks around the model | 0 | 0 (met, 256 checks) | | | RTL and model |
 | `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | RTL |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 8.9 | 10.6 | 9.8 | |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 14.6 | 17.4 | 16.3 | |
 
 The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies 0.41 to 0.60 ps above half its period at the worst phase (Qb), above the 0.3 ps budget for the systematic part. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
 
@@ -54,7 +54,7 @@ Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), about 17 CPU minutes |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 17 to 24 CPU minutes |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
 `make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI.
