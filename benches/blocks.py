@@ -46,7 +46,7 @@ CONTRACT = [
     ("path_rise_ps", 4), ("path_fall_ps", 4),
     ("dcc_det_gain", 1), ("dcc_det_offset_mv", 1), ("dcc_det_ripple_mv", 1), ("dcc_det_tau_ns", 1),
     ("qec_det_gain", 1), ("qec_det_offset_mv", 1), ("qec_det_ripple_mv", 1), ("qec_det_tau_ns", 1),
-    ("cmp_offset_mv", 2), ("cmp_trim_step_mv", 1), ("cmp_noise_mv", 1),
+    ("cmp_offset_mv", 2), ("cmp_trim_step_mv", 2), ("cmp_noise_mv", 1),
     ("cmp_offset_sigma_mv", 1), ("dcc_det_offset_sigma_mv", 1), ("qec_det_offset_sigma_mv", 1),
 ]
 
@@ -888,7 +888,7 @@ def measure_comparators(env, cms, netlist_text, pool):
             raise BlockError(f"{source} comparator: trim search gives {nulls[source]}, trip points {predicted}")
     seeded_offsets = -(trips[6:] - trips[3]) * 1e3
     return {"cmp_offset_mv": [offsets["dcc"], offsets["qec"]],
-            "cmp_trim_step_mv": (steps["dcc"] + steps["qec"]) / 2,
+            "cmp_trim_step_mv": [steps["dcc"], steps["qec"]],
             "cmp_steps_mv": steps, "cmp_nulls": nulls, "integration_s": integration,
             "cmp_offset_sigma_mv": offset_sigma(seeded_offsets), "cmp_seeded_mv": seeded_offsets}
 
@@ -1037,7 +1037,7 @@ def measure_blocks(env, fin_hz):
             f"exchanged-state gain {found['qec_det_gain_exchanged']:.4f} mV/ps"],
         "cmp_offset_mv": [f"inputs tied at the detector common mode ({cms['dcc']:.1f}, {cms['qec']:.1f} mV) "
                           f"behind each detector's last section, trim search nulls {nulls['dcc']}, {nulls['qec']}"],
-        "cmp_trim_step_mv": [f"mean of {steps['dcc']:.4f} (dcc) and {steps['qec']:.4f} mV (qec section), "
+        "cmp_trim_step_mv": ["dcc and qec comparator, each behind its detector's last section, "
                              "trips at the null trim and 8 codes either side"],
         "cmp_noise_mv": [f"estimate: .noise of the input pair at its bias point over 1 MHz to "
                          f"{bandwidth / 1e9:.1f} GHz, 1 / (2 x the {found['integration_s'] / PS:.0f} ps integration)",
@@ -1053,14 +1053,14 @@ def measure_blocks(env, fin_hz):
     cpu = (_cpu() - cpu_before) / 60
     for name in ("ckt_high_ps", "duty_gain", "split_skew_ps", "dcc_det_gain", "dcc_det_offset_mv",
                  "dcc_det_ripple_mv", "dcc_det_tau_ns", "qec_det_gain", "qec_det_offset_mv",
-                 "qec_det_ripple_mv", "qec_det_tau_ns", "cmp_trim_step_mv", "cmp_noise_mv",
-                 "cmp_offset_sigma_mv", "dcc_det_offset_sigma_mv", "qec_det_offset_sigma_mv"):
+                 "qec_det_ripple_mv", "qec_det_tau_ns", "cmp_noise_mv", "cmp_offset_sigma_mv", "dcc_det_offset_sigma_mv", "qec_det_offset_sigma_mv"):
         print(f"{name} = {float(values[name]):.4f}")
     print(f"dcc_range_ps = {values['dcc_rise_ps'][-1]:.3f} {values['dcc_fall_ps'][-1]:.3f}")
     print(f"qec_range_ps = {values['qec_rise_ps'][-1]:.3f} {values['qec_fall_ps'][-1]:.3f}")
     print("path_rise_ps = " + " ".join(f"{v:.3f}" for v in values["path_rise_ps"]))
     print("path_fall_ps = " + " ".join(f"{v:.3f}" for v in values["path_fall_ps"]))
     print("cmp_offset_mv = " + " ".join(f"{v:.3f}" for v in values["cmp_offset_mv"]))
+    print("cmp_trim_step_mv = " + " ".join(f"{v:.4f}" for v in values["cmp_trim_step_mv"]))
     print(f"blocks_cpu_minutes = {cpu:.2f}")
     print(f"blocks_wall_minutes = {(time.time() - started) / 60:.2f}")
     return path, values

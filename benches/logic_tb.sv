@@ -45,7 +45,7 @@ module logic_tb;
   endfunction
 
   // loop figures at the running rate
-  real period_ps, dcc_gain, qec_gain, pair_gain, dcc_lsb, qec_lsb, step;
+  real period_ps, dcc_gain, qec_gain, pair_gain, dcc_lsb, qec_lsb, dcc_step, qec_step;
 
   task automatic loop_figures();
     real settle;
@@ -54,7 +54,8 @@ module logic_tb;
     qec_gain  = qec_det_gain * fin / fin_hz;
     dcc_lsb   = dcc_fall_ps[1];
     qec_lsb   = (qec_rise_ps[1] + qec_fall_ps[1]) / 2.0;
-    step      = cmp_trim_step_mv;
+    dcc_step  = cmp_trim_step_mv[0];
+    qec_step  = cmp_trim_step_mv[1];
 
     // A chop reversal is left unsettled by this factor when the comparator
     // fires half a control cycle later, which scales the signal of a pair.
@@ -67,7 +68,7 @@ module logic_tb;
   function automatic real dcc_goal();
     real residue_mv;
     residue_mv = dcc_det_offset_mv + dcc_det_mv + dcc_det_ripple_mv + cmp_offset_mv[0]
-               + dcc_cmp_mv + $signed(dut.dcc_cal_trim) * step;
+               + dcc_cmp_mv + $signed(dut.dcc_cal_trim) * dcc_step;
     return sm_value(dcc_code) - (high_error_ps + residue_mv / dcc_gain) / dcc_lsb;
   endfunction
 
@@ -78,18 +79,18 @@ module logic_tb;
 
   // half widths of the dead bands in codes, at the register's delta
   function automatic real dcc_band();
-    return dut.dcc_delta * step / (dcc_gain * dcc_lsb);
+    return dut.dcc_delta * dcc_step / (dcc_gain * dcc_lsb);
   endfunction
 
   function automatic real qec_band();
-    return (dut.qec_delta + 1.0) * step / (qec_gain * pair_gain * qec_lsb);
+    return (dut.qec_delta + 1.0) * qec_step / (qec_gain * pair_gain * qec_lsb);
   endfunction
 
   // Stored QEC trim against the offset it cancels, in trim steps. The offset
   // measurement leaves it within -0.5 to +1 steps.
   function automatic real band_error();
     return $signed(dut.qec_cal_trim) + (cmp_offset_mv[1] + qec_cmp_mv + qec_det_offset_mv
-           + qec_det_mv) / step;
+           + qec_det_mv) / qec_step;
   endfunction
 
   // placement of both goals before calibration
@@ -210,7 +211,7 @@ module logic_tb;
   task automatic band_check(input string item);
     real error, margin;
     error  = band_error();
-    margin = 3.0 * cmp_noise_mv / step;
+    margin = 3.0 * cmp_noise_mv / qec_step;
     check(item, error >= -0.5 - margin && error <= 1.0 + margin,
           $sformatf("stored trim %0d, offset %.2f mV", $signed(dut.qec_cal_trim),
                     cmp_offset_mv[1] + qec_cmp_mv + qec_det_offset_mv + qec_det_mv));

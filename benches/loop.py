@@ -605,16 +605,8 @@ def run_loop(env):
         power = measure.power_mw(t, waves["i(vdd)"], vdd, window)
 
     # the model from the same preset, cycle by cycle
-    import model_run
-    model_folder = folder / "model"
-    model_folder.mkdir(exist_ok=True)
-    model_run.compile_model(model_folder)
-    model_preset = dict(preset, dcc_det_mv=(levels["dcc_p_direct"] - levels["dcc_n_direct"]),
-                        qec_det_mv=(levels["qec_p_direct"] - levels["qec_n_direct"]))
-    model_rows = model_run.preset_run(model_folder, params_path, FIN, model_preset, len(log["dcc_code"]))
     transistor_rows = lock_rows(log, rises, period_out)
-    agreement = measure.model_error_pct(transistor_rows, model_rows)
-    write_lock_data(folder, transistor_rows, model_rows)
+    agreement = model_agreement(folder, params_path, params, preset, near, second, transistor_rows)
 
     print(f"settle_cycles = {settle}")
     print(f"spacing_error_ps = {spacing:.3f}")
@@ -627,6 +619,52 @@ def run_loop(env):
     print(f"model_error_pct = {agreement.worst_pct:.1f}")
     print(f"cpu_minutes = {loop_cpu / 60:.2f}")
     print(f"loop_wall_minutes = {(time.time() - started) / 60:.2f}")
+
+
+def model_agreement(folder, params_path, params, preset, near, run, transistor_rows):
+    """The model from the transistor run's preset, codes, trims and detector levels,
+    against that run's rows; writes lock_data.txt for the plot."""
+    import model_run
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model_run.compile_model(model_folder)
+    levels = run["levels"]
+    model_preset = dict(preset, dcc_det_mv=(levels["dcc_p_direct"] - levels["dcc_n_direct"]),
+                        qec_det_mv=(levels["qec_p_direct"] - levels["qec_n_direct"]))
+    cycles = len(transistor_rows) + 1
+    # the block decks' static terms alone, printed beside the figure
+    uncalibrated = model_run.preset_run(model_folder, params_path, FIN, model_preset, cycles, noiseless=True)
+    print(f"model_error_uncalibrated_pct = {measure.model_error_pct(transistor_rows, uncalibrated).worst_pct:.1f}")
+    duty, q_skew = model_static_terms(model_folder, params_path, params, preset, near, run)
+    model_rows = model_run.preset_run(model_folder, params_path, FIN, model_preset, cycles,
+                                      duty=duty, q_skew_ps=q_skew, noiseless=True)
+    write_lock_data(folder, transistor_rows, model_rows)
+    return measure.model_error_pct(transistor_rows, model_rows)
+
+
+def model_static_terms(folder, params_path, params, preset, near, run):
+    """Input duty and Q-path skew that put the model's detectors where the open-loop
+    run of the whole deck read them at the same codes.
+
+    The block decks give each path's delay alone, and in the whole deck the path
+    sits a few tenths of a picosecond away from their sum, which moves the lock
+    point by about half a code. The agreement row is about the settling of the
+    step, so the model takes its static terms from the whole deck at this corner,
+    and the bench prints how far apart the two were.
+    """
+    import model_run
+    probe = dict(preset, dcc_code=near[0], qec_code=near[1])
+    period_ps = 1e12 / FIN
+    dcc_mv, _ = model_run.static_signals(folder, params_path, FIN, probe)
+    high_ps = (run["dcc_mv"] - dcc_mv) / params["dcc_det_gain"]
+    duty = 0.5 + high_ps / (params["duty_gain"] * period_ps)
+    _, qec_mv = model_run.static_signals(folder, params_path, FIN, probe, duty=duty)
+    q_skew = (run["qec_mv"] - qec_mv) / params["qec_det_gain"]
+    dcc_check, qec_check = model_run.static_signals(folder, params_path, FIN, probe, duty=duty, q_skew_ps=q_skew)
+    print(f"model_high_time_offset_ps = {high_ps:.3f}")
+    print(f"model_q_skew_ps = {q_skew:.3f}")
+    print(f"model_static_residue_mv = {max(abs(dcc_check - run['dcc_mv']), abs(qec_check - run['qec_mv'])):.3f}")
+    return duty, q_skew
 
 
 def lock_rows(log, rises, period_out):

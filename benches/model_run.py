@@ -73,12 +73,12 @@ def read_table(path):
     return rows
 
 
-def run_plusargs(params, fin_hz, duty, offsets_mv, seed):
+def run_plusargs(params, fin_hz, duty, offsets_mv, seed, q_skew_ps=0.0):
     unknown = set(offsets_mv) - set(OFFSET_NAMES)
     if unknown:
         raise ModelError("unknown offsets: " + ", ".join(sorted(unknown)))
     plusargs = {"params": Path(params).resolve(), "fin_hz": f"{fin_hz:.6e}",
-                "duty": f"{duty:.6f}", "seed": int(seed)}
+                "duty": f"{duty:.6f}", "seed": int(seed), "q_skew_ps": f"{q_skew_ps:.5f}"}
     for name in OFFSET_NAMES:
         plusargs[f"{name}_mv"] = f"{float(offsets_mv.get(name, 0.0)):.4f}"
     return plusargs
@@ -120,29 +120,48 @@ def reset_run(folder, params, fin_hz, duty, offsets_mv, seed, max_cycles):
     }
 
 
-def preset_run(folder, params, fin_hz, preset, cycles, duty=0.5, seed=1, offsets_mv=None):
+def preset_run(folder, params, fin_hz, preset, cycles, duty=0.5, seed=1, offsets_mv=None,
+               q_skew_ps=0.0, noiseless=False):
     """From the wrapper's preset in tracking, one row a control cycle.
 
     preset holds dcc_code, qec_code, dcc_trim, qec_trim (as in preset.txt) and
     the detectors' start voltages dcc_det_mv and qec_det_mv (avp - avn).
+    noiseless runs the comparators without the file's input noise, as a
+    transient run of the transistors has none.
     Rows are (cycle, dcc_code, qec_code, iq_error_ps); row k is row k of ctl_log.txt.
     """
+    return [(k, int(a["dcc_code"]), int(a["qec_code"]), b["iq_error_ps"])
+            for k, (a, b) in enumerate(zip(*_preset_logs(folder, params, fin_hz, preset, cycles,
+                                                         duty, seed, offsets_mv, q_skew_ps,
+                                                         noiseless)))]
+
+
+def static_signals(folder, params, fin_hz, preset, duty=0.5, q_skew_ps=0.0):
+    """What each comparator would read once its detector settles at the preset codes
+    (dcc_signal_mv, qec_signal_mv of the model's log), from a run of one control cycle."""
+    control, model = _preset_logs(folder, params, fin_hz, preset, 1, duty, 1, None, q_skew_ps, True)
+    if (int(control[0]["dcc_code"]), int(control[0]["qec_code"])) != (preset["dcc_code"], preset["qec_code"]):
+        raise ModelError("the first row does not hold the preset codes")
+    return model[0]["dcc_signal_mv"], model[0]["qec_signal_mv"]
+
+
+def _preset_logs(folder, params, fin_hz, preset, cycles, duty, seed, offsets_mv, q_skew_ps, noiseless):
     folder = Path(folder)
     unknown = set(preset) - set(PRESET_NAMES)
     if unknown:
         raise ModelError("unknown preset names: " + ", ".join(sorted(unknown)))
     (folder / "preset.txt").write_text(
         "".join(f"{name} {int(preset.get(name, 0))}\n" for name in PRESET_CODES))
-    plusargs = run_plusargs(params, fin_hz, duty, offsets_mv or {}, seed)
+    plusargs = run_plusargs(params, fin_hz, duty, offsets_mv or {}, seed, q_skew_ps)
     plusargs.update(max_cycles=int(cycles), until_lock=0,
                     dcc_det_start_mv=f"{float(preset.get('dcc_det_mv', 0.0)):.4f}",
                     qec_det_start_mv=f"{float(preset.get('qec_det_mv', 0.0)):.4f}")
+    if noiseless:
+        plusargs["cmp_noise_mv"] = "0"
     output = run_vvp(folder, plusargs)
     if "loop_cosim: preset" not in output:
         raise ModelError("the wrapper did not take the preset")
     failures = figure(output, "assert_failures")
     if failures:
         raise ModelError(f"{failures} assertion failures in the preset run")
-    control, model = logs(folder)
-    return [(k, int(a["dcc_code"]), int(a["qec_code"]), b["iq_error_ps"])
-            for k, (a, b) in enumerate(zip(control, model))]
+    return logs(folder)

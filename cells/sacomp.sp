@@ -2,15 +2,15 @@
 .subckt sacomp clk inp inn az t6 t5 t4 t3 t2 t1 t0 dec vdd vss
 
 * input pair and tail
-Ntail tail clk vss vss nmos_lvt nfin=8 l=20n $ holds tail near ground
-Ninp dp inp tail vss nmos_lvt nfin=12 l=20n $ 4 units, offset under 8 mV sigma
-Ninn dn inn tail vss nmos_lvt nfin=12 l=20n $ 4 units, offset under 8 mV sigma
+Ntail tail clk vss vss nmos_lvt nfin=10 l=20n $ holds tail near ground under the wider pair
+Ninp dp inp tail vss nmos_lvt nfin=28 l=80n $ 37 units, 2.5 mV sigma each
+Ninn dn inn tail vss nmos_lvt nfin=28 l=80n $ 37 units, 2.5 mV sigma each
 
 * regeneration
-Nxp xp xn dp vss nmos_lvt nfin=4 l=20n $ regeneration speed
-Nxn xn xp dn vss nmos_lvt nfin=4 l=20n $ regeneration speed
-Npxp xp xn vdd vdd pmos_lvt nfin=4 l=20n $ regeneration speed
-Npxn xn xp vdd vdd pmos_lvt nfin=4 l=20n $ regeneration speed
+Nxp xp xn dp vss nmos_lvt nfin=10 l=100n $ refers about 0.7 of its own sigma, so area
+Nxn xn xp dn vss nmos_lvt nfin=10 l=100n $ refers about 0.7 of its own sigma, so area
+Npxp xp xn vdd vdd pmos_lvt nfin=4 l=60n $ 7.5 mV sigma, divided by the integration
+Npxn xn xp vdd vdd pmos_lvt nfin=4 l=60n $ 7.5 mV sigma, divided by the integration
 
 * precharge while clk is low
 Nrxp xp clk vdd vdd pmos_lvt nfin=1 l=20n $ low cap, 5 ns to reset
@@ -39,9 +39,9 @@ Naz inp az inn vss nmos_lvt nfin=4 l=20n $ 2k at mid-rail against the detector
 * reference on the n side, so the trim is static and switches nothing on the
 * integrating nodes. The separate tail keeps the pair's current off the input
 * pair's source and makes the trim odd about code 0.
-Ntaux taux clk vss vss nmos_lvt nfin=10 l=20n $ own tail, off the input pair's source
-Nauxp dp trp taux vss nmos_lvt nfin=4 l=20n $ trim gain with the ladder scale
-Nauxn dn trn taux vss nmos_lvt nfin=4 l=20n $ trim gain with the ladder scale
+Ntaux taux clk vss vss nmos_lvt nfin=7 l=20n $ own tail, limits the trim current
+Nauxp dp trp taux vss nmos_lvt nfin=20 l=200n $ low gm for its area, 1.8 mV sigma
+Nauxn dn trn taux vss nmos_lvt nfin=20 l=200n $ low gm for its area, 1.8 mV sigma
 Npt6 t6b t6 vdd vdd pmos_lvt nfin=2 l=20n $ x1 logic drive, matches the other legs
 Nnt6 t6b t6 vss vss nmos_lvt nfin=2 l=20n $ x1 logic drive, matches the other legs
 
@@ -62,17 +62,22 @@ Rleg5 t5 r5 {800k*rscale}
 Rser6 r5 trp {400k*rscale}
 Rleg6 t6b trp {800k*rscale}
 
-* 0.21 of the ladder around 0.785 vdd, about 1 mV a code at the inputs once
-* the comparator's kickback has pulled them down during a decision
-Rtpu vdd trp {123.5k*rscale}
-Rtpd trp vss {764k*rscale}
-Rtnu vdd trn {107k*rscale}
-Rtnd trn vss {391k*rscale}
-Ctp trp vss {6f*cscale} $ 0.5 ns, settles a trim step in 5 ns
-Ctn trn vss {6f*cscale} $ 0.5 ns, settles a trim step in 5 ns
+* 0.375 of the ladder around 0.78 vdd, about 1 mV a code behind either detector.
+* The wide swing lets the trim pair run at a low gm, so its own mismatch is a
+* small part of the offset. 240k in parallel against the ladder's 400k.
+Rtpu vdd trp {253k*rscale}
+Rtpd trp vss {4615k*rscale}
+Rtnu vdd trn {128k*rscale}
+Rtnd trn vss {455k*rscale}
+Ctp trp vss {2f*cscale} $ 240k source, the trim pair gate adds to it
+Ctn trn vss {2f*cscale} $ 100k source, the trim pair gate adds to it
 
 Cw_tail tail vss {cwire}
 Cw_taux taux vss {cwire}
+* Integration capacitance. It takes the precharge, PMOS and latch devices out of
+* the offset, which they set when dp and dn fell within 10 ps.
+Cdp dp vss {4f*cscale}
+Cdn dn vss {4f*cscale}
 Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_xp xp vss {cwire}

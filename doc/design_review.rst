@@ -28,8 +28,8 @@ Findings of the first review
    * - DR-3
      - An untrimmed DCC comparator offset of 15 to 21 mV sigma moves the DCC target by 2 to 3 ps sigma and one seed in ten hits a code limit at 45 % input duty.
      - serious
-     - Both comparators are auto-zeroed with their inputs tied, the input pair is four times the 3-fin unit, and both trims cover ±60 mV in 1 mV steps.
-     - The block measurements of bench ``model`` found the comparator at 46 to 54 mV sigma with every device mismatched, and 12 of 48 reset cases at tt ended in ``cal_fail``. The comparator was resized to 7.45 / 7.93 / 7.52 mV sigma at tt / ss_hot / ff_cold (8 seeds), and bench ``model`` (CI) then converges in every case at every corner: it does not, because on the old sizes that stay in the design the CI run measures 34 / 37 / 33 mV sigma and 6 / 12 / 6 of 48 reset cases end in ``cal_fail``, so ``reset_convergence`` and ``comparator_offset`` stand in ``signoff/pending``. The resized comparator (7.45 / 7.93 / 7.52 mV sigma) converged every case at tt (worst 187 cycles) but made the QEC hunt at ss_hot, see the design notes. The trim covers only ±36 to ±39 mV behind the DCC detector (``benches/sacomp.sp``), so ``sacomp_trim_range`` stands in ``signoff/pending``. Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
+     - Both comparators are auto-zeroed with their inputs tied, the input pair is 28 fins at 80 nm (37 times the 3-fin 20 nm unit) behind longer regeneration devices and 4 fF on the integrating nodes, and both trims cover about ±64 mV in steps of about 1 mV behind their detectors.
+     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched (34 to 37 mV on the final detectors in the CI run of cbe5545), and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing, and the wider trim ladder that keeps the QEC from hunting at ss_hot (see the design notes), bench ``model`` (CI) measures 6.4 / 6.8 / 6.2 mV sigma at tt / ss_hot / ff_cold (8 seeds) with trim steps of 0.98 to 1.16 mV behind the detectors, and all 48 reset cases converge at every corner (worst 169 / 165 / 171 cycles). Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
    * - DR-4
      - Terms the detector cannot see (half the Q/Qb path mismatch, rise/fall asymmetry, the spread of the load step) took the I-to-Q residue to 1.5 to 2 ps.
      - serious

@@ -21,31 +21,15 @@ module dcc_det
   end
 
   // settling toward the target since the last change
-  real from_mv = 0.0, from_ps = 0.0, toward_mv = 0.0;
-  bit  tied = 1'b0;
-
-  function automatic real level(input real now_ps);
-    if (tied) return 0.0;
-    if (now_ps == from_ps) return from_mv;
-    return toward_mv + (from_mv - toward_mv) * $exp(-(now_ps - from_ps) / (dcc_det_tau_ns * 1.0e3));
-  endfunction
-
-  // The auto-zero tie shorts avp to avn, so the output restarts from 0.
-  always @(target_mv or az) begin
-    from_mv   = level($realtime);
-    from_ps   = $realtime;
-    toward_mv = target_mv;
-    tied      = az;
-  end
+  rc_settle #(.SIDE (0)) u_rc (.target_mv, .tied (az));
 
   task automatic preset(input real start_mv);
-    from_mv = start_mv;
-    from_ps = $realtime;
+    u_rc.preset(start_mv);
   endtask
 
   // at the decision, with the ripple of that phase
   always @(posedge cmp_clk) begin
-    out_mv = level($realtime) + dcc_det_ripple_mv;
+    out_mv = u_rc.level($realtime) + dcc_det_ripple_mv;
     assert (high_error_ps == 0.0 || signal_mv * high_error_ps > 0.0)
     else begin
       assert_failures++;

@@ -11,7 +11,7 @@ package model_params;
   real   path_rise_ps[4], path_fall_ps[4];
   real   dcc_det_gain, dcc_det_offset_mv, dcc_det_ripple_mv, dcc_det_tau_ns;
   real   qec_det_gain, qec_det_offset_mv, qec_det_ripple_mv, qec_det_tau_ns;
-  real   cmp_offset_mv[2], cmp_trim_step_mv, cmp_noise_mv;
+  real   cmp_offset_mv[2], cmp_trim_step_mv[2], cmp_noise_mv;
   real   cmp_offset_sigma_mv, dcc_det_offset_sigma_mv, qec_det_offset_sigma_mv;
 
   // phase order in the path tables
@@ -45,7 +45,7 @@ package model_params;
                             "cmp_noise_mv", "cmp_offset_sigma_mv", "dcc_det_offset_sigma_mv",
                             "qec_det_offset_sigma_mv"};
     int    sizes[COUNT] = '{1, 1, 1, 64, 64, 1, 1, 1, 64, 64, 4, 4, 1, 1, 1, 1, 1, 1, 1, 1,
-                            2, 1, 1, 1, 1, 1};
+                            2, 2, 1, 1, 1, 1};
     bit    seen[COUNT];
     real   values[64];
     int    fd, index;
@@ -95,7 +95,7 @@ package model_params;
       else if (token == "qec_det_ripple_mv")      qec_det_ripple_mv = values[0];
       else if (token == "qec_det_tau_ns")         qec_det_tau_ns = values[0];
       else if (token == "cmp_offset_mv")          foreach (cmp_offset_mv[k]) cmp_offset_mv[k] = values[k];
-      else if (token == "cmp_trim_step_mv")       cmp_trim_step_mv = values[0];
+      else if (token == "cmp_trim_step_mv")       foreach (cmp_trim_step_mv[k]) cmp_trim_step_mv[k] = values[k];
       else if (token == "cmp_noise_mv")           cmp_noise_mv = values[0];
       else if (token == "cmp_offset_sigma_mv")    cmp_offset_sigma_mv = values[0];
       else if (token == "dcc_det_offset_sigma_mv")dcc_det_offset_sigma_mv = values[0];
@@ -107,7 +107,8 @@ package model_params;
       if (!seen[k]) fail($sformatf("%s missing", names[k]));
 
     // values the equations divide by
-    if (fin_hz <= 0.0 || dcc_det_tau_ns <= 0.0 || qec_det_tau_ns <= 0.0 || cmp_trim_step_mv <= 0.0)
+    if (fin_hz <= 0.0 || dcc_det_tau_ns <= 0.0 || qec_det_tau_ns <= 0.0 || cmp_trim_step_mv[0] <= 0.0
+        || cmp_trim_step_mv[1] <= 0.0)
       fail("fin_hz, the time constants and the trim step must be positive");
     if (dcc_rise_ps[0] != 0.0 || dcc_fall_ps[0] != 0.0 || qec_rise_ps[0] != 0.0
         || qec_fall_ps[0] != 0.0)

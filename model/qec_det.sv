@@ -28,31 +28,16 @@ module qec_det
     target_mv  = signal_mv + qec_det_offset_mv + extra_mv;
   end
 
-  // settling toward the target since the last change, a chop reversal included
-  real from_mv = 0.0, from_ps = 0.0, toward_mv = 0.0;
-  bit  tied = 1'b0;
-
-  function automatic real level(input real now_ps);
-    if (tied) return 0.0;
-    if (now_ps == from_ps) return from_mv;
-    return toward_mv + (from_mv - toward_mv) * $exp(-(now_ps - from_ps) / (qec_det_tau_ns * 1.0e3));
-  endfunction
-
-  always @(target_mv or az) begin
-    from_mv   = level($realtime);
-    from_ps   = $realtime;
-    toward_mv = target_mv;
-    tied      = az;
-  end
+  // settling toward the target since the last change
+  rc_settle #(.SIDE (1)) u_rc (.target_mv, .tied (az));
 
   task automatic preset(input real start_mv);
-    from_mv = start_mv;
-    from_ps = $realtime;
+    u_rc.preset(start_mv);
   endtask
 
   // The exchange inverts the sampled ripple together with the signal.
   always @(posedge cmp_clk) begin
-    out_mv = level($realtime) + sign * qec_det_ripple_mv;
+    out_mv = u_rc.level($realtime) + sign * qec_det_ripple_mv;
     assert (reading_ps == 0.0 || sign * signal_mv * reading_ps > 0.0)
     else begin
       assert_failures++;

@@ -42,6 +42,7 @@ module quadclk_model;
     void'($value$plusargs("fin_hz=%f", fin));
     void'($value$plusargs("duty=%f", duty));
     void'($value$plusargs("q_skew_ps=%f", q_skew_ps));
+    void'($value$plusargs("cmp_noise_mv=%f", cmp_noise_mv));
     void'($value$plusargs("dcc_cmp_mv=%f", dcc_cmp_mv));
     void'($value$plusargs("qec_cmp_mv=%f", qec_cmp_mv));
     void'($value$plusargs("dcc_det_mv=%f", dcc_det_mv));
@@ -66,14 +67,24 @@ module quadclk_model;
 
   initial begin
     log_fd = $fopen("model_log.txt", "w");
-    $fdisplay(log_fd, "time_ps iq_error_ps high_error_ps dcc_av_mv qec_av_mv");
+    $fdisplay(log_fd, "time_ps iq_error_ps high_error_ps dcc_av_mv qec_av_mv dcc_signal_mv qec_signal_mv");
+  end
+
+  // What each comparator would read once its detector settles at the present
+  // codes, before the extra offsets: the DCC with its detector's offset and
+  // ripple, the QEC with the terms that change sign with the exchange, in the
+  // direct state. The open-loop run of the whole deck gives the same two.
+  real dcc_signal_mv, qec_signal_mv;
+  always @* begin
+    dcc_signal_mv = u_analog.u_dcc_det.signal_mv + dcc_det_offset_mv + dcc_det_ripple_mv;
+    qec_signal_mv = u_analog.u_qec_det.gain * u_analog.u_qec_det.reading_ps + qec_det_ripple_mv;
   end
 
   always @(posedge u_logic.ctl_clk) begin
     edge_ps = $time;
     #2;
-    $fdisplay(log_fd, "%0d %.4f %.4f %.4f %.4f", edge_ps, iq_error_ps, high_error_ps,
-              u_analog.dcc_av_mv, u_analog.qec_av_mv);
+    $fdisplay(log_fd, "%0d %.4f %.4f %.4f %.4f %.4f %.4f", edge_ps, iq_error_ps, high_error_ps,
+              u_analog.dcc_av_mv, u_analog.qec_av_mv, dcc_signal_mv, qec_signal_mv);
     rows++;
     if (u_logic.lol) lol_seen = 1'b1;
     if (rows >= max_cycles || (until_lock != 0 && (u_logic.locked || u_logic.cal_fail)))

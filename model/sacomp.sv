@@ -4,7 +4,7 @@
 module sacomp
   import model_params::*;
 #(
-  parameter int SIDE = 0    // 0 DCC, 1 QEC, the column of cmp_offset_mv
+  parameter int SIDE = 0    // 0 DCC, 1 QEC, the column of cmp_offset_mv and cmp_trim_step_mv
 ) (
   input  logic       clk,
   input  logic       az,
@@ -33,7 +33,7 @@ module sacomp
     noise_mv = $dist_normal(state, 0, 1000000) / 1.0e6 * cmp_noise_mv;
     #DECISION_PS;
     sum_mv = (az ? 0.0 : in_mv) + cmp_offset_mv[SIDE] + extra_mv
-           + $signed(trim) * cmp_trim_step_mv + noise_mv;
+           + $signed(trim) * cmp_trim_step_mv[SIDE] + noise_mv;
     dec = sum_mv > 0.0;
   end
 

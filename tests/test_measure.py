@@ -10,20 +10,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 312.5e-12
 PS = 1e-12
 
 
-def square(delay, high=PERIOD / 2, cycles=6, edge=12 * PS, step=0.25 * PS):
+def square(delay, high=PERIOD / 2, cycles=6, **kwargs):
     """Trapezoid clock 0 to 0.7 V, rising at delay + k * PERIOD with 12 ps edges."""
-    t = np.arange(0, cycles * PERIOD, step)
-    phase = np.mod(t - delay, PERIOD)
-    rising = np.clip((phase + edge / 2) / edge, 0, 1)
-    falling = np.clip((phase - high + edge / 2) / edge, 0, 1)
-    wrapped = np.clip((phase - PERIOD + edge / 2) / edge, 0, 1)
-    return t, 0.7 * (rising - falling + wrapped)
+    return waves.square(delay, PERIOD, high, cycles, **kwargs)
 
 
 def rises(delay, **kwargs):

@@ -83,6 +83,28 @@ def test_preset_run_holds_and_refreshes(model, tmp_path):
     assert all(row["locked"] for row in control[20:]) and not any(row["lol"] for row in control)
 
 
+def test_static_signals_by_hand(model):
+    """At the known answer's lock codes the DCC comparator would read 1.5 mV and the
+    QEC one the 0.2 mV static term alone. A Q-path skew of 0.1 ps adds 9 mV/ps x 0.1 ps
+    to the QEC reading, and input duty 0.501 adds 9 mV/ps x 0.001 x 156.25 ps to the
+    DCC reading."""
+    preset = {"dcc_code": -6, "qec_code": -2, "dcc_trim": -3, "qec_trim": 6}
+    dcc_mv, qec_mv = model_run.static_signals(model, TT, FIN, preset)
+    assert dcc_mv == pytest.approx(1.5, abs=1e-3)
+    assert qec_mv == pytest.approx(0.2, abs=1e-3)
+    _, skewed = model_run.static_signals(model, TT, FIN, preset, q_skew_ps=0.1)
+    assert skewed - qec_mv == pytest.approx(0.9, abs=1e-3)
+    wider, _ = model_run.static_signals(model, TT, FIN, preset, duty=0.501)
+    assert wider - dcc_mv == pytest.approx(9.0 * 0.001 * 156.25, abs=1e-3)
+
+
+def test_static_signals_need_the_preset_codes(model):
+    """A preset code beyond the code range is not what the first row holds, so the
+    reading is refused."""
+    with pytest.raises(model_run.ModelError):
+        model_run.static_signals(model, TT, FIN, {"dcc_code": 70, "qec_code": 0})
+
+
 def test_preset_run_settles(model):
     """Two codes off on each loop, the model steps back within a few cycles."""
     preset = {"dcc_code": -4, "qec_code": 0, "dcc_trim": -3, "qec_trim": 6}
