@@ -463,9 +463,14 @@ def measure_dcc(env, fin):
         f"xdcc_rise ckb cka {_bits('dr')} vdd 0 dcc_cell",
         f"xdcc_fall cka ckd {_bits('df')} vdd 0 dcc_cell",
         "xsplit ckd ckt ckc vdd 0 split",
-        *_clock_loads("ckt", "t"), *_clock_loads("ckc", "c"),
+        "* the divider and the four retiming flops, as the whole deck loads the clocks",
+        "xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 div2",
+        "xrf_i ckt d90 ri vdd 0 rflop", "xrf_ib ckt d270 rib vdd 0 rflop",
+        "xrf_q ckc d180 rq vdd 0 rflop", "xrf_qb ckc d0 rqb vdd 0 rflop",
         "xdcc_det ckt ckc avp avn vdd 0 dcc_det",
         *_bit_drivers("dr", vdd, rise_changes), *_bit_drivers("df", vdd, fall_changes),
+        f".ic v(d0)=0 v(d90)={vdd} v(d180)={vdd} v(d270)=0",
+        f".ic v(xrf_i.slave)=0 v(xrf_ib.slave)={vdd} v(xrf_q.master)=0 v(xrf_qb.master)={vdd}",
         _ladder_ic("xdcc_det", vdd / 2, ("avp", "avn")),
     ]
     columns = ["v(ck_in)", "v(ckt)", "v(ckc)"]

@@ -7,6 +7,7 @@
 .include cells/obuf.sp
 .include cells/qec_det.sp
 .include cells/dcc_det.sp
+.include cells/bitdrv.sp
 
 .param fin=6.4g period={1/fin} edge=12p icode=0 qcode=0
 
@@ -25,18 +26,33 @@
 .param q5v={vdd*(floor(qcode/32)-2*floor(qcode/64))}
 
 vdd vdd 0 {vdd}
-vi0 qi0 0 {i0v}
-vi1 qi1 0 {i1v}
-vi2 qi2 0 {i2v}
-vi3 qi3 0 {i3v}
-vi4 qi4 0 {i4v}
-vi5 qi5 0 {i5v}
-vq0 qq0 0 {q0v}
-vq1 qq1 0 {q1v}
-vq2 qq2 0 {q2v}
-vq3 qq3 0 {q3v}
-vq4 qq4 0 {q4v}
-vq5 qq5 0 {q5v}
+
+* code bits from the logic boundary, active low, through the bit drivers as in
+* the whole deck: a driver's output impedance and the line's decoupling set how
+* far the loads' edge charge moves each line, which moves the high time
+vi0 qi0_n 0 {vdd-i0v}
+vi1 qi1_n 0 {vdd-i1v}
+vi2 qi2_n 0 {vdd-i2v}
+vi3 qi3_n 0 {vdd-i3v}
+vi4 qi4_n 0 {vdd-i4v}
+vi5 qi5_n 0 {vdd-i5v}
+vq0 qq0_n 0 {vdd-q0v}
+vq1 qq1_n 0 {vdd-q1v}
+vq2 qq2_n 0 {vdd-q2v}
+vq3 qq3_n 0 {vdd-q3v}
+vq4 qq4_n 0 {vdd-q4v}
+vq5 qq5_n 0 {vdd-q5v}
+* DCC bits at code 0, comparator clock low, chop low, auto-zero off
+vdcc_off dcc_off_n 0 {vdd}
+vlow low 0 0
+xbitdrv dcc_off_n dcc_off_n dcc_off_n dcc_off_n dcc_off_n dcc_off_n dr5 dr4 dr3 dr2 dr1 dr0
++ dcc_off_n dcc_off_n dcc_off_n dcc_off_n dcc_off_n dcc_off_n df5 df4 df3 df2 df1 df0
++ qi5_n qi4_n qi3_n qi2_n qi1_n qi0_n qi5 qi4 qi3 qi2 qi1 qi0
++ qq5_n qq4_n qq3_n qq2_n qq1_n qq0_n qq5 qq4 qq3 qq2 qq1 qq0
++ low cmp_clk_buf dcc_off_n chop dcc_off_n dcc_az dcc_off_n qec_az vdd 0 bitdrv
+
+* The switched loads keep no gmin on their junctions, as in the whole deck
+.option rshunt=1e9
 
 * clock with 12 ps edges behind an inverter, as dcc_cell B would drive it
 vsrc src 0 pulse({vdd} 0 20p {edge} {edge} {period/2-edge} {period})
@@ -70,7 +86,7 @@ Cser_qb out_qb 0 20f
 
 * detectors on the clocks and outputs, chop held low
 xdcc_det ckt ckc dcc_avp dcc_avn vdd 0 dcc_det
-xqec_det out_i out_q out_qb 0 qec_avp qec_avn vdd 0 qec_det
+xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd 0 qec_det
 
 * Start the divider from the state both latches would keep without their
 * cross-coupled pullups, and set the flops' floating latches, as in the

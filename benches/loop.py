@@ -347,7 +347,8 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns, detector_levels=None):
                "qec_p": "v(xdut.qec_avp)", "qec_n": "v(xdut.qec_avn)"}
     lines += [".control", f"tran 0.5p {stop_ns}n 0 1p",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata open.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt)"]
+              "wrdata open.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) v(ck_in) "
+              "v(xdut.dcc_avp) v(xdut.dcc_avn) v(xdut.qec_avp) v(xdut.qec_avn)"]
     for key, vector in average.items():
         lines.append(f"meas tran {key}_direct avg {vector} from={exchange - 1}n to={exchange}n")
         lines.append(f"meas tran {key}_exchanged avg {vector} from={stop_ns - 1}n to={stop_ns}n")
@@ -385,6 +386,11 @@ def open_loop(folder, env, dcc_code, qec_code, detector_levels=None):
 
     return {
         "levels": levels,
+        "waves": {"time": t, "ck_in": waves["v(ck_in)"], "vdd": vdd,
+                  "dcc": waves["v(xdut.dcc_avp)"] - waves["v(xdut.dcc_avn)"],
+                  "qec": waves["v(xdut.qec_avp)"] - waves["v(xdut.qec_avn)"],
+                  "direct": ((OPEN_LOOP_NS / 2 - 1) * 1e-9, OPEN_LOOP_NS / 2 * 1e-9),
+                  "exchanged": ((OPEN_LOOP_NS - 1) * 1e-9, OPEN_LOOP_NS * 1e-9)},
         "dcc_mv": (difference("dcc", "direct") + difference("dcc", "exchanged")) / 2,
         # the exchange cancels the detector's own offset, as the loop's pairs do
         "qec_mv": (difference("qec", "direct") - difference("qec", "exchanged")) / 2,
@@ -412,6 +418,38 @@ def code_slopes(params):
         "qec": params["qec_det_gain"] * qec_ps,
         "dcc_on_qec": params["qec_det_gain"] * dcc_ps,
     }
+
+
+def decision_phase(t, ck_in, cmp_clk, vdd):
+    """Delay (s) from a rising input edge to the comparator clock's rise that follows it,
+    the median over the run."""
+    inputs = measure.crossings(t, ck_in, vdd / 2, "rise")
+    fires = measure.crossings(t, cmp_clk, vdd / 2, "rise")
+    delays = [fire - inputs[inputs <= fire][-1] for fire in fires if np.any(inputs <= fire)]
+    if not delays:
+        raise BenchError("no comparator clock edge after an input edge in the run")
+    return float(np.median(delays))
+
+
+def sampled_signals(waves, phase, integration):
+    """Detector signals (mV) of an open-loop run as the comparators take them: the
+    difference averaged over the integration from the decision phase of every input
+    period in the last nanosecond of each exchange state. dcc_mv averages the two
+    states, and qec_mv is half their difference, as the loop's pairs take them."""
+    t = waves["time"]
+    edges = measure.crossings(t, waves["ck_in"], waves["vdd"] / 2, "rise")
+
+    def state(name, window):
+        starts = [edge + phase for edge in edges
+                  if edge >= window[0] and edge + phase + integration <= window[1]]
+        if not starts:
+            raise BenchError(f"open loop: no decision phase inside the {name} window")
+        return 1e3 * float(np.mean([np.mean(np.interp(np.linspace(s, s + integration, 41), t, waves[name]))
+                                    for s in starts]))
+
+    levels = {(name, key): state(name, waves[key]) for name in ("dcc", "qec") for key in ("direct", "exchanged")}
+    return {"dcc_mv": (levels["dcc", "direct"] + levels["dcc", "exchanged"]) / 2,
+            "qec_mv": (levels["qec", "direct"] - levels["qec", "exchanged"]) / 2}
 
 
 def lock_point(run, slopes, dcc_code, qec_code):
@@ -456,13 +494,13 @@ def loop_deck(env, stop_ns, detector_levels):
     ]
     lines += [f"r{name} {name} 0 1meg" for name in STATUS]
     lines += [
-        ".save v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd) v(settled)",
+        ".save v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd) v(settled) v(ck_in) v(xdut.cmp_clk_buf)",
         ".control",
         f"stop when v(settled) > {half}",
         f"tran 0.5p {stop_ns}n 0 1p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd)",
+        "wrdata loop.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) i(vdd) v(ck_in) v(xdut.cmp_clk_buf)",
         "echo loop_done",
         ".endc",
         ".end",
@@ -604,9 +642,21 @@ def run_loop(env):
     if not env.get("behavioural"):
         power = measure.power_mw(t, waves["i(vdd)"], vdd, window)
 
-    # the model from the same preset, cycle by cycle
+    # the model from the same preset, cycle by cycle, with its static terms set where
+    # the open-loop run's detectors stand at the comparators' decision phase
+    phase = decision_phase(t, waves["v(ck_in)"], waves["v(xdut.cmp_clk_buf)"], vdd)
+    _, integration = blocks.comparator_decisions(
+        env, "integration.sp", [{"cell": "sacomp", "source": "dcc", "vp": dcc_common / 1e3,
+                                 "vn": dcc_common / 1e3, "trim": dcc_trim}])
+    sampled = sampled_signals(second["waves"], phase, integration)
+    print(f"decision_phase_ps = {phase / 1e-12:.1f}")
+    print(f"integration_ps = {integration / 1e-12:.1f}")
+    for name in ("dcc", "qec"):
+        print(f"open_loop_average_{name}_mv = {second[name + '_mv']:.3f}")
+        print(f"open_loop_sampled_{name}_mv = {sampled[name + '_mv']:.3f}")
     transistor_rows = lock_rows(log, rises, period_out)
-    agreement = model_agreement(folder, params_path, params, preset, near, second, transistor_rows)
+    agreement = model_agreement(folder, params_path, params, preset, near, dict(second, **sampled),
+                                transistor_rows)
 
     print(f"settle_cycles = {settle}")
     print(f"spacing_error_ps = {spacing:.3f}")

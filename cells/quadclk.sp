@@ -43,7 +43,12 @@ xdcc_cmp cmp_clk_buf dcc_avp dcc_avn dcc_az dt6 dt5 dt4 dt3 dt2 dt1 dt0 dcc_dec 
 xqec_cmp cmp_clk_buf qec_avp qec_avn qec_az qt6 qt5 qt4 qt3 qt2 qt1 qt0 qec_dec vdd vss sacomp
 
 * control clock prescaler, fin/8
-xtspc1 ckb p1 p1b vdd vss tspc_div2
+* The first TSPC stage loads its clock differently in its two states. Straight
+* on ckb that alternated the periods of ckt and ckc by +-0.1 to +-0.17 ps and
+* split the high times of I and Ib, and of Q and Qb, by twice that. Its own
+* buffer keeps the load off the clock path.
+xibuf_pre ckb ckp vdd vss ibuf
+xtspc1 ckp p1 p1b vdd vss tspc_div2
 xtspc2 p1 p2 p2b vdd vss tspc_div2
 xtspc3 p2 clk_div8 p3b vdd vss tspc_div2
 .ends quadclk

@@ -62,14 +62,15 @@ Rleg5 t5 r5 {800k*rscale}
 Rser6 r5 trp {400k*rscale}
 Rleg6 t6b trp {800k*rscale}
 
-* 0.375 of the ladder around 0.78 vdd, about 1 mV a code behind either detector.
-* The wide swing lets the trim pair run at a low gm, so its own mismatch is a
-* small part of the offset. 240k in parallel against the ladder's 400k.
-Rtpu vdd trp {253k*rscale}
-Rtpd trp vss {4615k*rscale}
+* 0.44 of the ladder around 0.78 vdd, 1.15 to 1.36 mV a code behind either
+* detector, enough for a dead band of two codes to hold a QEC code inside it
+* at ss_hot. The wide swing lets the trim pair run at a low gm, so its own
+* mismatch is a small part of the offset. 314k against the ladder's 400k,
+* with nothing to ground, puts code 0 at 0.78 vdd.
+Rtpu vdd trp {314k*rscale}
 Rtnu vdd trn {128k*rscale}
 Rtnd trn vss {455k*rscale}
-Ctp trp vss {2f*cscale} $ 240k source, the trim pair gate adds to it
+Ctp trp vss {2f*cscale} $ 176k source, the trim pair gate adds to it
 Ctn trn vss {2f*cscale} $ 100k source, the trim pair gate adds to it
 
 Cw_tail tail vss {cwire}

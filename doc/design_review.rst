@@ -28,8 +28,8 @@ Findings of the first review
    * - DR-3
      - An untrimmed DCC comparator offset of 15 to 21 mV sigma moves the DCC target by 2 to 3 ps sigma and one seed in ten hits a code limit at 45 % input duty.
      - serious
-     - Both comparators are auto-zeroed with their inputs tied, the input pair is 28 fins at 80 nm (37 times the 3-fin 20 nm unit) behind longer regeneration devices and 4 fF on the integrating nodes, and both trims cover about ±64 mV in steps of about 1 mV behind their detectors.
-     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched (34 to 37 mV on the final detectors in the CI run of cbe5545), and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing, and the wider trim ladder that keeps the QEC from hunting at ss_hot (see the design notes), bench ``model`` (CI) measures 6.4 / 6.8 / 6.2 mV sigma at tt / ss_hot / ff_cold (8 seeds) with trim steps of 0.98 to 1.16 mV behind the detectors, and all 48 reset cases converge at every corner (worst 169 / 165 / 171 cycles). Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
+     - Both comparators are auto-zeroed with their inputs tied, the input pair is 28 fins at 80 nm (37 times the 3-fin 20 nm unit) behind longer regeneration devices and 4 fF on the integrating nodes, and both trims cover ±73 to ±87 mV in steps of 1.14 to 1.35 mV behind their detectors, wide enough for the dead band's rule at ss_hot.
+     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched (34 to 37 mV on the final detectors in the CI run of cbe5545), and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing, and the wider trim ladder that keeps the QEC from hunting at ss_hot (see the design notes), bench ``model`` (CI) measures 6.3 / 6.8 / 6.1 mV sigma at tt / ss_hot / ff_cold (8 seeds) with trim steps of 1.14 to 1.35 mV behind the detectors, and all 48 reset cases converge at every corner (worst 168 / 161 / 169 cycles in the CI run). Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
    * - DR-4
      - Terms the detector cannot see (half the Q/Qb path mismatch, rise/fall asymmetry, the spread of the load step) took the I-to-Q residue to 1.5 to 2 ps.
      - serious
@@ -119,13 +119,13 @@ Cases of the review of the first closed loop
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
-     - ``cells/bitdrv.sp``: an inverter a code bit with one PMOS fin a load unit and an NMOS half that size, a two-stage buffer for ``cmp_clk`` into both StrongARM tails, and an inverter each for ``chop`` and the auto-zero lines. The logic drives them active low. The deck has 351 transistors.
+     - ``cells/bitdrv.sp``: an inverter a code bit with one PMOS fin a load unit and an NMOS half that size, a two-stage buffer for ``cmp_clk`` into both StrongARM tails, and an inverter each for ``chop`` and the auto-zero lines. The logic drives them active low. The deck has 355 transistors with the prescaler's own buffer of L-4.
      - ``benches/bit_step.sp`` (outside CI, every corner): every step within 0.09 LSB of an ideal driver. The excursion with bit skew is DR-6, still open.
    * - L-4
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
-     - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``).
-     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz): worst 0.22 ps at tt, 0.15 ps at ss_hot, 0.21 ps at ff_cold. Bench ``loop`` prints each phase's high-time error (CI): in the CI run the worst phase is Qb at 0.56 ps (tt), 0.60 ps (ss_hot) and 0.41 ps (ff_cold), above the 0.3 ps aim and above the block bench. The difference between the loop and the block bench is not explained yet, and the row ``high_time`` waits for the path bench.
+     - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``). The whole loop still sat 0.41 to 0.60 ps high, for two reasons found in open-loop runs of the whole deck: the prescaler's first TSPC stage loaded ckb differently in its two states, which alternated the periods of ckt and ckc by up to ±0.17 ps and now has its own buffer, and the QEC code lines move with their loads' edge charge behind ``bitdrv``. Decoupling on the lines fixed the second but slowed them against DR-6, so it is not in the design.
+     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz), now driven through ``bitdrv``: worst 0.56 ps at tt, 0.39 ps at ss_hot and 1.01 ps at ff_cold, all on the loaded phases at the ±15 ps codes; 0.25 to 0.36 ps at code 0. Bench ``loop`` prints each phase's high-time error (CI): the worst phase is Qb at 0.41 ps (tt), 0.44 ps (ss_hot) and 0.27 ps (ff_cold) in the CI run, against the 0.3 ps aim, so ``high_time_systematic`` stays open and the row ``high_time`` waits for the path bench.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate

@@ -275,3 +275,39 @@ def test_model_error_aligns_cycles_and_rejects_bad_rows():
         measure.model_error_pct(reference, garbled)
     with pytest.raises(ValueError):
         measure.model_error_pct(reference[:, :3], reference)
+
+
+# decision phase and sampled detector signals of the loop bench
+
+import loop  # noqa: E402
+
+
+def test_decision_phase_is_the_delay_after_the_input_edge():
+    t, ck = waves.square(10 * PS, PERIOD / 2, cycles=12)
+    _, fire = waves.square(10 * PS + 37 * PS, PERIOD / 2, cycles=12)
+    assert loop.decision_phase(t, ck, fire, 0.7) == pytest.approx(37 * PS, abs=0.5 * PS)
+
+
+def test_sampled_signals_take_the_ripple_at_the_decision_phase():
+    """A 1 mV ripple at the input period on a 2 mV level: sampled over 10 ps at the
+    ripple's crest it reads about 3 mV, at its trough about 1 mV; the QEC signal is
+    half the difference of its two states."""
+    period = PERIOD / 2
+    t, ck = waves.square(0.0, period, cycles=40)
+    ripple = 1e-3 * np.sin(2 * np.pi * t / period)
+    wave = {"time": t, "ck_in": ck, "vdd": 0.7, "dcc": 2e-3 + ripple,
+            "qec": np.where(t < t[-1] / 2, 5e-3, -3e-3) + ripple,
+            "direct": (0.2 * t[-1], 0.45 * t[-1]), "exchanged": (0.7 * t[-1], 0.95 * t[-1])}
+    crest = loop.sampled_signals(wave, period / 4 - 5 * PS, 10 * PS)
+    trough = loop.sampled_signals(wave, 3 * period / 4 - 5 * PS, 10 * PS)
+    assert crest["dcc_mv"] == pytest.approx(3.0, abs=0.05)
+    assert trough["dcc_mv"] == pytest.approx(1.0, abs=0.05)
+    assert crest["qec_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_sampled_signals_fail_without_a_decision_inside_a_window():
+    t, ck = waves.square(0.0, PERIOD, cycles=4)
+    wave = {"time": t, "ck_in": ck, "vdd": 0.7, "dcc": 0 * t, "qec": 0 * t,
+            "direct": (0.0, 10 * PS), "exchanged": (0.5 * t[-1], t[-1])}
+    with pytest.raises(loop.BenchError):
+        loop.sampled_signals(wave, 20 * PS, 10 * PS)

@@ -20,7 +20,11 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Switched loads need stiff bit drivers.** Each bit line supplies its loads' charge at every clock edge. With 3 kOhm on every bit the dcc_cell's 31 to 32 step went to -34 LSB, and with 1 kOhm to -8 LSB. Drivers whose conductance follows the bit weight (8 kOhm / 2^k) keep the step error at 0.08 LSB. The bit drivers of DR-6, retimed beside each cell, must be sized that way. The block benches and the loop run drive the bits from the logic boundary with 15 to 20 ps edges and no output resistance, so they do not show this yet.
 
-**Every phase's high time sat 0.8 to 1.1 ps above half its period.** Each phase rises and falls on the same ckt or ckc edge one input period apart, so its high-time error is the difference between the rising and the falling delay of the rflop, qec_cell and obuf path. On the old sizes `benches/high_time.sp` split it by stage (6.4 GHz, tt / ss_hot / ff_cold): rflop +0.36 / +0.85 / -0.03 ps, qec_cell at the codes that correct 15 ps -0.13 / -0.18 / -0.09 ps, obuf +0.70 / +0.89 / +0.53 ps. The rflop's slave rises only after the local `ck_bar`, one inverter late, and falls straight off `ck`, and that lag grows at ss_hot. The qec_cell's `out` loads engage late in a falling edge, at vdd less the PMOS threshold, which moves with the corner. Resizing any one stage left 0.7 to 1.1 ps of spread between ss_hot and ff_cold, so we balanced all three: a strong second-inverter pull-down in qec_cell (18 fins) cuts its corner spread from 0.73 to about 0.1 ps, a long output PMOS in rflop (l = 32 nm) slows q's rise most at ss_hot and cancels the flop's drift, and a 12-fin first-stage NMOS in obuf takes up the early fall that the N-heavy qec_cell now gives. The worst high-time error on `benches/high_time.sp` (no mismatch, codes 0 and +-15 ps, 4.8 and 6.4 GHz) is now 0.22 ps at tt, 0.15 ps at ss_hot and 0.21 ps at ff_cold. The rflop's result moves about 0.13 ps per nm of that PMOS length at tt. In the whole loop the worst phase is still Qb, 0.56 ps above half its period at tt, 0.60 ps at ss_hot and 0.41 ps at ff_cold (CI run, no mismatch), so the loop's paths differ from the block bench's in a way we have not found yet.
+**Every phase's high time sat 0.8 to 1.1 ps above half its period.** Each phase rises and falls on the same ckt or ckc edge one input period apart, so its high-time error is the difference between the rising and the falling delay of the rflop, qec_cell and obuf path. On the old sizes `benches/high_time.sp` split it by stage (6.4 GHz, tt / ss_hot / ff_cold): rflop +0.36 / +0.85 / -0.03 ps, qec_cell at the codes that correct 15 ps -0.13 / -0.18 / -0.09 ps, obuf +0.70 / +0.89 / +0.53 ps. The rflop's slave rises only after the local `ck_bar`, one inverter late, and falls straight off `ck`, and that lag grows at ss_hot. The qec_cell's `out` loads engage late in a falling edge, at vdd less the PMOS threshold, which moves with the corner. Resizing any one stage left 0.7 to 1.1 ps of spread between ss_hot and ff_cold, so we balanced all three: a strong second-inverter pull-down in qec_cell (18 fins) cuts its corner spread from 0.73 to about 0.1 ps, a long output PMOS in rflop (l = 32 nm) slows q's rise most at ss_hot and cancels the flop's drift, and a 12-fin first-stage NMOS in obuf takes up the early fall that the N-heavy qec_cell now gives. The worst high-time error on `benches/high_time.sp` (no mismatch, codes 0 and +-15 ps, 4.8 and 6.4 GHz) is now 0.22 ps at tt, 0.15 ps at ss_hot and 0.21 ps at ff_cold. The rflop's result moves about 0.13 ps per nm of that PMOS length at tt. In the whole loop the worst phase was still Qb, 0.56 ps above half its period at tt, 0.60 ps at ss_hot and 0.41 ps at ff_cold (CI run of commit cbe5545, no mismatch); the next two notes give the two causes.
+
+**The prescaler split each pair of phases.** Short open-loop runs of the whole deck at the lock codes (5 ns, run by hand at each corner) showed the periods of ckt and ckc alternating from one input cycle to the next, by +-0.09 to +-0.14 ps on ckt and +-0.14 to +-0.17 ps on ckc. I and Ib rise on alternate ckt edges, so I's high time gained what Ib's lost (0.44 against 0.17 ps at tt), and likewise Qb against Q. The first TSPC stage of the prescaler hung on ckb, and its input load differs in its two states. A second `ibuf` between ckb and the prescaler (4 transistors, 355 in the deck) keeps that load off the clock path, and the alternation is gone (below 0.001 ps). The loop's worst phase is then Qb at 0.41, 0.44 and 0.27 ps above half its period at tt, ss_hot and ff_cold (`signoff sim` of bench `loop` at each corner, no mismatch), with I and Ib, and Q and Qb, within 0.06 ps of each other.
+
+**The QEC code lines add high time.** `benches/high_time.sp` drove the QEC cells' code bits from ideal sources, and the whole deck drives them through `bitdrv`. Each line takes the channel charge of four loaded nodes, in two cells that switch opposite ways on the same clock edge, and with the driver alone that charge moves the line: in the same open-loop runs with ideal lines every phase sat 0.10 to 0.21 ps lower at code 0. At the codes that correct 15 ps it is worse, because there the loaded cells' own charge moves the lines: the bench, now driven through `bitdrv` as the deck is, gives the loaded phases -0.51 to -0.56 ps at tt and -0.95 to -1.01 ps at ff_cold (6.4 GHz, run by hand), against about -0.1 ps with ideal lines. Decoupling on each line in proportion to its weight holds it: at 4 fF a load unit the loaded phases came to -0.07 to -0.12 ps (tt) and -0.48 to -0.54 ps (ff_cold), and at 8 fF to 0.02 to -0.04 and -0.34 to -0.39 ps, and the whole loop's worst phase at 4 fF was 0.26, 0.23 and 0.15 ps at tt, ss_hot and ff_cold (`signoff sim` of bench `loop`). It is not in the design, because it slows the lines: `benches/bit_step.sp` at 4 fF gave QEC excursions of 6.2 and 12.8 LSB with no bit skew at tt (against 1.1 to 2.9 LSB without), and at ss_hot the lines had not settled within its window (3.7 LSB between the end positions and the static codes). A slow line also cannot settle in a cell's quiet phase, where the retiming of DR-6 would put each update. A stiffer driver is the other way to hold the lines, and it is not tried yet. The bench also carries the shunt of the whole deck now: at ff_cold with `bitdrv` it had no operating point without it.
 
 **Bit drivers sized by weight keep the step, but an update on an edge still moves it.** `cells/bitdrv.sp` gives each code bit one inverter with one PMOS fin per load unit and an NMOS half that size, which holds every step within 0.09 LSB of an ideal driver at all three corners (`benches/bit_step.sp`). An update that lands while a cell's loaded node is switching still moves that edge by 1.5 to 2.9 LSB with no bit skew, and by 21 to 27 LSB at a carry with the +-25 ps of skew that bits have as they leave the logic. A bit line caught between the rails engages its MOS-capacitor loads over part of the swing only, and its swing couples through the loads into the loaded node. The driver ratio only tunes this: NMOS equal to the PMOS gave 4.3 / 6.6 LSB, a quarter 3.7 / 4.9 LSB and the half we kept 2.3 / 1.1 LSB (dcc / qec, tt, exploratory runs). Excursions above 1 LSB come only from updates between about 25 ps before and 15 ps after the rising input edge. The cure is the retiming of DR-6 into the cells' quiet phase. A dynamic flop beside each bit adds 8 devices a bit (about 543 in the whole deck) and a static one about 16 (about 735), against the deck's budget of 360, so it is not built and the item stays open. Timing the update inside the logic costs no transistors, with the rise-cell and I bits updated away from the rising input edge and the fall-cell and Q bits half a period later. Note also that the weight sets each driver's input gate, so the logic's bit-5 outputs see 48 fins and need about x4 output cells on bits 3 to 5.
 
@@ -41,6 +45,8 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 **The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold on the detectors of that time, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. On the final detectors, whose output common mode is 50 to 60 mV higher, the CI run of commit cbe5545 measured 34, 37 and 33 mV. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We resized it: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is in the design, with the trim ladder widened as the next note tells.
 
 **The resized comparator's trim step was too small for the QEC dead band.** With the resizing, the QEC hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. We first put it down to the trim step's dependence on the source (0.24 mV from a stiff source, 0.63 mV behind the DCC detector's section and 1.03 mV behind the QEC detector's at tt in `benches/sacomp.sp`) and to the slower detectors (the larger input capacitance took the QEC detector's time constant from 1.5 to 3.0 ns at tt and 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). The measurement of `benches/blocks.py`, behind each detector's section at that detector's own common mode, showed a plainer cause: there the step was 0.66 to 0.78 mV on both comparators, so with a dead band of 2 steps each side the QEC band was 2.6 mV wide at ss_hot against a code step of 3.3 mV at the comparator (the open-loop slope that bench `loop` prints), and no code lay inside it. On the old comparator the step was 0.93 to 1.15 mV and the band at least 3.7 mV wide. The ladder now reaches the trim pair with 0.375 of its swing instead of 0.25, which gives 0.98 to 1.16 mV a step at all three corners (DCC / QEC: 1.09 / 1.14 mV at tt, 1.10 / 0.99 at ss_hot, 0.98 / 1.16 at ff_cold), bands 3.9 to 4.6 mV wide against code steps of 2.3 to 3.3 mV, and about +-64 mV of range. The offset is 6.4, 6.8 and 6.2 mV sigma and the noise estimate 0.41, 0.53 and 0.32 mV at tt, ss_hot and ff_cold. The whole loop settles in 5 cycles at every corner without hunting (`signoff sim` of bench `loop` at each corner, schematic), and the model converges from reset in every one of the 48 cases at every corner within 169, 165 and 171 cycles (bench `model` at each corner). The model now takes each comparator's own step (`cmp_trim_step_mv` has a DCC and a QEC column). We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
+
+**The dead band still missed its rule at ss_hot.** The rule at the head of `rtl/quadclk_search.sv` asks that delta trim steps exceed half a code step of signal by half a trim step, so that a code always lies inside the band whichever way the calibrated trim rounds. At ss_hot the QEC code step at the comparator is 3.26 mV, so with delta 2 the trim step must exceed 1.09 mV, and with the ladder at 0.375 it was 0.99 mV. The loop at ss_hot had settled in our runs so far, but after the high-time fixes above it took one QEC step past its band (to code -2, 0.65 ps of I-to-Q residue, `signoff sim` of bench `loop`). The ladder now reaches the trim pair with 0.44 of its swing, with nothing to ground, which gives QEC steps of 1.33, 1.15 and 1.35 mV and DCC steps of 1.28, 1.29 and 1.14 mV at tt, ss_hot and ff_cold (bench `model`), +-73 to +-87 mV of range, and a 6 % margin on the rule at ss_hot. The offset stays 6.3, 6.8 and 6.1 mV sigma, and the model converges from reset in all 48 cases at every corner within 168, 161 and 169 cycles (bench `model` at each corner).
 
 **qec_det read zero about 0.3 ps from quadrature.** Besides the offset that the exchange cancels, the detector had a static term of 2.5 to 3.2 mV that changes sign with the exchange like the signal, so the loop locked there. In the tt whole-loop run the QEC settled 2 codes past the detector's open-loop zero, with 0.61 ps of I-to-Q residue (`signoff sim` of bench `loop`, schematic). The I path was effectively faster than the Q path. Resizing the I inverter or the pass gates moved ss_hot 1.2 to 1.4 times as much as tt and ff_cold 0.7 to 0.85 times, so nulling tt left the other corners 1 to 1.5 mV out. A 1-fin NMOS on each exchanged input with a 5-fin PMOS made the term flat over the corners, and wider I and Ib devices then zeroed it: +0.03, +0.05 and -0.03 mV at tt, ss_hot and ff_cold at 6.4 GHz (`measure_qec_det` of `benches/blocks.py`). Its fit is not reliable at 4.8 GHz, where it reads -0.86 mV at tt. The output common mode rose by 50 to 60 mV, to about 0.4 V. The model carries the term in `qec_det_ripple_mv`, beside the sampled ripple.
 
@@ -87,6 +93,8 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 **The model's comparators had noise the transistors lack.** With the new comparator the model took one step more than the transistors in the last pair of the run, a DCC step at tt and a QEC step at ss_hot, which put `model_error_pct` at 38.8 and 52.1 % (`signoff sim` of bench `loop`). Each time the first pair after the last code step sat near a band edge, and the model's comparators added the file's input noise (0.41 and 0.53 mV) while a transient run of the transistors has none. The model now runs beside the transistors without that noise, as the DR-1 cases of bench `logic` do.
 
 **The model's lock point lay 0.13 to 0.24 ps of high time away from the transistors'.** The block decks give each path's delay alone. At the same codes the open-loop run of the whole deck reads ckt's high time 0.19, 0.24 and 0.13 ps longer than the model (tt, ss_hot, ff_cold) and the Q path 0.06, 0.03 and 0.10 ps earlier, which moves the model's lock by about half a code on each loop, so each of its runs settled a different distance. The difference is the same kind as the high-time gap of the whole loop against `benches/high_time.sp` (the high-time note under Clock path), and we have not found its cause. The agreement row is about the settling of a step, so bench `loop` now gives the model the input duty and Q-path skew at which its detectors read what the whole deck's did at those codes, and prints both terms (`model_high_time_offset_ps`, `model_q_skew_ps`) and the figure without them (`model_error_uncalibrated_pct`: 34.1, 64.4 and 27.0 % on the runs above). With both changes, the same three transistor runs give 1.9, 6.4 and 1.8 % (read again through `model_agreement` of `benches/loop.py`).
+
+**The model's DCC steps were uneven where the whole deck's are not.** After the fixes above, the ff_cold loop held the DCC one code above where the model took it, and `model_error_pct` was 44.4 % there (`signoff sim` of bench `loop`). The transistors' DCC signal at that code lay 0.07 mV inside the band edge, and the model's 0.3 mV outside it. The block measurement of the DCC tables hung replica gate loads on ckt and ckc, and gave steps of 0.213 and 0.243 ps from code 2 to 3 and 3 to 4 at ff_cold, where the whole deck gives 0.221 and 0.220 ps. With the real divider and retiming flops on the clocks the table gives 0.220 and 0.221 ps (`measure_dcc` of `benches/blocks.py`, run by hand). Reading each code a period later changed nothing, so it was the loads and not the settling. We also made the calibration take the detectors where the comparators take them: the loop bench finds the delay from each input edge to the comparator clock in the loop run (62 to 96 ps) and averages the open-loop detector outputs over the integration from there, instead of over a whole nanosecond. At ff_cold that reads the DCC 0.10 mV lower. With both, the loop bench gives 0.9 % at tt and 4.6 % at ss_hot, and still 44.4 % at ff_cold (`signoff sim` of bench `loop` at each corner): at the code where the transistors hold, the model's DCC comparator reads 1.756 mV against its threshold of 1.753 mV at trim 2, while a trip search on the transistor comparator at that trim and common mode finds 1.768 mV, which is inside the search's 0.02 mV resolution. A decision that close to a band edge falls either way, and the figure sums the one code that follows from it over every later cycle. Three attempts are recorded here and in the two notes above (the settling summed instead of the worst cycle, the comparators noiseless with the whole deck's static terms, the real clock loads with the decision-phase sampling); the row stays in `signoff/pending` with 44.4 % at ff_cold.
 
 **A preset test of the wrapper broke when `settled` was added.** The old preset testbench read fixed bit fields of the wrapper's output vector, so one more bit shifted them. Its check moved onto the model (`tests/test_model.py`), which reads the logic by name.
 
