@@ -19,7 +19,7 @@ Findings of the first review
      - With "step after two agreeing decisions" and a deterministic comparator, the target lies between two codes, so each loop steps back and forth forever and ``locked`` never rises.
      - serious
      - The two decisions of a DCC pair are taken at trim +Δ and -Δ, and a code steps only when both agree. The QEC holds its trim at the calibrated value plus Δ, which the Q/Qb exchange turns into a ±Δ band. The DCC steps only between QEC pairs.
-     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: in the CI run the codes last changed in cycle 5 at tt, 7 at ss_hot and 5 at ff_cold, and held 3 cycles after.
+     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: in the CI run the codes last changed in cycle 5 at tt, 5 at ss_hot and 7 at ff_cold, and held 3 cycles after.
    * - DR-2
      - The comparators sample the detector ripple at one phase of fin, and the Q/Qb exchange inverts the ripple together with the signal, so two RC sections leave 15 mV of ripple that the loop nulls as 2.1 ps of skew.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - Splitting devices for matching took the loop deck to about 1,300 transistors and 100 CPU minutes a corner.
      - serious
      - Mismatch scaled by Pelgrom's law for each instance, the loop deck held under 360 transistors, and the two-run form above 30 CPU minutes.
-     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 351 transistors, and in the CI run the transistor loop took 14.6, 17.4 and 16.3 CPU minutes at tt, ss_hot and ff_cold (the whole bench 24.0, 27.0 and 25.3 with its block measurements and open-loop runs), within 30, so the two-run form is not needed. The 10 ns timing slice at ss_hot is not yet run.
+     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 355 transistors, and in the CI run the transistor loop took 12.1, 11.1 and 15.3 CPU minutes at tt, ss_hot and ff_cold (the whole bench 21.9, 21.1 and 24.8 with its block measurements, open-loop runs and the model), within 30, so the two-run form is not needed. The 10 ns timing slice at ss_hot is not yet run.
    * - DR-6
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
@@ -110,12 +110,12 @@ Cases of the review of the first closed loop
      - At ff_cold the whole deck fails gmin and source stepping, so the loop never starts there.
      - serious
      - Two causes. The start values fought the state at time zero (the divider's open slave and the third TSPC stage's floating nodes), and now follow it. The compiled BSIM-CMG keeps 1 mOhm to each device's internal source and drain with no gmin on its junctions, so the switched MOS loads are nearly singular when cold; the decks carry ``.option rshunt=1e9``, which moves no edge by more than 0.005 ps at tt.
-     - Open-loop decks at 9 code pairs each found their operating point at ff_cold, tt, ss_hot and ss at -40 C (where 5, 0, 0 and 9 had failed). Bench ``loop`` at ff_cold (CI): the loop locks at ff_cold in the CI run (5 cycles, spacing 0.27 ps, residue 0.17 ps).
+     - Open-loop decks at 9 code pairs each found their operating point at ff_cold, tt, ss_hot and ss at -40 C (where 5, 0, 0 and 9 had failed). Bench ``loop`` at ff_cold (CI): the loop locks at ff_cold in the CI run (7 cycles, spacing 0.17 ps, residue 0.04 ps).
    * - L-2
      - The loop ran 20 control cycles although the codes settled by cycle 5: 50 to 56 CPU minutes a corner and 63 minutes of CI.
      - serious
      - The d_cosim wrapper raises ``settled`` at the falling ``ctl_clk`` after the codes have held 3 rows, or after row 19, and the deck ends on it with ``stop when``; a loop that has not settled by then fails ``settle_cycles``. Each bench prints its CPU minutes, and ``.ci/run`` prints the wall and CPU minutes of the whole run.
-     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 9, 11 and 9 control cycles run at tt, ss_hot and ff_cold, 14.6 to 17.4 CPU minutes a corner, and the whole CI run took 26 minutes of wall time and 88.6 CPU minutes.
+     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 9, 9 and 11 control cycles run at tt, ss_hot and ff_cold, 11.1 to 15.3 CPU minutes a corner, and the whole CI run took 26 minutes of wall time and 97.5 CPU minutes.
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
@@ -140,4 +140,4 @@ Cases of the review of the first closed loop
      - The power row left out the drivers and the logic without saying so.
      - moderate
      - ``bitdrv`` is in the deck, and the README states what the figure holds.
-     - Bench ``loop`` at tt (CI): 0.369 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.
+     - Bench ``loop`` at tt (CI): 0.375 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.

@@ -15,36 +15,38 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit cbe5545 (2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 26 minutes of wall time and 88.6 CPU minutes on 8 cores (an earlier run of the same code, commit 09d202a, gave the same figures in 17 and 64.5). The loop figures are from the schematic: the whole generator on transistors (351 MOS devices, the bit drivers included) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit f4b3bb7 (2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 26 minutes of wall time and 97.5 CPU minutes on 8 cores. The loop figures are from the schematic: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 5 (met) | 7 (met) | 5 (met) | schematic |
-| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.15 ps (met) | 0.67 ps (met) | 0.27 ps (met) | schematic |
-| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.01 ps (met) | 0.48 ps (met) | 0.17 ps (met) | schematic |
-| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.37 mW (met) | 0.32 mW (printed only) | 0.45 mW (printed only) | schematic |
-| `model_agreement`: model against transistors on the settling | ≤ 20 % | 37.4 % (missed) | 39.2 % (missed) | 63.8 % (missed) | model and schematic |
-| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 4,000 (missed, 6 cases `cal_fail`) | 4,000 (missed, 12 `cal_fail`) | 4,000 (missed, 6 `cal_fail`) | model |
+| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 5 (met) | 5 (met) | 7 (met) | schematic |
+| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.14 ps (met) | 0.28 ps (met) | 0.17 ps (met) | schematic |
+| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.13 ps (met) | 0.26 ps (met) | 0.04 ps (met) | schematic |
+| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.375 mW (met) | 0.32 mW (printed only) | 0.46 mW (printed only) | schematic |
+| `model_agreement`: model against transistors on the settling | ≤ 20 % | 0.9 % (met) | 4.6 % (met) | 44.4 % (missed) | model and schematic |
+| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 168 (met) | 161 (met) | 169 (met) | model |
 | `logic_bench`: failed checks around the model | 0 | 0 (met, 256 checks) | | | RTL and model |
 | `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | RTL |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 14.6 | 17.4 | 16.3 | |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 12.1 | 11.1 | 15.3 | |
 
-The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies 0.41 to 0.60 ps above half its period at the worst phase (Qb), above the 0.3 ps budget for the systematic part. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
+The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies 0.41, 0.44 and 0.27 ps above half its period at the worst phase (Qb) at tt, ss_hot and ff_cold, above the 0.3 ps budget for the systematic part at the first two (see `doc/design_notes.md`). The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
 
-The model misses two rows. Its reset convergence fails because the StrongARM comparator's offset with mismatch on every device is 33 to 37 mV sigma (bench `model`, 8 seeds), against an 8 mV budget and a trim of about ±86 mV, so seed 3 ends in `cal_fail` at every corner and seed 6 at ss_hot as well. A resized comparator (7.5 mV sigma) converged every case at tt, but shrank the trim step at ss_hot so far that the QEC hunted in the whole loop, so the design keeps the old sizes for now (see `doc/design_notes.md`). The model's settling differs from the transistors' because at equal codes its I-to-Q error lies 0.12 to 0.22 ps below theirs. Both rows stand in `signoff/pending` with every other open item. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
+The comparator's offset with mismatch on every device is 6.3, 6.8 and 6.1 mV sigma (bench `model`, 8 seeds), and its trim steps 1.14 to 1.35 mV behind the detectors, so the model converges from reset in every one of its 48 cases at every corner. The model runs beside the transistors without comparator noise, which a transient run of the transistors does not have, and with its input duty and Q-path skew set where the whole deck's detectors read at the comparators' decision phase; the bench prints both terms and the figure without them (`model_error_uncalibrated_pct`). At ff_cold one DCC decision falls the other way in the model: at the code where the transistors hold, the model reads 1.756 mV against a threshold of 1.753 mV, within the resolution of a trip search on the transistor comparator, so `model_agreement` misses there and stands in `signoff/pending` with every other open item. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
 
 Block figures (schematic), each from the named block bench run outside CI on the cells of this commit (`benches/run_block.sh benches/NAME.sp CORNER`):
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| worst high-time error, codes 0 and ±15 ps, 4.8 and 6.4 GHz | 0.22 ps | 0.15 ps | 0.21 ps | `high_time` |
+| worst high-time error, codes 0 and ±15 ps, 4.8 and 6.4 GHz, code bits through `bitdrv` | 0.56 ps | 0.39 ps | 1.01 ps | `high_time` |
+| the same at code 0 | 0.36 ps | 0.33 ps | 0.25 ps | `high_time` |
 | QEC step and range | 0.300 ps, 18.9 ps | 0.361 ps, 22.8 ps | 0.276 ps, 17.4 ps | `qec_cell` |
 | retiming margin at 6.4 GHz | 66.8 ps | 62.7 ps | 69.3 ps | `retime` |
 | obuf edge, 20 to 80 % into 20 fF | 9.3 ps | 13.0 ps | 6.8 ps | `qec_cell` |
 | step through `bitdrv` against an ideal driver, worst | 0.075 LSB | 0.067 LSB | 0.088 LSB | `bit_step` |
 | worst edge excursion at a code step, no bit skew / ±25 ps | 2.2 / 24.4 LSB | 2.2 / 26.9 LSB | 2.9 / 21.2 LSB | `bit_step` |
+| comparator decision time | | 189 ps | 140 ps | `sacomp` |
 
-The bit-step excursions miss the one-LSB aim of the architecture, because the retiming of the code bits into each cell's quiet phase is not built. The `high_time`, `qec_cell` and `retime` figures were taken before the quadrature detector's gates were resized, which moves only the detector's own input load.
+The bit-step excursions miss the one-LSB aim of the architecture, because the retiming of the code bits into each cell's quiet phase is not built. The `high_time` figures at the ±15 ps codes miss the 0.3 ps budget for the systematic part, because the QEC code lines move with their loads' edge charge behind `bitdrv`. The `qec_cell`, `retime` and `bit_step` figures were taken before the quadrature detector's gates were resized, which moves only the detector's own input load, and the `sacomp` decision times on the comparator before its trim ladder was widened from 0.375 to 0.44 of its swing, which moves only the trim pair's gate level.
 
 ## Set-up and use
 
@@ -54,7 +56,7 @@ Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 17 to 24 CPU minutes |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 17 to 22 CPU minutes |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
 `make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI.
