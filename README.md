@@ -56,7 +56,7 @@ Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 17 to 22 CPU minutes |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 21 to 25 CPU minutes |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
 `make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI.
