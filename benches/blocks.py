@@ -397,6 +397,16 @@ def _clock_loads(node, tag):
             f"xload_{tag}_ff2 {node} vdd 0 blk_gate_load nfin=3"]
 
 
+def _retimers(vdd):
+    """The divider and the four retiming flops on ckt and ckc, started from a state the
+    latches keep, as the whole deck loads the clocks."""
+    return ["xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 div2",
+            "xrf_i ckt d90 ri vdd 0 rflop", "xrf_ib ckt d270 rib vdd 0 rflop",
+            "xrf_q ckc d180 rq vdd 0 rflop", "xrf_qb ckc d0 rqb vdd 0 rflop",
+            f".ic v(d0)=0 v(d90)={vdd} v(d180)={vdd} v(d270)=0",
+            f".ic v(xrf_i.slave)=0 v(xrf_ib.slave)={vdd} v(xrf_q.master)=0 v(xrf_qb.master)={vdd}"]
+
+
 def _ladder_ic(instance, level, outputs):
     nodes = [f"{instance}.{node}" for node in ("p1", "p2", "n1", "n2")] + list(outputs)
     return ".ic " + " ".join(f"v({node})={level:.5g}" for node in nodes)
@@ -463,14 +473,9 @@ def measure_dcc(env, fin):
         f"xdcc_rise ckb cka {_bits('dr')} vdd 0 dcc_cell",
         f"xdcc_fall cka ckd {_bits('df')} vdd 0 dcc_cell",
         "xsplit ckd ckt ckc vdd 0 split",
-        "* the divider and the four retiming flops, as the whole deck loads the clocks",
-        "xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 div2",
-        "xrf_i ckt d90 ri vdd 0 rflop", "xrf_ib ckt d270 rib vdd 0 rflop",
-        "xrf_q ckc d180 rq vdd 0 rflop", "xrf_qb ckc d0 rqb vdd 0 rflop",
+        *_retimers(vdd),
         "xdcc_det ckt ckc avp avn vdd 0 dcc_det",
         *_bit_drivers("dr", vdd, rise_changes), *_bit_drivers("df", vdd, fall_changes),
-        f".ic v(d0)=0 v(d90)={vdd} v(d180)={vdd} v(d270)=0",
-        f".ic v(xrf_i.slave)=0 v(xrf_ib.slave)={vdd} v(xrf_q.master)=0 v(xrf_qb.master)={vdd}",
         _ladder_ic("xdcc_det", vdd / 2, ("avp", "avn")),
     ]
     columns = ["v(ck_in)", "v(ckt)", "v(ckc)"]
@@ -583,11 +588,7 @@ def measure_paths(env, fin):
         f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
         "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
         "xsplit ckd ckt ckc vdd 0 split",
-        "xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 div2",
-        "xrf_i ckt d90 ri vdd 0 rflop",
-        "xrf_ib ckt d270 rib vdd 0 rflop",
-        "xrf_q ckc d180 rq vdd 0 rflop",
-        "xrf_qb ckc d0 rqb vdd 0 rflop",
+        *_retimers(vdd),
         f"xqec_i ri ei {_bits('qi')} vdd 0 qec_cell",
         f"xqec_ib rib eib {_bits('qi')} vdd 0 qec_cell",
         f"xqec_q rq eq {_bits('qq')} vdd 0 qec_cell",
@@ -599,8 +600,6 @@ def measure_paths(env, fin):
         "xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd 0 qec_det",
         "xdcc_det ckt ckc dcc_avp dcc_avn vdd 0 dcc_det",
         *_bit_drivers("qi", vdd, [(0.0, 0)]), *_bit_drivers("qq", vdd, [(0.0, 0)]),
-        f".ic v(d0)=0 v(d90)={vdd} v(d180)={vdd} v(d270)=0",
-        f".ic v(xrf_i.slave)=0 v(xrf_ib.slave)={vdd} v(xrf_q.master)=0 v(xrf_qb.master)={vdd}",
         _ladder_ic("xqec_det", vdd / 2, ("qec_avp", "qec_avn")),
         _ladder_ic("xdcc_det", vdd / 2, ("dcc_avp", "dcc_avn")),
     ]
@@ -1058,7 +1057,8 @@ def measure_blocks(env, fin_hz):
     cpu = (_cpu() - cpu_before) / 60
     for name in ("ckt_high_ps", "duty_gain", "split_skew_ps", "dcc_det_gain", "dcc_det_offset_mv",
                  "dcc_det_ripple_mv", "dcc_det_tau_ns", "qec_det_gain", "qec_det_offset_mv",
-                 "qec_det_ripple_mv", "qec_det_tau_ns", "cmp_noise_mv", "cmp_offset_sigma_mv", "dcc_det_offset_sigma_mv", "qec_det_offset_sigma_mv"):
+                 "qec_det_ripple_mv", "qec_det_tau_ns", "cmp_noise_mv", "cmp_offset_sigma_mv",
+                 "dcc_det_offset_sigma_mv", "qec_det_offset_sigma_mv"):
         print(f"{name} = {float(values[name]):.4f}")
     print(f"dcc_range_ps = {values['dcc_rise_ps'][-1]:.3f} {values['dcc_fall_ps'][-1]:.3f}")
     print(f"qec_range_ps = {values['qec_rise_ps'][-1]:.3f} {values['qec_fall_ps'][-1]:.3f}")
