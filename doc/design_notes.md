@@ -96,6 +96,10 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The model's DCC steps were uneven where the whole deck's are not.** After the fixes above, the ff_cold loop held the DCC one code above where the model took it, and `model_error_pct` was 44.4 % there (`signoff sim` of bench `loop`). The transistors' DCC signal at that code lay 0.07 mV inside the band edge, and the model's 0.3 mV outside it. The block measurement of the DCC tables hung replica gate loads on ckt and ckc, and gave steps of 0.213 and 0.243 ps from code 2 to 3 and 3 to 4 at ff_cold, where the whole deck gives 0.221 and 0.220 ps. With the real divider and retiming flops on the clocks the table gives 0.220 and 0.221 ps (`measure_dcc` of `benches/blocks.py`, run by hand). Reading each code a period later changed nothing, so it was the loads and not the settling. We also made the calibration take the detectors where the comparators take them: the loop bench finds the delay from each input edge to the comparator clock in the loop run (62 to 96 ps) and averages the open-loop detector outputs over the integration from there, instead of over a whole nanosecond. At ff_cold that reads the DCC 0.10 mV lower. With both, the loop bench gives 0.9 % at tt and 4.6 % at ss_hot, and still 44.4 % at ff_cold (`signoff sim` of bench `loop` at each corner): at the code where the transistors hold, the model's DCC comparator reads 1.756 mV against its threshold of 1.753 mV at trim 2, while a trip search on the transistor comparator at that trim and common mode finds 1.768 mV, which is inside the search's 0.02 mV resolution. A decision that close to a band edge falls either way, and the figure sums the one code that follows from it over every later cycle. Three attempts are recorded here and in the two notes above (the settling summed instead of the worst cycle, the comparators noiseless with the whole deck's static terms, the real clock loads with the decision-phase sampling); the row stays in `signoff/pending` with 44.4 % at ff_cold.
 
+**The shared detector settling first read no time constant.** When the settling code of both detector models moved into one module (`model/rc_settle.sv`), its time constant came in through a port from the parameter package. The package is read in an initial block after elaboration, and the port kept the value of time zero, so the detectors settled at once and two cases of bench `logic` failed (`drift_unseen` and `run_qec_slow`). The module now reads its side's time constant from the package when it is used, and all 256 checks pass again.
+
+**The block measurements stopped at their print-out.** With the trim step in two columns, `benches/blocks.py` printed every entry as one number and failed on the list, after the parameter file was written (a `signoff sim` of bench `model`). The steps now print as a line of their own.
+
 **A preset test of the wrapper broke when `settled` was added.** The old preset testbench read fixed bit fields of the wrapper's output vector, so one more bit shifted them. Its check moved onto the model (`tests/test_model.py`), which reads the logic by name.
 
 ## Bring-up models
