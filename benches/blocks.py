@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -277,10 +278,16 @@ def subckt_text(netlist_text, cell):
     return lines
 
 
-def mismatch_copy(netlist_text, cell, seed):
-    """A copy of the cell as <cell>_seed<seed>, with delvtrand on every transistor."""
-    rng = np.random.default_rng(seed)
-    name = f"{cell}_seed{seed}"
+def mismatch_copy(netlist_text, cell, seed, instance=""):
+    """A copy of the cell as <cell>_seed<seed>, with delvtrand on every transistor.
+
+    An instance name gives that instance its own draw and its own copy
+    (<cell>_seed<seed>_<instance>), so two instances of a cell never share offsets.
+    """
+    if instance and not re.fullmatch(r"[a-z0-9_]+", instance):
+        raise BlockError(f"instance name {instance!r} is not a plain name")
+    rng = np.random.default_rng([seed, zlib.crc32(instance.encode())] if instance else seed)
+    name = f"{cell}_seed{seed}" + (f"_{instance}" if instance else "")
     out, devices = [], 0
     for line in subckt_text(netlist_text, cell):
         words = line.split()
@@ -397,12 +404,16 @@ def _clock_loads(node, tag):
             f"xload_{tag}_ff2 {node} vdd 0 blk_gate_load nfin=3"]
 
 
-def _retimers(vdd):
+def _retimers(vdd, cells=None):
     """The divider and the four retiming flops on ckt and ckc, started from a state the
-    latches keep, as the whole deck loads the clocks."""
-    return ["xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 div2",
-            "xrf_i ckt d90 ri vdd 0 rflop", "xrf_ib ckt d270 rib vdd 0 rflop",
-            "xrf_q ckc d180 rq vdd 0 rflop", "xrf_qb ckc d0 rqb vdd 0 rflop",
+    latches keep, as the whole deck loads the clocks. cells maps an instance (div2,
+    rf_i, ...) to the subcircuit it takes, for seeded copies."""
+    cells = cells or {}
+    div2 = cells.get("div2", "div2")
+    flop = {p: cells.get(f"rf_{p}", "rflop") for p in PHASES}
+    return [f"xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 {div2}",
+            f"xrf_i ckt d90 ri vdd 0 {flop['i']}", f"xrf_ib ckt d270 rib vdd 0 {flop['ib']}",
+            f"xrf_q ckc d180 rq vdd 0 {flop['q']}", f"xrf_qb ckc d0 rqb vdd 0 {flop['qb']}",
             f".ic v(d0)=0 v(d90)={vdd} v(d180)={vdd} v(d270)=0",
             f".ic v(xrf_i.slave)=0 v(xrf_ib.slave)={vdd} v(xrf_q.master)=0 v(xrf_qb.master)={vdd}"]
 

@@ -1,0 +1,92 @@
+"""Tests of the seeded path measurements against edges with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+import seeded  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+PERIOD_OUT = 312.5 * PS
+
+
+def quadrature(late_ps, high_ps, start=100 * PS, cycles=4):
+    """Rises and falls of the four phases, each phase late and long by its own ps."""
+    rises, falls = {}, {}
+    for k, p in enumerate(seeded.PHASES):
+        first = start + k * PERIOD_OUT / 4 + late_ps[p] * PS
+        rise = first + PERIOD_OUT * np.arange(cycles)
+        rises[p], falls[p] = rise, rise + PERIOD_OUT / 2 + high_ps[p] * PS
+    return rises, falls
+
+
+def test_spacings_and_high_times_of_known_edges():
+    late = {"i": 0.0, "q": 1.5, "ib": -0.5, "qb": 0.25}
+    high = {"i": 0.3, "q": -0.7, "ib": 0.0, "qb": 1.1}
+    rises, falls = quadrature(late, high)
+    edges = seeded.window_edges(rises, falls, (100 * PS + 1.5 * PERIOD_OUT, 100 * PS + 2.5 * PERIOD_OUT))
+    assert seeded.spacing_errors_ps(edges, PERIOD_OUT) == pytest.approx([1.5, -2.0, 0.75, -0.25], abs=1e-6)
+    assert seeded.high_time_errors_ps(edges, PERIOD_OUT) == pytest.approx([0.3, -0.7, 0.0, 1.1], abs=1e-6)
+
+
+def test_window_starting_between_phases_wraps_to_the_same_spacings():
+    late = {"i": 0.0, "q": -2.0, "ib": 0.0, "qb": 3.0}
+    rises, falls = quadrature(late, dict.fromkeys(seeded.PHASES, 0.0))
+    edges = seeded.window_edges(rises, falls, (100 * PS + 2.1 * PERIOD_OUT, 100 * PS + 3.1 * PERIOD_OUT))
+    assert edges["q"][0] < edges["i"][0]
+    assert seeded.spacing_errors_ps(edges, PERIOD_OUT) == pytest.approx([-2.0, 2.0, 3.0, -3.0], abs=1e-6)
+
+
+def test_phases_out_of_order_or_missing_edges_fail():
+    zero = dict.fromkeys(seeded.PHASES, 0.0)
+    rises, falls = quadrature(dict(zero, q=100.0), zero)
+    edges = seeded.window_edges(rises, falls, (100 * PS + PERIOD_OUT, 100 * PS + 2 * PERIOD_OUT))
+    with pytest.raises(blocks.BlockError):
+        seeded.spacing_errors_ps(edges, PERIOD_OUT)
+    rises, falls = quadrature(zero, zero, cycles=1)
+    with pytest.raises(blocks.BlockError):
+        seeded.window_edges(rises, falls, (100 * PS + 2 * PERIOD_OUT, 100 * PS + 3 * PERIOD_OUT))
+    rises, falls = quadrature(zero, zero)
+    falls["qb"] = falls["qb"][:1]
+    with pytest.raises(blocks.BlockError):
+        seeded.window_edges(rises, falls, (100 * PS + 2 * PERIOD_OUT, 100 * PS + 3 * PERIOD_OUT))
+
+
+def test_code_windows_hold_each_code_for_its_edges():
+    starts, span, windows = seeded.code_windows(6.4e9, 3)
+    period = 1 / 6.4e9
+    assert span == pytest.approx(4.5 * period)
+    assert np.diff(starts) == pytest.approx([span, span])
+    for start, (first, last) in zip(starts, windows):
+        assert first - start == pytest.approx(period)
+        assert last - first == pytest.approx(2 * period)
+        assert last + 2 * period / 2 < start + span
+
+
+def test_every_instance_gets_its_own_draw():
+    text = (CASES / "blocks_cell.sp").read_text()
+    first = blocks.mismatch_copy(text, "pair", 3, "rf_i")
+    second = blocks.mismatch_copy(text, "pair", 3, "rf_q")
+    plain = blocks.mismatch_copy(text, "pair", 3)
+    assert first[0] == "pair_seed3_rf_i" and second[0] == "pair_seed3_rf_q"
+    values = [[line.split("delvtrand=")[1].split()[0] for line in copy.splitlines() if "delvtrand" in line]
+              for copy in (first[1], second[1], plain[1])]
+    assert values[0] != values[1] and values[0] != values[2]
+    assert blocks.mismatch_copy(text, "pair", 3, "rf_i") == first
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_copy(text, "pair", 3, "rf i")
+
+
+def test_codes_out_of_range_fail():
+    env = {"header": "h", "netlist": "n", "vdd": 0.7}
+    with pytest.raises(blocks.BlockError):
+        seeded.path_lines(env, 6.4e9, [0, 64], dict(seeded.INSTANCES))
+    with pytest.raises(blocks.BlockError):
+        seeded.path_lines(env, 6.4e9, [], dict(seeded.INSTANCES))
