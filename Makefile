@@ -3,7 +3,7 @@ CONFIG := signoff/quadclk.toml
 CORNER ?= tt
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model logic benches plot clean
+.PHONY: test pytest signoff loop model logic benches plot wires clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -40,6 +40,10 @@ benches:
 # lock transient plot from the last loop run at tt
 plot:
 	python3 doc/plot_lock.py build/signoff/quadclk/spec/loop/tt/lock_data.txt doc/lock_transient.png
+
+# every bench with the wire loads doubled, outside CI (about 300 CPU minutes)
+wires:
+	python3 doc/wire_loads.py --jobs 8
 
 clean:
 	rm -rf build
