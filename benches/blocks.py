@@ -448,6 +448,24 @@ def _edges(waves, column, vdd, direction):
 
 # DCC tables
 
+def dcc_path(vdd, rise_changes, fall_changes):
+    """ck_src through the PLL wire, ibuf, both dcc_cells and split, with the divider, the
+    retiming flops and dcc_det on the clocks; each cell's code changes as _code_pwl takes them."""
+    return [
+        f"rck ck_src ck_in {SOURCE_OHMS}",
+        f"cck ck_in 0 {_s(SOURCE_CAP)}",
+        "xibuf ck_in ckb vdd 0 ibuf",
+        "xload_tspc ckb vdd 0 blk_gate_load nfin=3",
+        f"xdcc_rise ckb cka {_bits('dr')} vdd 0 dcc_cell",
+        f"xdcc_fall cka ckd {_bits('df')} vdd 0 dcc_cell",
+        "xsplit ckd ckt ckc vdd 0 split",
+        *_retimers(vdd),
+        "xdcc_det ckt ckc avp avn vdd 0 dcc_det",
+        *_bit_drivers("dr", vdd, rise_changes), *_bit_drivers("df", vdd, fall_changes),
+        _ladder_ic("xdcc_det", vdd / 2, ("avp", "avn")),
+    ]
+
+
 def measure_dcc(env, fin):
     vdd, period = env["vdd"], 1 / fin
     lead, span = 2, 2
@@ -466,17 +484,7 @@ def measure_dcc(env, fin):
         f"vck_a ck_a 0 pulse(0 {vdd} 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
         f"vck_b ck_b 0 pulse(0 {vdd} 20p {_s(EDGE)} {_s(EDGE)} {_s(high + DUTY_STEP)} {_s(period)})",
         f"bck ck_src 0 v = time < {_s(duty_start)} ? v(ck_a) : v(ck_b)",
-        f"rck ck_src ck_in {SOURCE_OHMS}",
-        f"cck ck_in 0 {_s(SOURCE_CAP)}",
-        "xibuf ck_in ckb vdd 0 ibuf",
-        "xload_tspc ckb vdd 0 blk_gate_load nfin=3",
-        f"xdcc_rise ckb cka {_bits('dr')} vdd 0 dcc_cell",
-        f"xdcc_fall cka ckd {_bits('df')} vdd 0 dcc_cell",
-        "xsplit ckd ckt ckc vdd 0 split",
-        *_retimers(vdd),
-        "xdcc_det ckt ckc avp avn vdd 0 dcc_det",
-        *_bit_drivers("dr", vdd, rise_changes), *_bit_drivers("df", vdd, fall_changes),
-        _ladder_ic("xdcc_det", vdd / 2, ("avp", "avn")),
+        *dcc_path(vdd, rise_changes, fall_changes),
     ]
     columns = ["v(ck_in)", "v(ckt)", "v(ckc)"]
     lines += _control(columns, stop, "dcc_table.txt", columns, "blocks_dcc_done")
@@ -578,12 +586,11 @@ def measure_qec(env, fin):
 
 # clock to output paths at code 0
 
-def measure_paths(env, fin):
-    vdd, period = env["vdd"], 1 / fin
+def output_paths(vdd, period, qi_changes, qq_changes):
+    """Clock from a driver into split, the divider and flops, the four qec_cells and obufs into
+    20 fF with both detectors on them; the I and Q codes change as _code_pwl takes them."""
     high = period / 2 - EDGE
-    stop = 12 * period
-    lines = _header(env, f"blocks: clock to output paths at code 0, {fin / 1e9:g} GHz")
-    lines += [
+    return [
         "* ckd from the nand of dcc_cell B",
         f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
         "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
@@ -599,10 +606,17 @@ def measure_paths(env, fin):
         "xchop chop_n chop vdd 0 blk_inverter pfin=2 nfin=2",
         "xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd 0 qec_det",
         "xdcc_det ckt ckc dcc_avp dcc_avn vdd 0 dcc_det",
-        *_bit_drivers("qi", vdd, [(0.0, 0)]), *_bit_drivers("qq", vdd, [(0.0, 0)]),
+        *_bit_drivers("qi", vdd, qi_changes), *_bit_drivers("qq", vdd, qq_changes),
         _ladder_ic("xqec_det", vdd / 2, ("qec_avp", "qec_avn")),
         _ladder_ic("xdcc_det", vdd / 2, ("dcc_avp", "dcc_avn")),
     ]
+
+
+def measure_paths(env, fin):
+    vdd, period = env["vdd"], 1 / fin
+    stop = 12 * period
+    lines = _header(env, f"blocks: clock to output paths at code 0, {fin / 1e9:g} GHz")
+    lines += output_paths(vdd, period, [(0.0, 0)], [(0.0, 0)])
     columns = (["v(ckt)", "v(ckc)"] + [f"v(r{p})" for p in PHASES] + [f"v(out_{p})" for p in PHASES])
     lines += _control(columns, stop, "paths.txt", columns, "blocks_paths_done")
     _run(env, "paths.sp", lines, "blocks_paths_done")

@@ -289,15 +289,16 @@ def start_state(env, detector_levels=None):
     return [".ic " + " ".join(f"v({node})={level:.5g}" for node, level in values.items())]
 
 
-def deck_head(env, title, detector_levels=None):
+def deck_head(env, title, detector_levels=None, supply="{vdd}"):
     """Title, models and cells, supplies, the input clock through the PLL's wire, the
-    generator, its output loads and its start values: the same for every whole-generator deck."""
+    generator, its output loads and its start values: the same for every whole-generator deck.
+    The input clock's source is its own, whatever the generator's supply does."""
     vdd = env["vdd"]
     period = 1.0 / FIN
     high = period / 2 - CLOCK_EDGE
     lines = [f"* {title}"] + header_lines(env)
     lines += [
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {supply}",
         "vss vss 0 0",
         "* input clock through the PLL wire",
         f"vck ck_src 0 pulse(0 {vdd} 20p {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})",
@@ -316,27 +317,44 @@ def deck_head(env, title, detector_levels=None):
     return lines
 
 
+def boundary_sources(env, dcc_changes, qec_changes):
+    """Sources on the logic boundary, the chop line aside: both signed codes, as lists of
+    (time, code) from time 0, with comparators in precharge, auto-zero off and trims at 0."""
+    import blocks
+    vdd = env["vdd"]
+    nodes = boundary_nodes()
+    levels = {"cmp_clk": 0, "dcc_az": 0, "qec_az": 0}
+    for b in range(7):
+        levels[f"dt{b}"] = 0
+        levels[f"qt{b}"] = 0
+    lines = []
+    for name, level in levels.items():
+        node = nodes[name]
+        if node != name:
+            level = 1 - level
+        lines.append(f"v_{node} {node} 0 {vdd * level}")
+
+    # bitdrv takes the code bits active low, as the loads' PWL gives them
+    for changes, cells in ((dcc_changes, ("dr", "df")), (qec_changes, ("qi", "qq"))):
+        for side, prefix in enumerate(cells):
+            loads = [(when, sign_magnitude_loads(code)[side]) for when, code in changes]
+            for bit in range(6):
+                node = nodes[f"{prefix}{bit}"]
+                if node != f"{prefix}{bit}_n":
+                    raise BenchError(f"bit {prefix}{bit} does not reach quadclk active low")
+                lines.append(f"v_{node} {node} 0 {blocks._code_pwl(vdd, loads, bit)}")
+    return lines
+
+
 def open_loop_deck(env, dcc_code, qec_code, stop_ns, detector_levels=None):
     """Path with fixed codes and idle comparators, for the lock point and the trims.
 
     Each exchange state lasts half the run, so the detectors settle for about six
     time constants before they are read, as they do before a decision in the loop."""
     vdd = env["vdd"]
-    rise, fall = sign_magnitude_loads(dcc_code)
-    qi, qq = sign_magnitude_loads(qec_code)
-    levels = {"cmp_clk": 0, "dcc_az": 0, "qec_az": 0}
-    for prefix, value in (("dr", rise), ("df", fall), ("qi", qi), ("qq", qq)):
-        levels.update({f"{prefix}{5 - k}": v for k, v in enumerate(bits(value, 6))})
-    for b in range(7):
-        levels[f"dt{b}"] = 0
-        levels[f"qt{b}"] = 0
     nodes = boundary_nodes()
     lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}", detector_levels)
-    for name, level in levels.items():
-        node = nodes[name]
-        if node != name:
-            level = 1 - level
-        lines.append(f"v_{node} {node} 0 {vdd * level}")
+    lines += boundary_sources(env, [(0.0, dcc_code)], [(0.0, qec_code)])
 
     # chop low for the first half, then high
     exchange = stop_ns / 2

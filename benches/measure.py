@@ -383,3 +383,59 @@ def model_error_pct(transistor, model):
         raise ValueError("the transistor run's I-to-Q error never moved")
     iq_pct = float(100 * np.sum(np.abs(settling(model) - reference)) / scale)
     return Agreement(codes_pct, iq_pct, max(codes_pct, iq_pct))
+
+
+# trim range
+
+class Cover(NamedTuple):
+    plus_ps: float
+    minus_ps: float
+    worst_ps: float
+
+
+def code_cover(minus, zero, plus):
+    """How far a trim moves a figure from code 0 to each end of its range, in ps.
+
+    minus, zero and plus are the figure (ps) at the negative end, at code 0 and at the
+    positive end. plus_ps is plus - zero and minus_ps is zero - minus, so both are
+    positive for a trim that moves the figure up with its code; worst_ps is the smaller.
+    A trim that moves the figure the other way in either direction raises ValueError.
+    """
+    values = np.array([minus, zero, plus], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)):
+        raise ValueError("need three finite figures: negative end, code 0, positive end")
+    plus_ps, minus_ps = float(values[2] - values[1]), float(values[1] - values[0])
+    if plus_ps <= 0 or minus_ps <= 0:
+        raise ValueError(f"trim moves the wrong way: {plus_ps:+.3f} ps up, {minus_ps:+.3f} ps down")
+    return Cover(plus_ps, minus_ps, min(plus_ps, minus_ps))
+
+
+# supply-induced jitter
+
+def tie_pp_ps(edges, window):
+    """Peak-to-peak time interval error (ps) of the edges inside window = (start, stop) in s.
+
+    Each edge is taken against the least-squares straight line through the edges' times
+    against their count, so a constant period offset gives no error. A missing or extra
+    edge, or fewer than four edges, raises ValueError.
+    """
+    edges = _edges("clock", edges)
+    start, stop = _window(window)
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} edges in the window, need at least 4")
+    count = np.arange(inside.size, dtype=float)
+    slope, offset = np.polyfit(count, inside, 1)
+    error = inside - (offset + slope * count)
+    if np.max(np.abs(error)) > slope / 4:
+        raise ValueError("edges do not follow one period: an edge is missing or extra")
+    return float((error.max() - error.min()) * 1e12)
+
+
+def worst_tie_pp_ps(edges_by_output, window):
+    """tie_pp_ps of each output (a dict of name to edges): (worst name, its figure, all figures)."""
+    if not edges_by_output:
+        raise ValueError("no output to measure")
+    figures = {name: tie_pp_ps(edges, window) for name, edges in edges_by_output.items()}
+    worst = max(figures, key=figures.get)
+    return worst, figures[worst], figures

@@ -311,3 +311,80 @@ def test_sampled_signals_fail_without_a_decision_inside_a_window():
             "direct": (0.0, 10 * PS), "exchanged": (0.5 * t[-1], t[-1])}
     with pytest.raises(loop.BenchError):
         loop.sampled_signals(wave, 20 * PS, 10 * PS)
+
+
+# trim range
+
+def test_code_cover_each_direction_and_worst_in_either_order():
+    cover = measure.code_cover(-18.9, -0.6, 17.7)
+    assert cover.plus_ps == pytest.approx(18.3)
+    assert cover.minus_ps == pytest.approx(18.3)
+    assert measure.code_cover(-10.0, 1.0, 16.0) == pytest.approx((15.0, 11.0, 11.0))
+    assert measure.code_cover(-15.0, -1.0, 10.0) == pytest.approx((11.0, 14.0, 11.0))
+
+
+def test_code_cover_rejects_a_reversed_trim_or_garbled_figures():
+    with pytest.raises(ValueError, match="wrong way"):
+        measure.code_cover(17.7, -0.6, -18.9)
+    with pytest.raises(ValueError, match="wrong way"):
+        measure.code_cover(-18.9, -0.6, -0.7)
+    with pytest.raises(ValueError):
+        measure.code_cover(-18.9, np.nan, 17.7)
+    with pytest.raises(ValueError):
+        measure.code_cover([-18.9, 1.0], -0.6, 17.7)
+
+
+# supply-induced jitter
+
+def ripple_edges(amplitude, period=PERIOD, edges_per_ripple=64, ripples=2):
+    """Edges whose delay follows a cosine of the ripple, symmetric about the middle edge."""
+    k = np.arange(edges_per_ripple * ripples + 1)
+    phase = 2 * np.pi * (k - k[-1] / 2) / edges_per_ripple
+    return 50 * PS + k * period + amplitude * np.cos(phase)
+
+
+def test_tie_pp_of_a_cosine_delay():
+    edges = ripple_edges(1.1 * PS)
+    window = (0, edges[-1] + PS)
+    assert measure.tie_pp_ps(edges, window) == pytest.approx(2.2, abs=1e-6)
+
+    # a period off the nominal one is a straight line and no error
+    slow = ripple_edges(1.1 * PS, period=PERIOD + 0.3 * PS)
+    assert measure.tie_pp_ps(slow, (0, slow[-1] + PS)) == pytest.approx(2.2, abs=1e-6)
+    assert measure.tie_pp_ps(ripple_edges(0.0), window) == pytest.approx(0.0, abs=1e-6)
+
+    # only the edges inside the window count
+    half = (edges[64] - PS, edges[-1] + PS)
+    assert measure.tie_pp_ps(edges, half) < 2.2
+
+
+def test_tie_pp_rejects_missing_or_garbled_edges():
+    edges = ripple_edges(1.1 * PS)
+    window = (0, edges[-1] + PS)
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.tie_pp_ps(np.delete(edges, 40), window)
+    with pytest.raises(ValueError):
+        measure.tie_pp_ps(edges[::-1], window)
+    with pytest.raises(ValueError):
+        measure.tie_pp_ps(np.where(np.arange(edges.size) == 7, np.nan, edges), window)
+    with pytest.raises(ValueError, match="need at least 4"):
+        measure.tie_pp_ps(edges[:3], window)
+    with pytest.raises(ValueError, match="need at least 4"):
+        measure.tie_pp_ps(edges * 1e12, window)
+    with pytest.raises(ValueError):
+        measure.tie_pp_ps(edges, (edges[-1], 0))
+
+
+def test_worst_tie_in_either_order():
+    small, large = ripple_edges(0.5 * PS), ripple_edges(1.5 * PS)
+    window = (0, large[-1] + PS)
+    for order in (("i", "q"), ("q", "i")):
+        edges = dict(zip(order, (small, large)))
+        name, worst, figures = measure.worst_tie_pp_ps(edges, window)
+        assert name == order[1]
+        assert worst == pytest.approx(3.0, abs=1e-6)
+        assert figures[order[0]] == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.worst_tie_pp_ps({}, window)
+    with pytest.raises(ValueError):
+        measure.worst_tie_pp_ps({"i": small, "q": large[:2]}, window)
