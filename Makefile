@@ -3,7 +3,7 @@ CONFIG := signoff/quadclk.toml
 CORNER ?= tt
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model logic benches plot clean
+.PHONY: test pytest signoff loop model range supply logic benches plot clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -23,6 +23,13 @@ loop:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# trim range at both code ends (its rows stand at ff_cold), and jitter for supply ripple
+range:
+	signoff sim $(CONFIG) range --corner $(CORNER)
+
+supply:
+	signoff sim $(CONFIG) supply --corner $(CORNER)
 
 # the logic's own benches around the model
 logic:

@@ -22,11 +22,11 @@ SETTLED_PS = 0.05
 SIGMAS = 3
 
 
-def schedule(period):
-    """Time each code is set (the first from time 0), each reading window, and the stop."""
-    starts = [0.0] + [(LEAD + SEGMENT * k) * period for k in range(len(CODES) - 1)]
+def schedule(period, count=len(CODES)):
+    """Time each of count codes is set (the first from time 0), each reading window, and the stop."""
+    starts = [0.0] + [(LEAD + SEGMENT * k) * period for k in range(count - 1)]
     windows = [((LEAD - SEGMENT + SETTLE + SEGMENT * k) * period, (LEAD + SEGMENT * k) * period)
-               for k in range(len(CODES))]
+               for k in range(count)]
     return starts, windows, windows[-1][1] + period
 
 

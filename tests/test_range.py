@@ -24,6 +24,7 @@ def test_schedule_reads_each_code_after_it_settles():
         assert last <= following
         assert last - first == pytest.approx((code_range.SEGMENT - code_range.SETTLE) * PERIOD)
     assert windows[0][0] >= 6 * PERIOD
+    assert len(code_range.schedule(PERIOD, 5)[1]) == 5
 
 
 def test_loads_are_sign_magnitude():

@@ -59,7 +59,7 @@ Two commands do all the set-up and work:
 | `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 21 to 25 CPU minutes |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
-`make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI.
+`make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI. `make range CORNER=ff_cold` runs the trim-range bench, whose rows stand at ff_cold (about 1.2 CPU minutes), and `make supply CORNER=tt` the supply-ripple bench at one corner (3.2 to 3.6 CPU minutes).
 
 ## Layout of the repository
 
