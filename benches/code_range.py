@@ -140,10 +140,12 @@ def main():
         print(f"dcc_det_offset_sigma_mv_{tag} = {rate['sigma']:.4f}")
         print(f"dcc_det_offset_3sigma_ps_{tag} = {rate['offset_ps']:.3f}")
 
-    # DR-3: what is left of the DCC range once the detector's offset at 3 sigma is
-    # trimmed out; auto-zero takes the comparator's own offset to within a trim step
     print(f"qec_cover_ps = {min(rate['qec'].worst_ps for rate in rates):.3f}")
     print(f"dcc_cover_ps = {min(rate['dcc'].worst_ps for rate in rates):.3f}")
+
+    # DR-3: the DCC range left once the detector's offset at 3 sigma is trimmed out.
+    # Auto-zero ties the comparator's inputs, so it takes out the comparator's own
+    # offset to within a trim step but not the detector's.
     print(f"dcc_cover_less_3sigma_ps = {min(rate['dcc'].worst_ps - rate['offset_ps'] for rate in rates):.3f}")
     print(f"cpu_minutes = {(loop.cpu_seconds() - started) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
