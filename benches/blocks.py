@@ -392,7 +392,7 @@ def _idle_comparator(inp, inn):
     decays with the ladder before the next decision and would hide the settling
     measured here, so the comparator does not fire in these decks.
     """
-    return ["vcmp_n cmp_n 0 {vdd}", "xcmp_n cmp_n cmp_b vdd 0 blk_inverter pfin=2 nfin=2",
+    return ["vcmp_n cmp_n 0 0", "xcmp_n cmp_n cmp_b vdd 0 blk_inverter pfin=2 nfin=2",
             "xcmp_b cmp_b cmp_clk vdd 0 blk_inverter pfin=5 nfin=4", "vaz az 0 0",
             f"xcmp cmp_clk {inp} {inn} az 0 0 0 0 0 0 0 dec vdd 0 sacomp"]
 

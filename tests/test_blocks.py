@@ -290,3 +290,13 @@ def test_parameter_file_fails_on_a_bad_entry(tmp_path):
     for values in (missing, short, garbled, extra, corner):
         with pytest.raises(blocks.BlockError):
             blocks.write_params(path, values, {})
+
+
+def test_idle_comparator_is_held_in_precharge():
+    lines = blocks._idle_comparator("avp", "avn")
+    level = [line.split()[3] for line in lines if line.startswith("vcmp_n ")]
+    inverters = [line for line in lines if line.endswith("blk_inverter pfin=2 nfin=2")
+                 or "blk_inverter pfin=5" in line]
+    # an even number of inverters after a grounded source leaves cmp_clk low
+    assert level == ["0"] and len(inverters) == 2
+    assert any(line.startswith("xcmp cmp_clk avp avn") for line in lines)
