@@ -42,6 +42,19 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Ripple and settling in qec_det cannot both be met.** Even three ideal isolated RC poles leave 17 % of a chop reversal at the decision when the sampled ripple is 0.3 mV. The ladder is sized for the 20 % settling. In the detector bench runs of the last sizing tried during design (not yet committed), that left 0.65 mV of sampled ripple at ff_cold and 4.8 GHz (about 0.07 ps) against the 0.3 mV budget. This stays open.
 
+**Three resizings of qec_det met its ripple but not its settling.** We tried three ladders, each the best that a linear model of the bench found in its direction, and each run with `benches/qec_det.sp` at ff_cold, ss_hot and tt (schematic, by hand). The static term comes from `measure_qec_det` of `benches/blocks.py` at 6.4 GHz, run on its own. Ripple is the sampled ripple at ff_cold and 4.8 GHz, and "left" is the part of a chop reversal still there at the firing at ss_hot and 6.4 GHz.
+
+| Ladder (R1, R2, R3 / C1, C2, C3) | Ripple | Left | Static term, tt / ss_hot / ff_cold |
+|---|---|---|---|
+| 25.7k, 94k, 337k / 18.1, 5.1, 1.6 fF (the design) | 0.56 mV | 24.8 % | +0.08 / +0.05 / +0.01 mV |
+| 31.8k, 126k, 469k / 20.3, 5.3, 1.0 fF | 0.28 mV | 33.4 % | +0.77 / +0.86 / +0.76 mV |
+| 60k, 177k, 466k / 12.2, 3.4, 1.0 fF | 0.29 mV | 35.6 % | +2.14 / +2.86 / +1.47 mV |
+| 20.4k, 66.9k, 186k / 28.8, 10.4, 4.0 fF | 0.29 mV | 39.1 % | -0.68 / -1.05 / -0.22 mV |
+
+The model (gate resistance, ladder, and the comparator's input switching between about 0.6 fF in precharge and 3.4 to 5.7 fF in evaluation) predicted each attempt within 1 % of settling and 0.01 mV of ripple. Three things pin the ladder. The comparator takes charge at the firing and returns it at the precharge edge, where the chop changes, and that charge follows the detector's voltage rather than the decision, so it lifts the last node against a reversal. The gate adds about 9 kOhm to the first resistor at ss_hot, just where the settling is measured. And the first resistor sets the static term, which crosses zero only near 25.7 kOhm. Three isolated ideal poles leave 18.5 % at 0.3 mV, the best loaded ideal ladder about 25.6 %, and with the gate and the comparator 32 to 34 %. The detector stays as it was. Two changes of architecture would get there and neither is built: a fourth section leaves 23.5 % at 0.27 mV and 19.7 % at 0.38 mV in the model, and a comparator clock retimed from an output phase, so that the firing lands where the ripple crosses its mean, leaves 18.2 % with a ladder sized for settling but must land within about 14 ps of that crossing at ff_cold and 4.8 GHz.
+
+**The detector decks held their comparator in evaluation.** `_idle_comparator` of `benches/blocks.py` was meant to hold the comparator in precharge, but its clock sat high through two inverters, so each detector's last node saw about 4.3 fF at tt instead of about 0.6 fF. In the loop the chop changes at the start of precharge, so the ladder settles against the smaller load, and the fitted time constants of the block measurements were too slow. The clock now sits low.
+
 **The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold on the detectors of that time, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. On the final detectors, whose output common mode is 50 to 60 mV higher, the CI run of commit cbe5545 measured 34, 37 and 33 mV. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We resized it: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is in the design, with the trim ladder widened as the next note tells.
 
 **The resized comparator's trim step was too small for the QEC dead band.** With the resizing, the QEC hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. We first put it down to the trim step's dependence on the source (0.24 mV from a stiff source, 0.63 mV behind the DCC detector's section and 1.03 mV behind the QEC detector's at tt in `benches/sacomp.sp`) and to the slower detectors (the larger input capacitance took the QEC detector's time constant from 1.5 to 3.0 ns at tt and 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). The measurement of `benches/blocks.py`, behind each detector's section at that detector's own common mode, showed a plainer cause: there the step was 0.66 to 0.78 mV on both comparators, so with a dead band of 2 steps each side the QEC band was 2.6 mV wide at ss_hot against a code step of 3.3 mV at the comparator (the open-loop slope that bench `loop` prints), and no code lay inside it. On the old comparator the step was 0.93 to 1.15 mV and the band at least 3.7 mV wide. The ladder now reaches the trim pair with 0.375 of its swing instead of 0.25, which gives 0.98 to 1.16 mV a step at all three corners (DCC / QEC: 1.09 / 1.14 mV at tt, 1.10 / 0.99 at ss_hot, 0.98 / 1.16 at ff_cold), bands 3.9 to 4.6 mV wide against code steps of 2.3 to 3.3 mV, and about +-64 mV of range. The offset is 6.4, 6.8 and 6.2 mV sigma and the noise estimate 0.41, 0.53 and 0.32 mV at tt, ss_hot and ff_cold. The whole loop settles in 5 cycles at every corner without hunting (`signoff sim` of bench `loop` at each corner, schematic), and the model converges from reset in every one of the 48 cases at every corner within 169, 165 and 171 cycles (bench `model` at each corner). The model now takes each comparator's own step (`cmp_trim_step_mv` has a DCC and a QEC column). We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
