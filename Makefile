@@ -3,7 +3,7 @@ CONFIG := signoff/quadclk.toml
 CORNER ?= tt
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model logic benches plot clean
+.PHONY: test pytest signoff loop model logic benches crossings plot clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -36,6 +36,10 @@ benches:
 	  benches/run_block.sh benches/$$bench.sp $(CORNER) && \
 	  grep -E '^[a-z_0-9]+ += ' build/bench/$${bench}_$(CORNER)/run.log; \
 	done
+
+# each block's shortest bench at the four crossing corners, written to doc/crossings.md
+crossings:
+	python3 benches/crossings.py
 
 # lock transient plot from the last loop run at tt
 plot:

@@ -1,0 +1,5 @@
+* ff_hot
+.include PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
+.temp 125
+.param vdd=0.665 rscale=0.8 cscale=0.8
+.include cells/wire.inc
