@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block benches at the crossing corners, judged against their budgets, written to doc/crossings.md."""
 import argparse
+import json
 import math
 import os
 import re
@@ -21,8 +22,10 @@ BIT_STEP_RUNS = 166
 
 # Log lines that mean a run did not finish as the deck meant, even with exit code 0.
 # "IC on non-existent node" only warns in ngspice, and a wrong start value spoils the run.
+# Singular-matrix warnings are not among them: the switched MOS loads give them during
+# gmin stepping at every corner, and a run whose operating point then fails says so.
 FATAL = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
-                   r"ic on non-existent node|singular matrix", re.IGNORECASE)
+                   r"ic on non-existent node", re.IGNORECASE)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
@@ -62,9 +65,11 @@ class Rule:
         raise CrossingError(f"unknown rule kind {self.kind!r} for {self.figure}")
 
     def budget(self):
-        sign = {"max": "≤", "min": "≥", "above": ">", "abs_max": "|x| ≤", "equal": "="}[self.kind]
         unit = f" {self.unit}" if self.unit else ""
-        return f"{sign} {format_value(self.limit)}{unit}"
+        if self.kind == "abs_max":
+            return f"≤ {self.limit:g}{unit} either way"
+        sign = {"max": "≤", "min": "≥", "above": ">", "equal": "="}[self.kind]
+        return f"{sign} {self.limit:g}{unit}"
 
 
 @dataclass
@@ -190,6 +195,15 @@ RULES = (
 )
 
 
+# Sizes the architecture gives without a tolerance. They get no verdict, and the summary
+# names any that lies more than NOMINAL_RATIO away from its nominal value either way.
+NOMINAL_RATIO = 1.5
+NOMINALS = (
+    ("sacomp", "sacomp_trim_step_mv", 1.0, "mV", "trim step behind the QEC detector's last section, at mid-rail"),
+    ("sacomp", "sacomp_dcc_trim_step_mv", 1.0, "mV", "trim step behind the DCC detector's last section, at mid-rail"),
+)
+
+
 # reading a run
 
 def format_value(value):
@@ -232,14 +246,18 @@ def read_figures(text, prefixes):
 
 
 def check_log(text, returncode):
-    """Reasons why a run did not finish, empty when it ran to its end."""
-    problems = []
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
+    """Reasons why a run did not finish, the log's own first; empty when it ran to its end."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
+    fatal = {}
+    for line in lines:
+        if FATAL.search(line):
+            fatal[line] = fatal.get(line, 0) + 1
+    problems = [f"log line '{line[:100]}'" + (f", {count} times" if count > 1 else "")
+                for line, count in fatal.items()]
     if not lines or lines[-1] != END_NOTE:
         problems.append("the log stops before the end of the control section")
-    problems += [f"log line '{line[:100]}'" for line in lines if FATAL.search(line)]
+    if returncode != 0:
+        problems.append(f"exit code {returncode}")
     return problems
 
 
@@ -267,7 +285,7 @@ def judge(rules, corner, figures, figure_problems, run_problems):
     for rule in rules:
         value = figures.get(rule.figure, math.nan)
         if run_problems:
-            verdicts.append(Verdict(rule, corner, value, "failed", run_problems[0]))
+            verdicts.append(Verdict(rule, corner, value, "failed", "run failed"))
         elif rule.figure in figure_problems:
             verdicts.append(Verdict(rule, corner, value, "failed", figure_problems[rule.figure]))
         elif rule.figure not in figures:
@@ -353,8 +371,7 @@ def git(*args):
 # document
 
 def corner_phrase(header):
-    return (f"{header['process']}, {format_value(header['vdd'])} V, {format_value(header['temp'])} °C, "
-            f"passives x{format_value(header['rscale'])}")
+    return f"{header['process']}, {header['vdd']:g} V, {header['temp']:g} °C, passives x{header['rscale']:g}"
 
 
 def cell(verdict):
@@ -365,15 +382,21 @@ def cell(verdict):
     return text if verdict.status == "met" else f"**{text} (missed)**"
 
 
+def bench_phrase(name):
+    blocks = next(bench.blocks for bench in BENCHES if bench.name == name)
+    return f"`{name}`" if blocks == name else f"`{name}` ({blocks})"
+
+
 def miss_sentence(bench, misses):
-    blocks = next(b.blocks for b in BENCHES if b.name == bench)
     def one(verdict):
         rule = verdict.rule
         unit = f" {rule.unit}" if rule.unit else ""
-        return f"`{rule.figure}` was {format_value(verdict.value)}{unit} against {rule.budget()} ({rule.source})"
+        if rule.kind == "equal":
+            return f"`{rule.figure}` at {format_value(verdict.value)} where it must be {rule.limit:g} ({rule.source})"
+        return f"`{rule.figure}` at {format_value(verdict.value)}{unit} against {rule.budget()} ({rule.source})"
     if len(misses) <= 3:
-        return f"In `{bench}` ({blocks}), " + "; ".join(one(v) for v in misses) + "."
-    return (f"In `{bench}` ({blocks}), {len(misses)} figures missed, the worst being "
+        return f"{bench_phrase(bench)} missed with " + ", and ".join(one(v) for v in misses) + "."
+    return (f"{bench_phrase(bench)} missed {len(misses)} of its judged figures, the worst "
             f"{one(worst(misses))}.")
 
 
@@ -397,6 +420,12 @@ def corner_summary(corner, runs, verdicts):
         misses = [v for v in judged if v.rule.bench == bench.name and v.status == "missed"]
         if misses:
             sentences.append(miss_sentence(bench.name, misses))
+    for bench, figure, nominal, unit, what in NOMINALS:
+        run = next((r for r in runs if r.bench == bench and not r.problems), None)
+        value = run.figures.get(figure) if run else None
+        if value is not None and not 1 / NOMINAL_RATIO <= value / nominal <= NOMINAL_RATIO:
+            sentences.append(f"Without a verdict, `{figure}` was {format_value(value)} {unit}, "
+                             f"{value / nominal:.2g} times its nominal {nominal:g} {unit} ({what}).")
     for bench in BENCHES:
         lost = [v for v in failed if v.rule.bench == bench.name and v.rule.measurement
                 and not any(run.problems for run in runs if run.bench == bench.name)]
@@ -423,7 +452,8 @@ def write_document(path, runs, corners, commit, dirty, seconds):
         "each block's shortest bench also runs once at the crossings that the specification's ranges "
         "allow: slow process cold, fast process hot at low supply, and passives against transistors. "
         "Every figure below is from the schematic (the hand-written cells on the kit's predictive "
-        "models), each from one run of `benches/run_block.sh` outside CI.",
+        "models), each from one run of `benches/run_block.sh` outside CI. The benches draw no mismatch, "
+        "so every figure is systematic.",
         "",
         "| Corner | Process | Supply | Temperature | rscale, cscale |",
         "|---|---|---|---|---|",
@@ -431,9 +461,8 @@ def write_document(path, runs, corners, commit, dirty, seconds):
     for corner in corners:
         header = next((run.header for run in runs if run.corner == corner and run.header), None)
         if header:
-            lines.append(f"| {corner} | {header['process']} | {format_value(header['vdd'])} V | "
-                         f"{format_value(header['temp'])} °C | {format_value(header['rscale'])}, "
-                         f"{format_value(header['cscale'])} |")
+            lines.append(f"| {corner} | {header['process']} | {header['vdd']:g} V | {header['temp']:g} °C | "
+                         f"{header['rscale']:g}, {header['cscale']:g} |")
         else:
             lines.append(f"| {corner} | no header written | | | |")
 
@@ -531,23 +560,48 @@ def write_document(path, runs, corners, commit, dirty, seconds):
     return [v for vs in verdicts.values() for v in vs]
 
 
+def save_runs(build, runs, commit, dirty, seconds):
+    record = {"commit": commit, "dirty": dirty, "seconds": seconds,
+              "runs": [{"bench": run.bench, "corner": run.corner, "returncode": run.returncode,
+                        "cpu_s": run.cpu_s, "wall_s": run.wall_s, "stderr": run.stderr} for run in runs]}
+    (build / "runs.json").write_text(json.dumps(record, indent=1))
+
+
+def load_runs(build, benches):
+    path = build / "runs.json"
+    if not path.exists():
+        raise CrossingError(f"{path}: no record of a crossing run to write the document from")
+    record = json.loads(path.read_text())
+    prefixes = {bench.name: bench.prefixes for bench in benches}
+    runs = [read_run(Run(item["bench"], item["corner"], item["returncode"], item["cpu_s"], item["wall_s"],
+                         build / f"{item['bench']}_{item['corner']}", stderr=item["stderr"]),
+                     prefixes[item["bench"]])
+            for item in record["runs"] if item["bench"] in prefixes]
+    return runs, record["commit"], record["dirty"], record["seconds"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "crossings.md")
     parser.add_argument("--bench", action="append", choices=[bench.name for bench in BENCHES],
                         help="run only this bench (repeatable), while debugging a deck")
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the document again from the last run's folders, without simulating")
     args = parser.parse_args(argv)
     benches = [bench for bench in BENCHES if not args.bench or bench.name in args.bench]
 
-    commit = git("rev-parse", "--short=12", "HEAD")
-    dirty = bool(git("status", "--porcelain", "--", "cells", "benches"))
-    shutil.rmtree(args.build, ignore_errors=True)
-    args.build.mkdir(parents=True)
-
-    started = time.monotonic()
-    runs = run_all(args.build, benches, CORNERS)
-    seconds = time.monotonic() - started
+    if args.from_runs:
+        runs, commit, dirty, seconds = load_runs(args.build, benches)
+    else:
+        commit = git("rev-parse", "--short=12", "HEAD")
+        dirty = bool(git("status", "--porcelain", "--", "cells", "benches"))
+        shutil.rmtree(args.build, ignore_errors=True)
+        args.build.mkdir(parents=True)
+        started = time.monotonic()
+        runs = run_all(args.build, benches, CORNERS)
+        seconds = time.monotonic() - started
+        save_runs(args.build, runs, commit, dirty, seconds)
     verdicts = write_document(args.doc, runs, CORNERS, commit, dirty, seconds)
 
     cpu_minutes = sum(run.cpu_s for run in runs) / 60

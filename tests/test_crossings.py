@@ -75,7 +75,7 @@ def test_stopped_run_fails_every_rule_and_names_why():
     assert any("Timestep too small" in problem for problem in run_problems)
     assert "qec_det_ripple_sampled_mv" not in figures
     verdicts = crossings.judge(qec_det_rules(), "ff_hot", figures, problems, run_problems)
-    assert {verdict.status for verdict in verdicts} == {"failed"}
+    assert {(verdict.status, verdict.reason) for verdict in verdicts} == {("failed", "run failed")}
 
     # the same figures from a clean end still miss nothing they did not print
     verdicts = by_figure(crossings.judge(qec_det_rules(), "ff_hot", figures, problems, []))
@@ -142,3 +142,29 @@ def test_values_print_without_exponents():
     assert crossings.format_value(0.0259235) == "0.0259"
     assert crossings.format_value(1.0) == "1"
     assert crossings.format_value(-9.19449) == "-9.19"
+
+
+# summary
+
+def sacomp_run(step, problems=()):
+    run = crossings.Run("sacomp", "ss_cold", 0, 60.0, 60.0, Path("."))
+    run.figures = {"sacomp_trim_step_mv": step, "sacomp_decision_ps": 239.0}
+    run.problems = list(problems)
+    run.header = crossings.read_header(CASES / "crossings_corner.spice")
+    return run
+
+
+def test_summary_names_misses_failures_and_far_nominals():
+    rules = [each for each in crossings.RULES if each.bench == "sacomp"]
+    run = sacomp_run(3.05)
+    verdicts = crossings.judge(rules, "ss_cold", run.figures, {}, [])
+    text = crossings.corner_summary("ss_cold", [run], verdicts)
+    assert "every bench ran to its end" in text
+    assert "`sacomp_decision_ps` at 239 ps against ≤ 200 ps" in text
+    assert "`sacomp_trim_step_mv` was 3.05 mV, 3 times its nominal 1 mV" in text
+
+    run = sacomp_run(1.2, problems=["exit code 1"])
+    verdicts = crossings.judge(rules, "ss_cold", run.figures, {}, run.problems)
+    text = crossings.corner_summary("ss_cold", [run], verdicts)
+    assert "these runs failed: `sacomp` (exit code 1)" in text
+    assert "nominal" not in text and "missed" not in text
