@@ -377,7 +377,8 @@ def corner_phrase(header):
 def cell(verdict):
     if verdict.status == "failed":
         shown = "" if math.isnan(verdict.value) else f"{format_value(verdict.value)} "
-        return f"{shown}(failed: {verdict.reason})"
+        reason = "run failed" if verdict.reason == "run failed" else f"failed: {verdict.reason}"
+        return f"{shown}({reason})"
     text = format_value(verdict.value)
     return text if verdict.status == "met" else f"**{text} (missed)**"
 
