@@ -37,3 +37,21 @@ def test_wire_line_is_found_once_and_replaced():
     assert wire_loads.WIRE_LINE.sub(".param cwire=0.30f", text).count("cwire=0.30f") == 1
     assert len(wire_loads.WIRE_LINE.findall(text)) == 1
     assert wire_loads.WIRE_LINE.findall("* no wire\n.param other=1\n") == []
+
+
+def test_report_puts_both_loads_side_by_side(tmp_path):
+    rows = [{"name": "spacing_loop", "about": "worst adjacent spacing of the four phases from a quarter period "
+             "after trim, whole loop at 6.4 GHz (schematic)", "max": 3, "unit": "ps"},
+            {"name": "qec_range", "about": "I-to-Q skew that the quadrature trim covers in each direction "
+             "(schematic)", "min": 15, "unit": "ps"},
+            {"name": "power", "about": "supply power", "max": 4, "unit": "mW"}]
+    nominal = (wire_loads.read_values(CASES), wire_loads.read_status(CASES))
+    doubled = ({"spacing_loop": [("tt", 0.5), ("ff_cold", 3.2)], "qec_range": [("ff_cold", 15.4)]},
+               nominal[1])
+    path = tmp_path / "wire_loads.md"
+    wire_loads.write(rows, {0.15: nominal, 0.30: doubled}, "abc1234", {0.15: "run A", 0.30: "run B"}, path)
+    text = path.read_text()
+    assert "| spacing_loop | at most 3 | ps | 0.28 (ss_hot) | +2.72 | 3.2 (ff_cold) | -0.2 |" in text
+    assert "| qec_range | at least 15 | ps | 17.2 (ff_cold) | +2.2 | 15.4 (ff_cold) | +0.4 |" in text
+    assert "| power | at most 4 | mW | not measured |" in text
+    assert "commit abc1234" in text and "- 0.30 fF: run B." in text
