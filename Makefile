@@ -1,9 +1,10 @@
 # rampart-quad build and test targets
 CONFIG := signoff/quadclk.toml
 CORNER ?= tt
+FIN ?= 6.4e9
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model logic benches plot clean
+.PHONY: test pytest signoff loop model path logic benches plot clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -23,6 +24,10 @@ loop:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# output paths over mismatch seeds at one corner and rate
+path:
+	signoff sim $(CONFIG) path --corner $(CORNER) --at fin=$(FIN) --out build/signoff/path_$(CORNER)_$(FIN)
 
 # the logic's own benches around the model
 logic:

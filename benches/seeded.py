@@ -73,11 +73,12 @@ def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths")
         "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
         f"xsplit ckd ckt ckc vdd 0 {cells['split']}",
         *blocks._retimers(vdd, cells),
-        f"xqec_i ri ei {blocks._bits('qi')} vdd 0 {cells['qec_i']}",
-        f"xqec_ib rib eib {blocks._bits('qi')} vdd 0 {cells['qec_ib']}",
-        f"xqec_q rq eq {blocks._bits('qq')} vdd 0 {cells['qec_q']}",
-        f"xqec_qb rqb eqb {blocks._bits('qq')} vdd 0 {cells['qec_qb']}",
-        *[f"xobuf_{p} e{p} out_{p} vdd 0 {cells['obuf_' + p]}" for p in PHASES],
+        # not e{p} as in the whole deck: ngspice reads eq in a vector list as its operator
+        f"xqec_i ri dly_i {blocks._bits('qi')} vdd 0 {cells['qec_i']}",
+        f"xqec_ib rib dly_ib {blocks._bits('qi')} vdd 0 {cells['qec_ib']}",
+        f"xqec_q rq dly_q {blocks._bits('qq')} vdd 0 {cells['qec_q']}",
+        f"xqec_qb rqb dly_qb {blocks._bits('qq')} vdd 0 {cells['qec_qb']}",
+        *[f"xobuf_{p} dly_{p} out_{p} vdd 0 {cells['obuf_' + p]}" for p in PHASES],
         *[f"cl_{p} out_{p} 0 {s(blocks.LOAD)}" for p in PHASES],
         f"vchop_n chop_n 0 {vdd}",
         "xchop chop_n chop vdd 0 blk_inverter pfin=2 nfin=2",
@@ -88,7 +89,8 @@ def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths")
         blocks._ladder_ic("xdcc_det", vdd / 2, ("dcc_avp", "dcc_avn")),
     ]
     columns = (["v(ckt)", "v(ckc)"] + [f"v({node})" for node in ("d0", "d90", "d180", "d270")]
-               + [f"v(r{p})" for p in PHASES] + [f"v(out_{p})" for p in PHASES])
+               + [f"v(r{p})" for p in PHASES] + [f"v(dly_{p})" for p in PHASES]
+               + [f"v(out_{p})" for p in PHASES])
     return lines, columns, stop
 
 

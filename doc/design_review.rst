@@ -86,8 +86,8 @@ Cases of the second review
    * - C-4
      - ``high_time`` signed off at QEC code 0 misses the loaded codes: at code 54 a 5 % difference between the rise and fall shift of ``qec_cell`` moves the high time by 0.75 ps.
      - moderate
-     - Not built yet. The path bench must measure ``high_time`` at code 0 and at the codes that correct ±15 ps, with mismatch, and report the worst. ``benches/qec_cell.sp`` already prints the rise/fall shift difference at code 63 (+1.1 % at tt, +3.7 % at ff_cold).
-     - Not yet run. Listed in ``signoff/pending`` under the row ``high_time``.
+     - Bench ``path`` measures every phase's high time with one mismatch copy a transistor instance (8 seeds) at code 0 and at the codes that correct ±15 ps, found on a nominal deck at each corner and rate, and prints the worst of each seed. ``benches/qec_cell.sp`` prints the rise/fall shift difference at code 63 (+1.1 % at tt, +3.7 % at ff_cold).
+     - Bench ``path`` (``signoff sim`` at each corner and both rates, schematic): worst 2.40 ps at tt, 3.27 ps at ss_hot and 2.56 ps at ff_cold, above the 2 ps row in 2, 4 to 5 and 1 of 8 seeds, at codes ±49, ±41 and ±54. The row stays in ``signoff/pending`` under ``high_time`` until the output paths are sized for C-3.
    * - C-5
      - ``lol`` counts 8 steps in one direction with no time window, so a slow input duty drift of 19 steps, each a hold apart, raises ``lol`` on a working link.
      - moderate
