@@ -92,8 +92,9 @@ def run_ngspice(folder, deck_name, text, marker):
         raise BenchError(f"ngspice did not finish {deck_name} (exit {result.returncode}):\n{tail}")
     for line in body.splitlines():
         low = line.lower()
-        if (low.startswith("error") or "fatal" in low or "timestep too small" in low
-                or "non-existent node" in low):
+        # a control-block error can follow other output on its line (PPerror: ...)
+        if (low.startswith("error") or "syntax error" in low or "fatal" in low
+                or "timestep too small" in low or "non-existent node" in low):
             raise BenchError(f"ngspice error in {deck_name}: {line}")
     return body, cpu
 
