@@ -90,20 +90,20 @@ xa ck cka a5 a4 a3 a2 a1 a0 vdd 0 dcc_cell
 xb cka ckb df5 df4 df3 df2 df1 df0 vdd 0 dcc_cell
 xsp ckb ckt ckc vdd 0 split
 xdt ckt vdd 0 gate_load nfin=4
-xft1 ckt vdd 0 gate_load nfin=3
-xft2 ckt vdd 0 gate_load nfin=3
+xft1 ckt vdd 0 gate_load nfin=12
+xft2 ckt vdd 0 gate_load nfin=12
 xdc ckc vdd 0 gate_load nfin=4
-xfc1 ckc vdd 0 gate_load nfin=3
-xfc2 ckc vdd 0 gate_load nfin=3
+xfc1 ckc vdd 0 gate_load nfin=12
+xfc2 ckc vdd 0 gate_load nfin=12
 
 * QEC I and Ib cells at half rate on the same bits, loading as in the
 * qec_cell bench. Their edges run in opposite directions at each input edge.
 vqi srci 0 pulse({vdd} 0 20p {edge} {edge} {period-edge} {2*period})
 vqib srcib 0 pulse(0 {vdd} 20p {edge} {edge} {period-edge} {2*period})
-Npfi qdi srci vdd vdd pmos_lvt nfin=4 l=20n
-Nnfi qdi srci 0 0 nmos_lvt nfin=4 l=20n
-Npfib qdib srcib vdd vdd pmos_lvt nfin=4 l=20n
-Nnfib qdib srcib 0 0 nmos_lvt nfin=4 l=20n
+Npfi qdi srci vdd vdd pmos_lvt nfin=14 l=35n
+Nnfi qdi srci 0 0 nmos_lvt nfin=18 l=20n
+Npfib qdib srcib vdd vdd pmos_lvt nfin=14 l=35n
+Nnfib qdib srcib 0 0 nmos_lvt nfin=18 l=20n
 Cw_qdi qdi 0 {cwire}
 Cw_qdib qdib 0 {cwire}
 xqi qdi ei b5 b4 b3 b2 b1 b0 vdd 0 qec_cell

@@ -371,11 +371,16 @@ def _code_pwl(vdd, changes, bit):
     return "pwl(" + " ".join(f"{_s(t)} {v:.4g}" for t, v in points) + ")"
 
 
+# PMOS fins a load unit on each code line, as in cells/bitdrv.sp
+UNIT_FINS = {"dr": 1, "df": 1, "qi": 3, "qq": 3}
+
+
 def _bit_drivers(prefix, vdd, changes):
     """Bit lines prefix5..prefix0 behind inverters sized as cells/bitdrv.sp sizes them."""
     lines = []
     for bit in range(6):
-        pfin, nfin = 2 ** bit, max(1, 2 ** bit // 2)
+        pfin = UNIT_FINS[prefix] * 2 ** bit
+        nfin = max(1, pfin // 2)
         lines.append(f"v{prefix}{bit}_n {prefix}{bit}_n 0 {_code_pwl(vdd, changes, bit)}")
         lines.append(f"x{prefix}{bit}_drv {prefix}{bit}_n {prefix}{bit} vdd 0 blk_inverter pfin={pfin} nfin={nfin}")
     return lines
@@ -400,8 +405,8 @@ def _idle_comparator(inp, inn):
 def _clock_loads(node, tag):
     """div2 and two rflops on a clock, as gate loads of the same fins."""
     return [f"xload_{tag}_div {node} vdd 0 blk_gate_load nfin=4",
-            f"xload_{tag}_ff1 {node} vdd 0 blk_gate_load nfin=3",
-            f"xload_{tag}_ff2 {node} vdd 0 blk_gate_load nfin=3"]
+            f"xload_{tag}_ff1 {node} vdd 0 blk_gate_load nfin=12",
+            f"xload_{tag}_ff2 {node} vdd 0 blk_gate_load nfin=12"]
 
 
 def _retimers(vdd, cells=None):
@@ -548,7 +553,7 @@ def measure_qec(env, fin):
         f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
         "xck_drv ck_src ck vdd 0 blk_inverter pfin=6 nfin=6",
         "xload_div ck vdd 0 blk_gate_load nfin=4",
-        "xload_ff ck vdd 0 blk_gate_load nfin=3",
+        "xload_ff ck vdd 0 blk_gate_load nfin=12",
         "xload_det ck vdd 0 blk_gate_load nfin=4",
         f"vd_src d_src 0 pulse({vdd} 0 {_s(data_delay)} {_s(EDGE)} {_s(EDGE)} {_s(period - EDGE)} {_s(2 * period)})",
         "xd_drv d_src d vdd 0 blk_inverter pfin=2 nfin=2",
@@ -561,7 +566,7 @@ def measure_qec(env, fin):
         "* The Qb cell shares the bit lines and switches the other way on the same clock edge.",
         f"vrb_src rb_src 0 pulse(0 {vdd} {_s(period + 35 * PS)} {_s(EDGE)} {_s(EDGE)} {_s(period - EDGE)} "
         f"{_s(2 * period)})",
-        "xrb_drv rb_src rb vdd 0 blk_inverter pfin=3 nfin=4",
+        "xrb_drv rb_src rb vdd 0 blk_inverter pfin=14 nfin=18",
         f"xqec_twin rb eb {_bits('qq')} vdd 0 qec_cell",
         "xload_twin eb vdd 0 blk_gate_load nfin=9",
         *_bit_drivers("qq", vdd, changes),

@@ -43,11 +43,11 @@ xsp ckb ckt ckc vdd 0 split
 
 * divider and two flops on each output
 xdt ckt vdd 0 gate_load nfin=4
-xft1 ckt vdd 0 gate_load nfin=3
-xft2 ckt vdd 0 gate_load nfin=3
+xft1 ckt vdd 0 gate_load nfin=12
+xft2 ckt vdd 0 gate_load nfin=12
 xdc ckc vdd 0 gate_load nfin=4
-xfc1 ckc vdd 0 gate_load nfin=3
-xfc2 ckc vdd 0 gate_load nfin=3
+xfc1 ckc vdd 0 gate_load nfin=12
+xfc2 ckc vdd 0 gate_load nfin=12
 
 * code bits from the logic
 va0 a0 0 pwl(0 0 15p {a0v})

@@ -31,11 +31,11 @@ Cw_ckc ckc 0 {cwire}
 
 * div2 and two rflops on each clock
 xdt ckt vdd 0 gate_load nfin=4
-xft1 ckt vdd 0 gate_load nfin=3
-xft2 ckt vdd 0 gate_load nfin=3
+xft1 ckt vdd 0 gate_load nfin=12
+xft2 ckt vdd 0 gate_load nfin=12
 xdc ckc vdd 0 gate_load nfin=4
-xfc1 ckc vdd 0 gate_load nfin=3
-xfc2 ckc vdd 0 gate_load nfin=3
+xfc1 ckc vdd 0 gate_load nfin=12
+xfc2 ckc vdd 0 gate_load nfin=12
 
 xdet ckt ckc avp avn vdd 0 dcc_det
 

@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 
 * retimer output stage drives the cell
 vsrc src 0 pulse({vdd} 0 20p {edge} {edge} {period/2-edge} {period})
-Npf q src vdd vdd pmos_lvt nfin=4 l=20n
-Nnf q src 0 0 nmos_lvt nfin=4 l=20n
+Npf q src vdd vdd pmos_lvt nfin=14 l=35n
+Nnf q src 0 0 nmos_lvt nfin=18 l=20n
 Cw_q q 0 {cwire}
 
 * path under test, serialiser load fixed at 20 fF

@@ -37,10 +37,10 @@ xqec_i ri ei 0 0 0 0 0 0 vdd 0 qec_cell
 xqec_ib rib eib 0 0 0 0 0 0 vdd 0 qec_cell
 xqec_q rq eq 0 0 0 0 0 0 vdd 0 qec_cell
 xqec_qb rqb eqb 0 0 0 0 0 0 vdd 0 qec_cell
-xload_i ei vdd 0 gate_load
-xload_ib eib vdd 0 gate_load
-xload_q eq vdd 0 gate_load
-xload_qb eqb vdd 0 gate_load
+xload_i ei vdd 0 gate_load nfin=33
+xload_ib eib vdd 0 gate_load nfin=33
+xload_q eq vdd 0 gate_load nfin=33
+xload_qb eqb vdd 0 gate_load nfin=33
 
 * Start from the state in which both phases of each latch agree, the one a
 * divider without cross-coupling would keep. The small offset stands in for

@@ -44,7 +44,7 @@ Findings of the first review
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
      - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell.
-     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by 1.5 to 2.9 LSB, with ±5 ps by 8.7 to 15.5 LSB and with ±25 ps by 21 to 27 LSB, against 1 LSB. The retiming is not built, because flops beside the cells would take the loop deck to about 543 transistors, so ``bit_retiming`` stands in ``signoff/pending``.
+     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). The retiming is not built, because flops beside the cells would take the loop deck to about 543 transistors, so ``bit_retiming`` stands in ``signoff/pending``.
    * - DR-7
      - A pair that starts in the exchanged state takes the offset's sign from the inverted decision, and the trim walks to its limit with ``cal_fail`` low.
      - moderate
@@ -81,13 +81,13 @@ Cases of the second review
    * - C-3
      - Rising-edge I-to-Q spacing keeps half of the high-time error of I and of Q, and half the Q-to-Qb path difference, which takes the residue to about 1.4 ps against the 0.9 ps budget.
      - serious
-     - Not built yet. The trim mismatch bench must define the residue on rising edges, and the output paths must be sized for 0.15 ps sigma an edge after ckt and ckc.
-     - Not yet run. Listed in ``signoff/pending`` under the rows ``iq_residue`` and ``spacing_trim``.
+     - The output paths are widened for mismatch: the flop's devices that time its output at about four times their first fins, ``qec_cell`` at three times with its loads three times as long and the QEC bit drivers three fins a load unit, ``obuf`` at three and one and a half times, and the split's devices doubled for a faster clock edge at the flops. The trim mismatch bench, which must define the residue on rising edges, is not built yet.
+     - Bench ``path`` (``signoff sim`` at each corner and both rates, schematic, 8 seeds): one edge after ckt or ckc is 0.24, 0.34 and 0.17 ps sigma at tt, ss_hot and ff_cold, worst edge (0.16, 0.25 and 0.12 ps on rising edges), against 0.62, 0.89 and 0.44 ps before the resizing, so the 0.15 ps aim is not met. The trim bench is not yet run. Listed in ``signoff/pending`` under ``review_c3_residue`` and the rows ``iq_residue`` and ``spacing_trim``.
    * - C-4
      - ``high_time`` signed off at QEC code 0 misses the loaded codes: at code 54 a 5 % difference between the rise and fall shift of ``qec_cell`` moves the high time by 0.75 ps.
      - moderate
      - Bench ``path`` measures every phase's high time with one mismatch copy a transistor instance (8 seeds) at code 0 and at the codes that correct ±15 ps, found on a nominal deck at each corner and rate, and prints the worst of each seed. ``benches/qec_cell.sp`` prints the rise/fall shift difference at code 63 (+1.1 % at tt, +3.7 % at ff_cold).
-     - Bench ``path`` (``signoff sim`` at each corner and both rates, schematic): worst 2.40 ps at tt, 3.27 ps at ss_hot and 2.56 ps at ff_cold, above the 2 ps row in 2, 4 to 5 and 1 of 8 seeds, at codes ±49, ±41 and ±54. The row stays in ``signoff/pending`` under ``high_time`` until the output paths are sized for C-3.
+     - Bench ``path`` (``signoff sim`` at each corner and both rates, schematic): worst 1.20 ps at tt, 1.80 ps at ss_hot and 1.60 ps at ff_cold at codes ±49, ±41 and ±53, within the 2 ps row in every seed. Before the output paths were widened for C-3 the same bench gave 2.40, 3.27 and 2.56 ps.
    * - C-5
      - ``lol`` counts 8 steps in one direction with no time window, so a slow input duty drift of 19 steps, each a hold apart, raises ``lol`` on a working link.
      - moderate
@@ -125,7 +125,7 @@ Cases of the review of the first closed loop
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
      - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``). The whole loop still sat 0.41 to 0.60 ps high, for two reasons found in open-loop runs of the whole deck: the prescaler's first TSPC stage loaded ckb differently in its two states, which alternated the periods of ckt and ckc by up to ±0.17 ps and now has its own buffer, and the QEC code lines move with their loads' edge charge behind ``bitdrv``. Decoupling on the lines fixed the second but slowed them against DR-6, so it is not in the design.
-     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz), now driven through ``bitdrv``: worst 0.56 ps at tt, 0.39 ps at ss_hot and 1.01 ps at ff_cold, all on the loaded phases at the ±15 ps codes; 0.25 to 0.36 ps at code 0. Bench ``loop`` prints each phase's high-time error (CI): the worst phase is Qb at 0.41 ps (tt), 0.44 ps (ss_hot) and 0.27 ps (ff_cold) in the CI run, against the 0.3 ps aim, so ``high_time_systematic`` stays open and the row ``high_time`` waits for the path bench.
+     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz), now driven through ``bitdrv``: worst 0.56 ps at tt, 0.39 ps at ss_hot and 1.01 ps at ff_cold, all on the loaded phases at the ±15 ps codes; 0.25 to 0.36 ps at code 0. With the output paths widened for C-3, and ``qec_cell``'s rise and fall shifts set to cancel the lines' movement at tt: 0.34, 0.17 and 0.83 ps, and 0.12 to 0.16 ps at code 0. Bench ``loop`` prints each phase's high-time error (CI): the worst phase is Qb at 0.41 ps (tt), 0.44 ps (ss_hot) and 0.27 ps (ff_cold) in the CI run, against the 0.3 ps aim, so ``high_time_systematic`` stays open and the row ``high_time`` waits for the path bench.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate
