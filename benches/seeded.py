@@ -59,7 +59,8 @@ def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths")
     vdd, period = env["vdd"], 1 / fin
     starts, span, _ = code_windows(fin, len(codes))
     stop = starts[-1] + span
-    low = period / 2 - blocks.EDGE - ckd_high_ps * blocks.PS
+    # ckd is the inverse of the source, so its high time is the source's low time plus one edge
+    low = period / 2 - blocks.EDGE + ckd_high_ps * blocks.PS
     if not 0 < low < period - 2 * blocks.EDGE:
         raise blocks.BlockError(f"ckd high time error {ckd_high_ps} ps leaves no pulse")
     i_side = [(0.0 if k == 0 else when, loop.sign_magnitude_loads(code)[0])

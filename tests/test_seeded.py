@@ -90,3 +90,16 @@ def test_codes_out_of_range_fail():
         seeded.path_lines(env, 6.4e9, [0, 64], dict(seeded.INSTANCES))
     with pytest.raises(blocks.BlockError):
         seeded.path_lines(env, 6.4e9, [], dict(seeded.INSTANCES))
+
+
+def test_path_deck_ckd_high_time_follows_the_setting():
+    env = {"header": "h", "netlist": "n", "vdd": 0.7}
+    period = 1 / 6.4e9
+    for setting in (0.0, 0.8, -1.3):
+        lines, _, _ = seeded.path_lines(env, 6.4e9, [0], dict(seeded.INSTANCES), ckd_high_ps=setting)
+        source = next(line for line in lines if line.startswith("vck_src"))
+        words = source.split("(")[1].rstrip(")").split()
+        assert float(words[0]) == pytest.approx(0.7) and float(words[1]) == 0
+        rise, fall, low = (float(word) for word in words[3:6])
+        # ckd inverts the source, so it is high while the source is low
+        assert (low + (rise + fall) / 2) / PS == pytest.approx(period / 2 / PS + setting, abs=1e-6)
