@@ -756,10 +756,14 @@ def measure_qec_det(env, fin):
     exchanged_zero = exchanged0 + gain_exchanged * spacing[2]
     ripple = sampled_ripple(t, diff - fits[3][2], out_period, stop - 4 * out_period, 4) * 1e3
     cm = float(np.mean(period_means(t, common, stop - 4 * out_period, out_period, 4)[1]))
+
+    # ripple of the direct state over the last four output periods, timed from an I edge at the source
+    last = t >= stop - 4 * out_period
+    trace = {"time": t[last] - 20 * PS, "mv": (diff - fits[3][2])[last] * 1e3}
     return {"qec_det_gain": gain, "qec_det_offset_mv": (direct_zero + exchanged_zero) / 2,
             "qec_det_static_mv": (direct_zero - exchanged_zero) / 2, "qec_det_sampled_ripple_mv": ripple,
             "qec_det_tau_ns": tau / NS, "qec_det_gain_exchanged": gain_exchanged,
-            "qec_cm_mv": cm * 1e3, "qec_spacing_ps": spacing}
+            "qec_cm_mv": cm * 1e3, "qec_spacing_ps": spacing, "qec_det_ripple_trace": trace}
 
 
 # comparator
@@ -955,17 +959,21 @@ def _waves_named(env, data_file, scale, column):
     return {scale: data[:, 0], column: data[:, 1]}
 
 
-def measure_det_sigma(env, fin, cell, cm_mv, tau, netlist_text):
-    """Offsets of seeded copies, each preset at the common mode and fitted with the nominal time constant."""
+def det_levels(env, fin, cell, cm_mv, tau, netlist_text, instance="", settle=3.0):
+    """Settled outputs (V) of seeded copies, each preset at the common mode and fitted with the
+    nominal time constant: dcc_det at 50 % duty gives one level a copy, qec_det in exact
+    quadrature its direct and exchanged levels. An instance name gives the copies of that
+    instance, as mismatch_copy draws them. Each state lasts settle time constants, and the
+    fit takes its second half."""
     vdd, period = env["vdd"], 1 / fin
     copies, extra = [], ""
     for seed in SEEDS:
-        name, text = mismatch_copy(netlist_text, cell, seed)
+        name, text = mismatch_copy(netlist_text, cell, seed, instance)
         copies.append(name)
         extra += text
     sample = period if cell == "dcc_det" else 2 * period
-    skip = 1.5 * tau
-    length = math.ceil(3 * tau / sample) * sample
+    skip = settle / 2 * tau
+    length = math.ceil(settle * tau / sample) * sample
     lines = _header(env, f"blocks: {cell} offsets over {len(copies)} seeds", extra)
     if cell == "dcc_det":
         stop = length
@@ -986,17 +994,22 @@ def measure_det_sigma(env, fin, cell, cm_mv, tau, netlist_text):
             lines.append(f"xdet_{k} i_{k} q_{k} qb_{k} chop avp_{k} avn_{k} vdd 0 {name}")
     lines += [_ladder_ic(f"xdet_{k}", cm_mv / 1e3, (f"avp_{k}", f"avn_{k}")) for k in range(len(copies))]
     columns = [f"v(avp_{k})" for k in range(len(copies))] + [f"v(avn_{k})" for k in range(len(copies))]
-    tag = cell.split("_")[0]
+    tag = cell.split("_")[0] + (f"_{instance}" if instance else "")
     lines += _control(columns, stop, f"{tag}_sigma.txt", columns, f"blocks_{tag}_sigma_done")
     _run(env, f"{tag}_sigma.sp", lines, f"blocks_{tag}_sigma_done")
 
     waves = _waves(env, f"{tag}_sigma.txt", columns)
-    offsets = []
+    levels = []
     for k in range(len(copies)):
         diff = waves[f"v(avp_{k})"] - waves[f"v(avn_{k})"]
-        finals = [_settling(waves["time"], diff, start, start + length, sample, skip, tau)[1]
-                  for start in ((0.0,) if cell == "dcc_det" else (0.0, length))]
-        offsets.append(float(np.mean(finals)) * 1e3)
+        levels.append([_settling(waves["time"], diff, start, start + length, sample, skip, tau)[1]
+                       for start in ((0.0,) if cell == "dcc_det" else (0.0, length))])
+    return levels
+
+
+def measure_det_sigma(env, fin, cell, cm_mv, tau, netlist_text):
+    """Offsets of seeded copies, the mean of both exchange states for qec_det."""
+    offsets = [float(np.mean(finals)) * 1e3 for finals in det_levels(env, fin, cell, cm_mv, tau, netlist_text)]
     return offset_sigma(offsets), offsets
 
 
