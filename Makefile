@@ -1,9 +1,10 @@
 # rampart-quad build and test targets
 CONFIG := signoff/quadclk.toml
 CORNER ?= tt
+FIN ?= 6.4e9
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model logic benches plot clean
+.PHONY: test pytest signoff loop model trim logic benches plot clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -23,6 +24,10 @@ loop:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# detector and trim with mismatch at one corner and rate
+trim:
+	signoff sim $(CONFIG) trim --corner $(CORNER) --at fin=$(FIN) --out build/signoff/trim_$(CORNER)_$(FIN)
 
 # the logic's own benches around the model
 logic:
