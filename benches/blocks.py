@@ -999,10 +999,14 @@ def det_levels(env, fin, cell, cm_mv, tau, netlist_text, instance="", settle=3.0
     _run(env, f"{tag}_sigma.sp", lines, f"blocks_{tag}_sigma_done")
 
     waves = _waves(env, f"{tag}_sigma.txt", columns)
+
+    # The deck's stop time is printed to 7 digits, so the run can end a few fs short of
+    # the last state's end (qec_det at tt and 4.8 GHz), and the fit then ends with the data.
+    last = float(waves["time"][-1])
     levels = []
     for k in range(len(copies)):
         diff = waves[f"v(avp_{k})"] - waves[f"v(avn_{k})"]
-        levels.append([_settling(waves["time"], diff, start, start + length, sample, skip, tau)[1]
+        levels.append([_settling(waves["time"], diff, start, min(start + length, last), sample, skip, tau)[1]
                        for start in ((0.0,) if cell == "dcc_det" else (0.0, length))])
     return levels
 
