@@ -701,10 +701,10 @@ def measure_dcc_det(env, fin):
             "dcc_high_errors_ps": errors}
 
 
-def measure_qec_det(env, fin):
+def measure_qec_det(env, fin, tau_tt=1.5 * NS):
     vdd, period = env["vdd"], 1 / fin
     out_period = 2 * period
-    segment, skip = _segment(env, out_period, 1.5 * NS, 4, 2)
+    segment, skip = _segment(env, out_period, tau_tt, 4, 2)
     starts = [k * segment for k in range(4)]
     stop = 4 * segment
 

@@ -36,6 +36,11 @@ RULE_CYCLES = 4000
 NOMINAL_SPAN = 0.04
 SEEDED_SPAN = 0.25
 
+# The QEC detector settles with about 3 ns at tt since its gates were resized. With the
+# block measurement's 1.5 ns guess its segments are too short at 4.8 GHz, and at ff_cold
+# the fit gave 3.2 and 5.7 mV/ps for the two states instead of 7.2.
+QEC_TAU_TT = 3.0 * NS
+
 # The split carries high time one to one (duty_gain 1.003 at tt), so the second deck
 # must put ckt within this of the DCC's hold point, or the setting is wrong.
 HIGH_TOLERANCE_PS = 0.1
@@ -328,7 +333,7 @@ def trim_point(env, fin):
 
     with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
         # nominal detectors, then the first deck of every seed
-        qec_job = pool.submit(blocks.measure_qec_det, _folder(env, "qec_det"), fin)
+        qec_job = pool.submit(blocks.measure_qec_det, _folder(env, "qec_det"), fin, QEC_TAU_TT)
         dcc_job = pool.submit(blocks.measure_dcc_det, _folder(env, "dcc_det"), fin)
         first_jobs = {seed: pool.submit(path_deck, env, fin, seed, 1, FIRST_CODES, 0.0, netlist_text)
                       for seed in SEEDS}
