@@ -424,7 +424,9 @@ def _ladder_ic(instance, level, outputs):
 
 
 def _control(save, stop, data_file, columns, marker):
-    return [".control", "save " + " ".join(save), f"tran 0.5p {_s(stop)} 0 1p",
+    # The stop time takes ten digits, because a fit window that ends at the stop fails when
+    # seven digits round the run a few fs short of it (qec_det at 4.8 GHz and tt).
+    return [".control", "save " + " ".join(save), f"tran 0.5p {stop:.9e} 0 1p",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} " + " ".join(columns), f"echo {marker}", ".endc", ".end"]
 
@@ -999,14 +1001,10 @@ def det_levels(env, fin, cell, cm_mv, tau, netlist_text, instance="", settle=3.0
     _run(env, f"{tag}_sigma.sp", lines, f"blocks_{tag}_sigma_done")
 
     waves = _waves(env, f"{tag}_sigma.txt", columns)
-
-    # The deck's stop time is printed to 7 digits, so the run can end a few fs short of
-    # the last state's end (qec_det at tt and 4.8 GHz), and the fit then ends with the data.
-    last = float(waves["time"][-1])
     levels = []
     for k in range(len(copies)):
         diff = waves[f"v(avp_{k})"] - waves[f"v(avn_{k})"]
-        levels.append([_settling(waves["time"], diff, start, min(start + length, last), sample, skip, tau)[1]
+        levels.append([_settling(waves["time"], diff, start, start + length, sample, skip, tau)[1]
                        for start in ((0.0,) if cell == "dcc_det" else (0.0, length))])
     return levels
 

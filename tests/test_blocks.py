@@ -290,3 +290,10 @@ def test_parameter_file_fails_on_a_bad_entry(tmp_path):
     for values in (missing, short, garbled, extra, corner):
         with pytest.raises(blocks.BlockError):
             blocks.write_params(path, values, {})
+
+
+def test_deck_stop_time_keeps_ten_digits():
+    stop = 4 * 29 / 2.4e9
+    tran = next(line for line in blocks._control(["v(a)"], stop, "a.txt", ["v(a)"], "done")
+                if line.startswith("tran"))
+    assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-9, abs=0)
