@@ -206,11 +206,11 @@ def write_cases(path, cases):
         head = [case["tau_ns"], case["cmp_offset_mv"], case["trim_step_mv"], case["ripple_mv"]]
         if not all(math.isfinite(value) for value in head):
             raise TrimError(f"case {case['name']}: a value is not finite")
+        if len(case["direct"]) != 2 * LIMIT + 1 or len(case["exchanged"]) != 2 * LIMIT + 1:
+            raise TrimError(f"case {case['name']}: tables must hold every code from -63 to 63")
         lines.append(f"case {case['name']} " + " ".join(f"{value:.6g}" for value in head))
         for code, direct, exchanged in zip(range(-LIMIT, LIMIT + 1), case["direct"], case["exchanged"]):
             lines.append(f"{code} {direct:.6f} {exchanged:.6f}")
-        if len(case["direct"]) != 2 * LIMIT + 1 or len(case["exchanged"]) != 2 * LIMIT + 1:
-            raise TrimError(f"case {case['name']}: tables must hold every code from -63 to 63")
     lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n")
 
