@@ -4,7 +4,7 @@ CORNER ?= tt
 FIN ?= 6.4e9
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model path range supply logic benches crossings plot wires clean
+.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot wires clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -35,6 +35,10 @@ supply:
 # output paths over mismatch seeds at one corner and rate
 path:
 	signoff sim $(CONFIG) path --corner $(CORNER) --at fin=$(FIN) --out build/signoff/path_$(CORNER)_$(FIN)
+
+# detector and trim with mismatch at one corner and rate
+trim:
+	signoff sim $(CONFIG) trim --corner $(CORNER) --at fin=$(FIN) --out build/signoff/trim_$(CORNER)_$(FIN)
 
 # the logic's own benches around the model
 logic:

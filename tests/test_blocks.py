@@ -300,3 +300,10 @@ def test_idle_comparator_is_held_in_precharge():
     # an even number of inverters after a grounded source leaves cmp_clk low
     assert level == ["0"] and len(inverters) == 2
     assert any(line.startswith("xcmp cmp_clk avp avn") for line in lines)
+
+
+def test_deck_stop_time_keeps_ten_digits():
+    stop = 4 * 29 / 2.4e9
+    tran = next(line for line in blocks._control(["v(a)"], stop, "a.txt", ["v(a)"], "done")
+                if line.startswith("tran"))
+    assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-9, abs=0)
