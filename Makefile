@@ -4,7 +4,7 @@ CORNER ?= tt
 FIN ?= 6.4e9
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot wires clean
+.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot wires mismatch clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -60,6 +60,10 @@ crossings:
 # lock transient plot from the last loop run at tt
 plot:
 	python3 doc/plot_lock.py build/signoff/quadclk/spec/loop/tt/lock_data.txt doc/lock_transient.png
+
+# benches trim and path over 64 seeds at every corner and rate, outside CI
+mismatch:
+	python3 doc/mismatch.py --jobs 8
 
 # every bench with the wire loads doubled, outside CI (about 300 CPU minutes)
 wires:

@@ -7,6 +7,10 @@
 .include cells/obuf.sp
 .include cells/bitdrv.sp
 
+* The switched loads' junctions carry no gmin, so without the shunt the operating
+* point fails at ss and -40 C.
+.option rshunt=1e9
+
 .param period=156.25p edge=12p bit_edge=15p
 .param from=15 to=16 skew=0 phase=0 ideal=0
 .param update={period + 140p + phase*period/8}

@@ -219,6 +219,15 @@ def fit_settling(times, values, tau=None):
     return float(tau), float(coef[0]), float(coef[1])
 
 
+def seed_count(args):
+    """Mismatch seeds asked for on a bench's command line: none for the usual 8, or --seeds N."""
+    if not args:
+        return len(SEEDS)
+    if len(args) != 2 or args[0] != "--seeds" or not args[1].isdigit() or not 2 <= int(args[1]) <= 256:
+        raise ValueError(f"expected --seeds N with N from 2 to 256, got {' '.join(args)!r}")
+    return int(args[1])
+
+
 def offset_sigma(values):
     """Sample standard deviation of the seeded offsets."""
     values = np.asarray(values, dtype=float)

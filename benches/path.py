@@ -233,7 +233,13 @@ def run(env, fin):
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
-def main():
+def main(argv):
+    try:
+        count = blocks.seed_count(argv[1:])
+    except ValueError as error:
+        print(f"usage: path.py [--seeds N]: {error}", file=sys.stderr)
+        return 2
+    blocks.SEEDS = range(1, count + 1)
     try:
         env = loop.corner_env()
         run(env, fin_from_env(os.environ))
@@ -244,4 +250,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

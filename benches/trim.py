@@ -469,10 +469,14 @@ def _seed_table(seed, info, edges, readings, gains, landings, period_out):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: trim.py (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, "
-              "rate from $SIGNOFF_FIN)", file=sys.stderr)
+    global SEEDS
+    try:
+        count = blocks.seed_count(argv[1:])
+    except ValueError as error:
+        print(f"usage: trim.py [--seeds N] (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, "
+              f"rate from $SIGNOFF_FIN): {error}", file=sys.stderr)
         return 2
+    SEEDS = blocks.SEEDS = range(1, count + 1)
     started = loop.cpu_seconds()
     try:
         env = loop.corner_env()

@@ -307,3 +307,11 @@ def test_deck_stop_time_keeps_ten_digits():
     tran = next(line for line in blocks._control(["v(a)"], stop, "a.txt", ["v(a)"], "done")
                 if line.startswith("tran"))
     assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-9, abs=0)
+
+
+def test_seed_count_from_the_command_line():
+    assert blocks.seed_count([]) == 8
+    assert blocks.seed_count(["--seeds", "64"]) == 64
+    for bad in (["--seeds"], ["--seeds", "0"], ["--seeds", "x"], ["--seed", "8"], ["--seeds", "8", "9"]):
+        with pytest.raises(ValueError):
+            blocks.seed_count(bad)
