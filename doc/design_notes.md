@@ -77,6 +77,14 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 **The qec_cell input grew while the flop was sized.** Its 18-fin input raised the flop's clock-to-output from 11 to 14.5 ps and moved the high-time error to -0.4 ps. The flop was sized again against the final qec_cell.
 
+**One edge after ckt or ckc was 0.45 to 0.89 ps sigma.** Bench `path` (8 seeds, every corner and rate, schematic) first gave 0.62, 0.89 and 0.44 ps at tt, ss_hot and ff_cold on the worst edge, and the untrimmed high time of seed 4 at ss_hot reached 3.27 ps against the 2 ps row. Runs with one device at a time at +1 sigma put the 1- to 4-fin flop devices first (Nno, Npo, Nsn and the ck_bar inverter), and Nsn and Nni are held by the clock's slope, because their gate is the clock. We widened the flop's devices that time its output to about four times their fins, qec_cell's inverters to three times with loads three times as long (the LSB stays put), obuf by three and one and a half times, and the split's devices by two for a faster clock edge at the flops, with the transistor count unchanged. The worst edge came to 0.24, 0.34 and 0.17 ps, and the worst seed's high time to 1.20, 1.80 and 1.60 ps (bench `path`). Going further gained little, because the wider flops slow ckt and ckc, so the 0.15 ps aim is not met.
+
+**At the +-15 ps codes, mismatch moves the high time more.** An offset in a qec_cell inverter scales the whole 15 ps shift: seed 2 at ss_hot went from +0.56 ps at code 0 to +1.63 ps at code -41 (bench `path`). Only wider qec_cell inverters, with their loads, reduce it.
+
+**qec_cell's rise and fall balance tracks the bit lines only partly.** With the output PMOS set so that the cell's own rise/fall difference cancels the movement of the loaded bit lines at tt (-3.8, -6.3 and -1.6 % at code 63 with ideal lines, `benches/qec_cell.sp`), the loaded phases sit at -0.3, +0.17 and -0.8 ps at tt, ss_hot and ff_cold (`benches/high_time.sp`). Each extra fin on that PMOS moves ss_hot by +0.27 ps and ff_cold by +0.23 ps. A stronger NMOS flattens the tracking but gave a worse high-time row. Stiffer QEC bit drivers are the other cure: 4 PMOS fins a load unit took tt's loaded phases from -0.80 to -0.45 ps and 8 fins to -0.25 ps, at the price of more gate on the logic's outputs (the bit-5 line already puts 144 fins on the logic with 3 fins a unit).
+
+**The flop's high-time balance does not hold at the crossings.** The long output PMOS of `rflop` was tuned at tt, ss_hot and ff_cold, where slow goes with hot and fast with cold. The flop's term is -0.45, -0.65 and -0.45 ps there, but +0.57 ps at ss_cold and -0.97 ps at ff_hot (`benches/retime.sp` in `make crossings`, on the cells before the C-3 widening), which put every phase 1.33 ps over half its period at ss_cold and the loaded phases 1.28 ps under at ff_hot. A length only balances process and temperature together, so the flop needs matched clock paths for q's rise and fall.
+
 ## Logic
 
 **d_cosim delays every logic output by 1 ns by default.** The first probe deck had every output 1 ns late. The decks set `delay=1p` on the d_cosim model.
@@ -96,6 +104,18 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 **qec_det read a skew of its own.** With the first qec_det the loop settled about 2.3 ps away from quadrature (bring-up run `swap11`, 2.65 ps of I-to-Q residue). Half the I edges reach the XOR gates through the local I inverter and every Q edge through a pass gate, and the 1-fin inverter was much slower than twice the pass gate, so the detector saw Q early. The exchange does not cancel this, because it is a delay in the I path and not an offset. A 3-fin inverter and 3-fin gates brought the whole-loop residue at tt to 0.36 ps (bring-up run `full1`, 14 cycles).
 
 **The whole deck had no operating point at ff_cold.** In the first CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. There were two causes. First, the deck's start values contradicted the state at time zero: `ck_in` starts low, so ckt is low, the divider's slave is open and drives d90 to not d180 and d270 to not d0, and the third TSPC stage's clock starts high, which leaves `p3b` and its precharge node floating. The old values (d90 = vdd, d270 = 0, and nothing on the third stage) fought that, and at tt they gave a spurious `clk_div8` edge within 5 ps. They now start at d90 = 0, d270 = vdd, `p3b` = 0 and precharge = vdd. Second, the compiled BSIM-CMG keeps 1 mOhm between each device's external and internal source and drain and puts no gmin on its junctions, so the switched MOS loads, with source and drain on the bit line and the well at vdd, leave pivots near 1000 S against fA of real conductance when cold. An inverter driving two such loads fails Newton alone at FF -40 C. No circuit change should fix this, because the loads must sit as in silicon, so the decks carry `.option rshunt=1e9`, which moves no output edge by more than 0.005 ps at tt. With both changes the open-loop deck finds its operating point at 9 code pairs at each of ff_cold, ss_hot, tt and ss at -40 C, where 5, 0, 0 and 9 of them failed before. The `.ic` lines for the detectors' last nodes now name the port nets at the top (`xdut.dcc_avp`), and the bench fails on ngspice's "IC on non-existent node" warning. The block measurements of `benches/blocks.py` first went without the shunt, and in the first CI attempt their path deck failed at ff_cold ("Timestep too small" at the first time point, with a nan operating point), which stopped both the model and the loop bench there. They now carry the same option.
+
+## Mismatch, range and supply benches
+
+**A vector named eq broke the path deck.** In the vector list of `wrdata`, ngspice read `v(eq)` as the `eq` operator. It printed "syntax error" after other output, still echoed the end marker and wrote no data file. The path deck now names the qec_cell outputs `dly_i` and so on, and `run_ngspice` fails on any line with "syntax error".
+
+**The supply bench finds its own lock codes.** The loop bench finds its lock codes from two 18 ns open-loop runs of the whole deck, which would take most of the supply bench's budget at each corner. The supply bench instead steps the codes (0, 0), (8, 0) and (8, 8) in one 4.5 ns run without ripple and solves for the codes that null ckt's high time and the I-to-Q spacing, with the DCC code's own effect on the spacing included. They land within one code of where the loop settles, and the jitter does not depend on the code.
+
+**The generator's delay at ss_hot is over its plan.** The supply bench measures 106 ps from ck_in to the outputs at ss_hot against the plan's 90 ps, which was set to hold supply jitter to 2.3 ps. The jitter is 2.04 ps there, inside its 4 ps row, because the delay's supply sensitivity is lower than the plan assumed.
+
+**bit_step had no operating point at ss_cold.** At ss, 0.665 V and -40 C, every run of `benches/bit_step.sp` that started from code 16 failed its transient operating point (40 of 166 runs, `make crossings`). The deck lacked the `.option rshunt=1e9` that the whole deck and `high_time.sp` carry for the switched loads, whose junctions have no gmin. It carries it now.
+
+**The comparator is slowest at ss_cold.** At 0.665 V its decision takes 239 ps at ss_cold against 190 ps at ss_hot, and its trim step behind the QEC section is 3.05 mV against 1.76 mV at tt (`benches/sacomp.sp` at mid-rail, `make crossings`). The logic reads the decision about 5 ns later, so the decision time costs nothing, but the ss_hot budget corner is not this cell's worst.
 
 ## Model
 
