@@ -117,6 +117,16 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The comparator is slowest at ss_cold.** At 0.665 V its decision takes 239 ps at ss_cold against 190 ps at ss_hot, and its trim step behind the QEC section is 3.05 mV against 1.76 mV at tt (`benches/sacomp.sp` at mid-rail, `make crossings`). The logic reads the decision about 5 ns later, so the decision time costs nothing, but the ss_hot budget corner is not this cell's worst.
 
+**The seeded path deck set ckd's high time the wrong way.** `seeded.path_lines` took `ckd_high_ps` off the source pulse's width, but ckd is that pulse inverted, so a positive setting shortened ckd's high time. The width now adds it, and a test reads the high time back from the deck.
+
+**The QEC detector's block fit used a stale time constant.** `measure_qec_det` sized its segments from 1.5 ns at tt, from before the detector's gates were resized, while its ladder then settled in about 3 ns (with the idle comparator still held in evaluation, see above). At ff_cold and 4.8 GHz only five output periods were left to fit, and the fit gave 1.68 ns, gains of 3.23 and 5.75 mV/ps in the two states and a 2.29 mV static term, where a 3 ns guess gives 2.84 ns, 7.21 and 7.22 mV/ps and -0.23 mV (run by hand). Bench `trim` takes the 3 ns guess.
+
+**Block decks ended a few fs short of their last fit window.** The stop time was written with 7 digits, so at tt and 4.8 GHz the run ended 3 fs before the window's end and the fit failed. Decks now write 10 digits, and bench `model` prints the same figures at tt as before.
+
+**Seeded detector zeros move with the fit window.** At tt and 6.4 GHz (8 seeds, by hand), fitting each state over 2, 3 and 6 time constants moved the common level by about 1.5 mV from 2 to 3 and 0.45 mV from 3 to 6, but the difference between the states, which sets the landing, by only 0.25 and 0.06 mV. The exchange cancels the common level, so bench `trim` keeps 3 time constants.
+
+**The QEC lands on the detector's zero, not on rising-edge quadrature.** The detector reads the mean lateness of the Q and Qb rises and falls against I's. On seed 2 at ss_hot, before the output paths were widened, I's high time was +1.03 ps and Q's -1.19 ps, because I's qec_cell and obuf delayed the fall 2.2 ps more than the rise. Half of that difference stays in the rising-edge I-to-Q spacing, 1.24 ps at 4.8 GHz and 1.27 ps at 6.4 GHz (bench `trim`), while the detector reads +0.04 to +0.05 ps at the landing. The residue on rising edges therefore follows the paths' high-time mismatch, which is what review case C-3 asks to size for.
+
 ## Model
 
 **DR-1 cases with comparator noise take one late step.** With 0.3 mV of noise, the QEC search can end 0.75 to 0.83 codes from its goal, inside the +-delta band, and noise then completes one pair at the band edge, so the code takes a single step after `locked` has risen. There is no limit cycle and `locked` holds. The DR-1 cases of bench `logic` run without noise as the review states the problem, and the `noise` case keeps noise on.
