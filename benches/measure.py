@@ -394,19 +394,22 @@ class Cover(NamedTuple):
 
 
 def code_cover(minus, zero, plus):
-    """How far a trim moves a figure from code 0 to each end of its range, in ps.
+    """How large an error of each sign a trim can null, in ps.
 
     minus, zero and plus are the figure (ps) at the negative end, at code 0 and at the
-    positive end. plus_ps is plus - zero and minus_ps is zero - minus, so both are
-    positive for a trim that moves the figure up with its code; worst_ps is the smaller.
-    A trim that moves the figure the other way in either direction raises ValueError.
+    positive end of the code, with a clean input, and the trim's target is a figure of 0.
+    plus_ps = plus is the largest error below the target that the positive codes take
+    back, and minus_ps = -minus the largest above it for the negative codes, so the
+    figure's own offset at code 0 counts against one side. worst_ps is the smaller, and
+    comes out negative when one side cannot reach the target even with a clean input. A
+    trim that does not move the figure up with its code through code 0 raises ValueError.
     """
     values = np.array([minus, zero, plus], dtype=float)
     if values.shape != (3,) or not np.all(np.isfinite(values)):
         raise ValueError("need three finite figures: negative end, code 0, positive end")
-    plus_ps, minus_ps = float(values[2] - values[1]), float(values[1] - values[0])
-    if plus_ps <= 0 or minus_ps <= 0:
-        raise ValueError(f"trim moves the wrong way: {plus_ps:+.3f} ps up, {minus_ps:+.3f} ps down")
+    if not values[0] < values[1] < values[2]:
+        raise ValueError(f"trim moves the wrong way: {minus:+.3f}, {zero:+.3f}, {plus:+.3f} ps")
+    plus_ps, minus_ps = float(values[2]), float(-values[0])
     return Cover(plus_ps, minus_ps, min(plus_ps, minus_ps))
 
 

@@ -317,10 +317,12 @@ def test_sampled_signals_fail_without_a_decision_inside_a_window():
 
 def test_code_cover_each_direction_and_worst_in_either_order():
     cover = measure.code_cover(-18.9, -0.6, 17.7)
-    assert cover.plus_ps == pytest.approx(18.3)
-    assert cover.minus_ps == pytest.approx(18.3)
-    assert measure.code_cover(-10.0, 1.0, 16.0) == pytest.approx((15.0, 11.0, 11.0))
-    assert measure.code_cover(-15.0, -1.0, 10.0) == pytest.approx((11.0, 14.0, 11.0))
+    assert cover.plus_ps == pytest.approx(17.7)
+    assert cover.minus_ps == pytest.approx(18.9)
+    # an offset at code 0 counts against one side
+    assert measure.code_cover(-11.5, 3.0, 17.2) == pytest.approx((17.2, 11.5, 11.5))
+    assert measure.code_cover(-17.2, -3.0, 11.5) == pytest.approx((11.5, 17.2, 11.5))
+    assert measure.code_cover(2.0, 9.0, 20.0).worst_ps == pytest.approx(-2.0)
 
 
 def test_code_cover_rejects_a_reversed_trim_or_garbled_figures():
