@@ -129,6 +129,10 @@ def main(argv):
     parser.add_argument("--out", default=str(ROOT / "doc" / "mismatch.md"))
     args = parser.parse_args(argv)
 
+    head = commit()
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, check=True,
+                      capture_output=True, text=True).stdout.strip():
+        raise SystemExit("the tree has uncommitted changes, so the runs would not be those of a commit")
     out = ROOT / "build" / "mismatch" / "out"
     out.parent.mkdir(parents=True, exist_ok=True)
     run(out, args.jobs, args.seeds)
@@ -138,7 +142,7 @@ def main(argv):
             if not log.exists():
                 raise ValueError(f"{log} is missing: the run did not finish")
             results[(bench, corner, fin)] = per_seed(log.read_text(errors="replace"), names, args.seeds)
-    write(results, limits(), commit(), args.seeds, Path(args.out))
+    write(results, limits(), head, args.seeds, Path(args.out))
     return 0
 
 
