@@ -15,23 +15,33 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit f4b3bb7 (2026-12-20, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 26 minutes of wall time and 97.5 CPU minutes on 8 cores. The loop figures are from the schematic: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz, with the control logic co-simulated in Icarus through ngspice's `d_cosim`. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit aeaf1b2 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores while other simulations shared the machine for part of it. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
-| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 5 (met) | 5 (met) | 7 (met) | schematic |
-| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.14 ps (met) | 0.28 ps (met) | 0.17 ps (met) | schematic |
-| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.13 ps (met) | 0.26 ps (met) | 0.04 ps (met) | schematic |
-| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.375 mW (met) | 0.32 mW (printed only) | 0.46 mW (printed only) | schematic |
-| `model_agreement`: model against transistors on the settling | ≤ 20 % | 0.9 % (met) | 4.6 % (met) | 44.4 % (missed) | model and schematic |
-| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 168 (met) | 161 (met) | 169 (met) | model |
+| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 5 (met) | 7 (met) | 7 (met) | schematic, loop |
+| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.09 ps (met) | 0.72 ps (met) | 0.09 ps (met) | schematic, loop |
+| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.08 ps (met) | 0.71 ps (met) | 0.05 ps (met) | schematic, loop |
+| `spacing_trim`: worst adjacent spacing after trim, 8 mismatch seeds, 4.8 and 6.4 GHz | ≤ 3 ps | 0.79 ps (met) | 1.03 ps (met) | 0.69 ps (met) | schematic, trim |
+| `iq_residue`: rising-edge I-to-Q residue after trim, 8 seeds, both rates | ≤ 1 ps | 0.49 ps (met) | 0.49 ps (met) | 0.43 ps (met) | schematic, trim |
+| `offset_before_trim` (stretch): I-to-Q offset before trim, 8 seeds, both rates | reported | -1.49 to 0.35 ps | -2.44 to 0.09 ps | -1.04 to 0.33 ps | schematic, trim |
+| `high_time`: untrimmed high time from half its period, 8 seeds, codes 0 and ±15 ps, both rates | ≤ 2 ps | 1.16 ps (met) | 1.88 ps (met) | 1.57 ps (met) | schematic, path |
+| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 61.5 ps | 56.1 ps | 65.1 ps | schematic, path |
+| `qec_range`: I-to-Q skew the QEC covers in each direction | ≥ 15 ps | | | 17.7 ps (met) | schematic, range |
+| `dcc_range`: high-time error the DCC covers in each direction | ≥ 11 ps | | | 12.4 ps (met) | schematic, range |
+| `supply_jitter`: output jitter for 10 mV p-p at 100 MHz, codes frozen | ≤ 4 ps p-p | 1.27 ps (met) | 1.84 ps (met) | 0.88 ps (met) | schematic, supply |
+| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.522 mW (met) | 0.448 mW (printed only) | 0.642 mW (printed only) | schematic, loop |
+| `model_agreement`: model against transistors on the settling | ≤ 20 % | 9.3 % (met) | 38.8 % (missed) | 37.8 % (missed) | model and schematic |
+| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 176 (met) | 177 (met) | 183 (met) | model |
 | `logic_bench`: failed checks around the model | 0 | 0 (met, 256 checks) | | | RTL and model |
 | `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | RTL |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 12.1 | 11.1 | 15.3 | |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 12.2 | 15.1 | 15.9 | |
 
-The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies 0.41, 0.44 and 0.27 ps above half its period at the worst phase (Qb) at tt, ss_hot and ff_cold, above the 0.3 ps budget for the systematic part at the first two (see `doc/design_notes.md`). The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
+The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
 
-The comparator's offset with mismatch on every device is 6.3, 6.8 and 6.1 mV sigma (bench `model`, 8 seeds), and its trim steps 1.14 to 1.35 mV behind the detectors, so the model converges from reset in every one of its 48 cases at every corner. The model runs beside the transistors without comparator noise, which a transient run of the transistors does not have, and with its input duty and Q-path skew set where the whole deck's detectors read at the comparators' decision phase; the bench prints both terms and the figure without them (`model_error_uncalibrated_pct`). At ff_cold one DCC decision falls the other way in the model: at the code where the transistors hold, the model reads 1.756 mV against a threshold of 1.753 mV, within the resolution of a trip search on the transistor comparator, so `model_agreement` misses there and stands in `signoff/pending` with every other open item. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
+The mismatch benches draw `delvtrand` on every transistor instance (15 mV sigma for the 3-fin 20 nm unit, scaled by Pelgrom's law) over seeds 1 to 8. Bench `trim` runs the seeded paths at a few QEC codes, the seeded detectors in both exchange states and the seeded comparator in short decks, and then applies the real logic (`benches/landing_tb.sv` around `quadclk_ctl`, in Icarus) to those tables to find where the codes and trims land, with the detector's sampled ripple at the worst of eight comparator phases. Bench `path` gives each phase's untrimmed high time at QEC code 0 and at the codes that correct ±15 ps, and the spread of each edge after ckt and ckc: 0.25, 0.36 and 0.18 ps sigma for the worst edge at tt, ss_hot and ff_cold, against the 0.15 ps aim of the output paths' sizing. `make mismatch` runs both over 64 seeds (`doc/mismatch.md`), and `make wires` shows how every row moves with the wire loads doubled (`doc/wire_loads.md`).
+
+In the loop at ss_hot and ff_cold the transistors take one QEC step more than the model, at the edge of the dead band, so `model_agreement` misses there and stands in `signoff/pending` with every other open item, its cause not found yet. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
 
 Block figures (schematic), each from the named block bench run outside CI on the cells of this commit (`benches/run_block.sh benches/NAME.sp CORNER`):
 

@@ -13,29 +13,29 @@ The generator is signed off at tt, ss_hot and ff_cold. Before the corners count 
 
 ## Runs
 
-The 36 runs were made on commit 29777f01f409 with a clean tree, 3 at a time with one thread each, and took 62.1 CPU minutes in all (21.1 minutes of wall time). Each entry gives the run's CPU minutes, and each run folder is `build/crossings/BENCH_CORNER`.
+The 36 runs were made on commit aeaf1b20aa94 with a clean tree, 3 at a time with one thread each, and took 80.9 CPU minutes in all (35.5 minutes of wall time). Each entry gives the run's CPU minutes, and each run folder is `build/crossings/BENCH_CORNER`.
 
 | Bench | Blocks | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|---|
-| `bit_step` | bitdrv | 6.20 (failed) | 6.95 | 8.73 | 7.02 |
-| `high_time` | phase paths | 3.33 | 3.14 | 3.08 | 3.18 |
-| `sacomp` | sacomp | 2.10 | 2.09 | 2.12 | 2.14 |
-| `dcc_cell` | ibuf, dcc_cell, split | 0.47 | 0.47 | 0.49 | 0.47 |
-| `qec_cell` | qec_cell, obuf | 0.06 | 0.06 | 0.06 | 0.06 |
-| `retime` | div2, rflop | 0.16 | 0.15 | 0.16 | 0.16 |
-| `qec_det` | qec_det | 1.77 | 1.76 | 1.71 | 1.75 |
-| `dcc_det` | dcc_det | 0.44 | 0.44 | 0.43 | 0.43 |
-| `tspc_div2` | tspc_div2 | 0.13 | 0.13 | 0.13 | 0.13 |
+| `bit_step` | bitdrv | 7.92 | 8.02 | 7.50 | 10.26 |
+| `high_time` | phase paths | 4.40 | 3.83 | 4.62 | 4.27 |
+| `sacomp` | sacomp | 2.80 | 2.69 | 2.81 | 2.78 |
+| `dcc_cell` | ibuf, dcc_cell, split | 0.68 | 0.65 | 0.58 | 0.60 |
+| `qec_cell` | qec_cell, obuf | 0.08 | 0.08 | 0.07 | 0.08 |
+| `retime` | div2, rflop | 0.24 | 0.23 | 0.25 | 0.29 |
+| `qec_det` | qec_det | 2.62 | 2.72 | 2.67 | 2.98 |
+| `dcc_det` | dcc_det | 0.86 | 0.90 | 0.77 | 0.84 |
+| `tspc_div2` | tspc_div2 | 0.23 | 0.20 | 0.19 | 0.18 |
 
 ## What each crossing showed
 
-At ss_cold (ss, 0.665 V, -40 °C, passives x1.2), these runs failed: `bit_step` (log line 'Error: Transient op failed, timestep too small', 40 times). 37 of 57 judged figures met their budgets and 16 could not be judged. `high_time` (phase paths) missed with `high_time_error_ps` at 1.33 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_decision_ps` at 239 ps against ≤ 200 ps (decision time, set at ss_hot). `qec_cell` (qec_cell, obuf) missed with `qec_lsb_ps` at 0.271 ps against ≥ 0.28 ps (qec_cell LSB of 0.28 ps at ff_cold). `qec_det` missed with `qec_det_chop_left` at 0.219 against ≤ 0.2 (chop reversal left at the decision at 6.4 GHz). Without a verdict, `sacomp_trim_step_mv` was 3.05 mV, 3.1 times its nominal 1 mV (trim step behind the QEC detector's last section, at mid-rail). Without a verdict, `sacomp_dcc_trim_step_mv` was 1.66 mV, 1.7 times its nominal 1 mV (trim step behind the DCC detector's last section, at mid-rail).
+At ss_cold (ss, 0.665 V, -40 °C, passives x1.2), every bench ran to its end. 40 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 12 of its judged figures, the worst `dcc_step31_skew25_excursion_lsb` at 25.8 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `high_time` (phase paths) missed with `high_time_error_ps` at 0.397 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_decision_ps` at 239 ps against ≤ 200 ps (decision time, set at ss_hot). `qec_cell` (qec_cell, obuf) missed with `qec_lsb_ps` at 0.269 ps against ≥ 0.28 ps (qec_cell LSB of 0.28 ps at ff_cold), and `qec_rise_fall_mismatch_pct` at -3.25 % against ≤ 2 % either way (equal rise and fall shift). `qec_det` missed with `qec_det_chop_left` at 0.219 against ≤ 0.2 (chop reversal left at the decision at 6.4 GHz). Without a verdict, `sacomp_trim_step_mv` was 3.05 mV, 3.1 times its nominal 1 mV (trim step behind the QEC detector's last section, at mid-rail). Without a verdict, `sacomp_dcc_trim_step_mv` was 1.66 mV, 1.7 times its nominal 1 mV (trim step behind the DCC detector's last section, at mid-rail).
 
-At ff_hot (ff, 0.665 V, 125 °C, passives x0.8), every bench ran to its end. 43 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 11 of its judged figures, the worst `dcc_step31_skew25_excursion_lsb` at 24.6 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `high_time` (phase paths) missed with `high_time_error_ps` at 1.28 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_dcc_trim_range_mv` at 43.1 mV against ≥ 60 mV (trim range behind the DCC detector). `qec_det` missed with `qec_det_ripple_sampled_mv` at 0.454 mV against ≤ 0.3 mV (sampled ripple at 4.8 GHz).
+At ff_hot (ff, 0.665 V, 125 °C, passives x0.8), every bench ran to its end. 42 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 11 of its judged figures, the worst `dcc_step31_skew25_excursion_lsb` at 24.6 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `high_time` (phase paths) missed with `high_time_error_ps` at 0.753 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_dcc_trim_range_mv` at 43.1 mV against ≥ 60 mV (trim range behind the DCC detector). `qec_cell` (qec_cell, obuf) missed with `qec_rise_fall_mismatch_pct` at -3.51 % against ≤ 2 % either way (equal rise and fall shift). `qec_det` missed with `qec_det_ripple_sampled_mv` at 0.454 mV against ≤ 0.3 mV (sampled ripple at 4.8 GHz).
 
-At ff_cold_slow_rc (ff, 0.735 V, -40 °C, passives x1.2), every bench ran to its end. 43 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 11 of its judged figures, the worst `dcc_step31_skew25_excursion_lsb` at 21.2 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `high_time` (phase paths) missed with `high_time_error_ps` at 1.00 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_dcc_trim_range_mv` at 56.2 mV against ≥ 60 mV (trim range behind the DCC detector). `qec_cell` (qec_cell, obuf) missed with `qec_lsb_ps` at 0.276 ps against ≥ 0.28 ps (qec_cell LSB of 0.28 ps at ff_cold). Without a verdict, `sacomp_trim_step_mv` was 1.78 mV, 1.8 times its nominal 1 mV (trim step behind the QEC detector's last section, at mid-rail).
+At ff_cold_slow_rc (ff, 0.735 V, -40 °C, passives x1.2), every bench ran to its end. 42 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 12 of its judged figures, the worst `qec_step31_skew25_excursion_lsb` at 21.4 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `high_time` (phase paths) missed with `high_time_error_ps` at 0.820 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_dcc_trim_range_mv` at 56.2 mV against ≥ 60 mV (trim range behind the DCC detector). `qec_cell` (qec_cell, obuf) missed with `qec_lsb_ps` at 0.278 ps against ≥ 0.28 ps (qec_cell LSB of 0.28 ps at ff_cold). Without a verdict, `sacomp_trim_step_mv` was 1.78 mV, 1.8 times its nominal 1 mV (trim step behind the QEC detector's last section, at mid-rail).
 
-At ss_hot_fast_rc (ss, 0.665 V, 125 °C, passives x0.8), every bench ran to its end. 42 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 11 of its judged figures, the worst `dcc_step31_skew25_excursion_lsb` at 26.9 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `high_time` (phase paths) missed with `high_time_error_ps` at 0.408 ps against ≤ 0.3 ps (systematic part of the ±2 ps high-time row). `sacomp` missed with `sacomp_dcc_trim_range_mv` at 54.8 mV against ≥ 60 mV (trim range behind the DCC detector), and `sacomp_az_shift_codes` at 1 where it must be 0 (auto-zero null whatever the detector holds). `qec_det` missed with `qec_det_ripple_sampled_mv` at 0.429 mV against ≤ 0.3 mV (sampled ripple at 4.8 GHz).
+At ss_hot_fast_rc (ss, 0.665 V, 125 °C, passives x0.8), every bench ran to its end. 42 of 57 judged figures met their budgets. `bit_step` (bitdrv) missed 11 of its judged figures, the worst `dcc_step31_skew25_excursion_lsb` at 26.9 LSB against ≤ 1 LSB (no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps). `sacomp` missed with `sacomp_dcc_trim_range_mv` at 54.8 mV against ≥ 60 mV (trim range behind the DCC detector), and `sacomp_az_shift_codes` at 1 where it must be 0 (auto-zero null whatever the detector holds). `qec_cell` (qec_cell, obuf) missed with `qec_rise_fall_mismatch_pct` at -6.32 % against ≤ 2 % either way (equal rise and fall shift). `qec_det` missed with `qec_det_ripple_sampled_mv` at 0.429 mV against ≤ 0.3 mV (sampled ripple at 4.8 GHz).
 
 ## Judged figures
 
@@ -43,48 +43,48 @@ Each judged figure is held to its block's budget in the architecture or to the s
 
 | Bench | Figure | Budget | From | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|---|---|---|
-| `dcc_cell` | `dcc_lsb_rise_ps` | ≥ 0.22 ps | dcc_cell LSB of 0.22 ps at ff_cold (architecture, Blocks) | 0.223 | 0.299 | 0.232 | 0.298 |
-| `dcc_cell` | `dcc_lsb_fall_ps` | ≥ 0.22 ps | dcc_cell LSB of 0.22 ps at ff_cold (architecture, Blocks) | 0.224 | 0.301 | 0.232 | 0.300 |
+| `dcc_cell` | `dcc_lsb_rise_ps` | ≥ 0.22 ps | dcc_cell LSB of 0.22 ps at ff_cold (architecture, Blocks) | 0.224 | 0.299 | 0.231 | 0.299 |
+| `dcc_cell` | `dcc_lsb_fall_ps` | ≥ 0.22 ps | dcc_cell LSB of 0.22 ps at ff_cold (architecture, Blocks) | 0.224 | 0.303 | 0.232 | 0.303 |
 | `dcc_cell` | `dcc_monotonic_rise` | = 1 | dcc_cell monotonic (architecture, Blocks) | 1 | 1 | 1 | 1 |
 | `dcc_cell` | `dcc_monotonic_fall` | = 1 | dcc_cell monotonic (architecture, Blocks) | 1 | 1 | 1 | 1 |
-| `dcc_cell` | `dcc_range_ps` | ≥ 11 ps | DCC covers ±11 ps (specification row dcc_range) | 14.1 | 18.8 | 14.6 | 18.8 |
-| `dcc_cell` | `dcc_range_fall_duty45_ps` | ≥ 11 ps | DCC covers ±11 ps, at 45 % input duty (specification row dcc_range) | 14.0 | 18.8 | 14.6 | 18.7 |
-| `dcc_cell` | `dcc_range_rise_duty55_ps` | ≥ 11 ps | DCC covers ±11 ps, at 55 % input duty (specification row dcc_range) | 14.1 | 18.7 | 14.6 | 18.7 |
-| `dcc_cell` | `split_skew_ps` | ≤ 2 ps | split skew (architecture, Blocks) | 0.266 | 0.480 | 0.423 | 0.539 |
+| `dcc_cell` | `dcc_range_ps` | ≥ 11 ps | DCC covers ±11 ps (specification row dcc_range) | 14.1 | 18.9 | 14.6 | 18.8 |
+| `dcc_cell` | `dcc_range_fall_duty45_ps` | ≥ 11 ps | DCC covers ±11 ps, at 45 % input duty (specification row dcc_range) | 14.1 | 18.9 | 14.6 | 18.9 |
+| `dcc_cell` | `dcc_range_rise_duty55_ps` | ≥ 11 ps | DCC covers ±11 ps, at 55 % input duty (specification row dcc_range) | 14.1 | 18.8 | 14.5 | 18.8 |
+| `dcc_cell` | `split_skew_ps` | ≤ 2 ps | split skew (architecture, Blocks) | 0.179 | 0.506 | 0.542 | 0.596 |
 | `dcc_cell` | `ibuf_cin_ff` | ≤ 2 fF | ibuf input capacitance (architecture, Blocks) | 0.300 | 0.402 | 0.411 | 0.310 |
 | `dcc_cell` | `dcc_failed_measures` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
-| `qec_cell` | `qec_lsb_ps` | ≥ 0.28 ps | qec_cell LSB of 0.28 ps at ff_cold (architecture, Blocks) | **0.271 (missed)** | 0.366 | **0.276 (missed)** | 0.361 |
-| `qec_cell` | `qec_lsb_ps` | ≤ 0.48 ps | dead band of 0.6 LSB within 0.29 ps of I-to-Q residue (architecture, Budgets) | 0.271 | 0.366 | 0.276 | 0.361 |
-| `qec_cell` | `qec_rise_fall_mismatch_pct` | ≤ 2 % either way | equal rise and fall shift (architecture, Blocks) | 0.371 | 1.42 | 1.83 | -1.25 |
+| `qec_cell` | `qec_lsb_ps` | ≥ 0.28 ps | qec_cell LSB of 0.28 ps at ff_cold (architecture, Blocks) | **0.269 (missed)** | 0.369 | **0.278 (missed)** | 0.358 |
+| `qec_cell` | `qec_lsb_ps` | ≤ 0.48 ps | dead band of 0.6 LSB within 0.29 ps of I-to-Q residue (architecture, Budgets) | 0.269 | 0.369 | 0.278 | 0.358 |
+| `qec_cell` | `qec_rise_fall_mismatch_pct` | ≤ 2 % either way | equal rise and fall shift (architecture, Blocks) | **-3.25 (missed)** | **-3.51 (missed)** | -1.63 | **-6.32 (missed)** |
 | `qec_cell` | `qec_monotonic_rise` | = 1 | monotonic, as the QEC search needs (the deck) | 1 | 1 | 1 | 1 |
 | `qec_cell` | `qec_monotonic_fall` | = 1 | monotonic, as the QEC search needs (the deck) | 1 | 1 | 1 | 1 |
-| `qec_cell` | `qec_range_rise_ps` | ≥ 15 ps | QEC covers ±15 ps (specification row qec_range) | 17.1 | 23.2 | 17.5 | 22.6 |
-| `qec_cell` | `qec_range_fall_ps` | ≥ 15 ps | QEC covers ±15 ps (specification row qec_range) | 17.1 | 22.9 | 17.2 | 22.9 |
-| `qec_cell` | `obuf_edge_ps` | ≤ 15 ps | obuf edge, 20 to 80 % (architecture, Blocks) | 11.0 | 8.74 | 6.81 | 13.0 |
+| `qec_cell` | `qec_range_rise_ps` | ≥ 15 ps | QEC covers ±15 ps (specification row qec_range) | 16.7 | 22.8 | 17.4 | 21.8 |
+| `qec_cell` | `qec_range_fall_ps` | ≥ 15 ps | QEC covers ±15 ps (specification row qec_range) | 17.2 | 23.7 | 17.7 | 23.3 |
+| `qec_cell` | `obuf_edge_ps` | ≤ 15 ps | obuf edge, 20 to 80 % (architecture, Blocks) | 7.29 | 5.74 | 4.52 | 8.62 |
 | `qec_cell` | `qec_failed_measures` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
-| `retime` | `retime_margin_ps_6g4` | ≥ 20 ps | rflop setup and hold margin at 6.4 GHz (architecture, Blocks) | 65.4 | 66.8 | 69.3 | 62.7 |
-| `retime` | `retime_margin_ps_4g8` | ≥ 20 ps | rflop setup and hold margin at 4.8 GHz (specification row retime_margin, stretch) | 91.5 | 92.9 | 95.3 | 88.7 |
-| `retime` | `div2_ckq_ps` | ≤ 25 ps | div2 clock to output, set at ss_hot (architecture, Blocks) | 11.6 | 10.5 | 8.20 | 14.0 |
+| `retime` | `retime_margin_ps_6g4` | ≥ 20 ps | rflop setup and hold margin at 6.4 GHz (architecture, Blocks) | 61.8 | 63.6 | 66.9 | 58.6 |
+| `retime` | `retime_margin_ps_4g8` | ≥ 20 ps | rflop setup and hold margin at 4.8 GHz (specification row retime_margin, stretch) | 87.6 | 89.5 | 92.9 | 84.0 |
+| `retime` | `div2_ckq_ps` | ≤ 25 ps | div2 clock to output, set at ss_hot (architecture, Blocks) | 15.6 | 13.8 | 10.6 | 18.5 |
 | `retime` | `phase_order_ok` | = 1 | phases in the order I, Q, Ib, Qb (the deck) | 1 | 1 | 1 | 1 |
 | `retime` | `retime_failed_measures` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
-| `high_time` | `high_time_error_ps` | ≤ 0.3 ps | systematic part of the ±2 ps high-time row (architecture, Budgets) | **1.33 (missed)** | **1.28 (missed)** | **1.00 (missed)** | **0.408 (missed)** |
+| `high_time` | `high_time_error_ps` | ≤ 0.3 ps | systematic part of the ±2 ps high-time row (architecture, Budgets) | **0.397 (missed)** | **0.753 (missed)** | **0.820 (missed)** | 0.229 |
 | `high_time` | `high_time_failed_measures` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
-| `bit_step` | `dcc_driver_step_error_lsb` | ≤ 0.1 LSB either way | step against an ideal driver (architecture, Blocks) | 0.0551 (run failed) | -0.0542 | 0.0690 | 0.0671 |
-| `bit_step` | `qec_driver_step_error_lsb` | ≤ 0.1 LSB either way | step against an ideal driver (architecture, Blocks) | 0.0273 (run failed) | 0.0470 | 0.0884 | 0.0217 |
-| `bit_step` | `dcc_step15_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 2.73 (run failed) | **1.95 (missed)** | 0.757 | 0.981 |
-| `bit_step` | `dcc_step15_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 3.89 (run failed) | **5.87 (missed)** | **7.65 (missed)** | **3.64 (missed)** |
-| `bit_step` | `dcc_step15_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 10.9 (run failed) | **10.5 (missed)** | **10.1 (missed)** | **12.6 (missed)** |
-| `bit_step` | `dcc_step31_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 0.854 (run failed) | 0.959 | **2.87 (missed)** | **1.69 (missed)** |
-| `bit_step` | `dcc_step31_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 10.8 (run failed) | **12.0 (missed)** | **15.3 (missed)** | **8.65 (missed)** |
-| `bit_step` | `dcc_step31_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 25.7 (run failed) | **24.6 (missed)** | **21.2 (missed)** | **26.9 (missed)** |
-| `bit_step` | `qec_step15_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 1.46 (run failed) | **1.13 (missed)** | **1.14 (missed)** | **1.49 (missed)** |
-| `bit_step` | `qec_step15_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 5.93 (run failed) | **6.07 (missed)** | **8.10 (missed)** | **5.81 (missed)** |
-| `bit_step` | `qec_step15_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 10.3 (run failed) | **10.3 (missed)** | **10.3 (missed)** | **10.5 (missed)** |
-| `bit_step` | `qec_step31_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 2.63 (run failed) | **1.71 (missed)** | **1.45 (missed)** | **2.19 (missed)** |
-| `bit_step` | `qec_step31_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 15.1 (run failed) | **11.7 (missed)** | **15.5 (missed)** | **11.2 (missed)** |
-| `bit_step` | `qec_step31_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | 22.3 (run failed) | **21.2 (missed)** | **21.2 (missed)** | **21.8 (missed)** |
-| `bit_step` | `bit_step_runs` | = 166 | every case ran (the deck) | 166 (run failed) | 166 | 166 | 166 |
-| `bit_step` | `bit_step_failed_measures` | = 0 | every measurement found its edges (the deck) | 800 (run failed) | 0 | 0 | 0 |
+| `bit_step` | `dcc_driver_step_error_lsb` | ≤ 0.1 LSB either way | step against an ideal driver (architecture, Blocks) | 0.0385 | 0.0818 | **-0.124 (missed)** | 0.0725 |
+| `bit_step` | `qec_driver_step_error_lsb` | ≤ 0.1 LSB either way | step against an ideal driver (architecture, Blocks) | 0.0263 | 0.0318 | 0.0663 | 0.0306 |
+| `bit_step` | `dcc_step15_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **2.75 (missed)** | **1.92 (missed)** | 0.702 | 0.930 |
+| `bit_step` | `dcc_step15_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **4.59 (missed)** | **5.92 (missed)** | **7.65 (missed)** | **3.63 (missed)** |
+| `bit_step` | `dcc_step15_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **10.7 (missed)** | **10.5 (missed)** | **10.0 (missed)** | **12.5 (missed)** |
+| `bit_step` | `dcc_step31_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **1.02 (missed)** | 0.862 | **2.85 (missed)** | **1.68 (missed)** |
+| `bit_step` | `dcc_step31_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **10.9 (missed)** | **12.0 (missed)** | **15.5 (missed)** | **8.53 (missed)** |
+| `bit_step` | `dcc_step31_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **25.8 (missed)** | **24.6 (missed)** | **21.3 (missed)** | **26.9 (missed)** |
+| `bit_step` | `qec_step15_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **2.42 (missed)** | **1.83 (missed)** | **2.01 (missed)** | **1.81 (missed)** |
+| `bit_step` | `qec_step15_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **7.42 (missed)** | **5.44 (missed)** | **7.54 (missed)** | **4.85 (missed)** |
+| `bit_step` | `qec_step15_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **10.5 (missed)** | **10.4 (missed)** | **10.5 (missed)** | **10.3 (missed)** |
+| `bit_step` | `qec_step31_skew0_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **3.28 (missed)** | **2.11 (missed)** | **2.13 (missed)** | **2.08 (missed)** |
+| `bit_step` | `qec_step31_skew5_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **13.5 (missed)** | **10.0 (missed)** | **14.0 (missed)** | **8.75 (missed)** |
+| `bit_step` | `qec_step31_skew25_excursion_lsb` | ≤ 1 LSB | no edge more than one LSB beyond its end positions, bits skewed by up to ±25 ps (architecture, Blocks) | **21.3 (missed)** | **21.4 (missed)** | **21.4 (missed)** | **21.3 (missed)** |
+| `bit_step` | `bit_step_runs` | = 166 | every case ran (the deck) | 166 | 166 | 166 | 166 |
+| `bit_step` | `bit_step_failed_measures` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
 | `tspc_div2` | `tspc_divides_6g4` | = 1 | divides at 6.4 GHz (architecture, Blocks) | 1 | 1 | 1 | 1 |
 | `tspc_div2` | `tspc_divides_4g8` | = 1 | divides at 4.8 GHz (architecture, Blocks) | 1 | 1 | 1 | 1 |
 | `tspc_div2` | `tspc_failed_measures` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
@@ -95,7 +95,7 @@ Each judged figure is held to its block's budget in the architecture or to the s
 | `sacomp` | `sacomp_trim_min_step_mv` | > 0 mV | trim monotonic (architecture, Blocks) | 1.71 | 0.992 | 1.45 | 1.22 |
 | `sacomp` | `sacomp_az_shift_codes` | = 0 | auto-zero null whatever the detector holds (the deck) | 0 | 0 | 0 | **1 (missed)** |
 | `sacomp` | `sacomp_failed_meas` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
-| `dcc_det` | `dcc_det_ripple_sampled_mv` | ≤ 1 mV | sampled ripple at 4.8 GHz (architecture, Blocks) | 0.0390 | 0.331 | 0.0466 | 0.287 |
+| `dcc_det` | `dcc_det_ripple_sampled_mv` | ≤ 1 mV | sampled ripple at 4.8 GHz (architecture, Blocks) | 0.0391 | 0.330 | 0.0466 | 0.286 |
 | `dcc_det` | `dcc_det_failed_meas` | = 0 | every measurement found its edges (the deck) | 0 | 0 | 0 | 0 |
 | `qec_det` | `qec_det_ripple_sampled_mv` | ≤ 0.3 mV | sampled ripple at 4.8 GHz (architecture, Blocks) | 0.0550 | **0.454 (missed)** | 0.0671 | **0.429 (missed)** |
 | `qec_det` | `qec_det_chop_left` | ≤ 0.2 | chop reversal left at the decision at 6.4 GHz (architecture, Blocks) | **0.219 (missed)** | 0.0259 | 0.199 | 0.0357 |
@@ -109,48 +109,48 @@ These are printed without a verdict: per-code delays and steps, figures whose bu
 
 | Figure | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|
-| `dcc_lsb_ps` | 0.224 | 0.289 | 0.230 | 0.289 |
-| `dcc_ideal_lsb_ps` | 0.223 | 0.299 | 0.232 | 0.298 |
-| `qec_lsb_ps` | 0.272 | 0.368 | 0.278 | 0.363 |
-| `qec_ideal_lsb_ps` | 0.272 | 0.366 | 0.276 | 0.361 |
-| `dcc_step16_error_lsb` | 0.0551 | -0.0542 | 0.0690 | -0.0473 |
-| `dcc_step32_error_lsb` | -0.00537 | -0.0438 | -0.0315 | 0.0671 |
-| `qec_step16_error_lsb` | 0.0273 | 0.0470 | 0.0884 | 0.0217 |
-| `qec_step32_error_lsb` | 0.0260 | 0.0400 | 0.0267 | 0.0196 |
-| `dcc_excursion_lsb` | 10.8 | 12.0 | 15.3 | 8.65 |
-| `qec_excursion_lsb` | 15.1 | 11.7 | 15.5 | 11.2 |
-| `bit_step_end_mismatch_lsb` | 4.47e+12 | 0.000346 | 0.000868 | 0.000346 |
+| `dcc_lsb_ps` | 0.224 | 0.289 | 0.230 | 0.290 |
+| `dcc_ideal_lsb_ps` | 0.224 | 0.299 | 0.231 | 0.299 |
+| `qec_lsb_ps` | 0.270 | 0.372 | 0.281 | 0.360 |
+| `qec_ideal_lsb_ps` | 0.269 | 0.369 | 0.279 | 0.358 |
+| `dcc_step16_error_lsb` | 0.0107 | 0.0605 | -0.124 | 0.0692 |
+| `dcc_step32_error_lsb` | 0.0385 | 0.0818 | 0.0480 | 0.0725 |
+| `qec_step16_error_lsb` | 0.0212 | 0.0318 | 0.0453 | 0.0206 |
+| `qec_step32_error_lsb` | 0.0263 | 0.0253 | 0.0663 | 0.0306 |
+| `dcc_excursion_lsb` | 10.9 | 12.0 | 15.5 | 8.53 |
+| `qec_excursion_lsb` | 13.5 | 10.0 | 14.0 | 8.75 |
+| `bit_step_end_mismatch_lsb` | 0.000185 | 0.000691 | 0.000435 | 0.00173 |
 
 `high_time` (phase paths):
 
 | Figure | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|
-| `qec_step_in_place_ps` | 0.274 | 0.371 | 0.279 | 0.366 |
-| `qec_code_15ps` | 55 | 40 | 54 | 41 |
-| `high_time_error_ps_i_zero_6g4` | 1.33 | -0.173 | 0.254 | 0.311 |
-| `high_time_error_ps_q_zero_6g4` | 1.28 | -0.164 | 0.246 | 0.309 |
-| `high_time_error_ps_ib_zero_6g4` | 1.28 | -0.234 | 0.202 | 0.262 |
-| `high_time_error_ps_qb_zero_6g4` | 1.29 | -0.155 | 0.249 | 0.324 |
-| `high_time_error_ps_i_plus15_6g4` | 1.33 | -0.176 | 0.253 | 0.299 |
-| `high_time_error_ps_q_plus15_6g4` | 0.511 | -1.22 | -0.960 | -0.369 |
-| `high_time_error_ps_ib_plus15_6g4` | 1.28 | -0.234 | 0.202 | 0.262 |
-| `high_time_error_ps_qb_plus15_6g4` | 0.520 | -1.21 | -0.956 | -0.352 |
-| `high_time_error_ps_i_minus15_6g4` | 0.562 | -1.22 | -0.945 | -0.355 |
-| `high_time_error_ps_q_minus15_6g4` | 1.28 | -0.165 | 0.246 | 0.308 |
-| `high_time_error_ps_ib_minus15_6g4` | 0.508 | -1.28 | -1.00 | -0.408 |
-| `high_time_error_ps_qb_minus15_6g4` | 1.29 | -0.156 | 0.249 | 0.319 |
-| `high_time_error_ps_i_zero_4g8` | 1.33 | -0.151 | 0.254 | 0.331 |
-| `high_time_error_ps_q_zero_4g8` | 1.28 | -0.140 | 0.247 | 0.333 |
-| `high_time_error_ps_ib_zero_4g8` | 1.28 | -0.213 | 0.201 | 0.281 |
-| `high_time_error_ps_qb_zero_4g8` | 1.29 | -0.131 | 0.251 | 0.348 |
-| `high_time_error_ps_i_plus15_4g8` | 1.33 | -0.153 | 0.254 | 0.327 |
-| `high_time_error_ps_q_plus15_4g8` | 0.513 | -1.20 | -0.958 | -0.347 |
-| `high_time_error_ps_ib_plus15_4g8` | 1.28 | -0.213 | 0.202 | 0.281 |
-| `high_time_error_ps_qb_plus15_4g8` | 0.522 | -1.19 | -0.955 | -0.330 |
-| `high_time_error_ps_i_minus15_4g8` | 0.564 | -1.20 | -0.944 | -0.338 |
-| `high_time_error_ps_q_minus15_4g8` | 1.28 | -0.140 | 0.247 | 0.332 |
-| `high_time_error_ps_ib_minus15_4g8` | 0.507 | -1.27 | -1.00 | -0.392 |
-| `high_time_error_ps_qb_minus15_4g8` | 1.29 | -0.131 | 0.251 | 0.347 |
+| `qec_step_in_place_ps` | 0.271 | 0.375 | 0.283 | 0.362 |
+| `qec_code_15ps` | 55 | 40 | 53 | 41 |
+| `high_time_error_ps_i_zero_6g4` | 0.386 | -0.336 | -0.121 | -0.0598 |
+| `high_time_error_ps_q_zero_6g4` | 0.368 | -0.272 | -0.106 | -0.0262 |
+| `high_time_error_ps_ib_zero_6g4` | 0.357 | -0.368 | -0.154 | -0.0858 |
+| `high_time_error_ps_qb_zero_6g4` | 0.370 | -0.270 | -0.106 | -0.0210 |
+| `high_time_error_ps_i_plus15_6g4` | 0.386 | -0.337 | -0.121 | -0.0637 |
+| `high_time_error_ps_q_plus15_6g4` | 0.221 | -0.672 | -0.777 | 0.111 |
+| `high_time_error_ps_ib_plus15_6g4` | 0.357 | -0.368 | -0.154 | -0.0858 |
+| `high_time_error_ps_qb_plus15_6g4` | 0.224 | -0.670 | -0.777 | 0.116 |
+| `high_time_error_ps_i_minus15_6g4` | 0.241 | -0.718 | -0.787 | 0.0930 |
+| `high_time_error_ps_q_minus15_6g4` | 0.367 | -0.272 | -0.106 | -0.0268 |
+| `high_time_error_ps_ib_minus15_6g4` | 0.210 | -0.753 | -0.819 | 0.0600 |
+| `high_time_error_ps_qb_minus15_6g4` | 0.370 | -0.270 | -0.106 | -0.0228 |
+| `high_time_error_ps_i_zero_4g8` | 0.397 | -0.311 | -0.121 | 0.0323 |
+| `high_time_error_ps_q_zero_4g8` | 0.384 | -0.243 | -0.106 | 0.100 |
+| `high_time_error_ps_ib_zero_4g8` | 0.367 | -0.344 | -0.155 | 0.00333 |
+| `high_time_error_ps_qb_zero_4g8` | 0.386 | -0.241 | -0.103 | 0.105 |
+| `high_time_error_ps_i_plus15_4g8` | 0.396 | -0.312 | -0.121 | 0.0303 |
+| `high_time_error_ps_q_plus15_4g8` | 0.235 | -0.647 | -0.777 | 0.224 |
+| `high_time_error_ps_ib_plus15_4g8` | 0.367 | -0.344 | -0.155 | 0.00333 |
+| `high_time_error_ps_qb_plus15_4g8` | 0.238 | -0.645 | -0.777 | 0.229 |
+| `high_time_error_ps_i_minus15_4g8` | 0.251 | -0.698 | -0.788 | 0.173 |
+| `high_time_error_ps_q_minus15_4g8` | 0.384 | -0.243 | -0.106 | 0.100 |
+| `high_time_error_ps_ib_minus15_4g8` | 0.219 | -0.732 | -0.820 | 0.140 |
+| `high_time_error_ps_qb_minus15_4g8` | 0.386 | -0.241 | -0.103 | 0.105 |
 
 `sacomp` (sacomp):
 
@@ -169,189 +169,189 @@ These are printed without a verdict: per-code delays and steps, figures whose bu
 
 | Figure | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|
-| `dcc_rise_ps_code0` | 44.8 | 40.2 | 31.9 | 52.2 |
-| `split_skew_rise_ps` | 0.266 | 0.480 | 0.423 | 0.539 |
-| `split_skew_fall_ps` | 0.189 | 0.111 | 0.0136 | 0.358 |
+| `dcc_rise_ps_code0` | 49.5 | 44.8 | 35.6 | 57.8 |
+| `split_skew_rise_ps` | 0.140 | 0.506 | 0.542 | 0.409 |
+| `split_skew_fall_ps` | 0.179 | 0.164 | -0.110 | 0.596 |
 | `ibuf_delay_ps` | 9.49 | 8.60 | 6.92 | 11.1 |
-| `dcc_rise_ps_code1` | 45.1 | 40.5 | 32.1 | 52.5 |
-| `dcc_rise_ps_code2` | 45.3 | 40.8 | 32.4 | 52.8 |
-| `dcc_rise_ps_code3` | 45.5 | 41.1 | 32.7 | 53.1 |
-| `dcc_rise_ps_code4` | 45.8 | 41.5 | 32.9 | 53.5 |
-| `dcc_rise_ps_code7` | 46.5 | 42.4 | 33.6 | 54.4 |
-| `dcc_rise_ps_code8` | 46.7 | 42.7 | 33.8 | 54.7 |
-| `dcc_rise_ps_code15` | 48.3 | 44.8 | 35.5 | 56.8 |
-| `dcc_rise_ps_code16` | 48.5 | 45.1 | 35.7 | 57.1 |
-| `dcc_rise_ps_code31` | 51.8 | 49.6 | 39.1 | 61.6 |
-| `dcc_rise_ps_code32` | 52.0 | 50.0 | 39.4 | 61.9 |
-| `dcc_rise_ps_code33` | 52.3 | 50.3 | 39.6 | 62.2 |
-| `dcc_rise_ps_code62` | 58.7 | 58.7 | 46.3 | 70.7 |
-| `dcc_rise_ps_code63` | 58.9 | 59.0 | 46.5 | 71.0 |
-| `dcc_fall_ps_code0` | 45.6 | 40.8 | 32.3 | 53.3 |
-| `dcc_fall_ps_code1` | 45.9 | 41.2 | 32.5 | 53.6 |
-| `dcc_fall_ps_code2` | 46.1 | 41.5 | 32.8 | 53.9 |
-| `dcc_fall_ps_code3` | 46.3 | 41.8 | 33.0 | 54.2 |
-| `dcc_fall_ps_code4` | 46.6 | 42.1 | 33.3 | 54.6 |
-| `dcc_fall_ps_code7` | 47.3 | 43.1 | 34.0 | 55.5 |
-| `dcc_fall_ps_code8` | 47.5 | 43.4 | 34.2 | 55.8 |
-| `dcc_fall_ps_code15` | 49.1 | 45.5 | 35.9 | 57.9 |
-| `dcc_fall_ps_code16` | 49.3 | 45.8 | 36.1 | 58.2 |
-| `dcc_fall_ps_code31` | 52.6 | 50.4 | 39.6 | 62.8 |
-| `dcc_fall_ps_code32` | 52.9 | 50.7 | 39.8 | 63.1 |
-| `dcc_fall_ps_code33` | 53.1 | 51.0 | 40.0 | 63.4 |
-| `dcc_fall_ps_code62` | 59.5 | 59.5 | 46.7 | 71.9 |
-| `dcc_fall_ps_code63` | 59.7 | 59.8 | 46.9 | 72.2 |
-| `dcc_step_rise_lsb_to1` | 1.08 | 1.07 | 1.02 | 1.06 |
-| `dcc_step_fall_lsb_to1` | 1.05 | 1.08 | 1.08 | 1.06 |
-| `dcc_step_rise_lsb_to2` | 1.09 | 1.04 | 1.14 | 1.01 |
-| `dcc_step_fall_lsb_to2` | 1.05 | 1.09 | 1.09 | 1.04 |
-| `dcc_step_rise_lsb_to3` | 1.03 | 1.13 | 1.08 | 1.09 |
-| `dcc_step_fall_lsb_to3` | 1.04 | 1.06 | 1.07 | 1.04 |
-| `dcc_step_rise_lsb_to4` | 0.991 | 1.05 | 1.02 | 1.05 |
-| `dcc_step_fall_lsb_to4` | 1.04 | 1.05 | 1.04 | 1.05 |
-| `dcc_step_rise_lsb_to7` | 1.04 | 1.05 | 1.03 | 1.04 |
-| `dcc_step_fall_lsb_to7` | 1.02 | 1.04 | 1.03 | 1.03 |
-| `dcc_step_rise_lsb_to8` | 0.985 | 0.977 | 0.997 | 1.00 |
-| `dcc_step_fall_lsb_to8` | 1.02 | 1.05 | 1.02 | 1.03 |
-| `dcc_step_rise_lsb_to15` | 1.01 | 1.02 | 1.01 | 1.02 |
-| `dcc_step_fall_lsb_to15` | 1.01 | 1.02 | 1.01 | 1.02 |
-| `dcc_step_rise_lsb_to16` | 1.00 | 1.07 | 0.997 | 1.05 |
-| `dcc_step_fall_lsb_to16` | 1.01 | 1.01 | 1.01 | 1.01 |
-| `dcc_step_rise_lsb_to31` | 0.992 | 1.00 | 0.988 | 1.01 |
-| `dcc_step_fall_lsb_to31` | 0.999 | 1.01 | 0.994 | 1.01 |
-| `dcc_step_rise_lsb_to32` | 1.01 | 1.03 | 1.06 | 0.961 |
-| `dcc_step_fall_lsb_to32` | 0.991 | 1.00 | 1.00 | 0.998 |
-| `dcc_step_rise_lsb_to33` | 1.04 | 1.03 | 1.01 | 1.05 |
-| `dcc_step_fall_lsb_to33` | 0.992 | 0.990 | 1.00 | 1.01 |
-| `dcc_step_rise_lsb_to62` | 0.991 | 0.975 | 0.989 | 0.983 |
-| `dcc_step_fall_lsb_to62` | 0.990 | 0.976 | 0.987 | 0.981 |
-| `dcc_step_rise_lsb_to63` | 0.935 | 0.995 | 1.02 | 0.914 |
-| `dcc_step_fall_lsb_to63` | 0.989 | 0.923 | 1.01 | 0.941 |
-| `dcc_fall_shift_by_a_ps` | 0.0172 | 0.00830 | 0.0110 | 0.0373 |
-| `dcc_rise_shift_by_b_ps` | 0.00230 | 0.0260 | 0.00560 | 0.0223 |
-| `dcc_range_rise_ps` | 14.1 | 18.8 | 14.6 | 18.8 |
-| `dcc_range_fall_ps` | 14.1 | 19.0 | 14.6 | 18.9 |
-| `dcc_dnl_max_lsb` | 0.0877 | 0.132 | 0.144 | 0.0912 |
+| `dcc_rise_ps_code1` | 49.8 | 45.1 | 35.9 | 58.1 |
+| `dcc_rise_ps_code2` | 50.0 | 45.5 | 36.1 | 58.5 |
+| `dcc_rise_ps_code3` | 50.3 | 45.8 | 36.3 | 58.8 |
+| `dcc_rise_ps_code4` | 50.5 | 46.1 | 36.6 | 59.1 |
+| `dcc_rise_ps_code7` | 51.2 | 47.0 | 37.3 | 60.0 |
+| `dcc_rise_ps_code8` | 51.4 | 47.4 | 37.5 | 60.3 |
+| `dcc_rise_ps_code15` | 53.0 | 49.5 | 39.1 | 62.5 |
+| `dcc_rise_ps_code16` | 53.2 | 49.8 | 39.4 | 62.7 |
+| `dcc_rise_ps_code31` | 56.5 | 54.3 | 42.9 | 67.3 |
+| `dcc_rise_ps_code32` | 56.7 | 54.6 | 43.1 | 67.5 |
+| `dcc_rise_ps_code33` | 57.0 | 54.9 | 43.3 | 67.8 |
+| `dcc_rise_ps_code62` | 63.4 | 63.4 | 50.0 | 76.4 |
+| `dcc_rise_ps_code63` | 63.6 | 63.7 | 50.2 | 76.7 |
+| `dcc_fall_ps_code0` | 51.8 | 47.0 | 37.1 | 60.7 |
+| `dcc_fall_ps_code1` | 52.1 | 47.3 | 37.3 | 61.0 |
+| `dcc_fall_ps_code2` | 52.3 | 47.7 | 37.6 | 61.4 |
+| `dcc_fall_ps_code3` | 52.5 | 48.0 | 37.8 | 61.7 |
+| `dcc_fall_ps_code4` | 52.8 | 48.3 | 38.1 | 62.0 |
+| `dcc_fall_ps_code7` | 53.5 | 49.2 | 38.8 | 62.9 |
+| `dcc_fall_ps_code8` | 53.7 | 49.6 | 39.0 | 63.2 |
+| `dcc_fall_ps_code15` | 55.3 | 51.7 | 40.6 | 65.4 |
+| `dcc_fall_ps_code16` | 55.5 | 52.0 | 40.9 | 65.7 |
+| `dcc_fall_ps_code31` | 58.9 | 56.6 | 44.4 | 70.3 |
+| `dcc_fall_ps_code32` | 59.1 | 56.9 | 44.6 | 70.6 |
+| `dcc_fall_ps_code33` | 59.3 | 57.2 | 44.8 | 70.9 |
+| `dcc_fall_ps_code62` | 65.7 | 65.8 | 51.5 | 79.5 |
+| `dcc_fall_ps_code63` | 66.0 | 66.1 | 51.7 | 79.8 |
+| `dcc_step_rise_lsb_to1` | 0.985 | 1.16 | 1.03 | 1.11 |
+| `dcc_step_fall_lsb_to1` | 1.05 | 1.09 | 1.07 | 1.05 |
+| `dcc_step_rise_lsb_to2` | 1.04 | 1.07 | 0.979 | 1.06 |
+| `dcc_step_fall_lsb_to2` | 1.04 | 1.08 | 1.06 | 1.03 |
+| `dcc_step_rise_lsb_to3` | 1.12 | 1.01 | 1.15 | 1.01 |
+| `dcc_step_fall_lsb_to3` | 1.04 | 1.04 | 1.08 | 1.06 |
+| `dcc_step_rise_lsb_to4` | 1.04 | 1.13 | 1.10 | 1.07 |
+| `dcc_step_fall_lsb_to4` | 1.06 | 1.06 | 1.06 | 1.03 |
+| `dcc_step_rise_lsb_to7` | 1.02 | 1.04 | 1.00 | 1.03 |
+| `dcc_step_fall_lsb_to7` | 1.02 | 1.04 | 1.02 | 1.03 |
+| `dcc_step_rise_lsb_to8` | 1.05 | 1.04 | 1.09 | 1.06 |
+| `dcc_step_fall_lsb_to8` | 1.05 | 1.06 | 1.06 | 1.01 |
+| `dcc_step_rise_lsb_to15` | 0.992 | 1.02 | 0.983 | 1.02 |
+| `dcc_step_fall_lsb_to15` | 1.01 | 1.02 | 1.00 | 1.02 |
+| `dcc_step_rise_lsb_to16` | 1.09 | 0.965 | 1.14 | 0.973 |
+| `dcc_step_fall_lsb_to16` | 0.998 | 0.995 | 1.06 | 1.03 |
+| `dcc_step_rise_lsb_to31` | 0.997 | 1.01 | 0.995 | 1.00 |
+| `dcc_step_fall_lsb_to31` | 1.00 | 1.01 | 0.995 | 1.01 |
+| `dcc_step_rise_lsb_to32` | 0.932 | 0.960 | 0.903 | 0.973 |
+| `dcc_step_fall_lsb_to32` | 0.984 | 0.989 | 0.974 | 1.000 |
+| `dcc_step_rise_lsb_to33` | 0.956 | 1.00 | 1.06 | 0.998 |
+| `dcc_step_fall_lsb_to33` | 0.982 | 0.986 | 1.02 | 1.02 |
+| `dcc_step_rise_lsb_to62` | 0.996 | 0.978 | 0.993 | 0.983 |
+| `dcc_step_fall_lsb_to62` | 0.990 | 0.979 | 0.988 | 0.982 |
+| `dcc_step_rise_lsb_to63` | 0.959 | 0.895 | 0.928 | 0.953 |
+| `dcc_step_fall_lsb_to63` | 0.985 | 0.920 | 0.962 | 0.950 |
+| `dcc_fall_shift_by_a_ps` | 0.0471 | 0.0627 | 0.0108 | 0.389 |
+| `dcc_rise_shift_by_b_ps` | 0.158 | 0.252 | 0.175 | 0.195 |
+| `dcc_range_rise_ps` | 14.1 | 18.9 | 14.6 | 18.8 |
+| `dcc_range_fall_ps` | 14.1 | 19.1 | 14.6 | 19.1 |
+| `dcc_dnl_max_lsb` | 0.122 | 0.155 | 0.152 | 0.106 |
 
 `qec_cell` (qec_cell, obuf):
 
 | Figure | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|
-| `qec_rise_ps_code0` | 27.5 | 23.1 | 18.3 | 32.1 |
-| `qec_fall_ps_code0` | 28.9 | 24.4 | 19.2 | 33.8 |
-| `obuf_rise_ps` | 10.0 | 8.08 | 5.91 | 12.8 |
-| `obuf_fall_ps` | 11.0 | 8.74 | 6.81 | 13.0 |
-| `qec_rise_ps_code1` | 27.8 | 23.5 | 18.6 | 32.4 |
-| `qec_fall_ps_code1` | 29.2 | 24.7 | 19.5 | 34.2 |
-| `qec_rise_ps_code2` | 28.0 | 23.9 | 18.9 | 32.8 |
-| `qec_fall_ps_code2` | 29.5 | 25.1 | 19.8 | 34.5 |
-| `qec_rise_ps_code3` | 28.3 | 24.2 | 19.2 | 33.2 |
-| `qec_fall_ps_code3` | 29.8 | 25.5 | 20.1 | 34.9 |
-| `qec_rise_ps_code4` | 28.6 | 24.6 | 19.4 | 33.5 |
-| `qec_fall_ps_code4` | 30.1 | 25.9 | 20.4 | 35.3 |
-| `qec_rise_ps_code7` | 29.4 | 25.7 | 20.3 | 34.6 |
-| `qec_fall_ps_code7` | 30.9 | 27.0 | 21.3 | 36.4 |
-| `qec_rise_ps_code8` | 29.7 | 26.1 | 20.5 | 35.0 |
-| `qec_fall_ps_code8` | 31.2 | 27.4 | 21.5 | 36.8 |
-| `qec_rise_ps_code15` | 31.6 | 28.7 | 22.5 | 37.5 |
-| `qec_fall_ps_code15` | 33.1 | 30.0 | 23.5 | 39.3 |
-| `qec_rise_ps_code16` | 31.9 | 29.1 | 22.8 | 37.9 |
-| `qec_fall_ps_code16` | 33.4 | 30.3 | 23.8 | 39.7 |
-| `qec_rise_ps_code31` | 35.9 | 34.6 | 27.0 | 43.3 |
-| `qec_fall_ps_code31` | 37.5 | 35.8 | 27.9 | 45.2 |
-| `qec_rise_ps_code32` | 36.2 | 35.0 | 27.2 | 43.6 |
-| `qec_fall_ps_code32` | 37.7 | 36.2 | 28.2 | 45.5 |
-| `qec_rise_ps_code33` | 36.5 | 35.4 | 27.5 | 44.0 |
-| `qec_fall_ps_code33` | 38.0 | 36.5 | 28.5 | 45.9 |
-| `qec_rise_ps_code62` | 44.3 | 46.0 | 35.6 | 54.3 |
-| `qec_fall_ps_code62` | 45.7 | 46.9 | 36.2 | 56.3 |
-| `qec_rise_ps_code63` | 44.6 | 46.3 | 35.8 | 54.7 |
-| `qec_fall_ps_code63` | 46.0 | 47.2 | 36.5 | 56.7 |
-| `qec_step_rise_lsb_to1` | 1.03 | 1.04 | 1.000 | 1.03 |
-| `qec_step_fall_lsb_to1` | 1.05 | 1.04 | 1.05 | 1.03 |
-| `qec_step_rise_lsb_to2` | 1.01 | 1.02 | 0.999 | 1.02 |
-| `qec_step_fall_lsb_to2` | 1.04 | 1.06 | 1.05 | 1.03 |
-| `qec_step_rise_lsb_to3` | 0.995 | 1.00 | 1.02 | 1.00 |
-| `qec_step_fall_lsb_to3` | 1.04 | 1.04 | 1.06 | 1.02 |
-| `qec_step_rise_lsb_to4` | 1.01 | 1.03 | 1.01 | 1.03 |
-| `qec_step_fall_lsb_to4` | 1.06 | 1.04 | 1.06 | 1.03 |
-| `qec_step_rise_lsb_to7` | 1.00 | 1.01 | 1.01 | 1.01 |
-| `qec_step_fall_lsb_to7` | 1.03 | 1.03 | 1.04 | 1.02 |
-| `qec_step_rise_lsb_to8` | 1.02 | 0.994 | 0.997 | 1.00 |
-| `qec_step_fall_lsb_to8` | 1.03 | 1.03 | 1.05 | 1.01 |
-| `qec_step_rise_lsb_to15` | 1.00 | 1.01 | 1.00 | 1.01 |
-| `qec_step_fall_lsb_to15` | 1.02 | 1.02 | 1.03 | 1.01 |
-| `qec_step_rise_lsb_to16` | 1.01 | 0.991 | 0.972 | 1.00 |
-| `qec_step_fall_lsb_to16` | 1.02 | 1.02 | 1.03 | 1.01 |
-| `qec_step_rise_lsb_to31` | 1.00 | 1.00 | 1.00 | 1.00 |
-| `qec_step_fall_lsb_to31` | 1.01 | 1.00 | 1.01 | 1.00 |
-| `qec_step_rise_lsb_to32` | 0.989 | 0.988 | 1.01 | 1.01 |
-| `qec_step_fall_lsb_to32` | 0.995 | 1.00 | 0.984 | 0.997 |
-| `qec_step_rise_lsb_to33` | 0.984 | 1.00 | 0.992 | 0.990 |
-| `qec_step_fall_lsb_to33` | 0.995 | 0.988 | 0.992 | 0.994 |
-| `qec_step_rise_lsb_to62` | 0.997 | 0.992 | 0.998 | 0.992 |
-| `qec_step_fall_lsb_to62` | 0.982 | 0.983 | 0.977 | 0.989 |
-| `qec_step_rise_lsb_to63` | 1.000 | 0.979 | 0.982 | 0.982 |
-| `qec_step_fall_lsb_to63` | 0.945 | 0.976 | 0.966 | 0.962 |
-| `qec_lsb_rise_ps` | 0.272 | 0.368 | 0.278 | 0.359 |
-| `qec_lsb_fall_ps` | 0.271 | 0.363 | 0.273 | 0.363 |
-| `qec_range_ps` | 17.1 | 23.0 | 17.4 | 22.8 |
-| `qec_dnl_max_lsb` | 0.0567 | 0.0562 | 0.0638 | 0.0378 |
+| `qec_rise_ps_code0` | 18.9 | 16.2 | 12.7 | 22.3 |
+| `qec_fall_ps_code0` | 19.4 | 16.6 | 13.2 | 22.6 |
+| `obuf_rise_ps` | 6.73 | 5.38 | 3.99 | 8.60 |
+| `obuf_fall_ps` | 7.29 | 5.74 | 4.52 | 8.62 |
+| `qec_rise_ps_code1` | 19.2 | 16.6 | 13.0 | 22.6 |
+| `qec_fall_ps_code1` | 19.7 | 17.0 | 13.5 | 23.0 |
+| `qec_rise_ps_code2` | 19.4 | 17.0 | 13.3 | 23.0 |
+| `qec_fall_ps_code2` | 20.0 | 17.4 | 13.8 | 23.4 |
+| `qec_rise_ps_code3` | 19.7 | 17.3 | 13.6 | 23.4 |
+| `qec_fall_ps_code3` | 20.2 | 17.8 | 14.1 | 23.8 |
+| `qec_rise_ps_code4` | 20.0 | 17.7 | 13.9 | 23.7 |
+| `qec_fall_ps_code4` | 20.5 | 18.2 | 14.4 | 24.1 |
+| `qec_rise_ps_code7` | 20.8 | 18.8 | 14.7 | 24.8 |
+| `qec_fall_ps_code7` | 21.4 | 19.4 | 15.3 | 25.3 |
+| `qec_rise_ps_code8` | 21.0 | 19.2 | 15.0 | 25.2 |
+| `qec_fall_ps_code8` | 21.7 | 19.8 | 15.6 | 25.7 |
+| `qec_rise_ps_code15` | 22.9 | 21.8 | 16.9 | 27.6 |
+| `qec_fall_ps_code15` | 23.7 | 22.5 | 17.7 | 28.3 |
+| `qec_rise_ps_code16` | 23.2 | 22.2 | 17.2 | 28.0 |
+| `qec_fall_ps_code16` | 23.9 | 22.9 | 17.9 | 28.7 |
+| `qec_rise_ps_code31` | 27.1 | 27.6 | 21.3 | 33.2 |
+| `qec_fall_ps_code31` | 28.1 | 28.5 | 22.2 | 34.3 |
+| `qec_rise_ps_code32` | 27.4 | 28.0 | 21.6 | 33.6 |
+| `qec_fall_ps_code32` | 28.3 | 28.9 | 22.4 | 34.6 |
+| `qec_rise_ps_code33` | 27.7 | 28.3 | 21.9 | 33.9 |
+| `qec_fall_ps_code33` | 28.6 | 29.3 | 22.7 | 35.0 |
+| `qec_rise_ps_code62` | 35.3 | 38.7 | 29.9 | 43.8 |
+| `qec_fall_ps_code62` | 36.3 | 39.9 | 30.6 | 45.5 |
+| `qec_rise_ps_code63` | 35.6 | 39.0 | 30.1 | 44.1 |
+| `qec_fall_ps_code63` | 36.6 | 40.3 | 30.9 | 45.9 |
+| `qec_step_rise_lsb_to1` | 1.01 | 1.05 | 0.984 | 1.07 |
+| `qec_step_fall_lsb_to1` | 1.08 | 1.06 | 1.12 | 1.04 |
+| `qec_step_rise_lsb_to2` | 1.02 | 1.05 | 0.944 | 1.04 |
+| `qec_step_fall_lsb_to2` | 1.10 | 1.08 | 1.01 | 1.05 |
+| `qec_step_rise_lsb_to3` | 1.03 | 1.01 | 1.07 | 1.03 |
+| `qec_step_fall_lsb_to3` | 1.06 | 1.04 | 1.08 | 1.04 |
+| `qec_step_rise_lsb_to4` | 0.990 | 1.07 | 1.03 | 1.05 |
+| `qec_step_fall_lsb_to4` | 1.04 | 1.07 | 1.13 | 1.03 |
+| `qec_step_rise_lsb_to7` | 1.02 | 1.03 | 1.02 | 1.03 |
+| `qec_step_fall_lsb_to7` | 1.06 | 1.05 | 1.05 | 1.04 |
+| `qec_step_rise_lsb_to8` | 0.987 | 1.01 | 0.993 | 1.02 |
+| `qec_step_fall_lsb_to8` | 1.04 | 1.02 | 1.09 | 1.04 |
+| `qec_step_rise_lsb_to15` | 1.01 | 1.03 | 1.01 | 1.02 |
+| `qec_step_fall_lsb_to15` | 1.03 | 1.03 | 1.04 | 1.02 |
+| `qec_step_rise_lsb_to16` | 1.00 | 0.998 | 0.960 | 1.01 |
+| `qec_step_fall_lsb_to16` | 1.04 | 1.00 | 0.996 | 1.02 |
+| `qec_step_rise_lsb_to31` | 1.00 | 1.01 | 1.00 | 1.00 |
+| `qec_step_fall_lsb_to31` | 1.01 | 1.00 | 1.00 | 1.00 |
+| `qec_step_rise_lsb_to32` | 1.01 | 0.997 | 1.06 | 1.01 |
+| `qec_step_fall_lsb_to32` | 0.993 | 0.982 | 0.996 | 1.00 |
+| `qec_step_rise_lsb_to33` | 1.00 | 0.963 | 0.972 | 0.997 |
+| `qec_step_fall_lsb_to33` | 0.994 | 1.01 | 0.994 | 0.985 |
+| `qec_step_rise_lsb_to62` | 0.994 | 0.983 | 0.997 | 0.982 |
+| `qec_step_fall_lsb_to62` | 0.972 | 0.978 | 0.972 | 0.983 |
+| `qec_step_rise_lsb_to63` | 0.997 | 0.957 | 0.933 | 0.954 |
+| `qec_step_fall_lsb_to63` | 0.961 | 0.980 | 0.951 | 0.966 |
+| `qec_lsb_rise_ps` | 0.265 | 0.363 | 0.276 | 0.347 |
+| `qec_lsb_fall_ps` | 0.273 | 0.375 | 0.281 | 0.369 |
+| `qec_range_ps` | 16.9 | 23.2 | 17.5 | 22.6 |
+| `qec_dnl_max_lsb` | 0.0982 | 0.0752 | 0.132 | 0.0663 |
 
 `retime` (div2, rflop):
 
 | Figure | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|
-| `div2_start_ps_6g4` | 140 | 140 | 47.5 | 147 |
-| `setup_ps_i_rise_6g4` | 67.7 | 68.7 | 70.7 | 65.8 |
-| `hold_ps_i_rise_6g4` | 88.6 | 87.5 | 85.5 | 90.5 |
-| `setup_ps_i_fall_6g4` | 69.0 | 69.8 | 71.4 | 68.0 |
-| `hold_ps_i_fall_6g4` | 87.2 | 86.4 | 84.9 | 88.3 |
-| `setup_ps_ib_rise_6g4` | 67.7 | 68.7 | 70.7 | 65.8 |
-| `hold_ps_ib_rise_6g4` | 88.6 | 87.5 | 85.5 | 90.5 |
-| `setup_ps_ib_fall_6g4` | 69.0 | 69.8 | 71.4 | 68.0 |
-| `hold_ps_ib_fall_6g4` | 87.2 | 86.4 | 84.9 | 88.3 |
-| `setup_ps_q_rise_6g4` | 65.4 | 66.8 | 69.3 | 62.7 |
-| `hold_ps_q_rise_6g4` | 90.8 | 89.4 | 86.9 | 93.6 |
-| `setup_ps_q_fall_6g4` | 67.1 | 68.0 | 70.0 | 64.9 |
-| `hold_ps_q_fall_6g4` | 89.1 | 88.3 | 86.3 | 91.4 |
-| `setup_ps_qb_rise_6g4` | 65.4 | 66.8 | 69.3 | 62.7 |
-| `hold_ps_qb_rise_6g4` | 90.8 | 89.4 | 86.9 | 93.6 |
-| `setup_ps_qb_fall_6g4` | 67.1 | 68.0 | 70.0 | 64.9 |
-| `hold_ps_qb_fall_6g4` | 89.1 | 88.3 | 86.3 | 91.4 |
-| `div2_ckq_ps_6g4` | 11.6 | 10.5 | 8.20 | 14.0 |
-| `spacing_i_q_ps_6g4` | 77.3 | 77.2 | 77.5 | 76.7 |
-| `spacing_q_ib_ps_6g4` | 78.9 | 79.0 | 78.8 | 79.6 |
-| `spacing_ib_qb_ps_6g4` | 77.3 | 77.2 | 77.5 | 76.7 |
-| `spacing_qb_i_ps_6g4` | 78.9 | 79.0 | 78.8 | 79.6 |
+| `div2_start_ps_6g4` | 158 | 157 | 50.2 | 167 |
+| `setup_ps_i_rise_6g4` | 64.1 | 65.7 | 68.3 | 62.1 |
+| `hold_ps_i_rise_6g4` | 92.1 | 90.6 | 88.0 | 94.1 |
+| `setup_ps_i_fall_6g4` | 66.3 | 67.1 | 69.1 | 65.4 |
+| `hold_ps_i_fall_6g4` | 90.0 | 89.1 | 87.2 | 90.8 |
+| `setup_ps_ib_rise_6g4` | 64.1 | 65.7 | 68.3 | 62.1 |
+| `hold_ps_ib_rise_6g4` | 92.1 | 90.6 | 88.0 | 94.1 |
+| `setup_ps_ib_fall_6g4` | 66.3 | 67.1 | 69.1 | 65.4 |
+| `hold_ps_ib_fall_6g4` | 90.0 | 89.1 | 87.2 | 90.8 |
+| `setup_ps_q_rise_6g4` | 61.8 | 63.6 | 66.9 | 58.6 |
+| `hold_ps_q_rise_6g4` | 94.5 | 92.6 | 89.4 | 97.6 |
+| `setup_ps_q_fall_6g4` | 64.7 | 65.3 | 67.9 | 62.3 |
+| `hold_ps_q_fall_6g4` | 91.6 | 91.0 | 88.4 | 93.9 |
+| `setup_ps_qb_rise_6g4` | 61.8 | 63.6 | 66.9 | 58.6 |
+| `hold_ps_qb_rise_6g4` | 94.5 | 92.6 | 89.4 | 97.6 |
+| `setup_ps_qb_fall_6g4` | 64.7 | 65.4 | 67.9 | 62.3 |
+| `hold_ps_qb_fall_6g4` | 91.6 | 90.9 | 88.4 | 93.9 |
+| `div2_ckq_ps_6g4` | 15.4 | 13.6 | 10.6 | 18.0 |
+| `spacing_i_q_ps_6g4` | 77.5 | 77.2 | 77.6 | 76.5 |
+| `spacing_q_ib_ps_6g4` | 78.8 | 79.1 | 78.7 | 79.7 |
+| `spacing_ib_qb_ps_6g4` | 77.5 | 77.2 | 77.6 | 76.5 |
+| `spacing_qb_i_ps_6g4` | 78.8 | 79.1 | 78.7 | 79.7 |
 | `phase_order_ok_6g4` | 1 | 1 | 1 | 1 |
-| `rflop_ckq_rise_ps_6g4` | 14.0 | 12.8 | 10.0 | 16.6 |
-| `rflop_high_error_ps_6g4` | 0.567 | -0.965 | -0.446 | -0.649 |
-| `div2_start_ps_4g8` | 166 | 166 | 47.5 | 173 |
-| `setup_ps_i_rise_4g8` | 93.7 | 94.8 | 96.8 | 91.8 |
-| `hold_ps_i_rise_4g8` | 115 | 114 | 112 | 116 |
-| `setup_ps_i_fall_4g8` | 95.1 | 95.9 | 97.4 | 94.0 |
-| `hold_ps_i_fall_4g8` | 113 | 112 | 111 | 114 |
-| `setup_ps_ib_rise_4g8` | 93.7 | 94.8 | 96.8 | 91.8 |
-| `hold_ps_ib_rise_4g8` | 115 | 114 | 112 | 116 |
-| `setup_ps_ib_fall_4g8` | 95.1 | 95.9 | 97.4 | 94.0 |
-| `hold_ps_ib_fall_4g8` | 113 | 112 | 111 | 114 |
-| `setup_ps_q_rise_4g8` | 91.5 | 92.9 | 95.3 | 88.7 |
-| `hold_ps_q_rise_4g8` | 117 | 115 | 113 | 120 |
-| `setup_ps_q_fall_4g8` | 93.2 | 94.0 | 96.0 | 90.9 |
-| `hold_ps_q_fall_4g8` | 115 | 114 | 112 | 117 |
-| `setup_ps_qb_rise_4g8` | 91.5 | 92.9 | 95.3 | 88.7 |
-| `hold_ps_qb_rise_4g8` | 117 | 115 | 113 | 120 |
-| `setup_ps_qb_fall_4g8` | 93.2 | 94.0 | 96.0 | 90.9 |
-| `hold_ps_qb_fall_4g8` | 115 | 114 | 112 | 117 |
-| `div2_ckq_ps_4g8` | 11.6 | 10.5 | 8.20 | 14.0 |
-| `spacing_i_q_ps_4g8` | 103 | 103 | 104 | 103 |
+| `rflop_ckq_rise_ps_6g4` | 12.0 | 11.0 | 8.75 | 14.0 |
+| `rflop_high_error_ps_6g4` | -0.209 | -0.781 | -0.578 | -0.618 |
+| `div2_start_ps_4g8` | 184 | 183 | 50.2 | 194 |
+| `setup_ps_i_rise_4g8` | 90.0 | 91.6 | 94.3 | 87.6 |
+| `hold_ps_i_rise_4g8` | 118 | 117 | 114 | 121 |
+| `setup_ps_i_fall_4g8` | 92.1 | 93.0 | 95.1 | 90.8 |
+| `hold_ps_i_fall_4g8` | 116 | 115 | 113 | 118 |
+| `setup_ps_ib_rise_4g8` | 90.0 | 91.6 | 94.3 | 87.6 |
+| `hold_ps_ib_rise_4g8` | 118 | 117 | 114 | 121 |
+| `setup_ps_ib_fall_4g8` | 92.1 | 93.0 | 95.1 | 90.8 |
+| `hold_ps_ib_fall_4g8` | 116 | 115 | 113 | 118 |
+| `setup_ps_q_rise_4g8` | 87.6 | 89.5 | 92.9 | 84.0 |
+| `hold_ps_q_rise_4g8` | 121 | 119 | 115 | 124 |
+| `setup_ps_q_fall_4g8` | 90.5 | 91.2 | 93.9 | 87.6 |
+| `hold_ps_q_fall_4g8` | 118 | 117 | 114 | 121 |
+| `setup_ps_qb_rise_4g8` | 87.6 | 89.5 | 92.9 | 84.0 |
+| `hold_ps_qb_rise_4g8` | 121 | 119 | 115 | 124 |
+| `setup_ps_qb_fall_4g8` | 90.5 | 91.2 | 93.9 | 87.6 |
+| `hold_ps_qb_fall_4g8` | 118 | 117 | 114 | 121 |
+| `div2_ckq_ps_4g8` | 15.6 | 13.8 | 10.6 | 18.5 |
+| `spacing_i_q_ps_4g8` | 104 | 103 | 104 | 103 |
 | `spacing_q_ib_ps_4g8` | 105 | 105 | 105 | 106 |
-| `spacing_ib_qb_ps_4g8` | 103 | 103 | 104 | 103 |
+| `spacing_ib_qb_ps_4g8` | 104 | 103 | 104 | 103 |
 | `spacing_qb_i_ps_4g8` | 105 | 105 | 105 | 106 |
 | `phase_order_ok_4g8` | 1 | 1 | 1 | 1 |
-| `rflop_ckq_rise_ps_4g8` | 14.0 | 12.8 | 10.0 | 16.6 |
-| `rflop_high_error_ps_4g8` | 0.567 | -0.946 | -0.445 | -0.631 |
-| `retime_margin_ps` | 65.4 | 66.8 | 69.3 | 62.7 |
+| `rflop_ckq_rise_ps_4g8` | 12.0 | 11.0 | 8.75 | 13.8 |
+| `rflop_high_error_ps_4g8` | -0.198 | -0.757 | -0.579 | -0.528 |
+| `retime_margin_ps` | 61.8 | 63.6 | 66.9 | 58.6 |
 
 `qec_det` (qec_det):
 
@@ -368,13 +368,13 @@ These are printed without a verdict: per-code delays and steps, figures whose bu
 
 | Figure | ss_cold | ff_hot | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|
-| `dcc_det_gain_mv_per_ps` | 8.80 | 8.82 | 9.03 | 9.70 |
-| `dcc_det_offset_mv` | 0.0744 | 0.00335 | 0.177 | 0.00278 |
-| `dcc_det_cm_mv` | 323 | 318 | 367 | 304 |
-| `dcc_det_lsb_mv` | 1.94 | 1.94 | 1.99 | 2.13 |
-| `dcc_det_settle_ns` | 5.62 | 9.06 | 10.3 | 7.03 |
-| `dcc_det_step_left` | 0.216 | 0.0172 | 0.217 | 0.0289 |
-| `dcc_det_ripple_mv` | 0.0765 | 0.661 | 0.0913 | 0.573 |
+| `dcc_det_gain_mv_per_ps` | 9.14 | 9.11 | 9.17 | 10.3 |
+| `dcc_det_offset_mv` | 0.135 | 0.0493 | 0.139 | 0.0554 |
+| `dcc_det_cm_mv` | 324 | 320 | 366 | 307 |
+| `dcc_det_lsb_mv` | 2.01 | 2.00 | 2.02 | 2.26 |
+| `dcc_det_settle_ns` | 6.09 | 9.22 | 10.3 | 6.88 |
+| `dcc_det_step_left` | 0.225 | 0.0192 | 0.220 | 0.0340 |
+| `dcc_det_ripple_mv` | 0.0769 | 0.659 | 0.0915 | 0.570 |
 
 `tspc_div2` (tspc_div2):
 

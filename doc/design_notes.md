@@ -145,7 +145,7 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **A preset test of the wrapper broke when `settled` was added.** The old preset testbench read fixed bit fields of the wrapper's output vector, so one more bit shifted them. Its check moved onto the model (`tests/test_model.py`), which reads the logic by name.
 
-**After the paths were widened, the transistor loop took one QEC step more than the model.** In `signoff sim` of bench `loop` on the widened paths (schematic), the loop settled in 7 cycles at tt and ss_hot, but its last QEC step took the code to -3 at tt and -4 at ss_hot, 0.77 and 1.46 codes below the open-loop lock estimate, with -0.38 and -0.75 ps of rising-edge I-to-Q error at the end, while the model stopped one code higher. `model_error_pct` went to 40.3 and 48.0 %, and at ff_cold it came to 5.9 %. At the open-loop lock codes the detector's signal taken at the decision phase is 1.4 mV at tt and 3.6 mV at ss_hot, within one code step of the band, so the open-loop runs do not show the last step. The loop's comparator fires and precharges between the pairs and the open-loop runs' comparator does not, which is where we look next. The cause is not found yet, and the row stays in `signoff/pending` with these figures.
+**After the paths were widened, the transistor loop took one QEC step more than the model.** In `signoff sim` of bench `loop` on the widened paths (schematic, before the split's first stage went back to 3 fins), the loop settled in 7 cycles at tt and ss_hot, but its last QEC step took the code to -3 at tt and -4 at ss_hot, 0.77 and 1.46 codes below the open-loop lock estimate, while the model stopped one code higher (`model_error_pct` 40.3 and 48.0 %, and 5.9 % at ff_cold). At the open-loop lock codes the detector's signal taken at the decision phase was 1.4 mV at tt and 3.6 mV at ss_hot, within one code step of the band, so the open-loop runs do not show the last step. In the CI run of aeaf1b2, with the split as it is now, the same happens at ss_hot (to -2, where the model holds -1) and at ff_cold (to -1, where the model holds 0), and not at tt: 38.8, 37.8 and 9.3 %. Each time the last code sits at the edge of the dead band. The loop's comparator fires and precharges between the pairs and the open-loop runs' comparator does not, which is where we look next. The cause is not found yet, and the row stays in `signoff/pending`.
 
 ## Bring-up models
 
