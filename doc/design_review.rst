@@ -19,27 +19,27 @@ Findings of the first review
      - With "step after two agreeing decisions" and a deterministic comparator, the target lies between two codes, so each loop steps back and forth forever and ``locked`` never rises.
      - serious
      - The two decisions of a DCC pair are taken at trim +Δ and -Δ, and a code steps only when both agree. The QEC holds its trim at the calibrated value plus Δ, which the Q/Qb exchange turns into a ±Δ band. The DCC steps only between QEC pairs.
-     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: in the CI run the codes last changed in cycle 5 at tt, 5 at ss_hot and 7 at ff_cold, and held 3 cycles after.
+     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: in the CI run the codes last changed in cycle 5 at tt, 7 at ss_hot and 7 at ff_cold, and held 3 cycles after.
    * - DR-2
      - The comparators sample the detector ripple at one phase of fin, and the Q/Qb exchange inverts the ripple together with the signal, so two RC sections leave 15 mV of ripple that the loop nulls as 2.1 ps of skew.
      - serious
      - Three RC sections in each detector, sized by sampled ripple (0.3 mV in ``qec_det``, 1 mV in ``dcc_det`` at ff_cold and 4.8 GHz), with a chop reversal at most 20 % unsettled at the decision.
-     - Block benches ``qec_det`` and ``dcc_det`` print the sampled ripple and the part of a chop reversal left at the decision (``chop_left``: 0.094 at tt, 0.248 at ss_hot and 0.022 at ff_cold after the comparator was enlarged for DR-3, against the 0.2 aim, so the item ``qec_det_ripple`` stays open). The model takes the measured time constants and sampled ripple at each corner (bench ``model``, CI). The trim bench with the comparator clock stepped over one input period is not yet run.
+     - Block benches ``qec_det`` and ``dcc_det`` print the sampled ripple and the part of a chop reversal left at the decision (``chop_left``: 0.094 at tt, 0.248 at ss_hot and 0.022 at ff_cold, against the 0.2 aim). Three resizings of the ladder held the ripple to 0.28 mV but left 33 to 39 % of a reversal (design notes), so the item ``qec_det_ripple`` stays open. The model takes the measured time constants and sampled ripple at each corner (bench ``model``, CI). Bench ``trim`` (CI) adds the nominal detector's ripple at eight comparator phases over one input period and prints the residue's move and the pair gain: in the CI run of aeaf1b2 the residue moves by 0.33 ps at ff_cold at both rates and 0.31 ps at tt and 4.8 GHz (one code at a band edge), and by 0 at the other points, against 0.2 ps, with pair gains of 0.81 to 1.0. The row figures take the worst phase.
    * - DR-3
      - An untrimmed DCC comparator offset of 15 to 21 mV sigma moves the DCC target by 2 to 3 ps sigma and one seed in ten hits a code limit at 45 % input duty.
      - serious
      - Both comparators are auto-zeroed with their inputs tied, the input pair is 28 fins at 80 nm (37 times the 3-fin 20 nm unit) behind longer regeneration devices and 4 fF on the integrating nodes, and both trims cover ±73 to ±87 mV in steps of 1.14 to 1.35 mV behind their detectors, wide enough for the dead band's rule at ss_hot.
-     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched (34 to 37 mV on the final detectors in the CI run of cbe5545), and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing, and the wider trim ladder that keeps the QEC from hunting at ss_hot (see the design notes), bench ``model`` (CI) measures 6.3 / 6.8 / 6.1 mV sigma at tt / ss_hot / ff_cold (8 seeds) with trim steps of 1.14 to 1.35 mV behind the detectors, and all 48 reset cases converge at every corner (worst 168 / 161 / 169 cycles in the CI run). Bench ``logic`` case ``cal_fail`` (a comparator offset beyond the trim range) raises ``cal_fail`` and holds the codes. The 64-seed run and the range bench at ±3 sigma are not yet run.
+     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched, and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing and the wider trim ladder, bench ``model`` (CI) measures 6.3 / 6.8 / 6.1 mV sigma (8 seeds) and all 48 reset cases converge at every corner (worst 176 / 177 / 183 cycles in the CI run of aeaf1b2). Bench ``logic`` case ``cal_fail`` raises ``cal_fail`` and holds the codes. Bench ``range`` (CI, ff_cold) gives 12.4 ps of DCC cover in the shorter direction, counted from a clean input so that ckt's own 2.1 ps at code 0 counts against it, and 11.4 ps once the DCC detector's offset at 3 sigma is taken off, against 11 ps. The model's 64-seed run is not yet run.
    * - DR-4
      - Terms the detector cannot see (half the Q/Qb path mismatch, rise/fall asymmetry, the spread of the load step) took the I-to-Q residue to 1.5 to 2 ps.
      - serious
      - MOS gate capacitors as switched loads, a QEC LSB of 0.28 ps at ff_cold, the DR-1 dead band, and every device after ckt and ckc sized for 0.3 ps sigma an edge.
-     - The trim mismatch bench reporting rising-edge I-to-Q spacing with each term is not yet run.
+     - Bench ``trim`` (CI, 8 seeds, every corner and both rates) reports the rising-edge I-to-Q residue after the logic's own search on the seeded tables, with the detector's offset, static term and sampled ripple and the comparator's rounding in it: worst 0.49 ps in the CI run of aeaf1b2. The terms are printed a seed at a time.
    * - DR-5
      - Splitting devices for matching took the loop deck to about 1,300 transistors and 100 CPU minutes a corner.
      - serious
      - Mismatch scaled by Pelgrom's law for each instance, the loop deck held under 360 transistors, and the two-run form above 30 CPU minutes.
-     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 355 transistors, and in the CI run the transistor loop took 12.1, 11.1 and 15.3 CPU minutes at tt, ss_hot and ff_cold (the whole bench 21.9, 21.1 and 24.8 with its block measurements, open-loop runs and the model), within 30, so the two-run form is not needed. The 10 ns timing slice at ss_hot is not yet run.
+     - Bench ``loop`` prints ``transistors`` and ``cpu_minutes`` at every corner: 355 transistors, and 12.2, 15.1 and 15.9 CPU minutes at tt, ss_hot and ff_cold in the CI run of aeaf1b2 (20.3 to 23.7 for the whole bench), within 30, so the two-run form is not needed. The mismatch benches are open-loop as planned: bench ``trim`` takes 3.5 to 5.0 and bench ``path`` 1.7 to 2.3 CPU minutes a point. The 10 ns timing slice at ss_hot is not yet run.
    * - DR-6
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
@@ -81,13 +81,13 @@ Cases of the second review
    * - C-3
      - Rising-edge I-to-Q spacing keeps half of the high-time error of I and of Q, and half the Q-to-Qb path difference, which takes the residue to about 1.4 ps against the 0.9 ps budget.
      - serious
-     - The output paths are widened for mismatch: the flop's devices that time its output at about four times their first fins, ``qec_cell`` at three times with its loads three times as long and the QEC bit drivers three fins a load unit, ``obuf`` at three and one and a half times, and the split's devices doubled for a faster clock edge at the flops. The trim mismatch bench, which must define the residue on rising edges, is not built yet.
-     - Bench ``path`` (``signoff sim`` at each corner and both rates, schematic, 8 seeds): one edge after ckt or ckc is 0.24, 0.34 and 0.17 ps sigma at tt, ss_hot and ff_cold, worst edge (0.16, 0.25 and 0.12 ps on rising edges), against 0.62, 0.89 and 0.44 ps before the resizing, so the 0.15 ps aim is not met. The trim bench is not yet run. Listed in ``signoff/pending`` under ``review_c3_residue`` and the rows ``iq_residue`` and ``spacing_trim``.
+     - Bench ``trim`` defines the residue on rising edges. The output paths are widened for mismatch: the flop's devices that time its output at about four times their first fins, ``qec_cell`` at three times with its loads three times as long and the QEC bit drivers three fins a load unit, ``obuf`` at three and one and a half times, and the split's drivers doubled for a faster clock edge at the flops (its first stage and pass gate kept small for the DCC's range). The transistor count is unchanged.
+     - Bench ``path`` (CI run of aeaf1b2, 8 seeds): one edge after ckt or ckc is 0.25, 0.36 and 0.18 ps sigma at tt, ss_hot and ff_cold (worst edge), against 0.62, 0.89 and 0.44 ps before the widening, so the 0.15 ps aim is not met and ``review_c3_residue`` stays in ``signoff/pending``. Bench ``trim`` gives a worst residue of 0.49 ps and a worst spacing of 1.03 ps (1.27 and 2.08 ps before the widening, when ``iq_residue`` missed at ss_hot).
    * - C-4
      - ``high_time`` signed off at QEC code 0 misses the loaded codes: at code 54 a 5 % difference between the rise and fall shift of ``qec_cell`` moves the high time by 0.75 ps.
      - moderate
      - Bench ``path`` measures every phase's high time with one mismatch copy a transistor instance (8 seeds) at code 0 and at the codes that correct ±15 ps, found on a nominal deck at each corner and rate, and prints the worst of each seed. ``benches/qec_cell.sp`` prints the rise/fall shift difference at code 63 (+1.1 % at tt, +3.7 % at ff_cold).
-     - Bench ``path`` (``signoff sim`` at each corner and both rates, schematic): worst 1.20 ps at tt, 1.80 ps at ss_hot and 1.60 ps at ff_cold at codes ±49, ±41 and ±53, within the 2 ps row in every seed. Before the output paths were widened for C-3 the same bench gave 2.40, 3.27 and 2.56 ps.
+     - Bench ``path`` (CI run of aeaf1b2, every corner and both rates, schematic): worst 1.16 ps at tt, 1.88 ps at ss_hot and 1.57 ps at ff_cold at codes ±49, ±41 and ±53, within the 2 ps row in every seed. Before the output paths were widened for C-3 the same bench gave 2.40, 3.27 and 2.56 ps. ``make mismatch`` runs it over 64 seeds.
    * - C-5
      - ``lol`` counts 8 steps in one direction with no time window, so a slow input duty drift of 19 steps, each a hold apart, raises ``lol`` on a working link.
      - moderate
@@ -110,12 +110,12 @@ Cases of the review of the first closed loop
      - At ff_cold the whole deck fails gmin and source stepping, so the loop never starts there.
      - serious
      - Two causes. The start values fought the state at time zero (the divider's open slave and the third TSPC stage's floating nodes), and now follow it. The compiled BSIM-CMG keeps 1 mOhm to each device's internal source and drain with no gmin on its junctions, so the switched MOS loads are nearly singular when cold; the decks carry ``.option rshunt=1e9``, which moves no edge by more than 0.005 ps at tt.
-     - Open-loop decks at 9 code pairs each found their operating point at ff_cold, tt, ss_hot and ss at -40 C (where 5, 0, 0 and 9 had failed). Bench ``loop`` at ff_cold (CI): the loop locks at ff_cold in the CI run (7 cycles, spacing 0.17 ps, residue 0.04 ps).
+     - Open-loop decks at 9 code pairs each found their operating point at ff_cold, tt, ss_hot and ss at -40 C (where 5, 0, 0 and 9 had failed). Bench ``loop`` at ff_cold (CI): the loop locks at ff_cold in the CI run (7 cycles, spacing 0.09 ps, residue 0.05 ps).
    * - L-2
      - The loop ran 20 control cycles although the codes settled by cycle 5: 50 to 56 CPU minutes a corner and 63 minutes of CI.
      - serious
      - The d_cosim wrapper raises ``settled`` at the falling ``ctl_clk`` after the codes have held 3 rows, or after row 19, and the deck ends on it with ``stop when``; a loop that has not settled by then fails ``settle_cycles``. Each bench prints its CPU minutes, and ``.ci/run`` prints the wall and CPU minutes of the whole run.
-     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 9, 9 and 11 control cycles run at tt, ss_hot and ff_cold, 11.1 to 15.3 CPU minutes a corner, and the whole CI run took 26 minutes of wall time and 97.5 CPU minutes.
+     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 7 to 9 control cycles run, 12.2 to 15.9 CPU minutes a corner in the CI run of aeaf1b2, and ``.ci/run`` prints the wall and CPU minutes of the whole run (README).
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
@@ -125,7 +125,7 @@ Cases of the review of the first closed loop
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
      - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``). The whole loop still sat 0.41 to 0.60 ps high, for two reasons found in open-loop runs of the whole deck: the prescaler's first TSPC stage loaded ckb differently in its two states, which alternated the periods of ckt and ckc by up to ±0.17 ps and now has its own buffer, and the QEC code lines move with their loads' edge charge behind ``bitdrv``. Decoupling on the lines fixed the second but slowed them against DR-6, so it is not in the design.
-     - ``benches/high_time.sp`` (outside CI, codes 0 and ±15 ps, 4.8 and 6.4 GHz), now driven through ``bitdrv``: worst 0.56 ps at tt, 0.39 ps at ss_hot and 1.01 ps at ff_cold, all on the loaded phases at the ±15 ps codes; 0.25 to 0.36 ps at code 0. With the output paths widened for C-3, and ``qec_cell``'s rise and fall shifts set to cancel the lines' movement at tt: 0.34, 0.17 and 0.83 ps, and 0.12 to 0.16 ps at code 0. Bench ``loop`` prints each phase's high-time error (CI): the worst phase is Qb at 0.41 ps (tt), 0.44 ps (ss_hot) and 0.27 ps (ff_cold) in the CI run, against the 0.3 ps aim, so ``high_time_systematic`` stays open and the row ``high_time`` waits for the path bench.
+     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate
@@ -140,4 +140,4 @@ Cases of the review of the first closed loop
      - The power row left out the drivers and the logic without saying so.
      - moderate
      - ``bitdrv`` is in the deck, and the README states what the figure holds.
-     - Bench ``loop`` at tt (CI): 0.375 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.
+     - Bench ``loop`` at tt (CI): 0.522 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.
