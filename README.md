@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit aeaf1b2 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores while other simulations shared the machine for part of it. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit aeaf1b2 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 39 minutes of wall time and 145.9 CPU minutes on 8 cores, with other simulations sharing the machine for most of it. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -71,16 +71,25 @@ Two commands do all the set-up and work:
 | `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 21 to 25 CPU minutes |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
-`make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), `make path` the path bench at one corner and rate (`FIN=6.4e9` by default), `make logic` the logic bench and the reset test, `make benches CORNER=tt` the block benches at one corner, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt. The block benches `bit_step` and `high_time` take 3 to 10 CPU minutes a corner and run outside CI. `make range CORNER=ff_cold` runs the trim-range bench, whose rows stand at ff_cold (about 1.2 CPU minutes), and `make supply CORNER=tt` the supply-ripple bench at one corner (3.2 to 3.6 CPU minutes).
+`make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), and `make logic` the logic bench and the reset test. The benches of the mismatch, range and supply rows run one at a time while designing:
+
+| Command | Bench | CPU minutes a point (CI run of aeaf1b2) |
+|---|---|---|
+| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds | 3.5 to 5.0 |
+| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 1.7 to 2.3 |
+| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 1.2 |
+| `make supply CORNER=tt` | output jitter for supply ripple | 3.0 to 3.4 |
+
+Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top netlist `quadclk.sp` |
-| `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
+| `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the mismatch benches `trim.py` and `path.py` on the seeded paths of `seeded.py` with the logic's own search in `landing_tb.sv`, the range and supply benches `code_range.py` and `supply.py`, the crossings generator `crossings.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
 | `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic |
 | `rtl/` | the control logic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement functions, the model and the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the plot generator |
+| `doc/` | design notes, the design review table, the generated reports on mismatch, wire loads and crossings with their generators, and the plot generator |
