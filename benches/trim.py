@@ -36,9 +36,10 @@ RULE_CYCLES = 4000
 NOMINAL_SPAN = 0.04
 SEEDED_SPAN = 0.25
 
-# The QEC detector settles with about 3 ns at tt since its gates were resized. With the
-# block measurement's 1.5 ns guess its segments are too short at 4.8 GHz, and at ff_cold
-# the fit gave 3.2 and 5.7 mV/ps for the two states instead of 7.2.
+# A long guess for the QEC detector's time constant, which sizes its fit segments. With
+# the 1.5 ns of the block measurements and the idle comparator held in evaluation, the
+# segments were too short at 4.8 GHz, and at ff_cold the fit gave 3.2 and 5.7 mV/ps for
+# the two states instead of 7.2. The ladder now settles with 1.0 to 2.1 ns.
 QEC_TAU_TT = 3.0 * NS
 
 # The split carries high time one to one (duty_gain 1.003 at tt), so the second deck
