@@ -62,8 +62,24 @@ def misses(row, values):
     return []
 
 
+def patient_config(folder, factor):
+    """A copy of the configuration whose benches may run factor times as long.
+
+    Each bench's time-out is set for 8 seeds in CI, and 64 seeds take about eight times
+    as long, so the copy sets signoff's patience, which multiplies every time-out.
+    """
+    text = (ROOT / "signoff" / "quadclk.toml").read_text()
+    include = 'include = "signoff/quadclk.limits.toml"\n'
+    if text.count(include) != 1 or "patience" in text:
+        raise ValueError("signoff/quadclk.toml: expected one include line and no patience")
+    path = folder / "quadclk.toml"
+    path.write_text(text.replace(include, include + f"patience = {factor}\n"))
+    return path
+
+
 def run(out, jobs, seeds):
-    command = ["signoff", "sim", "signoff/quadclk.toml", *FIGURES, "-D", f"seeds={seeds}",
+    config = patient_config(out.parent, max(2, seeds // 8 + 1))
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *FIGURES, "-D", f"seeds={seeds}",
                "-j", str(jobs), "--out", str(out)]
     with open(out.parent / "mismatch.log", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)

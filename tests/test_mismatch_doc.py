@@ -62,3 +62,11 @@ def test_point_folders_name_corner_and_rate(tmp_path):
         mismatch.points(tmp_path, "trim")
     with pytest.raises(ValueError):
         mismatch.points(tmp_path, "path")
+
+
+def test_patient_config_raises_only_the_patience(tmp_path):
+    path = mismatch.patient_config(tmp_path, 9)
+    text = path.read_text()
+    original = (ROOT / "signoff" / "quadclk.toml").read_text()
+    assert text.replace("patience = 9\n", "", 1) == original
+    assert text.index("patience = 9") > text.index('include = "signoff/quadclk.limits.toml"')
