@@ -127,6 +127,8 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The QEC lands on the detector's zero, not on rising-edge quadrature.** The detector reads the mean lateness of the Q and Qb rises and falls against I's. On seed 2 at ss_hot, before the output paths were widened, I's high time was +1.03 ps and Q's -1.19 ps, because I's qec_cell and obuf delayed the fall 2.2 ps more than the rise. Half of that difference stays in the rising-edge I-to-Q spacing, 1.24 ps at 4.8 GHz and 1.27 ps at 6.4 GHz (bench `trim`), while the detector reads +0.04 to +0.05 ps at the landing. The residue on rising edges therefore follows the paths' high-time mismatch, which is what review case C-3 asks to size for.
 
+**The QEC detector's zero moves with the wire load.** With every local net at 0.30 fF instead of 0.15 fF (`make wires`), the nominal qec_det's static term at 6.4 and 4.8 GHz went from 0.35 to 1.4 mV to 3.0 to 6.0 mV (bench `trim`), so the loop nulls 0.4 to 0.9 ps away from quadrature, and the I-to-Q residue missed its 1 ps row at ss_hot: 1.25 ps in the whole loop and 1.54 ps on one seed of bench `trim`. The detector's I edges reach its gates through an inverter and its Q edges through pass gates, and the static term was nulled by sizing those paths at 0.15 fF, so the balance holds for one wire load only. Every other row keeps its margin, the high-time row with only 0.025 ps (`doc/wire_loads.md`). Giving both paths the same stages, so that a wire load moves them alike, is the mend, and it is not made yet.
+
 ## Model
 
 **DR-1 cases with comparator noise take one late step.** With 0.3 mV of noise, the QEC search can end 0.75 to 0.83 codes from its goal, inside the +-delta band, and noise then completes one pair at the band edge, so the code takes a single step after `locked` has risen. There is no limit cycle and `locked` holds. The DR-1 cases of bench `logic` run without noise as the review states the problem, and the `noise` case keeps noise on.
