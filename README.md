@@ -43,22 +43,19 @@ The mismatch benches draw `delvtrand` on every transistor instance (15 mV sigma 
 
 In the loop at ss_hot and ff_cold the transistors take one QEC step more than the model, at the edge of the dead band, so `model_agreement` misses there and stands in `signoff/pending` with every other open item, its cause not found yet. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
 
-Block figures (schematic), each from the named block bench run outside CI on the cells of this commit (`benches/run_block.sh benches/NAME.sp CORNER`):
+Block figures (schematic), each from the named block bench run outside CI on the cells of commit aeaf1b2 (`benches/run_block.sh benches/NAME.sp CORNER`, run by hand after the CI run):
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| worst high-time error, codes 0 and ±15 ps, 4.8 and 6.4 GHz, code bits through `bitdrv` | 0.34 ps | 0.17 ps | 0.83 ps | `high_time` |
-| the same at code 0 | 0.12 ps | 0.12 ps | 0.16 ps | `high_time` |
-| QEC step and range | 0.301 ps, 19.0 ps | 0.358 ps, 22.6 ps | 0.278 ps, 17.5 ps | `qec_cell` |
-| retiming margin at 6.4 GHz | 63.5 ps | 58.5 ps | 66.9 ps | `retime` |
+| worst high-time error, codes 0 and ±15 ps, 4.8 and 6.4 GHz, code bits through `bitdrv` | 0.33 ps | 0.12 ps | 0.82 ps | `high_time` |
+| the same at code 0 | 0.10 ps | 0.08 ps | 0.16 ps | `high_time` |
+| QEC step and range | 0.301 ps, 18.9 ps | 0.358 ps, 22.6 ps | 0.278 ps, 17.5 ps | `qec_cell` |
+| QEC rise against fall shift at code 63, ideal lines | -3.8 % | -6.3 % | -1.6 % | `qec_cell` |
+| retiming margin at 6.4 GHz | 63.6 ps | 58.6 ps | 66.9 ps | `retime` |
 | obuf edge, 20 to 80 % into 20 fF | 6.2 ps | 8.6 ps | 4.5 ps | `qec_cell` |
-| step through `bitdrv` against an ideal driver, worst | 0.079 LSB | 0.090 LSB | 0.066 LSB | `bit_step` |
-| worst edge excursion at a code step, no bit skew / ±25 ps | 2.7 / 24.3 LSB | 2.1 / 27.0 LSB | 2.9 / 21.4 LSB | `bit_step` |
-| comparator decision time | | 189 ps | 140 ps | `sacomp` |
+| comparator decision time | 165 ps | 190 ps | 141 ps | `sacomp` |
 
-The bit-step excursions miss the one-LSB aim of the architecture, because the retiming of the code bits into each cell's quiet phase is not built. The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set to cancel that at tt. They track it only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold. The `sacomp` decision times were taken on the comparator before its trim ladder was widened from 0.375 to 0.44 of its swing, which moves only the trim pair's gate level.
-
-Bench `path` measures the untrimmed high time with mismatch: the paths from ckd to the four outputs with one mismatch copy of each transistor instance, for 8 seeds, at QEC code 0 and at the codes that correct ±15 ps of I-to-Q skew. Run with `signoff sim` at every corner and both rates (schematic, not yet in a CI run), it gives a worst high-time error of 1.20 ps at tt, 1.80 ps at ss_hot and 1.60 ps at ff_cold, a least retiming margin of 61.5, 56.1 and 65.2 ps, and 0.24, 0.34 and 0.17 ps sigma for the worst edge after ckt or ckc, in 1.6 to 2.0 CPU minutes a point. The figures of the whole loop above were taken before the output paths were widened for mismatch.
+The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set against that at tt, so the cell's own shifts differ with ideal lines. They track the lines only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold (the whole loop, near code 0, stays within it). `benches/bit_step.sp` was last run on the widened paths before the split's first stage went back to 3 fins, which does not touch the cells it steps: every step through `bitdrv` lies within 0.079, 0.090 and 0.066 LSB of an ideal driver at tt, ss_hot and ff_cold, but an update that lands on a cell's edge moves it by up to 2.1 to 2.9 LSB with no bit skew and 21 to 27 LSB with ±25 ps, against the one-LSB aim, because the retiming of the code bits into each cell's quiet phase is not built.
 
 ## Set-up and use
 
