@@ -55,7 +55,7 @@ Block figures (schematic), each from the named block bench run outside CI on the
 | obuf edge, 20 to 80 % into 20 fF | 6.2 ps | 8.6 ps | 4.5 ps | `qec_cell` |
 | comparator decision time | 165 ps | 190 ps | 141 ps | `sacomp` |
 
-The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set against that at tt, so the cell's own shifts differ with ideal lines. They track the lines only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold (the whole loop, near code 0, stays within it). `benches/bit_step.sp` was last run on the widened paths before the split's first stage went back to 3 fins, which does not touch the cells it steps: every step through `bitdrv` lies within 0.079, 0.090 and 0.066 LSB of an ideal driver at tt, ss_hot and ff_cold, but an update that lands on a cell's edge moves it by up to 2.1 to 2.9 LSB with no bit skew and 21 to 27 LSB with ±25 ps, against the one-LSB aim, because the retiming of the code bits into each cell's quiet phase is not built.
+The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set against that at tt, so the cell's own shifts differ with ideal lines. They track the lines only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold (the whole loop, near code 0, stays within it). `benches/bit_step.sp` was last run on the widened paths before the split's first stage went back to 3 fins, with a few more fins of load on dcc_cell B than now: every step through `bitdrv` lies within 0.079, 0.090 and 0.066 LSB of an ideal driver at tt, ss_hot and ff_cold, but an update that lands on a cell's edge moves it by up to 2.1 to 2.9 LSB with no bit skew and 21 to 27 LSB with ±25 ps, against the one-LSB aim, because the retiming of the code bits into each cell's quiet phase is not built.
 
 ## Set-up and use
 
