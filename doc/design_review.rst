@@ -82,12 +82,12 @@ Cases of the second review
      - Rising-edge I-to-Q spacing keeps half of the high-time error of I and of Q, and half the Q-to-Qb path difference, which takes the residue to about 1.4 ps against the 0.9 ps budget.
      - serious
      - Bench ``trim`` defines the residue on rising edges. The output paths are widened for mismatch: the flop's devices that time its output at about four times their first fins, ``qec_cell`` at three times with its loads three times as long and the QEC bit drivers three fins a load unit, ``obuf`` at three and one and a half times, and the split's drivers doubled for a faster clock edge at the flops (its first stage and pass gate kept small for the DCC's range). The transistor count is unchanged.
-     - Bench ``path`` (CI run of aeaf1b2, 8 seeds): one edge after ckt or ckc is 0.25, 0.36 and 0.18 ps sigma at tt, ss_hot and ff_cold (worst edge), against 0.62, 0.89 and 0.44 ps before the widening, so the 0.15 ps aim is not met and ``review_c3_residue`` stays in ``signoff/pending``. Bench ``trim`` gives a worst residue of 0.49 ps and a worst spacing of 1.03 ps (1.27 and 2.08 ps before the widening, when ``iq_residue`` missed at ss_hot).
+     - Bench ``path`` (CI run of aeaf1b2, 8 seeds): one edge after ckt or ckc is 0.25, 0.36 and 0.18 ps sigma at tt, ss_hot and ff_cold (worst edge), against 0.62, 0.89 and 0.44 ps before the widening, so the 0.15 ps aim is not met and ``review_c3_residue`` stays in ``signoff/pending``. Bench ``trim`` gives a worst residue of 0.49 ps and a worst spacing of 1.03 ps (1.27 and 2.08 ps before the widening, when ``iq_residue`` missed at ss_hot). Over 64 seeds (``doc/mismatch.md``) one seed misses, with 1.11 ps of residue at ss_hot and 6.4 GHz, and is listed as ``mismatch_iq_residue``.
    * - C-4
      - ``high_time`` signed off at QEC code 0 misses the loaded codes: at code 54 a 5 % difference between the rise and fall shift of ``qec_cell`` moves the high time by 0.75 ps.
      - moderate
      - Bench ``path`` measures every phase's high time with one mismatch copy a transistor instance (8 seeds) at code 0 and at the codes that correct ±15 ps, found on a nominal deck at each corner and rate, and prints the worst of each seed. ``benches/qec_cell.sp`` prints the rise/fall shift difference at code 63 (+1.1 % at tt, +3.7 % at ff_cold).
-     - Bench ``path`` (CI run of aeaf1b2, every corner and both rates, schematic): worst 1.16 ps at tt, 1.88 ps at ss_hot and 1.57 ps at ff_cold at codes ±49, ±41 and ±53, within the 2 ps row in every seed. Before the output paths were widened for C-3 the same bench gave 2.40, 3.27 and 2.56 ps. ``make mismatch`` runs it over 64 seeds.
+     - Bench ``path`` (CI run of aeaf1b2, every corner and both rates, schematic): worst 1.16 ps at tt, 1.88 ps at ss_hot and 1.57 ps at ff_cold at codes ±49, ±41 and ±53, within the 2 ps row in every seed. Before the output paths were widened for C-3 the same bench gave 2.40, 3.27 and 2.56 ps. Over 64 seeds (``make mismatch``, ``doc/mismatch.md``) the worst is 1.32, 1.88 and 1.66 ps, and no seed misses.
    * - C-5
      - ``lol`` counts 8 steps in one direction with no time window, so a slow input duty drift of 19 steps, each a hold apart, raises ``lol`` on a working link.
      - moderate
