@@ -613,26 +613,37 @@ def measure_qec(env, fin):
 
 # clock to output paths at code 0
 
-def output_paths(vdd, period, qi_changes, qq_changes):
+def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.0):
     """Clock from a driver into split, the divider and flops, the four qec_cells and obufs into
-    20 fF with both detectors on them; the I and Q codes change as _code_pwl takes them."""
-    high = period / 2 - EDGE
+    20 fF with both detectors on them; the I and Q codes change as _code_pwl takes them.
+
+    cells maps an instance (split, div2, rf_i, qec_i, obuf_i, qec_det, ...) to the subcircuit
+    it takes, for seeded copies. ckd's high time is half the period plus ckd_high_ps.
+    """
+    cells = cells or {}
+    name = {"split": cells.get("split", "split"), "qec_det": cells.get("qec_det", "qec_det"),
+            "dcc_det": cells.get("dcc_det", "dcc_det"),
+            **{f"qec_{p}": cells.get(f"qec_{p}", "qec_cell") for p in PHASES},
+            **{f"obuf_{p}": cells.get(f"obuf_{p}", "obuf") for p in PHASES}}
+    # ckd is the inverse of the source, so its high time is the source's low time plus one edge
+    low = period / 2 - EDGE + ckd_high_ps * PS
+    if not 0 < low < period - 2 * EDGE:
+        raise BlockError(f"ckd high time error {ckd_high_ps} ps leaves no pulse")
+    bits = {"i": _bits("qi"), "ib": _bits("qi"), "q": _bits("qq"), "qb": _bits("qq")}
     return [
         "* ckd from the nand of dcc_cell B",
-        f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
+        f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(low)} {_s(period)})",
         "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
-        "xsplit ckd ckt ckc vdd 0 split",
-        *_retimers(vdd),
-        f"xqec_i ri ei {_bits('qi')} vdd 0 qec_cell",
-        f"xqec_ib rib eib {_bits('qi')} vdd 0 qec_cell",
-        f"xqec_q rq eq {_bits('qq')} vdd 0 qec_cell",
-        f"xqec_qb rqb eqb {_bits('qq')} vdd 0 qec_cell",
-        *[f"xobuf_{p} e{p} out_{p} vdd 0 obuf" for p in PHASES],
+        f"xsplit ckd ckt ckc vdd 0 {name['split']}",
+        *_retimers(vdd, cells),
+        # not e{p} as in the whole deck: ngspice reads eq in a vector list as its operator
+        *[f"xqec_{p} r{p} dly_{p} {bits[p]} vdd 0 {name['qec_' + p]}" for p in ("i", "ib", "q", "qb")],
+        *[f"xobuf_{p} dly_{p} out_{p} vdd 0 {name['obuf_' + p]}" for p in PHASES],
         *[f"cl_{p} out_{p} 0 {_s(LOAD)}" for p in PHASES],
         f"vchop_n chop_n 0 {vdd}",
         "xchop chop_n chop vdd 0 blk_inverter pfin=2 nfin=2",
-        "xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd 0 qec_det",
-        "xdcc_det ckt ckc dcc_avp dcc_avn vdd 0 dcc_det",
+        f"xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd 0 {name['qec_det']}",
+        f"xdcc_det ckt ckc dcc_avp dcc_avn vdd 0 {name['dcc_det']}",
         *_bit_drivers("qi", vdd, qi_changes), *_bit_drivers("qq", vdd, qq_changes),
         _ladder_ic("xqec_det", vdd / 2, ("qec_avp", "qec_avn")),
         _ladder_ic("xdcc_det", vdd / 2, ("dcc_avp", "dcc_avn")),

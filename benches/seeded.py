@@ -59,36 +59,10 @@ def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths")
     vdd, period = env["vdd"], 1 / fin
     starts, span, _ = code_windows(fin, len(codes))
     stop = starts[-1] + span
-    # ckd is the inverse of the source, so its high time is the source's low time plus one edge
-    low = period / 2 - blocks.EDGE + ckd_high_ps * blocks.PS
-    if not 0 < low < period - 2 * blocks.EDGE:
-        raise blocks.BlockError(f"ckd high time error {ckd_high_ps} ps leaves no pulse")
-    i_side = [(0.0 if k == 0 else when, loop.sign_magnitude_loads(code)[0])
-              for k, (when, code) in enumerate(zip(starts, codes))]
-    q_side = [(0.0 if k == 0 else when, loop.sign_magnitude_loads(code)[1])
-              for k, (when, code) in enumerate(zip(starts, codes))]
-    s = blocks._s
+    changes = [(0.0 if k == 0 else when, code) for k, (when, code) in enumerate(zip(starts, codes))]
+    sides = [[(when, loop.sign_magnitude_loads(code)[side]) for when, code in changes] for side in (0, 1)]
     lines = blocks._header(env, f"{title}: ckd to outputs at {fin / 1e9:g} GHz, codes {codes}", extra)
-    lines += [
-        f"vck_src ck_src 0 pulse({vdd} 0 20p {s(blocks.EDGE)} {s(blocks.EDGE)} {s(low)} {s(period)})",
-        "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
-        f"xsplit ckd ckt ckc vdd 0 {cells['split']}",
-        *blocks._retimers(vdd, cells),
-        # not e{p} as in the whole deck: ngspice reads eq in a vector list as its operator
-        f"xqec_i ri dly_i {blocks._bits('qi')} vdd 0 {cells['qec_i']}",
-        f"xqec_ib rib dly_ib {blocks._bits('qi')} vdd 0 {cells['qec_ib']}",
-        f"xqec_q rq dly_q {blocks._bits('qq')} vdd 0 {cells['qec_q']}",
-        f"xqec_qb rqb dly_qb {blocks._bits('qq')} vdd 0 {cells['qec_qb']}",
-        *[f"xobuf_{p} dly_{p} out_{p} vdd 0 {cells['obuf_' + p]}" for p in PHASES],
-        *[f"cl_{p} out_{p} 0 {s(blocks.LOAD)}" for p in PHASES],
-        f"vchop_n chop_n 0 {vdd}",
-        "xchop chop_n chop vdd 0 blk_inverter pfin=2 nfin=2",
-        f"xqec_det out_i out_q out_qb chop qec_avp qec_avn vdd 0 {cells['qec_det']}",
-        f"xdcc_det ckt ckc dcc_avp dcc_avn vdd 0 {cells['dcc_det']}",
-        *blocks._bit_drivers("qi", vdd, i_side), *blocks._bit_drivers("qq", vdd, q_side),
-        blocks._ladder_ic("xqec_det", vdd / 2, ("qec_avp", "qec_avn")),
-        blocks._ladder_ic("xdcc_det", vdd / 2, ("dcc_avp", "dcc_avn")),
-    ]
+    lines += blocks.output_paths(vdd, period, *sides, cells, ckd_high_ps)
     columns = (["v(ckt)", "v(ckc)"] + [f"v({node})" for node in ("d0", "d90", "d180", "d270")]
                + [f"v(r{p})" for p in PHASES] + [f"v(dly_{p})" for p in PHASES]
                + [f"v(out_{p})" for p in PHASES])
