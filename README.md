@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit aeaf1b2 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 39 minutes of wall time and 145.9 CPU minutes on 8 cores, with other simulations sharing the machine for most of it. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths. The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit aeaf1b2 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 39 minutes of wall time and 145.9 CPU minutes on 8 cores, with other simulations sharing the machine for most of it. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths (the trim, path and QEC-range decks start at ckd, driven by an inverter like the NAND that ends `dcc_cell`, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|

@@ -77,7 +77,7 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 **The qec_cell input grew while the flop was sized.** Its 18-fin input raised the flop's clock-to-output from 11 to 14.5 ps and moved the high-time error to -0.4 ps. The flop was sized again against the final qec_cell.
 
-**One edge after ckt or ckc was 0.45 to 0.89 ps sigma.** Bench `path` (8 seeds, every corner and rate, schematic) first gave 0.62, 0.89 and 0.44 ps at tt, ss_hot and ff_cold on the worst edge, and the untrimmed high time of seed 4 at ss_hot reached 3.27 ps against the 2 ps row. Runs with one device at a time at +1 sigma put the 1- to 4-fin flop devices first (Nno, Npo, Nsn and the ck_bar inverter), and Nsn and Nni are held by the clock's slope, because their gate is the clock. We widened the flop's devices that time its output to about four times their fins, qec_cell's inverters to three times with loads three times as long (the LSB stays put), obuf by three and one and a half times, and the split's devices by two for a faster clock edge at the flops, with the transistor count unchanged. The worst edge came to 0.24, 0.34 and 0.17 ps, and the worst seed's high time to 1.20, 1.80 and 1.60 ps (bench `path`). Going further gained little, because the wider flops slow ckt and ckc, so the 0.15 ps aim is not met.
+**One edge after ckt or ckc was 0.45 to 0.89 ps sigma.** Bench `path` (8 seeds, every corner and rate, schematic) first gave 0.62, 0.89 and 0.44 ps at tt, ss_hot and ff_cold on the worst edge, and the untrimmed high time of seed 4 at ss_hot reached 3.27 ps against the 2 ps row. Runs with one device at a time at +1 sigma put the 1- to 4-fin flop devices first (Nno, Npo, Nsn and the ck_bar inverter), and Nsn and Nni are held by the clock's slope, because their gate is the clock. We widened the flop's devices that time its output to about four times their fins, qec_cell's inverters to three times with loads three times as long (the LSB stays put), obuf by three and one and a half times, and the split's devices by two for a faster clock edge at the flops, with the transistor count unchanged. The worst edge came to 0.24, 0.34 and 0.17 ps, and the worst seed's high time to 1.20, 1.80 and 1.60 ps (bench `path` by `signoff sim`, before the split's first stage went back to 3 fins), and to 0.25, 0.36 and 0.18 ps and 1.16, 1.88 and 1.57 ps in the CI run of aeaf1b2. Going further gained little, because the wider flops slow ckt and ckc, so the 0.15 ps aim is not met.
 
 **At the +-15 ps codes, mismatch moves the high time more.** An offset in a qec_cell inverter scales the whole 15 ps shift: seed 2 at ss_hot went from +0.56 ps at code 0 to +1.63 ps at code -41 (bench `path`). Only wider qec_cell inverters, with their loads, reduce it.
 
@@ -111,7 +111,7 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The supply bench finds its own lock codes.** The loop bench finds its lock codes from two 18 ns open-loop runs of the whole deck, which would take most of the supply bench's budget at each corner. The supply bench instead steps the codes (0, 0), (8, 0) and (8, 8) in one 4.5 ns run without ripple and solves for the codes that null ckt's high time and the I-to-Q spacing, with the DCC code's own effect on the spacing included. They land within one code of where the loop settles, and the jitter does not depend on the code.
 
-**The generator's delay at ss_hot is over its plan.** The supply bench measures 106 ps from ck_in to the outputs at ss_hot against the plan's 90 ps, which was set to hold supply jitter to 2.3 ps. The jitter is 2.04 ps there, inside its 4 ps row, because the delay's supply sensitivity is lower than the plan assumed.
+**The generator's delay at ss_hot is over its plan.** The supply bench measured 106 ps from ck_in to the outputs at ss_hot on the paths before their widening (`signoff sim` by hand), and 98.7 ps in the CI run of aeaf1b2, against the plan's 90 ps, which was set to hold supply jitter to 2.3 ps. The jitter is 1.84 ps there in that CI run, inside its 4 ps row, because the delay's supply sensitivity is lower than the plan assumed.
 
 **bit_step had no operating point at ss_cold.** At ss, 0.665 V and -40 C, every run of `benches/bit_step.sp` that started from code 16 failed its transient operating point (40 of 166 runs, `make crossings`). The deck lacked the `.option rshunt=1e9` that the whole deck and `high_time.sp` carry for the switched loads, whose junctions have no gmin. It carries it now.
 
@@ -128,6 +128,14 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 **The QEC lands on the detector's zero, not on rising-edge quadrature.** The detector reads the mean lateness of the Q and Qb rises and falls against I's. On seed 2 at ss_hot, before the output paths were widened, I's high time was +1.03 ps and Q's -1.19 ps, because I's qec_cell and obuf delayed the fall 2.2 ps more than the rise. Half of that difference stays in the rising-edge I-to-Q spacing, 1.24 ps at 4.8 GHz and 1.27 ps at 6.4 GHz (bench `trim`), while the detector reads +0.04 to +0.05 ps at the landing. The residue on rising edges therefore follows the paths' high-time mismatch, which is what review case C-3 asks to size for.
 
 **The QEC detector's zero moves with the wire load.** With every local net at 0.30 fF instead of 0.15 fF (`make wires`), the nominal qec_det's static term at 6.4 and 4.8 GHz went from 0.35 to 1.4 mV to 3.0 to 6.0 mV (bench `trim`), so the loop nulls 0.4 to 0.9 ps away from quadrature, and the I-to-Q residue missed its 1 ps row at ss_hot: 1.25 ps in the whole loop and 1.54 ps on one seed of bench `trim`. The detector's I edges reach its gates through an inverter and its Q edges through pass gates, and the static term was nulled by sizing those paths at 0.15 fF, so the balance holds for one wire load only. Every other row keeps its margin, the high-time row with only 0.025 ps (`doc/wire_loads.md`). Giving both paths the same stages, so that a wire load moves them alike, is the mend, and it is not made yet.
+
+**The range bench counted its cover from code 0.** Its first cover was the move of each figure from code 0 to each end of the code, which leaves out the figure's own offset at code 0. With the split's drivers and first stage doubled for C-3, ckt's high time at code 0 was 3.0 ps long at ff_cold, so the bench printed 14.2 ps of DCC cover where the DCC could take back only 11.5 ps of a long input high time. The cover is now the figure at each end from a clean input, so the offset counts against one side (`measure.code_cover`).
+
+**The doubled split took the DCC's range.** Doubling the split's first stage and pass gate with its drivers loaded dcc_cell B enough to put 3.0 ps on ckt's high time at code 0 at ff_cold, against 1.0 ps with the old split (bench `range` by `signoff sim`, ff_cold). That left 11.5 ps of DCC cover, and 10.5 ps once the detector's offset at 3 sigma is taken off, against 11 ps. The first stage and pass gate went back to 3 and 2 fins behind the 12-fin drivers, which gives 2.1 ps at code 0 and 12.4 ps of cover (11.4 ps less 3 sigma) and costs about 6 % of edge sigma at ss_hot.
+
+**The 64-seed runs hit the benches' time-outs.** `make mismatch` first ran benches `trim` and `path` with 64 seeds through the CI configuration, whose time-outs are set for 8 seeds, and signoff stopped every trim point at its 20 minutes with nothing printed. The generator now runs a copy of the configuration with signoff's patience raised, and took its commit when the runs start rather than when they end, so that a commit made meanwhile is not named.
+
+**A planted slip stopped applying after a resizing.** The QEC MSB fault's patch quoted the load lines at 80 nm, and the widening for C-3 drew them at 252 nm, so the patch no longer applied. It was made again against the new lines and checked on a copy with bench `range` at ff_cold (13.1 ps with it, 17.7 ps without).
 
 ## Model
 
