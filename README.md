@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit aeaf1b2 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN), which took 39 minutes of wall time and 145.9 CPU minutes on 8 cores, with other simulations sharing the machine for most of it. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths (the trim, path and QEC-range decks start at ckd, driven by an inverter like the NAND that ends `dcc_cell`, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 31d1515 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN, exit 0, faults 3 of 3 caught), which took 36 minutes of wall time and 178.8 CPU minutes on 8 cores. That is over the project's budget of 160 CPU minutes. An earlier run on commit aeaf1b2 printed every figure the same except the CPU times, and took 145.9 CPU minutes with other simulations sharing the machine, so each bench's CPU time moved by 25 to 40 % between two runs of the same code, and the budget has no margin left (listed in `signoff/pending`). All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths (the trim, path and QEC-range decks start at ckd, driven by an inverter like the NAND that ends `dcc_cell`, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from one run of `bash .ci/run` with an empty HOME on a fr
 | `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 176 (met) | 177 (met) | 183 (met) | model |
 | `logic_bench`: failed checks around the model | 0 | 0 (met, 256 checks) | | | RTL and model |
 | `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | RTL |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 12.2 | 15.1 | 15.9 | |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 13.6 | 16.8 | 17.1 | |
 
 The loop run starts from preset codes two codes above the lock point on each loop (the skew step), found from two open-loop runs of the whole deck, with both trims where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The wrapper ends the run once the codes have held for 3 control cycles after their last change, or after cycle 19. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. With no mismatch, each phase's high time in the loop lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
 
