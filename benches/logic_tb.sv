@@ -6,9 +6,13 @@ module logic_tb;
 
   localparam int MAX_CYCLES = 2000;
 
-  localparam logic [2:0] TRACK   = 3'd5;
-  localparam logic [2:0] FAIL    = 3'd6;
-  localparam logic [2:0] MEASURE = 3'd7;
+  // A pair of decisions takes four control cycles, and a step or refresh waits
+  // for the end of one.
+  localparam int PAIR_CYCLES = 4;
+
+  localparam logic [3:0] TRACK   = 4'd5;
+  localparam logic [3:0] FAIL    = 4'd6;
+  localparam logic [3:0] MEASURE = 4'd7;
 
   // test conditions
   real fin, duty = 0.5, q_skew_ps = 0.0;
@@ -48,7 +52,7 @@ module logic_tb;
   real period_ps, dcc_gain, qec_gain, pair_gain, dcc_lsb, qec_lsb, dcc_step, qec_step;
 
   task automatic loop_figures();
-    real settle;
+    real settle, held;
     period_ps = 1.0e12 / fin;
     dcc_gain  = dcc_det_gain * fin / fin_hz;
     qec_gain  = qec_det_gain * fin / fin_hz;
@@ -57,10 +61,13 @@ module logic_tb;
     dcc_step  = cmp_trim_step_mv[0];
     qec_step  = cmp_trim_step_mv[1];
 
-    // A chop reversal is left unsettled by this factor when the comparator
-    // fires half a control cycle later, which scales the signal of a pair.
-    settle    = $exp(-32.0 * period_ps / (qec_det_tau_ns * 1.0e3));
-    pair_gain = (1.0 - settle) ** 2 / (1.0 + settle ** 2);
+    // Each exchange state lasts two control cycles and is read 1.5 cycles in.
+    // The detector ends a state short of its level by the factor held, starts
+    // the next from there, and is still short by settle at the decision, which
+    // scales the signal of a pair.
+    settle    = $exp(-96.0 * period_ps / (qec_det_tau_ns * 1.0e3));
+    held      = $exp(-128.0 * period_ps / (qec_det_tau_ns * 1.0e3));
+    pair_gain = 1.0 - 2.0 * settle / (1.0 + held);
   endtask
 
   // Goals in codes: where each loop's comparator input would be zero, from
@@ -77,14 +84,35 @@ module logic_tb;
            + qec_det_ripple_mv / (qec_gain * pair_gain)) / qec_lsb;
   endfunction
 
-  // half widths of the dead bands in codes, at the register's delta
+  // half widths of the dead bands in codes, at the register's DCC delta and
+  // the QEC delta that the code weighing set
   function automatic real dcc_band();
     return dut.dcc_delta * dcc_step / (dcc_gain * dcc_lsb);
   endfunction
 
   function automatic real qec_band();
-    return (dut.qec_delta + 1.0) * qec_step / (qec_gain * pair_gain * qec_lsb);
+    return (dut.u_qec.band_delta + 1.0) * qec_step / (qec_gain * pair_gain * qec_lsb);
   endfunction
+
+  // one QEC code's signal at the comparator, in trim steps
+  function automatic real qec_weight();
+    return qec_gain * pair_gain * qec_lsb / qec_step;
+  endfunction
+
+  // The band must hold a code whichever way the stored trim rounds (-0.5 to +1
+  // steps), so its narrowest half width is at least half a code, and it may be
+  // no wider than the register's fraction of a code plus the weighing's and the
+  // trim's rounding (1.75 steps).
+  task automatic band_width_check(input string item);
+    real weight, fraction;
+    weight   = qec_weight();
+    fraction = dut.qec_fraction / 8.0;
+    check(item, (dut.u_qec.band_delta - 0.5) / weight >= 0.5
+          && dut.u_qec.band_delta <= fraction * weight + 1.75,
+          $sformatf("delta %0d trim steps, code weight %.2f steps (weighed %0d / 8), band %.2f to %.2f codes",
+                    dut.u_qec.band_delta, weight, dut.u_qec.code_weight,
+                    (dut.u_qec.band_delta - 0.5) / weight, (dut.u_qec.band_delta + 1.0) / weight));
+  endtask
 
   // Stored QEC trim against the offset it cancels, in trim steps. The offset
   // measurement leaves it within -0.5 to +1 steps.
@@ -245,15 +273,16 @@ module logic_tb;
           $sformatf("code %0d goal %.3f trim %0d", sm_value(qec_code), qec_goal(),
                     $signed(qec_trim)));
     band_check("_band");
+    band_width_check("_band_width");
     check("_measure_held", !measure_stepped, "codes held while the QEC offset is measured");
-    $display("result %s cycles_to_lock = %0d measure_cycles = %0d iq_error_ps = %.3f", name,
-             lock_at, measure_cycles, iq_error_ps);
+    $display("result %s cycles_to_lock = %0d measure_cycles = %0d iq_error_ps = %.3f qec_band = %0d",
+             name, lock_at, measure_cycles, iq_error_ps, dut.u_qec.band_delta);
   endtask
 
   // cases
   logic [7:0] data;
   int         dcc_before, qec_before, refresh_before, restart_chop, chop_at, moves;
-  real        dcc_at, qec_at, iq_before;
+  real        dcc_at, qec_at, iq_before, step_scale;
   string      test;
 
   initial begin
@@ -270,6 +299,7 @@ module logic_tb;
     void'($value$plusargs("dcc_det_mv=%f", dcc_det_mv));
     void'($value$plusargs("qec_det_mv=%f", qec_det_mv));
     void'($value$plusargs("cmp_noise_mv=%f", cmp_noise_mv));
+    if ($value$plusargs("qec_step_scale=%f", step_scale)) cmp_trim_step_mv[1] *= step_scale;
     #1;
     loop_figures();
     dcc_at = 2.0;
@@ -288,8 +318,9 @@ module logic_tb;
     else if (test == "restart_chop") begin
       void'($value$plusargs("chop_at=%d", chop_at));
       converge();
-      // The restart pulse is registered at the next edge, a pair phase later.
-      for (int k = 0; k < 2 && chop === 1'(chop_at); k++) cycles(1);
+      // The restart pulse is registered at the next edge, so we write it in the
+      // last cycle of the other exchange state.
+      for (int k = 0; k < PAIR_CYCLES && (chop === 1'(chop_at) || !dut.u_seq.slot); k++) cycles(1);
       @(negedge ctl_clk);
       reg_addr = 4'd9;
       reg_wdata = 8'h01;
@@ -337,7 +368,10 @@ module logic_tb;
       cycles(40);
       check("_lol_on_run", lol && !locked, $sformatf("dcc code %0d", sm_value(dcc_code)));
       reg_read(4'd1, data);
-      check("_status_read", data[1] && !data[0] && data[6:4] == TRACK, $sformatf("%b", data));
+      check("_status_read", data[1] && !data[0] && data[7:4] == TRACK, $sformatf("%b", data));
+
+      // The last of the 12 steps must pass before lol can be cleared.
+      while (cycle - last_change < PAIR_CYCLES + 1) cycles(1);
       reg_write(4'd1, 8'h02);
       cycles(2);
       check("_lol_clear", !lol, "");
@@ -384,10 +418,11 @@ module logic_tb;
     // C-1: QEC offset drift after calibration, refresh timing
     else if (test == "drift") begin
       converge();
-      while (cycle - track_cycle < 262) cycles(1);
-      check("_refresh_first", first_refresh >= 256 && first_refresh <= 258
+      while (cycle - track_cycle < 262 + PAIR_CYCLES) cycles(1);
+      check("_refresh_first", first_refresh >= 256 && first_refresh <= 256 + PAIR_CYCLES
             && !measure_stepped && !lock_dropped,
             $sformatf("first refresh %0d cycles after tracking starts", first_refresh));
+      for (int k = 0; k < 100 && dut.state == MEASURE; k++) cycles(1);
 
       // With the refresh off, 5 mV of drift widens the band and a 2-code move
       // of the goal goes unseen.
@@ -438,6 +473,14 @@ module logic_tb;
     // C-5: slow drifts raise no lol, 8 steps in a row do
     else if (test == "run") begin
       converge();
+
+      // The drift starts with the goal at the band's edge, one step just taken,
+      // so that each LSB of drift must give one step whatever the band's width.
+      qec_steps = 0;
+      for (int k = 0; k < 4 && qec_steps == 0; k++) begin
+        q_skew_ps -= qec_lsb;
+        cycles(40);
+      end
       qec_steps = 0;
       qec_up_steps = 0;
       lock_dropped = 1'b0;
@@ -479,7 +522,7 @@ module logic_tb;
       reg_write(4'd10, 8'd1);
       run_to_lock();
       while (refreshes < 2 && cycle - track_cycle < 200) cycles(1);
-      check("", first_refresh >= 64 && first_refresh <= 66 && refreshes == 2
+      check("", first_refresh >= 64 && first_refresh <= 64 + PAIR_CYCLES && refreshes == 2
             && locked && !lock_dropped && !measure_stepped,
             $sformatf("first refresh %0d cycles after tracking starts, %0d refreshes",
                       first_refresh, refreshes));

@@ -7,6 +7,7 @@ parameters; `model` runs the model from reset, `loop` goes on to the transistor
 deck at 6.4 GHz with the logic co-simulated and compares the model with it.
 """
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -25,7 +26,8 @@ DUTIES = (0.45, 0.50, 0.55)
 SEEDS = range(1, 9)
 RESET_CYCLES_MAX = 4000
 DIVIDE = 64
-HOLD_CYCLES = 3
+# one whole pair of decisions (four control cycles) must hold the codes
+HOLD_CYCLES = 4
 LAST_ROW = 16 + HOLD_CYCLES
 PRESET_OFFSET = 2
 CLOCK_EDGE = 12e-12
@@ -478,6 +480,14 @@ def lock_point(run, slopes, dcc_code, qec_code):
     return dcc, qec
 
 
+def code_weight(slope_mv, step_mv, weigh_codes=4):
+    """QEC code weight as the logic's weighing leaves it: one code's signal in eighths
+    of a trim step, from the spread of the probes at two codes weigh_codes apart."""
+    if not (step_mv > 0 and np.isfinite(slope_mv)):
+        raise BenchError(f"code slope {slope_mv!r} mV or trim step {step_mv!r} mV is not usable")
+    return min(255, int(round(2 * weigh_codes * abs(slope_mv) / step_mv)))
+
+
 def probe_midpoint(reversal_direct, reversal_exchanged):
     """Stored QEC trim as the logic's offset measurement leaves it: each probe keeps the
     lower trim of its bracket, and the midpoint rounds as quadclk_search does."""
@@ -618,10 +628,13 @@ def run_loop(env):
     print(f"qec_reversal_direct = {direct}")
     print(f"qec_reversal_exchanged = {exchanged}")
     print(f"qec_calibrated_trim = {qec_trim}")
+    qec_weight = code_weight(slopes["qec"], params["cmp_trim_step_mv"][1])
+    print(f"qec_code_weight = {qec_weight}")
 
     dcc_start = int(round(lock[0])) + PRESET_OFFSET
     qec_start = int(round(lock[1])) + PRESET_OFFSET
-    preset = {"dcc_code": dcc_start, "qec_code": qec_start, "dcc_trim": dcc_trim, "qec_trim": qec_trim}
+    preset = {"dcc_code": dcc_start, "qec_code": qec_start, "dcc_trim": dcc_trim, "qec_trim": qec_trim,
+              "qec_weight": qec_weight}
     (folder / "preset.txt").write_text("".join(f"{k} {v}\n" for k, v in preset.items()))
     detector_levels = direct_levels(second)
 
@@ -630,6 +643,11 @@ def run_loop(env):
     stop_ns = (LAST_ROW + 2) * control * 1e9
     started = time.time()
     body, loop_cpu = run_ngspice(folder, "loop.sp", loop_deck(env, stop_ns, detector_levels), "loop_done")
+
+    band = re.findall(r"loop_cosim: preset .* qec_band (\d+)", body)
+    if len(band) != 1:
+        raise BenchError("the wrapper did not report the QEC band it took")
+    print(f"qec_band_trims = {band[0]}")
 
     log = measure.read_ctl_log(folder / "ctl_log.txt")
     settle = measure.settle_cycles(log, step_cycle=0, hold=HOLD_CYCLES)

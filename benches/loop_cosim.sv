@@ -13,7 +13,8 @@
 // settled is no logic output. It rises at the falling ctl_clk after the row of
 // the log in which the codes have held for HOLD_CYCLES rows since their last
 // change, or after row LAST_ROW, whichever comes first, so that the deck can end
-// the run with `stop when`. The log is flushed before it rises.
+// the run with `stop when`. The log is flushed before it rises. HOLD_CYCLES is
+// one whole pair, so a pair has been read and held the codes.
 //
 // Preset: if preset.txt exists in the working folder, the loops start in
 // tracking. Each line holds a name and a signed decimal, '#' starts a comment:
@@ -21,16 +22,18 @@
 //   qec_code   5     QEC code
 //   dcc_trim   2     DCC comparator trim after auto-zero
 //   qec_trim  -7     QEC comparator trim after calibration
-// Missing names stay 0. The preset drives the outputs from time 0 and is
-// released where the logic leaves reset, at the second rising ctl_clk after
-// rst_n rises. The loops act from the next edge on, with a direct decision.
+//   qec_weight 21    QEC code weight, eighths of a trim step, as weighed
+// Missing names stay 0, and a missing weight keeps the logic's reset value.
+// The preset drives the outputs from time 0 and is released where the logic
+// leaves reset, at the second rising ctl_clk after rst_n rises. The loops act
+// from the next edge on, starting a pair with its direct settling cycle.
 //
 // Log: ctl_log.txt, a header line, then one line per rising ctl_clk with the
 // values set at that edge and the decisions read there:
 //   time_ps dcc_code qec_code dcc_trim qec_trim chop dcc_dec qec_dec locked lol cal_fail state
 // with state 0 wait, 1 auto-zero, 2 settle, 3 DCC search, 4 QEC search,
 // 5 tracking, 6 calibration failed, 7 QEC offset measurement (after the QEC
-// search and as a periodic refresh from tracking).
+// search and as a periodic refresh from tracking), 8 QEC code weighing.
 
 module loop_cosim (
   input  wire [3:0]  cosim_in,
@@ -95,10 +98,12 @@ module loop_cosim (
 
   // preset
   int    preset_fd, fields, value;
-  int    dcc_code_p = 0, qec_code_p = 0, dcc_trim_p = 0, qec_trim_p = 0;
+  int    dcc_code_p = 0, qec_code_p = 0, dcc_trim_p = 0, qec_trim_p = 0, qec_weight_p = -1;
   string line, name;
   logic [6:0] dcc_sm, qec_sm, dcc_value, qec_value, dcc_stored, qec_stored;
   logic [6:0] dcc_applied, qec_applied;
+  logic [7:0] qec_weight;
+  logic [3:0] qec_band;
   logic [5:0] dcc_neg, dcc_pos, qec_neg, qec_pos;
 
   initial begin
@@ -111,16 +116,22 @@ module loop_cosim (
           else if (name == "qec_code") qec_code_p = value;
           else if (name == "dcc_trim") dcc_trim_p = value;
           else if (name == "qec_trim") qec_trim_p = value;
+          else if (name == "qec_weight") qec_weight_p = value;
           else $display("loop_cosim: unknown preset name %s", name);
         end
       end
       $fclose(preset_fd);
       if (dcc_code_p > 63 || dcc_code_p < -63 || qec_code_p > 63 || qec_code_p < -63)
         $display("loop_cosim: preset code out of range");
-      $display("loop_cosim: preset dcc_code %0d qec_code %0d dcc_trim %0d qec_trim %0d",
-               dcc_code_p, qec_code_p, dcc_trim_p, qec_trim_p);
+      if (qec_weight_p > 255)
+        $display("loop_cosim: preset weight out of range");
+      // the logic's registers are not reset yet, so the band comes from the reset values
+      qec_weight = qec_weight_p >= 0 ? 8'(qec_weight_p) : u_ctl.u_qec.WEIGHT_RESET;
+      qec_band   = quadclk_band::band_delta_of(u_ctl.u_regs.DELTA_RESET[7:4], qec_weight);
+      $display("loop_cosim: preset dcc_code %0d qec_code %0d dcc_trim %0d qec_trim %0d qec_weight %0d qec_band %0d",
+               dcc_code_p, qec_code_p, dcc_trim_p, qec_trim_p, qec_weight, qec_band);
 
-      // The applied trims start in the first half of a pair, at the reset dead band.
+      // The applied trims start in the first half of a pair, the DCC's at the reset dither.
       dcc_sm      = {dcc_code_p < 0, magnitude(dcc_code_p)};
       qec_sm      = {qec_code_p < 0, magnitude(qec_code_p)};
       dcc_neg     = dcc_code_p < 0 ? magnitude(dcc_code_p) : 6'd0;
@@ -132,10 +143,11 @@ module loop_cosim (
       dcc_stored  = 7'(dcc_trim_p);
       qec_stored  = 7'(qec_trim_p);
       dcc_applied = clamp7(dcc_trim_p + int'(u_ctl.u_regs.DELTA_RESET[3:0]));
-      qec_applied = clamp7(qec_trim_p + int'(u_ctl.u_regs.DELTA_RESET[7:4]));
+      qec_applied = clamp7(qec_trim_p + int'(qec_band));
 
       // Every register that tracking reads is held at its preset through reset.
       force u_ctl.u_seq.state = u_ctl.u_seq.TRACK;
+      force u_ctl.u_seq.slot = 1'b0;
       force u_ctl.u_seq.phase = 1'b0;
       force u_ctl.u_seq.az = 1'b0;
       force u_ctl.u_dcc.code = dcc_value;
@@ -146,6 +158,7 @@ module loop_cosim (
       force u_ctl.u_qec.trim = qec_stored;
       force u_ctl.u_qec.az_done = 1'b1;
       force u_ctl.u_qec.trim_out = qec_applied;
+      force u_ctl.u_qec.code_weight = qec_weight;
       force u_ctl.u_dcc_steer.code_sm = dcc_sm;
       force u_ctl.u_dcc_steer.neg_bus = dcc_neg;
       force u_ctl.u_dcc_steer.pos_bus = dcc_pos;
@@ -156,6 +169,7 @@ module loop_cosim (
       // release in the time step where the logic leaves reset, after its flops
       @(posedge u_ctl.ctl_rst_n);
       release u_ctl.u_seq.state;
+      release u_ctl.u_seq.slot;
       release u_ctl.u_seq.phase;
       release u_ctl.u_seq.az;
       release u_ctl.u_dcc.code;
@@ -166,6 +180,8 @@ module loop_cosim (
       release u_ctl.u_qec.trim;
       release u_ctl.u_qec.az_done;
       release u_ctl.u_qec.trim_out;
+      release u_ctl.u_qec.code_weight;
+      u_ctl.u_qec.code_weight = qec_weight;
       release u_ctl.u_dcc_steer.code_sm;
       release u_ctl.u_dcc_steer.neg_bus;
       release u_ctl.u_dcc_steer.pos_bus;
@@ -181,7 +197,7 @@ module loop_cosim (
   wire signed [7:0] log_qec_code = qec_code[6] ? -8'(qec_code[5:0]) : 8'(qec_code[5:0]);
   wire signed [6:0] log_dcc_trim = dcc_trim;
   wire signed [6:0] log_qec_trim = qec_trim;
-  wire        [2:0] log_state = u_ctl.state;
+  wire        [3:0] log_state = u_ctl.state;
   int log_fd;
 
   initial begin
@@ -199,16 +215,23 @@ module loop_cosim (
   end
 
   // end of run
-  localparam int HOLD_CYCLES = 3;
+  localparam int HOLD_CYCLES = 4;
   localparam int LAST_ROW    = 16 + HOLD_CYCLES;
 
+  // The row where the logic leaves reset counts as a change, because the first
+  // pair starts there and is read four rows later.
   int               row = -1, last_change = 0;
   logic signed [7:0] row_dcc, row_qec;
+  logic              running = 1'b0;
 
   always @(posedge ctl_clk) begin
     #1;
     row = row + 1;
     if (row > 0 && (log_dcc_code != row_dcc || log_qec_code != row_qec)) last_change = row;
+    if (!running && u_ctl.ctl_rst_n === 1'b1) begin
+      running = 1'b1;
+      last_change = row;
+    end
     row_dcc = log_dcc_code;
     row_qec = log_qec_code;
     if (row - last_change >= HOLD_CYCLES || row >= LAST_ROW) settle_due = 1'b1;

@@ -24,7 +24,7 @@ synth: | $(BUILD)
 cosim: $(BUILD)/loop_cosim.vvp
 
 $(BUILD)/loop_cosim.vvp: $(COSIM) $(SRC) | $(BUILD)
-	iverilog -g2012 -s loop_cosim -o $@ $(COSIM) $(SRC)
+	iverilog -g2012 -s loop_cosim -o $@ $(SRC) $(COSIM)
 
 $(BUILD):
 	mkdir -p $@

@@ -1,10 +1,11 @@
 // Control logic of the quadrature clock generator.
 // It divides the fin/8 clock to ctl_clk (fin/64), auto-zeroes both comparators
 // and then runs the DCC and QEC loops on pairs of decisions, the DCC search
-// first, the QEC search and offset measurement next, then both tracking inside
-// their dead bands with a periodic QEC offset refresh.
-// Codes, trims and chop change on rising ctl_clk, the comparators fire on its
-// falling edge (rising cmp_clk), and each decision is read at the next rising edge.
+// first, the QEC search, code weighing and offset measurement next, then both
+// tracking inside their dead bands with a periodic QEC offset refresh.
+// Codes, trims and chop change on rising ctl_clk and the comparators fire on its
+// falling edge (rising cmp_clk). A pair takes four cycles, and only the firing
+// 1.5 cycles after each change is read, at the next rising edge.
 
 module quadclk_ctl (
   input  logic       clk_div8,
@@ -52,10 +53,10 @@ module quadclk_ctl (
   // registers
   logic       dcc_freeze, qec_freeze, dcc_force, qec_force;
   logic [6:0] dcc_force_code, qec_force_code;
-  logic [3:0] dcc_delta, qec_delta;
-  logic [7:0] refresh_period;
+  logic [3:0] dcc_delta, qec_fraction, qec_band;
+  logic [7:0] refresh_period, qec_weight;
   logic       restart, lol_clear;
-  logic [2:0] state;
+  logic [3:0] state;
 
   logic signed [6:0] dcc_value, qec_value, dcc_value_next, qec_value_next;
   logic signed [6:0] dcc_cal_trim, qec_cal_trim;
@@ -82,16 +83,18 @@ module quadclk_ctl (
     .dcc_force_code,
     .qec_force_code,
     .dcc_delta,
-    .qec_delta,
+    .qec_fraction,
+    .qec_weight,
+    .qec_band,
     .refresh_period,
     .restart,
     .lol_clear
   );
 
   // sequencer
-  logic running, phase, phase_next, az, autozero;
+  logic decide, phase, phase_next, az, autozero;
   logic dcc_search, dcc_track, qec_search, qec_track;
-  logic hold, measure, measure_next, dcc_offset_next, qec_offset_next;
+  logic hold, weigh_start, weigh_end, measure, measure_next, dcc_offset_next, qec_offset_next;
   logic dcc_az_done, qec_az_done, dcc_search_done, qec_search_done;
   logic qec_measure_done, qec_measure_fail;
   logic dcc_limit, qec_limit, dcc_at_limit, qec_at_limit, dcc_run_long, qec_run_long;
@@ -121,7 +124,7 @@ module quadclk_ctl (
     .refresh_period,
     .refresh_block,
     .state,
-    .running,
+    .decide,
     .phase,
     .phase_next,
     .az,
@@ -131,6 +134,8 @@ module quadclk_ctl (
     .qec_search,
     .qec_track,
     .hold,
+    .weigh_start,
+    .weigh_end,
     .measure,
     .measure_next,
     .dcc_offset_next,
@@ -157,11 +162,14 @@ module quadclk_ctl (
     .measure         (1'b0),
     .measure_next    (1'b0),
     .measure_restart (1'b0),
-    .running,
+    .weigh_start     (1'b0),
+    .weigh_end       (1'b0),
+    .decide,
     .phase,
     .phase_next,
     .offset_next     (dcc_offset_next),
     .delta           (dcc_delta),
+    .band_fraction   (4'd0),
     .freeze          (dcc_freeze),
     .force_en        (dcc_force),
     .force_code      (dcc_force_code),
@@ -178,7 +186,12 @@ module quadclk_ctl (
     /* verilator lint_on PINCONNECTEMPTY */
     .limit_hit       (dcc_limit),
     .at_limit        (dcc_at_limit),
-    .run_long        (dcc_run_long)
+    .run_long        (dcc_run_long),
+    // the DCC dithers by the register's delta and is not weighed
+    /* verilator lint_off PINCONNECTEMPTY */
+    .code_weight     (),
+    .band_delta      ()
+    /* verilator lint_on PINCONNECTEMPTY */
   );
 
   quadclk_search #(.CHOPPED(1'b1)) u_qec (
@@ -193,11 +206,14 @@ module quadclk_ctl (
     .measure         (measure),
     .measure_next    (measure_next),
     .measure_restart (code_change),
-    .running,
+    .weigh_start,
+    .weigh_end,
+    .decide,
     .phase,
     .phase_next,
     .offset_next     (qec_offset_next),
-    .delta           (qec_delta),
+    .delta           (4'd0),
+    .band_fraction   (qec_fraction),
     .freeze          (qec_freeze),
     .force_en        (qec_force),
     .force_code      (qec_force_code),
@@ -211,7 +227,9 @@ module quadclk_ctl (
     .measure_fail    (qec_measure_fail),
     .limit_hit       (qec_limit),
     .at_limit        (qec_at_limit),
-    .run_long        (qec_run_long)
+    .run_long        (qec_run_long),
+    .code_weight     (qec_weight),
+    .band_delta      (qec_band)
   );
 
   // load steering

@@ -1,4 +1,4 @@
-// Register block on ctl_clk: control, force codes, dead band, refresh, status
+// Register block on ctl_clk: control, force codes, dead bands, refresh, status
 
 module quadclk_regs (
   input  logic       clk,
@@ -12,11 +12,13 @@ module quadclk_regs (
   input  logic       locked,
   input  logic       lol,
   input  logic       cal_fail,
-  input  logic [2:0] state,
+  input  logic [3:0] state,
   input  logic signed [6:0] dcc_code,
   input  logic signed [6:0] qec_code,
   input  logic signed [6:0] dcc_trim,
   input  logic signed [6:0] qec_trim,
+  input  logic       [7:0] qec_weight,
+  input  logic       [3:0] qec_band,
 
   output logic       dcc_freeze,
   output logic       qec_freeze,
@@ -25,7 +27,7 @@ module quadclk_regs (
   output logic [6:0] dcc_force_code,
   output logic [6:0] qec_force_code,
   output logic [3:0] dcc_delta,
-  output logic [3:0] qec_delta,
+  output logic [3:0] qec_fraction,
   output logic [7:0] refresh_period,
   output logic       restart,
   output logic       lol_clear
@@ -42,16 +44,18 @@ module quadclk_regs (
   localparam logic [3:0] ADDR_DELTA     = 4'd8;
   localparam logic [3:0] ADDR_COMMAND   = 4'd9;
   localparam logic [3:0] ADDR_REFRESH   = 4'd10;
+  localparam logic [3:0] ADDR_WEIGHT    = 4'd11;
+  localparam logic [3:0] ADDR_BAND      = 4'd12;
 
-  // dead band of 2 trim steps on both loops
-  localparam logic [7:0] DELTA_RESET = 8'h22;
+  // DCC dither of 2 trim steps; QEC band of half a code plus half a trim step
+  localparam logic [7:0] DELTA_RESET = 8'h42;
 
   // QEC offset refresh every 4 x 64 cycles
   localparam logic [7:0] REFRESH_RESET = 8'd4;
 
   logic [7:0] delta;
-  assign dcc_delta = delta[3:0];
-  assign qec_delta = delta[7:4];
+  assign dcc_delta    = delta[3:0];
+  assign qec_fraction = delta[7:4];
 
   // writes
   always_ff @(posedge clk or negedge rst_n)
@@ -81,7 +85,7 @@ module quadclk_regs (
   always_comb
     case (reg_addr)
       ADDR_CONTROL:   reg_rdata = {4'd0, qec_force, dcc_force, qec_freeze, dcc_freeze};
-      ADDR_STATUS:    reg_rdata = {1'b0, state, 1'b0, cal_fail, lol, locked};
+      ADDR_STATUS:    reg_rdata = {state, 1'b0, cal_fail, lol, locked};
       ADDR_DCC_FORCE: reg_rdata = {1'b0, dcc_force_code};
       ADDR_QEC_FORCE: reg_rdata = {1'b0, qec_force_code};
       ADDR_DCC_CODE:  reg_rdata = 8'(dcc_code);
@@ -90,6 +94,8 @@ module quadclk_regs (
       ADDR_QEC_TRIM:  reg_rdata = 8'(qec_trim);
       ADDR_DELTA:     reg_rdata = delta;
       ADDR_REFRESH:   reg_rdata = refresh_period;
+      ADDR_WEIGHT:    reg_rdata = qec_weight;
+      ADDR_BAND:      reg_rdata = {4'd0, qec_band};
       default:        reg_rdata = 8'd0;
     endcase
 

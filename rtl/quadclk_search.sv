@@ -16,12 +16,27 @@
 // becomes the stored trim. Tracking applies it plus delta in both states,
 // which gives a band of +-delta around the true zero, wider by -0.5 to +1 trim
 // steps, so delta must exceed half a code step of signal by half a trim step.
+//
+// A trim step weighs 1.1 to 3.2 mV over corner and common mode, and a code's
+// signal moves with corner and rate, so the QEC delta follows the code's weight
+// in trim steps. Before the offset measurement one probe runs alone with the
+// code WEIGH_CODES nearer 0, and the offset measurement then finds the same
+// probe at the search's code. The probe moves by WEIGH_CODES code weights, so
+// twice its move is one code's signal in eighths of a trim step (code_weight).
+// Of the two probes we take the one that the code's move takes toward trim 0,
+// because the offset may already use most of the trim range. The QEC delta is
+// the least count above band_fraction eighths of a code plus 0.625 trim steps
+// (quadclk_band).
+// The DCC keeps the register's delta as its dither.
 
-module quadclk_search #(
+module quadclk_search
+  import quadclk_band::*;
+#(
   parameter bit CHOPPED     = 1'b0,
   parameter int QUIET_PAIRS = 4,
   parameter int REVERSALS   = 2,
-  parameter int RUN_STEPS   = 8
+  parameter int RUN_STEPS   = 8,
+  parameter int WEIGH_CODES = 4
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -35,11 +50,14 @@ module quadclk_search #(
   input  logic              measure,
   input  logic              measure_next,
   input  logic              measure_restart,
-  input  logic              running,
+  input  logic              weigh_start,
+  input  logic              weigh_end,
+  input  logic              decide,
   input  logic              phase,
   input  logic              phase_next,
   input  logic              offset_next,
   input  logic        [3:0] delta,
+  input  logic        [3:0] band_fraction,
 
   input  logic              freeze,
   input  logic              force_en,
@@ -55,13 +73,19 @@ module quadclk_search #(
   output logic              measure_fail,
   output logic              limit_hit,
   output logic              at_limit,
-  output logic              run_long
+  output logic              run_long,
+  output logic        [7:0] code_weight,
+  output logic        [3:0] band_delta
 );
 
   localparam logic signed [6:0] LIMIT = 7'sd63;
   localparam logic [2:0] QUIET_LAST    = 3'(QUIET_PAIRS);
   localparam logic [1:0] REVERSAL_LAST = 2'(REVERSALS);
   localparam logic [3:0] RUN_LAST      = 4'(RUN_STEPS);
+  localparam logic signed [6:0] WEIGH_STEP = 7'(WEIGH_CODES);
+
+  // a weight of two trim steps a code until the first weighing
+  localparam logic [7:0] WEIGHT_RESET = 8'd16;
 
   // first decision of each pair
   logic first_dec;
@@ -70,7 +94,7 @@ module quadclk_search #(
     if (!rst_n) begin
       first_dec <= 1'b0;
       mid_force <= 1'b0;
-    end else if (running && !phase) begin
+    end else if (decide && !phase) begin
       first_dec <= dec;
       mid_force <= force_en;
     end
@@ -78,7 +102,7 @@ module quadclk_search #(
   // pair evaluation
   // A code forced during the pair's first half spoils the pair, so it is dropped.
   logic pair_end, second_dec, agree, evaluate;
-  assign pair_end   = running && phase;
+  assign pair_end   = decide && phase;
   assign second_dec = CHOPPED ? ~dec : dec;
   assign agree      = first_dec == second_dec;
   assign evaluate   = pair_end && (search || track) && !hold
@@ -100,10 +124,15 @@ module quadclk_search #(
   logic signed [7:0] probe_sum;
   logic signed [6:0] midpoint;
 
+  // In the weighing pass only the chosen probe runs (bit 0 direct, 1 exchanged).
+  logic       weighing, weigh_direct;
+  logic [1:0] probe_used;
+  assign probe_used     = !weighing ? 2'b11 : weigh_direct ? 2'b01 : 2'b10;
+
   assign probe          = phase ? probe_exchanged : probe_direct;
-  assign probe_active   = CHOPPED && measure && running && !freeze && !force_en
+  assign probe_active   = CHOPPED && measure && decide && !freeze && !force_en
                        && !measure_restart && !probe_stuck;
-  assign probe_read     = probe_active && !probe_found[phase];
+  assign probe_read     = probe_active && probe_used[phase] && !probe_found[phase];
   assign probe_reversed = probe_read && probe_seen[phase] && dec != probe_last[phase];
   assign probe_up       = probe_read && !probe_reversed && !dec && probe != LIMIT;
   assign probe_down     = probe_read && !probe_reversed && dec && probe != -LIMIT;
@@ -112,7 +141,7 @@ module quadclk_search #(
                         : probe;
 
   // A found bracket never starts at +63, so the sum stays inside 8 bits.
-  assign measure_done = probe_found == 2'b11;
+  assign measure_done = (probe_found | ~probe_used) == 2'b11;
   assign measure_fail = probe_stuck;
   assign probe_sum    = 8'(probe_direct) + 8'(probe_exchanged) + 8'sd2;
   assign midpoint     = 7'(probe_sum >>> 1);
@@ -138,15 +167,41 @@ module quadclk_search #(
                   || probe_limit;
   assign at_limit  = code == LIMIT || code == -LIMIT;
 
+  // code weighing
+  // The code moves WEIGH_CODES toward 0 for the weighing pass and comes back
+  // to where the search left it for the offset measurement. A code step raises
+  // the direct probe's signal and lowers the exchanged one's, so the direct
+  // probe moves toward trim 0 when the code moves the way of the trim's sign.
+  logic              weigh_enter, weigh_leave, weigh_valid, weigh_done;
+  logic signed [6:0] weigh_home, code_searched, weigh_probe, probe_chosen;
+  logic signed [7:0] probe_move;
+  logic        [8:0] weight_next;
+
+  assign weigh_enter  = CHOPPED && weigh_start && !force_en;
+  assign weigh_leave  = CHOPPED && weigh_end && !force_en;
+  assign weigh_done   = measure && !measure_next && measure_done && weigh_valid;
+  assign probe_chosen = weigh_direct ? probe_direct : probe_exchanged;
+  assign probe_move   = 8'(probe_chosen) - 8'(weigh_probe);
+  assign weight_next  = probe_move < 0 ? 9'(-probe_move) << 1 : 9'(probe_move) << 1;
+
+  assign band_delta   = band_delta_of(band_fraction, code_weight);
+
   // next code and trim
   // The stored trim takes the midpoint as the measurement hands back to tracking.
   logic signed [6:0] trim_next;
   always_comb begin
-    if (restart)        code_next = 7'sd0;
-    else if (force_en)  code_next = (force_code < -LIMIT) ? -LIMIT : force_code;
-    else if (code_up)   code_next = code + 7'sd1;
-    else if (code_down) code_next = code - 7'sd1;
-    else                code_next = code;
+    if (restart)        code_searched = 7'sd0;
+    else if (force_en)  code_searched = (force_code < -LIMIT) ? -LIMIT : force_code;
+    else if (code_up)   code_searched = code + 7'sd1;
+    else if (code_down) code_searched = code - 7'sd1;
+    else                code_searched = code;
+
+    if (weigh_enter)
+      code_next = code_searched < 0 ? code_searched + WEIGH_STEP : code_searched - WEIGH_STEP;
+    else if (weigh_leave)
+      code_next = weigh_home;
+    else
+      code_next = code_searched;
 
     if (restart)        trim_next = 7'sd0;
     else if (trim_up)   trim_next = trim + 7'sd1;
@@ -165,14 +220,15 @@ module quadclk_search #(
       probe_exchanged_next = phase ? probe_step : probe_exchanged;
     end
 
-  // applied trim: the DCC dithers by +-delta across a pair, the QEC holds +delta
+  // applied trim: the DCC dithers by +-delta across a pair, the QEC holds +band_delta
   logic signed [7:0] offset, trim_sum;
   logic signed [6:0] trim_out_next;
 
   always_comb
-    if (!offset_next)                offset = 8'sd0;
-    else if (CHOPPED || !phase_next) offset = $signed({4'd0, delta});
-    else                             offset = -$signed({4'd0, delta});
+    if (!offset_next)     offset = 8'sd0;
+    else if (CHOPPED)     offset = $signed({4'd0, band_delta});
+    else if (!phase_next) offset = $signed({4'd0, delta});
+    else                  offset = -$signed({4'd0, delta});
 
   assign trim_sum      = 8'(trim_next) + offset;
   assign trim_out_next = CHOPPED && measure_next
@@ -242,6 +298,12 @@ module quadclk_search #(
       probe_last  <= 2'b00;
       probe_found <= 2'b00;
       probe_stuck <= 1'b0;
+      weigh_home   <= 7'sd0;
+      weigh_probe  <= 7'sd0;
+      weigh_valid  <= 1'b0;
+      weighing     <= 1'b0;
+      weigh_direct <= 1'b0;
+      code_weight  <= WEIGHT_RESET;
     end else begin
       code      <= code_next;
       trim      <= trim_next;
@@ -261,6 +323,21 @@ module quadclk_search #(
         probe_last[phase] <= dec;
         if (probe_reversed) probe_found[phase] <= 1'b1;
         if (probe_limit)    probe_stuck <= 1'b1;
+      end
+
+      // A refresh has no weighing pass, so it leaves the weight alone.
+      if (weigh_enter) begin
+        weigh_home   <= code_searched;
+        weigh_direct <= (code_searched < 0) == (trim_next >= 0);
+      end
+      weighing <= !restart && (weigh_enter || (weighing && !weigh_end));
+      if (restart) weigh_valid <= 1'b0;
+      else if (weigh_leave) begin
+        weigh_probe <= probe_chosen;
+        weigh_valid <= 1'b1;
+      end else if (weigh_done) begin
+        code_weight <= weight_next > 9'd255 ? 8'd255 : weight_next[7:0];
+        weigh_valid <= 1'b0;
       end
 
       if (restart) begin

@@ -1,10 +1,15 @@
 // Start-up sequencer, pair phase and status of the two loops.
 // After reset we wait WAIT_CYCLES for the detectors, auto-zero both comparators,
 // let one pair pass while the detectors recover from the tie, then run the DCC
-// search, the QEC search, the QEC offset measurement and tracking. From then on
-// every two cycles form a pair, direct (chop 0) then exchanged, and all state
-// changes but a failure or a restart fall between pairs. A step past a limit
-// while calibrating ends in FAIL, where both loops hold.
+// search, the QEC search, the QEC code weighing and offset measurement, and
+// tracking. From then on every four cycles form a pair, two direct (chop 0) then
+// two exchanged, and all state changes but a failure or a restart fall between
+// pairs. A step past a limit while calibrating ends in FAIL, where both loops hold.
+//
+// Only the second cycle of each half decides (slot 1). Codes, trims and the chop
+// change at the start of the first, so the comparator that counts fires 1.5
+// control cycles after any of them and reads a settled detector; the firing half
+// a cycle after the change is not used.
 //
 // After every refresh_period x 64 cycles of tracking we measure the QEC offset
 // again, so that a drift of the detector or comparator offset cannot widen the
@@ -39,8 +44,8 @@ module quadclk_seq #(
   input  logic [7:0] refresh_period,
   input  logic       refresh_block,
 
-  output logic [2:0] state,
-  output logic       running,
+  output logic [3:0] state,
+  output logic       decide,
   output logic       phase,
   output logic       phase_next,
   output logic       az,
@@ -50,6 +55,8 @@ module quadclk_seq #(
   output logic       qec_search,
   output logic       qec_track,
   output logic       hold,
+  output logic       weigh_start,
+  output logic       weigh_end,
   output logic       measure,
   output logic       measure_next,
   output logic       dcc_offset_next,
@@ -60,25 +67,27 @@ module quadclk_seq #(
   output logic       cal_fail
 );
 
-  localparam logic [2:0] WAIT     = 3'd0;
-  localparam logic [2:0] AUTOZERO = 3'd1;
-  localparam logic [2:0] SETTLE   = 3'd2;
-  localparam logic [2:0] DCC      = 3'd3;
-  localparam logic [2:0] QEC      = 3'd4;
-  localparam logic [2:0] TRACK    = 3'd5;
-  localparam logic [2:0] FAIL     = 3'd6;
-  localparam logic [2:0] MEASURE  = 3'd7;
+  localparam logic [3:0] WAIT     = 4'd0;
+  localparam logic [3:0] AUTOZERO = 4'd1;
+  localparam logic [3:0] SETTLE   = 4'd2;
+  localparam logic [3:0] DCC      = 4'd3;
+  localparam logic [3:0] QEC      = 4'd4;
+  localparam logic [3:0] TRACK    = 4'd5;
+  localparam logic [3:0] FAIL     = 4'd6;
+  localparam logic [3:0] MEASURE  = 4'd7;
+  localparam logic [3:0] WEIGH    = 4'd8;
 
   localparam logic [3:0] WAIT_LAST = 4'(WAIT_CYCLES - 1);
   localparam logic [4:0] LOCK_LAST = 5'(LOCK_CYCLES);
 
-  logic [2:0]  state_next;
+  logic [3:0]  state_next;
   logic [3:0]  wait_count;
-  logic        limit, running_next;
+  logic        limit, running, running_next, slot, pair_last;
   logic        refreshing, refreshing_next, refresh_due, refresh_end;
   logic [13:0] refresh_count, refresh_count_next;
 
-  assign limit = dcc_limit || qec_limit;
+  assign limit     = dcc_limit || qec_limit;
+  assign pair_last = phase && slot;
 
   // refresh timing
   // The count starts at 0 on every entry to tracking, and at reset under a
@@ -98,15 +107,17 @@ module quadclk_seq #(
       WAIT:     if (wait_count == WAIT_LAST) state_next = AUTOZERO;
       AUTOZERO: if (limit) state_next = FAIL;
                 else if (dcc_az_done && qec_az_done) state_next = SETTLE;
-      SETTLE:   if (phase) state_next = DCC;
+      SETTLE:   if (pair_last) state_next = DCC;
       DCC:      if (limit) state_next = FAIL;
                 else if (dcc_search_done) state_next = QEC;
       QEC:      if (limit) state_next = FAIL;
-                else if (qec_search_done) state_next = MEASURE;
+                else if (qec_search_done) state_next = WEIGH;
+      WEIGH:    if (limit) state_next = FAIL;
+                else if (pair_last && qec_measure_done) state_next = MEASURE;
       MEASURE:  if (limit && !refreshing) state_next = FAIL;
-                else if (phase && (refreshing ? refresh_end : qec_measure_done))
+                else if (pair_last && (refreshing ? refresh_end : qec_measure_done))
                   state_next = TRACK;
-      TRACK:    if (phase && refresh_due) state_next = MEASURE;
+      TRACK:    if (pair_last && refresh_due) state_next = MEASURE;
       FAIL:     ;
       default:  state_next = WAIT;
     endcase
@@ -114,22 +125,28 @@ module quadclk_seq #(
   end
 
   // loop modes
-  assign running      = state == SETTLE || state == DCC || state == QEC
+  // slot counts the two cycles of each half pair, phase the halves
+  assign running      = state == SETTLE || state == DCC || state == QEC || state == WEIGH
                      || state == MEASURE || state == TRACK;
   assign running_next = state_next == SETTLE || state_next == DCC || state_next == QEC
-                     || state_next == MEASURE || state_next == TRACK;
-  assign phase_next   = running_next && running && !phase;
+                     || state_next == WEIGH || state_next == MEASURE || state_next == TRACK;
+  assign decide       = running && slot;
+  assign phase_next   = running_next && running && (phase ^ slot);
 
   assign refreshing_next = state_next == MEASURE && (state == TRACK || refreshing);
 
   assign autozero        = state == AUTOZERO;
   assign dcc_search      = state == DCC;
-  assign dcc_track       = state == QEC || state == MEASURE || state == TRACK;
+  assign dcc_track       = state == QEC || state == WEIGH || state == MEASURE || state == TRACK;
   assign qec_search      = state == QEC;
   assign qec_track       = state == TRACK || refreshing;
-  assign hold            = state == MEASURE;
-  assign measure         = state == MEASURE;
-  assign measure_next    = state_next == MEASURE;
+  assign hold            = state == WEIGH || state == MEASURE;
+  // without the limit, which would close a loop through the probes; a limit in
+  // the same cycle ends in FAIL with the codes held wherever they are
+  assign weigh_start     = state == QEC && qec_search_done && !restart;
+  assign weigh_end       = state == WEIGH && pair_last && qec_measure_done && !restart;
+  assign measure         = state == MEASURE || state == WEIGH;
+  assign measure_next    = state_next == MEASURE || state_next == WEIGH;
   assign dcc_offset_next = running_next;
   assign qec_offset_next = state_next == TRACK;
 
@@ -155,6 +172,7 @@ module quadclk_seq #(
     if (!rst_n) begin
       state         <= WAIT;
       wait_count    <= 4'd0;
+      slot          <= 1'b0;
       phase         <= 1'b0;
       az            <= 1'b1;
       lock_count    <= 5'd0;
@@ -166,6 +184,7 @@ module quadclk_seq #(
     end else begin
       state         <= state_next;
       wait_count    <= (state == WAIT && state_next == WAIT) ? wait_count + 4'd1 : 4'd0;
+      slot          <= running_next && running && !slot;
       phase         <= phase_next;
       az            <= state_next == WAIT || state_next == AUTOZERO;
       lock_count    <= lock_count_next;

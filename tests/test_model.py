@@ -47,15 +47,18 @@ def test_known_answer(model, tmp_path):
     code inside the 2 mV dead band. There ckt's high time is exactly half a period.
     QEC: the I-to-Q error is then 0.6 ps of split skew + 0.3 ps x code, zero at -2
     (-2.1 with the ripple), and the band reaches about 1.5 codes either side.
-    Reset: wait 8 and the synchronisers 2, auto-zero 5 (trims -3 and +4, each with
-    its reversal), settle 2, DCC search 6 pairs of steps and 4 quiet pairs (20),
-    QEC search 2 code and 2 trim pairs and 4 quiet pairs (16, up to 4 more with a
-    reversal), offset measurement 6 to 10, and 16 cycles to locked: 75 +- 8.
+    Reset, with pairs of four cycles: wait 8 and the synchronisers 2, auto-zero 5 to 7
+    (trims -3 and +4, each with its reversal), settle 4, DCC search 6 pairs of steps
+    and 4 quiet pairs (40), QEC search 2 code and 2 trim pairs and 4 quiet pairs (24
+    to 32, up to 8 more with a reversal), the weighing pass with the code 4 nearer 0,
+    where one probe walks 4 codes of 2.7 trim steps and the signal left at the
+    search's code and then sees its reversal (10 to 12 pairs, 40 to 48), the offset
+    measurement 12 to 20, and 16 cycles to locked: 160 +- 16.
     """
     result = model_run.reset_run(model, quiet(tmp_path), FIN, 0.5, {}, 1, 2000)
     assert result["assert_failures"] == 0
     assert not result["cal_fail"] and not result["lol"]
-    assert 67 <= result["reset_cycles"] <= 83, result
+    assert 144 <= result["reset_cycles"] <= 176, result
     rows = model_run.read_table(model / "ctl_log.txt")
     assert rows[-1]["dcc_code"] == -6
     assert -3 <= rows[-1]["qec_code"] <= -1

@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 WRAPPER = ROOT / "benches" / "loop_cosim.sv"
 
 # Checks printed by the logic bench, in its order
-CONVERGE = ("lock", "hold", "dcc_code", "qec_code", "band", "measure_held")
+CONVERGE = ("lock", "hold", "dcc_code", "qec_code", "band", "band_width", "measure_held")
 CHECKS = [f"dr1_{group}{k}_{item}" for group in ("fast", "slow") for k in range(8)
           for item in CONVERGE]
 CHECKS += [f"offset_{item}" for item in CONVERGE]
@@ -36,9 +36,11 @@ CHECKS += [f"run_{item}" for item in CONVERGE + ("qec_slow", "dcc_slow", "qec_ru
                                                   "qec_run8_lol")]
 CHECKS += ["refresh_min"]
 CHECKS += [f"dcc_drift_{item}" for item in CONVERGE + ("dcc_moved", "no_lol", "residue")]
+CHECKS += [f"band_{label}{k}_{item}" for label in ("half", "double") for k in range(4)
+           for item in CONVERGE]
 CHECKS += [f"noise_{item}" for item in CONVERGE]
 CHECKS += ["pair_alignment", "steering_buses", "model_assertions"]
-CONVERGE_RUNS = 34
+CONVERGE_RUNS = 42
 KNOWN_FAILURES = {}
 
 
@@ -133,7 +135,7 @@ def test_yosys_synthesis(tmp_path):
 
 def compile_wrapper(folder):
     code, log = run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", "loop_cosim.vvp",
-                     str(WRAPPER), *map(str, RTL)], folder)
+                     *map(str, RTL), str(WRAPPER)], folder)
     assert code == 0, log
     assert "sorry" not in log.lower(), log
 
@@ -162,12 +164,14 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
     assert "preset dcc_code 5 qec_code -3 dcc_trim 2 qec_trim -7" in log
 
     rows = read_log(tmp_path)
-    assert len(rows) == 20
+    assert len(rows) == 40
     assert np.all(np.diff(rows[:, 0]) > 9990) and np.all(np.diff(rows[:, 0]) < 10010)
     # preset held through reset, in tracking, trims at their preset plus delta
     assert list(rows[0, 1:5]) == [5, -3, 4, -5] and rows[0, 11] == 5
-    # dcc_dec high steps the DCC down, the QEC pairs agree down, lol after 8 steps
+    # dcc_dec high steps the DCC down, the QEC pairs agree down, a step every four
+    # rows, lol after 8 steps
     assert rows[-1, 1] == -4 and rows[-1, 2] == -12 and rows[-1, 9] == 1
+    assert list(rows[:, 1]) == [5] * 5 + [k for k in range(4, -4, -1) for _ in range(4)] + [-4] * 3
 
     deck = (tmp_path / "rtl_cosim.cir").read_text().replace("\n+", " ")
     names = re.search(r"^adac \[[^\]]*\] \[([^\]]*)\]", deck, re.M).group(1).split()
@@ -180,7 +184,7 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
         value = sum(int(level[f"{prefix}{bit}"][index]) << bit for bit in range(width))
         return value - (1 << width) if signed and value >> (width - 1) else value
 
-    for row in rows:
+    for number, row in enumerate(rows):
         index = np.searchsorted(time, row[0] * 1e-12 + 200e-12)
         seen = [bus("dcc_fall_b", 6, index) - bus("dcc_rise_b", 6, index),
                 bus("qec_q_b", 6, index) - bus("qec_i_b", 6, index),
@@ -189,20 +193,21 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
                 int(level["lol"][index]), int(level["cal_fail"][index]),
                 int(level["ctl_clk"][index]), int(level["cmp_clk"][index]),
                 int(level["settled"][index])]
-        # the codes move in every pair here, so the run is not settled before row 19
-        assert seen == [*row[1:6], *row[8:11], 1, 0, 0], f"at {row[0]} ps"
+        # the codes move in every pair here, so settled rises only after row 20
+        assert seen == [*row[1:6], *row[8:11], 1, 0, int(number > 20)], f"at {row[0]} ps"
 
 
-def test_settled_after_three_held_rows(tmp_path):
+def test_settled_after_a_held_pair(tmp_path):
     """DCC pairs that disagree and a constant QEC decision hold both codes from the preset,
-    so settled rises at the falling ctl_clk after row 3, with the log written up to row 3."""
+    so settled rises at the falling ctl_clk after row 5, where the first pair after the
+    release at row 1 has been read, with the log written up to row 5."""
     compile_wrapper(tmp_path)
     deck = (CASES / "rtl_cosim.cir").read_text()
     edits = [(r"^vdcc dcc_dec 0 0\.7$", "vqec qec_low 0 0"),
              (r"^aadc \[clk_div8 rst_n dcc_dec\] \[d_clk_div8 d_rst_n d_dcc_dec\] adc1$",
               "aadc [clk_div8 rst_n qec_low] [d_clk_div8 d_rst_n d_qec_dec] adc1"),
              (r"^aqdec d_chop d_qec_dec inv1$", "adcc d_chop d_dcc_dec inv1"),
-             (r"^tran 10p 200n$", "tran 10p 80n")]
+             (r"^tran 10p 400n$", "tran 10p 80n")]
     for pattern, text in edits:
         deck, count = re.subn(pattern, text, deck, flags=re.M)
         assert count == 1, pattern
@@ -212,13 +217,13 @@ def test_settled_after_three_held_rows(tmp_path):
     assert code == 0 and "error" not in log.lower(), log
 
     rows = read_log(tmp_path)
-    assert len(rows) >= 4
+    assert len(rows) >= 6
     assert np.all(rows[:, 1] == 5) and np.all(rows[:, 2] == -3)
     raw = np.loadtxt(tmp_path / "outputs.txt")
     settled = raw[:, -1] > 0.35
     rise = raw[np.argmax(settled), 0]
     assert settled.any() and not settled[0]
-    assert rows[3, 0] * 1e-12 < rise < rows[3, 0] * 1e-12 + 6e-9
+    assert rows[5, 0] * 1e-12 < rise < rows[5, 0] * 1e-12 + 6e-9
 
 
 def test_wrapper_without_preset_starts_from_reset(tmp_path):

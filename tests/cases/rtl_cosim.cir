@@ -84,7 +84,7 @@ r_ctl_clk a_ctl_clk 0 10k
 r_settled a_settled 0 10k
 
 .control
-tran 10p 200n
+tran 10p 400n
 wrdata outputs.txt v(a_cmp_clk) v(a_chop) v(a_dcc_az) v(a_qec_az) v(a_dcc_trim6) v(a_dcc_trim5)
 + v(a_dcc_trim4) v(a_dcc_trim3) v(a_dcc_trim2) v(a_dcc_trim1) v(a_dcc_trim0) v(a_qec_trim6)
 + v(a_qec_trim5) v(a_qec_trim4) v(a_qec_trim3) v(a_qec_trim2) v(a_qec_trim1) v(a_qec_trim0)
