@@ -82,12 +82,13 @@ def cases():
         "qec_det_mv": -2.2, "seed": 83}))
     runs.append(("dcc_drift", "dcc_drift", {"dcc_at": 1.3, "qec_at": -0.6, "seed": 84}))
 
-    # M-2: the comparator's trim step halved and doubled, with QEC goals across
-    # one code, where the band must still hold a code and stay near its fraction
+    # M-2: both comparators' trim steps halved and doubled, with goals across
+    # one code, where each band must still hold a code and stay near its fraction
     for label, scale in (("half", 0.5), ("double", 2.0)):
         for k in range(4):
             runs.append((f"band_{label}{k}", "converge", {
-                "qec_step_scale": scale, "dcc_at": -1.4, "qec_at": 2.0 + k / 4,
+                "dcc_step_scale": scale, "qec_step_scale": scale,
+                "dcc_at": -1.4 + k / 4, "qec_at": 2.0 + k / 4,
                 "dcc_cmp_mv": 3.1, "qec_cmp_mv": -4.4 if k % 2 else 4.4,
                 "qec_det_mv": 6.0 if k < 2 else -6.0, "seed": 101 + k + (10 if scale > 1 else 0)}))
 

@@ -84,34 +84,47 @@ module logic_tb;
            + qec_det_ripple_mv / (qec_gain * pair_gain)) / qec_lsb;
   endfunction
 
-  // half widths of the dead bands in codes, at the register's DCC delta and
-  // the QEC delta that the code weighing set
+  // half widths of the dead bands in codes, at the deltas that the code
+  // weighing set
   function automatic real dcc_band();
-    return dut.dcc_delta * dcc_step / (dcc_gain * dcc_lsb);
+    return dut.u_dcc.band_delta * dcc_step / (dcc_gain * dcc_lsb);
   endfunction
 
   function automatic real qec_band();
     return (dut.u_qec.band_delta + 1.0) * qec_step / (qec_gain * pair_gain * qec_lsb);
   endfunction
 
-  // one QEC code's signal at the comparator, in trim steps
+  // one code's signal at each comparator, in trim steps
+  function automatic real dcc_weight();
+    return dcc_gain * dcc_lsb / dcc_step;
+  endfunction
+
   function automatic real qec_weight();
     return qec_gain * pair_gain * qec_lsb / qec_step;
   endfunction
 
-  // The band must hold a code whichever way the stored trim rounds (-0.5 to +1
-  // steps), so its narrowest half width is at least half a code, and it may be
-  // no wider than the register's fraction of a code plus the weighing's and the
-  // trim's rounding (1.75 steps).
+  // Each band must hold a code. The QEC's half width is delta plus the stored
+  // trim's rounding (-0.5 to +1 steps), so at its narrowest it must reach half
+  // a code. The DCC's dither of +-delta is centred by its auto-zero null, so
+  // its whole width 2 x delta must reach one code. Neither may be wider than
+  // the register's fraction of a code plus the weighing's rounding and the
+  // allowance (1.75 steps for the QEC, 1.25 for the DCC).
   task automatic band_width_check(input string item);
-    real weight, fraction;
-    weight   = qec_weight();
-    fraction = dut.qec_fraction / 8.0;
-    check(item, (dut.u_qec.band_delta - 0.5) / weight >= 0.5
-          && dut.u_qec.band_delta <= fraction * weight + 1.75,
-          $sformatf("delta %0d trim steps, code weight %.2f steps (weighed %0d / 8), band %.2f to %.2f codes",
-                    dut.u_qec.band_delta, weight, dut.u_qec.code_weight,
-                    (dut.u_qec.band_delta - 0.5) / weight, (dut.u_qec.band_delta + 1.0) / weight));
+    real dcc_units, qec_units, dcc_part, qec_part;
+    dcc_units = dcc_weight();
+    qec_units = qec_weight();
+    dcc_part  = dut.dcc_fraction / 8.0;
+    qec_part  = dut.qec_fraction / 8.0;
+    check(item, (dut.u_qec.band_delta - 0.5) / qec_units >= 0.5
+          && dut.u_qec.band_delta <= qec_part * qec_units + 1.75
+          && dut.u_dcc.band_delta / dcc_units >= 0.5
+          && dut.u_dcc.band_delta <= dcc_part * dcc_units + 1.25,
+          $sformatf({"QEC delta %0d for a code of %.2f steps (weighed %0d / 8), band %.2f to %.2f codes; ",
+                     "DCC delta %0d for a code of %.2f steps (weighed %0d / 8), band %.2f codes"},
+                    dut.u_qec.band_delta, qec_units, dut.u_qec.code_weight,
+                    (dut.u_qec.band_delta - 0.5) / qec_units, (dut.u_qec.band_delta + 1.0) / qec_units,
+                    dut.u_dcc.band_delta, dcc_units, dut.u_dcc.code_weight,
+                    dut.u_dcc.band_delta / dcc_units));
   endtask
 
   // Stored QEC trim against the offset it cancels, in trim steps. The offset
@@ -275,8 +288,8 @@ module logic_tb;
     band_check("_band");
     band_width_check("_band_width");
     check("_measure_held", !measure_stepped, "codes held while the QEC offset is measured");
-    $display("result %s cycles_to_lock = %0d measure_cycles = %0d iq_error_ps = %.3f qec_band = %0d",
-             name, lock_at, measure_cycles, iq_error_ps, dut.u_qec.band_delta);
+    $display("result %s cycles_to_lock = %0d measure_cycles = %0d iq_error_ps = %.3f dcc_band = %0d qec_band = %0d",
+             name, lock_at, measure_cycles, iq_error_ps, dut.u_dcc.band_delta, dut.u_qec.band_delta);
   endtask
 
   // cases
@@ -299,6 +312,7 @@ module logic_tb;
     void'($value$plusargs("dcc_det_mv=%f", dcc_det_mv));
     void'($value$plusargs("qec_det_mv=%f", qec_det_mv));
     void'($value$plusargs("cmp_noise_mv=%f", cmp_noise_mv));
+    if ($value$plusargs("dcc_step_scale=%f", step_scale)) cmp_trim_step_mv[0] *= step_scale;
     if ($value$plusargs("qec_step_scale=%f", step_scale)) cmp_trim_step_mv[1] *= step_scale;
     #1;
     loop_figures();

@@ -481,8 +481,8 @@ def lock_point(run, slopes, dcc_code, qec_code):
 
 
 def code_weight(slope_mv, step_mv, weigh_codes=4):
-    """QEC code weight as the logic's weighing leaves it: one code's signal in eighths
-    of a trim step, from the spread of the probes at two codes weigh_codes apart."""
+    """A loop's code weight as the logic's weighing leaves it: one code's signal in
+    eighths of a trim step, from a probe's move over weigh_codes codes."""
     if not (step_mv > 0 and np.isfinite(slope_mv)):
         raise BenchError(f"code slope {slope_mv!r} mV or trim step {step_mv!r} mV is not usable")
     return min(255, int(round(2 * weigh_codes * abs(slope_mv) / step_mv)))
@@ -628,13 +628,15 @@ def run_loop(env):
     print(f"qec_reversal_direct = {direct}")
     print(f"qec_reversal_exchanged = {exchanged}")
     print(f"qec_calibrated_trim = {qec_trim}")
-    qec_weight = code_weight(slopes["qec"], params["cmp_trim_step_mv"][1])
-    print(f"qec_code_weight = {qec_weight}")
+    weights = {"dcc_weight": code_weight(slopes["dcc"], params["cmp_trim_step_mv"][0]),
+               "qec_weight": code_weight(slopes["qec"], params["cmp_trim_step_mv"][1])}
+    for name, value in weights.items():
+        print(f"{name.split('_')[0]}_code_weight = {value}")
 
     dcc_start = int(round(lock[0])) + PRESET_OFFSET
     qec_start = int(round(lock[1])) + PRESET_OFFSET
     preset = {"dcc_code": dcc_start, "qec_code": qec_start, "dcc_trim": dcc_trim, "qec_trim": qec_trim,
-              "qec_weight": qec_weight}
+              **weights}
     (folder / "preset.txt").write_text("".join(f"{k} {v}\n" for k, v in preset.items()))
     detector_levels = direct_levels(second)
 
@@ -644,10 +646,11 @@ def run_loop(env):
     started = time.time()
     body, loop_cpu = run_ngspice(folder, "loop.sp", loop_deck(env, stop_ns, detector_levels), "loop_done")
 
-    band = re.findall(r"loop_cosim: preset .* qec_band (\d+)", body)
-    if len(band) != 1:
-        raise BenchError("the wrapper did not report the QEC band it took")
-    print(f"qec_band_trims = {band[0]}")
+    bands = re.findall(r"loop_cosim: preset .* dcc_band (\d+) qec_band (\d+)", body)
+    if len(bands) != 1:
+        raise BenchError("the wrapper did not report the dead bands it took")
+    print(f"dcc_band_trims = {bands[0][0]}")
+    print(f"qec_band_trims = {bands[0][1]}")
 
     log = measure.read_ctl_log(folder / "ctl_log.txt")
     settle = measure.settle_cycles(log, step_cycle=0, hold=HOLD_CYCLES)

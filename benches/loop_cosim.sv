@@ -22,6 +22,7 @@
 //   qec_code   5     QEC code
 //   dcc_trim   2     DCC comparator trim after auto-zero
 //   qec_trim  -7     QEC comparator trim after calibration
+//   dcc_weight 18    DCC code weight, eighths of a trim step, as weighed
 //   qec_weight 21    QEC code weight, eighths of a trim step, as weighed
 // Missing names stay 0, and a missing weight keeps the logic's reset value.
 // The preset drives the outputs from time 0 and is released where the logic
@@ -33,7 +34,8 @@
 //   time_ps dcc_code qec_code dcc_trim qec_trim chop dcc_dec qec_dec locked lol cal_fail state
 // with state 0 wait, 1 auto-zero, 2 settle, 3 DCC search, 4 QEC search,
 // 5 tracking, 6 calibration failed, 7 QEC offset measurement (after the QEC
-// search and as a periodic refresh from tracking), 8 QEC code weighing.
+// search and as a periodic refresh from tracking), 8 QEC code weighing, 9 DCC
+// code weighing, 10 the DCC's probe again at the search's code.
 
 module loop_cosim (
   input  wire [3:0]  cosim_in,
@@ -98,12 +100,13 @@ module loop_cosim (
 
   // preset
   int    preset_fd, fields, value;
-  int    dcc_code_p = 0, qec_code_p = 0, dcc_trim_p = 0, qec_trim_p = 0, qec_weight_p = -1;
+  int    dcc_code_p = 0, qec_code_p = 0, dcc_trim_p = 0, qec_trim_p = 0;
+  int    dcc_weight_p = -1, qec_weight_p = -1;
   string line, name;
   logic [6:0] dcc_sm, qec_sm, dcc_value, qec_value, dcc_stored, qec_stored;
   logic [6:0] dcc_applied, qec_applied;
-  logic [7:0] qec_weight;
-  logic [3:0] qec_band;
+  logic [7:0] dcc_weight, qec_weight;
+  logic [3:0] dcc_band, qec_band;
   logic [5:0] dcc_neg, dcc_pos, qec_neg, qec_pos;
 
   initial begin
@@ -116,6 +119,7 @@ module loop_cosim (
           else if (name == "qec_code") qec_code_p = value;
           else if (name == "dcc_trim") dcc_trim_p = value;
           else if (name == "qec_trim") qec_trim_p = value;
+          else if (name == "dcc_weight") dcc_weight_p = value;
           else if (name == "qec_weight") qec_weight_p = value;
           else $display("loop_cosim: unknown preset name %s", name);
         end
@@ -123,15 +127,21 @@ module loop_cosim (
       $fclose(preset_fd);
       if (dcc_code_p > 63 || dcc_code_p < -63 || qec_code_p > 63 || qec_code_p < -63)
         $display("loop_cosim: preset code out of range");
-      if (qec_weight_p > 255)
+      if (dcc_weight_p > 255 || qec_weight_p > 255)
         $display("loop_cosim: preset weight out of range");
-      // the logic's registers are not reset yet, so the band comes from the reset values
+      // the logic's registers are not reset yet, so the bands come from the reset values
+      dcc_weight = dcc_weight_p >= 0 ? 8'(dcc_weight_p) : u_ctl.u_dcc.WEIGHT_RESET;
       qec_weight = qec_weight_p >= 0 ? 8'(qec_weight_p) : u_ctl.u_qec.WEIGHT_RESET;
-      qec_band   = quadclk_band::band_delta_of(u_ctl.u_regs.DELTA_RESET[7:4], qec_weight);
-      $display("loop_cosim: preset dcc_code %0d qec_code %0d dcc_trim %0d qec_trim %0d qec_weight %0d qec_band %0d",
-               dcc_code_p, qec_code_p, dcc_trim_p, qec_trim_p, qec_weight, qec_band);
+      dcc_band   = quadclk_band::band_delta_of(u_ctl.u_regs.DELTA_RESET[3:0], dcc_weight,
+                                               u_ctl.u_dcc.ALLOWANCE);
+      qec_band   = quadclk_band::band_delta_of(u_ctl.u_regs.DELTA_RESET[7:4], qec_weight,
+                                               u_ctl.u_qec.ALLOWANCE);
+      $display({"loop_cosim: preset dcc_code %0d qec_code %0d dcc_trim %0d qec_trim %0d ",
+                "dcc_weight %0d qec_weight %0d dcc_band %0d qec_band %0d"},
+               dcc_code_p, qec_code_p, dcc_trim_p, qec_trim_p, dcc_weight, qec_weight,
+               dcc_band, qec_band);
 
-      // The applied trims start in the first half of a pair, the DCC's at the reset dither.
+      // The applied trims start in the first half of a pair.
       dcc_sm      = {dcc_code_p < 0, magnitude(dcc_code_p)};
       qec_sm      = {qec_code_p < 0, magnitude(qec_code_p)};
       dcc_neg     = dcc_code_p < 0 ? magnitude(dcc_code_p) : 6'd0;
@@ -142,7 +152,7 @@ module loop_cosim (
       qec_value   = 7'(qec_code_p);
       dcc_stored  = 7'(dcc_trim_p);
       qec_stored  = 7'(qec_trim_p);
-      dcc_applied = clamp7(dcc_trim_p + int'(u_ctl.u_regs.DELTA_RESET[3:0]));
+      dcc_applied = clamp7(dcc_trim_p + int'(dcc_band));
       qec_applied = clamp7(qec_trim_p + int'(qec_band));
 
       // Every register that tracking reads is held at its preset through reset.
@@ -158,6 +168,7 @@ module loop_cosim (
       force u_ctl.u_qec.trim = qec_stored;
       force u_ctl.u_qec.az_done = 1'b1;
       force u_ctl.u_qec.trim_out = qec_applied;
+      force u_ctl.u_dcc.code_weight = dcc_weight;
       force u_ctl.u_qec.code_weight = qec_weight;
       force u_ctl.u_dcc_steer.code_sm = dcc_sm;
       force u_ctl.u_dcc_steer.neg_bus = dcc_neg;
@@ -180,7 +191,9 @@ module loop_cosim (
       release u_ctl.u_qec.trim;
       release u_ctl.u_qec.az_done;
       release u_ctl.u_qec.trim_out;
+      release u_ctl.u_dcc.code_weight;
       release u_ctl.u_qec.code_weight;
+      u_ctl.u_dcc.code_weight = dcc_weight;
       u_ctl.u_qec.code_weight = qec_weight;
       release u_ctl.u_dcc_steer.code_sm;
       release u_ctl.u_dcc_steer.neg_bus;

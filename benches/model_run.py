@@ -7,9 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET_NAMES = ("dcc_cmp", "qec_cmp", "dcc_det", "qec_det")
 PRESET_CODES = ("dcc_code", "qec_code", "dcc_trim", "qec_trim")
-# written only when given, since the logic has a reset value of its own
-PRESET_WEIGHT = "qec_weight"
-PRESET_NAMES = PRESET_CODES + (PRESET_WEIGHT, "dcc_det_mv", "qec_det_mv")
+# written only when given, since the logic has reset values of its own
+PRESET_WEIGHTS = ("dcc_weight", "qec_weight")
+PRESET_NAMES = PRESET_CODES + PRESET_WEIGHTS + ("dcc_det_mv", "qec_det_mv")
 
 
 class ModelError(RuntimeError):
@@ -127,9 +127,9 @@ def preset_run(folder, params, fin_hz, preset, cycles, duty=0.5, seed=1, offsets
                q_skew_ps=0.0, noiseless=False):
     """From the wrapper's preset in tracking, one row a control cycle.
 
-    preset holds dcc_code, qec_code, dcc_trim, qec_trim, and qec_weight if the
-    QEC code weight is to be preset (as in preset.txt), and the detectors' start
-    voltages dcc_det_mv and qec_det_mv (avp - avn).
+    preset holds dcc_code, qec_code, dcc_trim, qec_trim, and dcc_weight and
+    qec_weight where the code weights are to be preset (as in preset.txt), and the
+    detectors' start voltages dcc_det_mv and qec_det_mv (avp - avn).
     noiseless runs the comparators without the file's input noise, as a
     transient run of the transistors has none.
     Rows are (cycle, dcc_code, qec_code, iq_error_ps); row k is row k of ctl_log.txt.
@@ -154,7 +154,7 @@ def _preset_logs(folder, params, fin_hz, preset, cycles, duty, seed, offsets_mv,
     unknown = set(preset) - set(PRESET_NAMES)
     if unknown:
         raise ModelError("unknown preset names: " + ", ".join(sorted(unknown)))
-    names = PRESET_CODES + ((PRESET_WEIGHT,) if PRESET_WEIGHT in preset else ())
+    names = PRESET_CODES + tuple(name for name in PRESET_WEIGHTS if name in preset)
     (folder / "preset.txt").write_text(
         "".join(f"{name} {int(preset.get(name, 0))}\n" for name in names))
     plusargs = run_plusargs(params, fin_hz, duty, offsets_mv or {}, seed, q_skew_ps)

@@ -1,7 +1,8 @@
 // Control logic of the quadrature clock generator.
 // It divides the fin/8 clock to ctl_clk (fin/64), auto-zeroes both comparators
 // and then runs the DCC and QEC loops on pairs of decisions, the DCC search
-// first, the QEC search, code weighing and offset measurement next, then both
+// and its code weighing first, the QEC search, code weighing and offset
+// measurement next, then both
 // tracking inside their dead bands with a periodic QEC offset refresh.
 // Codes, trims and chop change on rising ctl_clk and the comparators fire on its
 // falling edge (rising cmp_clk). A pair takes four cycles, and only the firing
@@ -53,8 +54,8 @@ module quadclk_ctl (
   // registers
   logic       dcc_freeze, qec_freeze, dcc_force, qec_force;
   logic [6:0] dcc_force_code, qec_force_code;
-  logic [3:0] dcc_delta, qec_fraction, qec_band;
-  logic [7:0] refresh_period, qec_weight;
+  logic [3:0] dcc_fraction, qec_fraction, dcc_band, qec_band;
+  logic [7:0] refresh_period, dcc_weight, qec_weight;
   logic       restart, lol_clear;
   logic [3:0] state;
 
@@ -82,9 +83,11 @@ module quadclk_ctl (
     .qec_force,
     .dcc_force_code,
     .qec_force_code,
-    .dcc_delta,
+    .dcc_fraction,
     .qec_fraction,
+    .dcc_weight,
     .qec_weight,
+    .dcc_band,
     .qec_band,
     .refresh_period,
     .restart,
@@ -95,8 +98,9 @@ module quadclk_ctl (
   logic decide, phase, phase_next, az, autozero;
   logic dcc_search, dcc_track, qec_search, qec_track;
   logic hold, weigh_start, weigh_end, measure, measure_next, dcc_offset_next, qec_offset_next;
+  logic dcc_weigh_start, dcc_weigh_end, dcc_measure, dcc_measure_next;
   logic dcc_az_done, qec_az_done, dcc_search_done, qec_search_done;
-  logic qec_measure_done, qec_measure_fail;
+  logic dcc_measure_done, qec_measure_done, qec_measure_fail;
   logic dcc_limit, qec_limit, dcc_at_limit, qec_at_limit, dcc_run_long, qec_run_long;
   logic code_change, refresh_block;
 
@@ -112,6 +116,7 @@ module quadclk_ctl (
     .qec_az_done,
     .dcc_search_done,
     .qec_search_done,
+    .dcc_measure_done,
     .dcc_limit,
     .qec_limit,
     .dcc_at_limit,
@@ -134,6 +139,10 @@ module quadclk_ctl (
     .qec_search,
     .qec_track,
     .hold,
+    .dcc_weigh_start,
+    .dcc_weigh_end,
+    .dcc_measure,
+    .dcc_measure_next,
     .weigh_start,
     .weigh_end,
     .measure,
@@ -159,17 +168,16 @@ module quadclk_ctl (
     .search          (dcc_search),
     .track           (dcc_track),
     .hold,
-    .measure         (1'b0),
-    .measure_next    (1'b0),
-    .measure_restart (1'b0),
-    .weigh_start     (1'b0),
-    .weigh_end       (1'b0),
+    .measure         (dcc_measure),
+    .measure_next    (dcc_measure_next),
+    .measure_restart (code_change),
+    .weigh_start     (dcc_weigh_start),
+    .weigh_end       (dcc_weigh_end),
     .decide,
     .phase,
     .phase_next,
     .offset_next     (dcc_offset_next),
-    .delta           (dcc_delta),
-    .band_fraction   (4'd0),
+    .band_fraction   (dcc_fraction),
     .freeze          (dcc_freeze),
     .force_en        (dcc_force),
     .force_code      (dcc_force_code),
@@ -179,19 +187,16 @@ module quadclk_ctl (
     .trim_out        (dcc_trim),
     .az_done         (dcc_az_done),
     .search_done     (dcc_search_done),
-    // the DCC has no offset measurement
+    .measure_done    (dcc_measure_done),
+    // the DCC's weighing runs once with the search and cannot end in a refresh
     /* verilator lint_off PINCONNECTEMPTY */
-    .measure_done    (),
     .measure_fail    (),
     /* verilator lint_on PINCONNECTEMPTY */
     .limit_hit       (dcc_limit),
     .at_limit        (dcc_at_limit),
     .run_long        (dcc_run_long),
-    // the DCC dithers by the register's delta and is not weighed
-    /* verilator lint_off PINCONNECTEMPTY */
-    .code_weight     (),
-    .band_delta      ()
-    /* verilator lint_on PINCONNECTEMPTY */
+    .code_weight     (dcc_weight),
+    .band_delta      (dcc_band)
   );
 
   quadclk_search #(.CHOPPED(1'b1)) u_qec (
@@ -212,7 +217,6 @@ module quadclk_ctl (
     .phase,
     .phase_next,
     .offset_next     (qec_offset_next),
-    .delta           (4'd0),
     .band_fraction   (qec_fraction),
     .freeze          (qec_freeze),
     .force_en        (qec_force),

@@ -17,7 +17,9 @@ module quadclk_regs (
   input  logic signed [6:0] qec_code,
   input  logic signed [6:0] dcc_trim,
   input  logic signed [6:0] qec_trim,
+  input  logic       [7:0] dcc_weight,
   input  logic       [7:0] qec_weight,
+  input  logic       [3:0] dcc_band,
   input  logic       [3:0] qec_band,
 
   output logic       dcc_freeze,
@@ -26,35 +28,36 @@ module quadclk_regs (
   output logic       qec_force,
   output logic [6:0] dcc_force_code,
   output logic [6:0] qec_force_code,
-  output logic [3:0] dcc_delta,
+  output logic [3:0] dcc_fraction,
   output logic [3:0] qec_fraction,
   output logic [7:0] refresh_period,
   output logic       restart,
   output logic       lol_clear
 );
 
-  localparam logic [3:0] ADDR_CONTROL   = 4'd0;
-  localparam logic [3:0] ADDR_STATUS    = 4'd1;
-  localparam logic [3:0] ADDR_DCC_FORCE = 4'd2;
-  localparam logic [3:0] ADDR_QEC_FORCE = 4'd3;
-  localparam logic [3:0] ADDR_DCC_CODE  = 4'd4;
-  localparam logic [3:0] ADDR_QEC_CODE  = 4'd5;
-  localparam logic [3:0] ADDR_DCC_TRIM  = 4'd6;
-  localparam logic [3:0] ADDR_QEC_TRIM  = 4'd7;
-  localparam logic [3:0] ADDR_DELTA     = 4'd8;
-  localparam logic [3:0] ADDR_COMMAND   = 4'd9;
-  localparam logic [3:0] ADDR_REFRESH   = 4'd10;
-  localparam logic [3:0] ADDR_WEIGHT    = 4'd11;
-  localparam logic [3:0] ADDR_BAND      = 4'd12;
+  localparam logic [3:0] ADDR_CONTROL    = 4'd0;
+  localparam logic [3:0] ADDR_STATUS     = 4'd1;
+  localparam logic [3:0] ADDR_DCC_FORCE  = 4'd2;
+  localparam logic [3:0] ADDR_QEC_FORCE  = 4'd3;
+  localparam logic [3:0] ADDR_DCC_CODE   = 4'd4;
+  localparam logic [3:0] ADDR_QEC_CODE   = 4'd5;
+  localparam logic [3:0] ADDR_DCC_TRIM   = 4'd6;
+  localparam logic [3:0] ADDR_QEC_TRIM   = 4'd7;
+  localparam logic [3:0] ADDR_DELTA      = 4'd8;
+  localparam logic [3:0] ADDR_COMMAND    = 4'd9;
+  localparam logic [3:0] ADDR_REFRESH    = 4'd10;
+  localparam logic [3:0] ADDR_QEC_WEIGHT = 4'd11;
+  localparam logic [3:0] ADDR_BAND       = 4'd12;
+  localparam logic [3:0] ADDR_DCC_WEIGHT = 4'd13;
 
-  // DCC dither of 2 trim steps; QEC band of half a code plus half a trim step
-  localparam logic [7:0] DELTA_RESET = 8'h42;
+  // both dead bands at half a code, in eighths, plus their allowances
+  localparam logic [7:0] DELTA_RESET = 8'h44;
 
   // QEC offset refresh every 4 x 64 cycles
   localparam logic [7:0] REFRESH_RESET = 8'd4;
 
   logic [7:0] delta;
-  assign dcc_delta    = delta[3:0];
+  assign dcc_fraction = delta[3:0];
   assign qec_fraction = delta[7:4];
 
   // writes
@@ -84,18 +87,19 @@ module quadclk_regs (
   // reads
   always_comb
     case (reg_addr)
-      ADDR_CONTROL:   reg_rdata = {4'd0, qec_force, dcc_force, qec_freeze, dcc_freeze};
-      ADDR_STATUS:    reg_rdata = {state, 1'b0, cal_fail, lol, locked};
-      ADDR_DCC_FORCE: reg_rdata = {1'b0, dcc_force_code};
-      ADDR_QEC_FORCE: reg_rdata = {1'b0, qec_force_code};
-      ADDR_DCC_CODE:  reg_rdata = 8'(dcc_code);
-      ADDR_QEC_CODE:  reg_rdata = 8'(qec_code);
-      ADDR_DCC_TRIM:  reg_rdata = 8'(dcc_trim);
-      ADDR_QEC_TRIM:  reg_rdata = 8'(qec_trim);
-      ADDR_DELTA:     reg_rdata = delta;
-      ADDR_REFRESH:   reg_rdata = refresh_period;
-      ADDR_WEIGHT:    reg_rdata = qec_weight;
-      ADDR_BAND:      reg_rdata = {4'd0, qec_band};
+      ADDR_CONTROL:    reg_rdata = {4'd0, qec_force, dcc_force, qec_freeze, dcc_freeze};
+      ADDR_STATUS:     reg_rdata = {state, 1'b0, cal_fail, lol, locked};
+      ADDR_DCC_FORCE:  reg_rdata = {1'b0, dcc_force_code};
+      ADDR_QEC_FORCE:  reg_rdata = {1'b0, qec_force_code};
+      ADDR_DCC_CODE:   reg_rdata = 8'(dcc_code);
+      ADDR_QEC_CODE:   reg_rdata = 8'(qec_code);
+      ADDR_DCC_TRIM:   reg_rdata = 8'(dcc_trim);
+      ADDR_QEC_TRIM:   reg_rdata = 8'(qec_trim);
+      ADDR_DELTA:      reg_rdata = delta;
+      ADDR_REFRESH:    reg_rdata = refresh_period;
+      ADDR_QEC_WEIGHT: reg_rdata = qec_weight;
+      ADDR_BAND:       reg_rdata = {qec_band, dcc_band};
+      ADDR_DCC_WEIGHT: reg_rdata = dcc_weight;
       default:        reg_rdata = 8'd0;
     endcase
 

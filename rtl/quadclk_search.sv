@@ -18,16 +18,18 @@
 // steps, so delta must exceed half a code step of signal by half a trim step.
 //
 // A trim step weighs 1.1 to 3.2 mV over corner and common mode, and a code's
-// signal moves with corner and rate, so the QEC delta follows the code's weight
-// in trim steps. Before the offset measurement one probe runs alone with the
-// code WEIGH_CODES nearer 0, and the offset measurement then finds the same
-// probe at the search's code. The probe moves by WEIGH_CODES code weights, so
+// signal moves with corner and rate, so each loop's delta follows its code's
+// weight in trim steps. After the search one probe runs alone with the code
+// WEIGH_CODES away, and then again at the search's code (for the QEC, inside
+// the offset measurement). The probe moves by WEIGH_CODES code weights, so
 // twice its move is one code's signal in eighths of a trim step (code_weight).
-// Of the two probes we take the one that the code's move takes toward trim 0,
-// because the offset may already use most of the trim range. The QEC delta is
-// the least count above band_fraction eighths of a code plus 0.625 trim steps
-// (quadclk_band).
-// The DCC keeps the register's delta as its dither.
+// The code moves so that the probe moves toward trim 0, because the offset may
+// already use most of the trim range: the QEC picks the probe, the DCC, which
+// has one, the direction. Delta is then the least count above band_fraction
+// eighths of a code plus an allowance (quadclk_band). The QEC's allowance is
+// 0.625 trim steps, half a step for the stored trim's rounding and an eighth
+// for the weight's. The DCC dithers around its auto-zero null, whose rounding
+// moves its band but leaves the width, so its allowance is the eighth alone.
 
 module quadclk_search
   import quadclk_band::*;
@@ -56,7 +58,6 @@ module quadclk_search
   input  logic              phase,
   input  logic              phase_next,
   input  logic              offset_next,
-  input  logic        [3:0] delta,
   input  logic        [3:0] band_fraction,
 
   input  logic              freeze,
@@ -83,6 +84,7 @@ module quadclk_search
   localparam logic [1:0] REVERSAL_LAST = 2'(REVERSALS);
   localparam logic [3:0] RUN_LAST      = 4'(RUN_STEPS);
   localparam logic signed [6:0] WEIGH_STEP = 7'(WEIGH_CODES);
+  localparam logic        [5:0] ALLOWANCE  = CHOPPED ? 6'd40 : 6'd8;
 
   // a weight of two trim steps a code until the first weighing
   localparam logic [7:0] WEIGHT_RESET = 8'd16;
@@ -124,13 +126,15 @@ module quadclk_search
   logic signed [7:0] probe_sum;
   logic signed [6:0] midpoint;
 
-  // In the weighing pass only the chosen probe runs (bit 0 direct, 1 exchanged).
+  // In the weighing pass only the chosen probe runs (bit 0 direct, 1
+  // exchanged), and the DCC, which has no exchange, runs the direct one alone.
   logic       weighing, weigh_direct;
   logic [1:0] probe_used;
-  assign probe_used     = !weighing ? 2'b11 : weigh_direct ? 2'b01 : 2'b10;
+  assign probe_used     = !CHOPPED || (weighing && weigh_direct) ? 2'b01
+                        : weighing ? 2'b10 : 2'b11;
 
   assign probe          = phase ? probe_exchanged : probe_direct;
-  assign probe_active   = CHOPPED && measure && decide && !freeze && !force_en
+  assign probe_active   = measure && decide && !freeze && !force_en
                        && !measure_restart && !probe_stuck;
   assign probe_read     = probe_active && probe_used[phase] && !probe_found[phase];
   assign probe_reversed = probe_read && probe_seen[phase] && dec != probe_last[phase];
@@ -168,46 +172,52 @@ module quadclk_search
   assign at_limit  = code == LIMIT || code == -LIMIT;
 
   // code weighing
-  // The code moves WEIGH_CODES toward 0 for the weighing pass and comes back
-  // to where the search left it for the offset measurement. A code step raises
-  // the direct probe's signal and lowers the exchanged one's, so the direct
-  // probe moves toward trim 0 when the code moves the way of the trim's sign.
-  logic              weigh_enter, weigh_leave, weigh_valid, weigh_done;
+  // The code moves WEIGH_CODES for the weighing pass and comes back to where
+  // the search left it. A code step up raises the direct probe's signal, which
+  // moves that probe down, and lowers the exchanged one's. The QEC's code moves
+  // toward 0, and the direct probe is taken when that moves it toward trim 0.
+  // The DCC's code moves the way of its trim's sign unless that leaves the range.
+  logic              weigh_enter, weigh_leave, weigh_valid, weigh_done, weigh_up;
   logic signed [6:0] weigh_home, code_searched, weigh_probe, probe_chosen;
   logic signed [7:0] probe_move;
   logic        [8:0] weight_next;
 
-  assign weigh_enter  = CHOPPED && weigh_start && !force_en;
-  assign weigh_leave  = CHOPPED && weigh_end && !force_en;
+  assign weigh_enter  = weigh_start && !force_en;
+  assign weigh_leave  = weigh_end && !force_en;
   assign weigh_done   = measure && !measure_next && measure_done && weigh_valid;
   assign probe_chosen = weigh_direct ? probe_direct : probe_exchanged;
   assign probe_move   = 8'(probe_chosen) - 8'(weigh_probe);
   assign weight_next  = probe_move < 0 ? 9'(-probe_move) << 1 : 9'(probe_move) << 1;
 
-  assign band_delta   = band_delta_of(band_fraction, code_weight);
+  assign band_delta   = band_delta_of(band_fraction, code_weight, ALLOWANCE);
 
   // next code and trim
   // The stored trim takes the midpoint as the measurement hands back to tracking.
   logic signed [6:0] trim_next;
   always_comb begin
+    if (restart)        trim_next = 7'sd0;
+    else if (trim_up)   trim_next = trim + 7'sd1;
+    else if (trim_down) trim_next = trim - 7'sd1;
+    else if (CHOPPED && measure && !measure_next && measure_done) trim_next = midpoint;
+    else                trim_next = trim;
+
     if (restart)        code_searched = 7'sd0;
     else if (force_en)  code_searched = (force_code < -LIMIT) ? -LIMIT : force_code;
     else if (code_up)   code_searched = code + 7'sd1;
     else if (code_down) code_searched = code - 7'sd1;
     else                code_searched = code;
 
+    if (CHOPPED)                                weigh_up = code_searched < 0;
+    else if (code_searched > LIMIT - WEIGH_STEP)  weigh_up = 1'b0;
+    else if (code_searched < WEIGH_STEP - LIMIT)  weigh_up = 1'b1;
+    else                                        weigh_up = trim_next >= 0;
+
     if (weigh_enter)
-      code_next = code_searched < 0 ? code_searched + WEIGH_STEP : code_searched - WEIGH_STEP;
+      code_next = weigh_up ? code_searched + WEIGH_STEP : code_searched - WEIGH_STEP;
     else if (weigh_leave)
       code_next = weigh_home;
     else
       code_next = code_searched;
-
-    if (restart)        trim_next = 7'sd0;
-    else if (trim_up)   trim_next = trim + 7'sd1;
-    else if (trim_down) trim_next = trim - 7'sd1;
-    else if (measure && !measure_next && measure_done) trim_next = midpoint;
-    else                trim_next = trim;
   end
 
   // Both probes start from the stored trim, and again after a forced code.
@@ -220,18 +230,18 @@ module quadclk_search
       probe_exchanged_next = phase ? probe_step : probe_exchanged;
     end
 
-  // applied trim: the DCC dithers by +-delta across a pair, the QEC holds +band_delta
+  // applied trim: the DCC dithers by +-delta across a pair, the QEC holds +delta
   logic signed [7:0] offset, trim_sum;
   logic signed [6:0] trim_out_next;
 
   always_comb
     if (!offset_next)     offset = 8'sd0;
     else if (CHOPPED)     offset = $signed({4'd0, band_delta});
-    else if (!phase_next) offset = $signed({4'd0, delta});
-    else                  offset = -$signed({4'd0, delta});
+    else if (!phase_next) offset = $signed({4'd0, band_delta});
+    else                  offset = -$signed({4'd0, band_delta});
 
   assign trim_sum      = 8'(trim_next) + offset;
-  assign trim_out_next = CHOPPED && measure_next
+  assign trim_out_next = measure_next
                          ? (phase_next ? probe_exchanged_next : probe_direct_next)
                        : trim_sum > 8'sd63  ? 7'sd63
                        : trim_sum < -8'sd64 ? -7'sd64
@@ -328,7 +338,7 @@ module quadclk_search
       // A refresh has no weighing pass, so it leaves the weight alone.
       if (weigh_enter) begin
         weigh_home   <= code_searched;
-        weigh_direct <= (code_searched < 0) == (trim_next >= 0);
+        weigh_direct <= !CHOPPED || weigh_up == (trim_next >= 0);
       end
       weighing <= !restart && (weigh_enter || (weighing && !weigh_end));
       if (restart) weigh_valid <= 1'b0;

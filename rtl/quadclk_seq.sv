@@ -1,8 +1,8 @@
 // Start-up sequencer, pair phase and status of the two loops.
 // After reset we wait WAIT_CYCLES for the detectors, auto-zero both comparators,
 // let one pair pass while the detectors recover from the tie, then run the DCC
-// search, the QEC search, the QEC code weighing and offset measurement, and
-// tracking. From then on every four cycles form a pair, two direct (chop 0) then
+// search and its code weighing, the QEC search, the QEC code weighing and offset
+// measurement, and tracking. From then on every four cycles form a pair, two direct (chop 0) then
 // two exchanged, and all state changes but a failure or a restart fall between
 // pairs. A step past a limit while calibrating ends in FAIL, where both loops hold.
 //
@@ -38,6 +38,7 @@ module quadclk_seq #(
   input  logic       qec_at_limit,
   input  logic       dcc_run_long,
   input  logic       qec_run_long,
+  input  logic       dcc_measure_done,
   input  logic       qec_measure_done,
   input  logic       qec_measure_fail,
   input  logic       code_change,
@@ -55,6 +56,10 @@ module quadclk_seq #(
   output logic       qec_search,
   output logic       qec_track,
   output logic       hold,
+  output logic       dcc_weigh_start,
+  output logic       dcc_weigh_end,
+  output logic       dcc_measure,
+  output logic       dcc_measure_next,
   output logic       weigh_start,
   output logic       weigh_end,
   output logic       measure,
@@ -67,15 +72,17 @@ module quadclk_seq #(
   output logic       cal_fail
 );
 
-  localparam logic [3:0] WAIT     = 4'd0;
-  localparam logic [3:0] AUTOZERO = 4'd1;
-  localparam logic [3:0] SETTLE   = 4'd2;
-  localparam logic [3:0] DCC      = 4'd3;
-  localparam logic [3:0] QEC      = 4'd4;
-  localparam logic [3:0] TRACK    = 4'd5;
-  localparam logic [3:0] FAIL     = 4'd6;
-  localparam logic [3:0] MEASURE  = 4'd7;
-  localparam logic [3:0] WEIGH    = 4'd8;
+  localparam logic [3:0] WAIT      = 4'd0;
+  localparam logic [3:0] AUTOZERO  = 4'd1;
+  localparam logic [3:0] SETTLE    = 4'd2;
+  localparam logic [3:0] DCC       = 4'd3;
+  localparam logic [3:0] QEC       = 4'd4;
+  localparam logic [3:0] TRACK     = 4'd5;
+  localparam logic [3:0] FAIL      = 4'd6;
+  localparam logic [3:0] MEASURE   = 4'd7;
+  localparam logic [3:0] WEIGH     = 4'd8;
+  localparam logic [3:0] DCC_WEIGH = 4'd9;
+  localparam logic [3:0] DCC_HOME  = 4'd10;  // DCC probe again at the search's code
 
   localparam logic [3:0] WAIT_LAST = 4'(WAIT_CYCLES - 1);
   localparam logic [4:0] LOCK_LAST = 5'(LOCK_CYCLES);
@@ -109,7 +116,11 @@ module quadclk_seq #(
                 else if (dcc_az_done && qec_az_done) state_next = SETTLE;
       SETTLE:   if (pair_last) state_next = DCC;
       DCC:      if (limit) state_next = FAIL;
-                else if (dcc_search_done) state_next = QEC;
+                else if (dcc_search_done) state_next = DCC_WEIGH;
+      DCC_WEIGH: if (limit) state_next = FAIL;
+                 else if (pair_last && dcc_measure_done) state_next = DCC_HOME;
+      DCC_HOME:  if (limit) state_next = FAIL;
+                 else if (pair_last && dcc_measure_done) state_next = QEC;
       QEC:      if (limit) state_next = FAIL;
                 else if (qec_search_done) state_next = WEIGH;
       WEIGH:    if (limit) state_next = FAIL;
@@ -126,10 +137,12 @@ module quadclk_seq #(
 
   // loop modes
   // slot counts the two cycles of each half pair, phase the halves
-  assign running      = state == SETTLE || state == DCC || state == QEC || state == WEIGH
+  assign running      = state == SETTLE || state == DCC || state == DCC_WEIGH
+                     || state == DCC_HOME || state == QEC || state == WEIGH
                      || state == MEASURE || state == TRACK;
-  assign running_next = state_next == SETTLE || state_next == DCC || state_next == QEC
-                     || state_next == WEIGH || state_next == MEASURE || state_next == TRACK;
+  assign running_next = state_next == SETTLE || state_next == DCC || state_next == DCC_WEIGH
+                     || state_next == DCC_HOME || state_next == QEC || state_next == WEIGH
+                     || state_next == MEASURE || state_next == TRACK;
   assign decide       = running && slot;
   assign phase_next   = running_next && running && (phase ^ slot);
 
@@ -140,11 +153,16 @@ module quadclk_seq #(
   assign dcc_track       = state == QEC || state == WEIGH || state == MEASURE || state == TRACK;
   assign qec_search      = state == QEC;
   assign qec_track       = state == TRACK || refreshing;
-  assign hold            = state == WEIGH || state == MEASURE;
+  assign hold            = state == DCC_WEIGH || state == DCC_HOME || state == WEIGH
+                        || state == MEASURE;
   // without the limit, which would close a loop through the probes; a limit in
   // the same cycle ends in FAIL with the codes held wherever they are
-  assign weigh_start     = state == QEC && qec_search_done && !restart;
-  assign weigh_end       = state == WEIGH && pair_last && qec_measure_done && !restart;
+  assign dcc_weigh_start  = state == DCC && dcc_search_done && !restart;
+  assign dcc_weigh_end    = state == DCC_WEIGH && pair_last && dcc_measure_done && !restart;
+  assign dcc_measure      = state == DCC_WEIGH || state == DCC_HOME;
+  assign dcc_measure_next = state_next == DCC_WEIGH || state_next == DCC_HOME;
+  assign weigh_start      = state == QEC && qec_search_done && !restart;
+  assign weigh_end        = state == WEIGH && pair_last && qec_measure_done && !restart;
   assign measure         = state == MEASURE || state == WEIGH;
   assign measure_next    = state_next == MEASURE || state_next == WEIGH;
   assign dcc_offset_next = running_next;

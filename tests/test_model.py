@@ -49,16 +49,19 @@ def test_known_answer(model, tmp_path):
     (-2.1 with the ripple), and the band reaches about 1.5 codes either side.
     Reset, with pairs of four cycles: wait 8 and the synchronisers 2, auto-zero 5 to 7
     (trims -3 and +4, each with its reversal), settle 4, DCC search 6 pairs of steps
-    and 4 quiet pairs (40), QEC search 2 code and 2 trim pairs and 4 quiet pairs (24
-    to 32, up to 8 more with a reversal), the weighing pass with the code 4 nearer 0,
-    where one probe walks 4 codes of 2.7 trim steps and the signal left at the
-    search's code and then sees its reversal (10 to 12 pairs, 40 to 48), the offset
-    measurement 12 to 20, and 16 cycles to locked: 160 +- 16.
+    and 4 quiet pairs (40), the DCC's weighing with the code at -10, on its trim's
+    side, where the probe walks 4 codes of 2.25 trim steps from the null and sees
+    its reversal (9 pairs, 36), the probe again at -6 (3 pairs, 12), QEC search 2
+    code and 2 trim pairs and 4 quiet pairs (24 to 32, up to 8 more with a
+    reversal), the QEC's weighing with the code 4 nearer 0, where one probe walks 4
+    codes of 2.7 trim steps and the signal left at the search's code (10 to 12
+    pairs, 40 to 48), the offset measurement 12 to 20, and 16 cycles to locked:
+    208 +- 16.
     """
     result = model_run.reset_run(model, quiet(tmp_path), FIN, 0.5, {}, 1, 2000)
     assert result["assert_failures"] == 0
     assert not result["cal_fail"] and not result["lol"]
-    assert 144 <= result["reset_cycles"] <= 176, result
+    assert 192 <= result["reset_cycles"] <= 224, result
     rows = model_run.read_table(model / "ctl_log.txt")
     assert rows[-1]["dcc_code"] == -6
     assert -3 <= rows[-1]["qec_code"] <= -1
@@ -175,3 +178,19 @@ def test_rate_and_duty_from_the_run(model):
                                  3, 2000)
     assert result["reset_cycles"] is not None and result["reset_cycles"] < 400
     assert result["assert_failures"] == 0 and not result["cal_fail"]
+
+
+def test_code_weight_as_the_weighing_leaves_it():
+    """One code's signal in eighths of a trim step: 3.3 mV a code over 1.32 mV steps is
+    2.5 steps, 20 eighths; the sign of the slope does not matter, a bad step fails."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+    assert loop.code_weight(3.3, 1.32) == 20
+    assert loop.code_weight(-3.3, 1.32) == 20
+    assert loop.code_weight(1.32, 3.3) == 3
+    assert loop.code_weight(300.0, 1.0) == 255
+    for step in (0.0, -1.0, float("nan")):
+        with pytest.raises(loop.BenchError):
+            loop.code_weight(3.3, step)
+    with pytest.raises(loop.BenchError):
+        loop.code_weight(float("nan"), 1.32)
