@@ -473,6 +473,16 @@ def sampled_signals(waves, phase, integration):
             "qec_mv": (levels["qec", "direct"] - levels["qec", "exchanged"]) / 2}
 
 
+def model_lock_estimate(folder, params_path, slopes):
+    """Lock codes of the model at the block figures, one linear step from codes (0, 0)."""
+    import model_run
+    model_folder = Path(folder) / "model"
+    model_run.compile_model(model_folder)
+    codes = {"dcc_code": 0, "qec_code": 0, "dcc_trim": 0, "qec_trim": 0}
+    dcc_mv, qec_mv = model_run.static_signals(model_folder, params_path, FIN, codes)
+    return lock_point({"dcc_mv": dcc_mv, "qec_mv": qec_mv}, slopes, 0, 0)
+
+
 def lock_point(run, slopes, dcc_code, qec_code):
     """Codes where both detectors read zero, one linear step from a run at (dcc_code, qec_code)."""
     dcc = dcc_code - run["dcc_mv"] / slopes["dcc"]
@@ -600,15 +610,20 @@ def run_loop(env):
     print(f"transistors = {transistor_count(sources)}")
 
     # blocks, lock point and trims on the transistor detector and comparator
+    # The model at the block figures gives a first lock estimate, half a code or so
+    # from the whole deck's, and one open-loop run of the whole deck near it gives
+    # the lock point. Its ladders start at mid-rail, which 9 ns an exchange state
+    # settles to well under a tenth of a code.
     params_path, params = measure_blocks(env, FIN)
     slopes = code_slopes(params)
-    first = open_loop(folder, env, 0, 0)
-    estimate = lock_point(first, slopes, 0, 0)
+    estimate = model_lock_estimate(folder, params_path, slopes)
     near = (int(round(estimate[0])), int(round(estimate[1])))
-    second = open_loop(folder, env, *near, detector_levels=direct_levels(first))
+    second = open_loop(folder, env, *near)
     lock = lock_point(second, slopes, *near)
-    print(f"open_loop_high_time_error_ps = {first['high_ps']:.3f}")
-    print(f"open_loop_iq_error_ps = {first['iq_ps']:.3f}")
+    print(f"model_dcc_lock_estimate = {estimate[0]:.2f}")
+    print(f"model_qec_lock_estimate = {estimate[1]:.2f}")
+    print(f"open_loop_high_time_error_ps = {second['high_ps']:.3f}")
+    print(f"open_loop_iq_error_ps = {second['iq_ps']:.3f}")
     print(f"open_loop_qec_offset_mv = {second['qec_offset_mv']:.3f}")
     for name, value in slopes.items():
         print(f"slope_{name}_mv_per_code = {value:.4f}")

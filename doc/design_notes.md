@@ -93,6 +93,16 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 **The wrapper aborted inside ngspice.** Icarus's `$fstrobe` takes only plain signals, and a `case` on strings broke vvp at load. The wrapper logs through plain nets with if/else.
 
+**Every decision came half a control cycle after a chop reversal.** The chop changed at every rising `ctl_clk` and the comparators fired at the next falling edge, 5 ns later at 6.4 GHz, when `benches/qec_det.sp` leaves 0.248 of a reversal at ss_hot. That cut a pair's signal to about half and put the lock point on the side the code came from (review M-1). Firing later in the cycle would leave about 9 % at ss_hot, and a faster ladder costs sampled ripple, which is already over its budget. A pair now takes four control cycles, two in each exchange state, and only the firing in the second cycle of each state counts, 1.5 cycles (96 input periods) after any change of code, trim or chop. The comparators still fire every cycle, so their charge on the ladder is the same in every cycle. Convergence from reset in bench `logic` now takes 132 to 361 cycles (619 in case `offset`, whose trims sit near the end of their range), with both weighings included, and the whole-loop run needs one pair, four cycles, of held codes before it stops.
+
+**A first weighing pass ran out of trim range.** The QEC dead band now follows one code's signal in trim steps, which the logic weighs by moving the code 4 codes and probing again (review M-2). The first version ran both probes at the moved code. In bench `logic` case `offset`, whose QEC offset of -58 mV already takes trim 58 of 63, the probe that moved outward needed about 69, and calibration failed. The weighing now runs the one probe that the move takes toward trim 0 (the QEC has two and picks one, the DCC has one and picks the direction of its code).
+
+**The first weighing closed a combinational loop.** The code's move was started from `state_next`, which depends on the loops' limit flags, which depend on the probes, which restart when the code changes. Yosys and Verilator both found the loop. The sequencer now gives the search the start and end of a weighing without the limit term, so a limit in the same cycle ends in FAIL with the codes where they are.
+
+**The wrapper stopped a preset run before its first pair was read.** The d_cosim wrapper raised `settled` once the codes had held for one pair since the last change, and counted from row 0. The preset is released at row 1, so a run that held its codes stopped at row 4, one row before the first pair is read. The release now counts as a change. The preset's applied trims were also taken from the logic's band before its registers were reset, which gave an unknown band, so the wrapper works the bands out from the reset values through the same function as the logic (`rtl/quadclk_band.sv`).
+
+**Some bench `logic` windows were sized for pairs of two cycles.** With pairs of four, 12 DCC steps take 48 cycles, so `lol` could not be cleared 40 cycles after the duty step, a restart written two cycles after a chop change could land in the wrong exchange state, the first refresh came at the first pair boundary after 256 cycles (up to 259), and the refresh after tracking started was still running when the `drift` case moved its offset. The checks are the same, and the windows now follow the pair. The slow QEC drift case counted 18 steps for 19 LSB, because the number of steps depends on where in the band the goal starts, and a band wider than half a code can absorb one LSB. The case now starts its count with the goal at the band's edge, one step just taken. The same count was the reason a later comparator firing was dropped earlier (see the note on the comparator's trim step), so that reason was the bench's and not the logic's.
+
 ## Whole loop
 
 We closed the loop on the behavioural models of `benches/behavioural.sp` first and then swapped the blocks for transistors one at a time, in the order ibuf, dcc_cell, split, div2, rflop, qec_cell, obuf, tspc_div2, dcc_det, qec_det and sacomp. Each swap was a bring-up run of 10 to 14 control cycles at tt (`LOOP_CYCLES`), not a sign-off figure.
