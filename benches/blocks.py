@@ -465,7 +465,7 @@ def _run(env, name, lines, marker):
 def _waves(env, data_file, columns):
     try:
         return waveform.read_wrdata(env["dir"] / data_file, columns)
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         raise BlockError(str(error)) from None
 
 
@@ -493,17 +493,26 @@ def dcc_path(vdd, rise_changes, fall_changes):
     ]
 
 
+# Each code changes in its cell's quiet phase, so that a window of one period reads it.
+# The rise cell's code changes 60 ps before the window, once the falling input has left
+# the cell, and the fall cell's 20 ps into it, once the last falling edge has left. Each
+# then has 100 to 130 ps before its loaded edge, and the tables come within 0.01 ps of
+# windows of two periods with the codes changed at their start (ss_hot, 6.4 GHz).
+RISE_CELL_LEAD = 60 * PS
+FALL_CELL_LAG = 20 * PS
+
+
 def measure_dcc(env, fin):
     vdd, period = env["vdd"], 1 / fin
-    lead, span = 2, 2
+    lead = 4
     codes = ([(0, 0)] + [(k, 0) for k in range(1, CODES)] + [(0, k) for k in range(1, CODES)]
-             + [(0, 0), (0, 0)])
-    starts = [(lead + span * w) * period for w in range(len(codes))]
+             + [(0, 0), (0, 0), (0, 0)])
+    starts = [(lead + w) * period for w in range(len(codes))]
     duty_start = starts[-1]
-    stop = starts[-1] + (span + 1) * period
+    stop = starts[-1] + 3 * period
 
-    rise_changes = [(0.0, 0)] + [(when, code[0]) for when, code in zip(starts, codes)]
-    fall_changes = [(0.0, 0)] + [(when, code[1]) for when, code in zip(starts, codes)]
+    rise_changes = [(0.0, 0)] + [(when - RISE_CELL_LEAD, code[0]) for when, code in zip(starts, codes)]
+    fall_changes = [(0.0, 0)] + [(when + FALL_CELL_LAG, code[1]) for when, code in zip(starts, codes)]
     high = period / 2 - EDGE
     lines = _header(env, f"blocks: dcc tables, ibuf, dcc_cell pair and split at {fin / 1e9:g} GHz")
     lines += [
@@ -522,17 +531,14 @@ def measure_dcc(env, fin):
     ckt_rise, ckt_fall = _edges(waves, "v(ckt)", vdd, "rise"), _edges(waves, "v(ckt)", vdd, "fall")
     ckc_rise = _edges(waves, "v(ckc)", vdd, "rise")
 
-    # A cell settles within the period after its code changes (about 0.03 ps off
-    # at code 63, none after). Rising edges are read in the second period. Falling
-    # edges of a B window are read in the first, because at ss_hot the second
-    # period's fall is still in flight when the next window changes the code.
+    # ckt's first pulse after the input's high time steps is 0.06 ps shorter than the next
+    # (tt), so the last window is read a period late, in the steady state.
     rise, fall, ckt_high, in_high = [], [], [], []
-    for w, start in enumerate(starts):
-        late = (start + period, start + 2 * period)
-        early = late if codes[w][1] == 0 else (start, start + period)
-        rise.append(edge_delay(in_rise, ckt_rise, *late, period))
-        fall.append(edge_delay(in_fall, ckt_fall, *early, period))
-        in_edge = in_rise[(in_rise >= late[0]) & (in_rise < late[1])][0]
+    for start in starts[:-1] + [starts[-1] + period]:
+        window = (start, start + period)
+        rise.append(edge_delay(in_rise, ckt_rise, *window, period))
+        fall.append(edge_delay(in_fall, ckt_fall, *window, period))
+        in_edge = in_rise[(in_rise >= window[0]) & (in_rise < window[1])][0]
         up = in_edge + rise[-1]
         ckt_high.append(edge_delay([up], ckt_fall, up - PS, up + PS, period))
         in_high.append(edge_delay([in_edge], in_fall, in_edge - PS, in_edge + PS, period))
@@ -540,14 +546,14 @@ def measure_dcc(env, fin):
     rise, fall = np.array(rise), np.array(fall)
     dcc_rise = code_table(rise[:CODES], "dcc_rise_ps")
     dcc_fall = code_table(np.concatenate(([fall[0]], fall[CODES:2 * CODES - 1])), "dcc_fall_ps")
-    back = 2 * CODES - 1
-    drift = max(abs(rise[back] - rise[0]), abs(fall[back] - fall[0])) / PS
+    # each cell back at code 0 in the window after its code 63
+    drift = max(abs(rise[CODES] - rise[0]), abs(fall[2 * CODES - 1] - fall[0])) / PS
     if drift > 0.1:
         raise BlockError(f"dcc: code 0 edges moved {drift:.3f} ps after the sweep")
 
     duty_gain = (ckt_high[-1] - ckt_high[-2]) / (in_high[-1] - in_high[-2])
     high_error = (ckt_high[0] - period / 2) - duty_gain * (in_high[0] - period / 2)
-    fall_edge = (ckt_fall[ckt_fall > starts[0] + period])[0]
+    fall_edge = (ckt_fall[ckt_fall > starts[0] - period])[0]
     skew = nearest_skew(fall_edge, ckc_rise, period / 4)
     return {
         "dcc_rise_ps": dcc_rise, "dcc_fall_ps": dcc_fall,
@@ -558,11 +564,17 @@ def measure_dcc(env, fin):
 
 # QEC tables
 
+# The QEC code changes 90 ps into each window of two periods, once the edge launched at
+# its start has left the cell, and settles before the next launch. The tables come within
+# 0.005 ps of windows of three periods with the code changed at their start.
+QEC_CHANGE = 90 * PS
+
+
 def measure_qec(env, fin):
     vdd, period = env["vdd"], 1 / fin
-    lead, span = 2, 3
-    starts = [(lead + span * k) * period for k in range(CODES)]
-    stop = starts[-1] + span * period
+    lead, span = 2, 2
+    starts = [(lead + span * k) * period + QEC_CHANGE for k in range(CODES)]
+    stop = starts[-1] + 3 * period
     changes = [(0.0, 0)] + [(when, k) for k, when in enumerate(starts)]
     high = period / 2 - EDGE
     data_delay = 20 * PS + period / 2 + 15 * PS
@@ -603,7 +615,7 @@ def measure_qec(env, fin):
         out = _edges(waves, "v(out)", vdd, direction)
         values = []
         for start in starts:
-            found = launch_delays(ck, flop, out, start + period, start + 3 * period, period)
+            found = launch_delays(ck, flop, out, start, start + 2 * period, period)
             if found.size != 1:
                 raise BlockError(f"qec: {found.size} {direction} output edges in the window from {start:.4e} s")
             values.append(found[0])
@@ -742,7 +754,15 @@ def measure_dcc_det(env, fin):
             "dcc_high_errors_ps": errors}
 
 
-def measure_qec_det(env, fin, tau_tt=1.5 * NS):
+# A long guess for the QEC detector's time constant, which sizes its fit segments. The
+# ladder settles with 1.0 to 2.1 ns with the comparator idle, but a 1.5 ns guess, scaled
+# by rscale squared, left ff_cold six output periods to fit, and the fit read the gain
+# 14 % low (8.41 against 9.76 mV/ps), which put the model's QEC a code from the whole
+# deck's at the edge of its band.
+QEC_DET_TAU_GUESS = 3.0 * NS
+
+
+def measure_qec_det(env, fin, tau_tt=QEC_DET_TAU_GUESS):
     vdd, period = env["vdd"], 1 / fin
     out_period = 2 * period
     segment, skip = _segment(env, out_period, tau_tt, 4, 2)
@@ -922,6 +942,14 @@ def trip_points(env, name, instances, steps, extra=""):
     return trips, float(np.median(integrations))
 
 
+# Nine halvings leave a nominal trip within 0.08 mV and a seeded one within 0.12 mV, under the
+# comparator's 0.4 mV rms of noise, and the trim step over 16 codes within 1 %. The seeded
+# trips lie within 16 mV of the null at every corner.
+NOMINAL_SPAN = 0.04
+SEEDED_SPAN = 0.0625
+TRIP_STEPS = 9
+
+
 def measure_comparators(env, cms, netlist_text, pool):
     nulls = dict(zip(("dcc", "qec"), pool.map(
         lambda source: comparator_reversal(env, env["dir"], cms[source], cms[source], source), ("dcc", "qec"))))
@@ -930,13 +958,13 @@ def measure_comparators(env, cms, netlist_text, pool):
     for source in ("dcc", "qec"):
         for shift in (0, -8, 8):
             instances.append({"cell": "sacomp", "source": source, "cm": cms[source] / 1e3,
-                              "trim": nulls[source] + shift, "span": 0.04})
+                              "trim": nulls[source] + shift, "span": NOMINAL_SPAN})
     for seed in SEEDS:
         name, text = mismatch_copy(netlist_text, "sacomp", seed)
         seeded += text
         instances.append({"cell": name, "source": "qec", "cm": cms["qec"] / 1e3, "trim": nulls["qec"],
-                          "span": 0.25})
-    trips, integration = trip_points(env, "cmp_trips.sp", instances, 11, seeded)
+                          "span": SEEDED_SPAN})
+    trips, integration = trip_points(env, "cmp_trips.sp", instances, TRIP_STEPS, seeded)
 
     offsets, steps = {}, {}
     for k, source in enumerate(("dcc", "qec")):
@@ -1054,6 +1082,210 @@ def measure_det_sigma(env, fin, cell, cm_mv, tau, netlist_text):
     return offset_sigma(offsets), offsets
 
 
+# settling on the loop's schedule
+
+# Control cycles from a change at a rising ctl_clk to the firing whose decision counts
+COUNTED = 1.5
+# Steps, each many mV so that kickback and the sampled ripple are small against them.
+# The ladders are linear, so a code step is scaled up to 5 ps (QEC) and 4 ps (DCC).
+CHOP_SKEW = 5 * PS
+SKEW_FROM, SKEW_TO = 6 * PS, 1 * PS
+HIGH_FROM, HIGH_TO = 5 * PS, 1 * PS
+# Ladder presets and the level the null trim is searched at, as fractions of vdd. The
+# common modes lie at 0.54 to 0.55 and 0.46 to 0.48 of vdd over the corners.
+COMMON = {"qec": 0.545, "dcc": 0.47}
+# Readings at the same phase agree to far better than 1 uV once a ladder has settled, so
+# 1 uV over the step is the smallest part left that the deck resolves. A part at or below
+# that floor, or an overshoot, is taken at the floor, which gives a short finite tau.
+READ_MV = 1e-3
+SETTLE_CELLS = ("chop", "skew", "dcc")
+
+
+def fraction_left(readings, least_step):
+    """Part of a step left at the counted firing, and the level (mV) the detector settles to.
+
+    readings (mV) are the detector just before four firings a control cycle apart: before the
+    change, half a cycle after it, at the counted firing and one cycle later. From half a
+    cycle on the faster poles have gone, so each cycle leaves the same ratio of what is
+    left, and the settled level is the last reading plus the rest of that geometric series.
+    Fails unless the readings are finite and the step is at least least_step, and where
+    the step is still moving after the half-cycle firing, unless that ratio lies between
+    -0.2 and 0.9.
+    """
+    values = np.asarray(readings, dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise BlockError(f"settling readings {readings!r} are not four numbers")
+    before, half, counted, later = values
+    first, second = counted - half, later - counted
+    final = later
+    # a step that has settled by the half-cycle firing leaves nothing but rounding to extrapolate
+    if abs(first) > 10 * READ_MV:
+        ratio = second / first
+        if not -0.2 < ratio < 0.9:
+            raise BlockError(f"settling readings {readings!r} do not settle geometrically (ratio {ratio:.3f})")
+        ratio = max(ratio, 0.0)
+        final = later + second * ratio / (1 - ratio)
+    if not abs(before - final) >= least_step:
+        raise BlockError(f"a step of {abs(before - final):.4g} is below {least_step:.4g}, so it was not applied")
+    return float((counted - final) / (before - final)), float(final)
+
+
+def settling_tau(left, delay, floor):
+    """Single-pole time constant that leaves the part left after delay, the part taken at least at floor."""
+    if not (np.isfinite(left) and np.isfinite(delay) and delay > 0 and 0 < floor < 1):
+        raise BlockError(f"settling: bad part left {left!r}, delay {delay!r} or floor {floor!r}")
+    if left >= 1:
+        raise BlockError(f"{left:.3f} of the step is left, so the detector does not settle")
+    return float(delay / math.log(1 / max(left, floor)))
+
+
+def worse(first, second):
+    """The larger part left of two steps; a negative part is an overshoot, not a lag."""
+    values = np.array([first, second], dtype=float)
+    if values.shape != (2,) or not np.all(np.isfinite(values)):
+        raise BlockError(f"parts left {first!r}, {second!r} are not two numbers")
+    return float(values.max())
+
+
+def settling_schedule(fin):
+    """Firing times (s) of the settling deck and the time of the change.
+
+    The ladders start from the ideal averages of their first state. A firing shifts the
+    level just before the next one by about 6 % against the comparator held idle, so the
+    reading before the change is taken one cycle after a first firing. That firing comes
+    one output period in, so every rising ctl_clk falls on the same phase of the output
+    clock as time zero, where the stepped sources agree.
+    """
+    control = DIVIDE / fin
+    firings = 2 / fin + control * np.arange(5)
+    return {"control": control, "firings": firings, "read": firings[1:], "change": firings[1] + control / 2,
+            "stop": firings[-1] + 20 * PS}
+
+
+def settling_deck(env, fin, trims, presets):
+    """qec_det twice (a chop reversal, a skew step) and dcc_det once (a high-time step), each
+    with sacomp on its outputs, all clocked through one bitdrv clock buffer."""
+    vdd = env["vdd"]
+    period, out_period = 1 / fin, 2 / fin
+    plan = settling_schedule(fin)
+    change, control = plan["change"], plan["control"]
+
+    def phase(name, delay, period_of, high):
+        return (f"{name} {name}_node 0 pulse(0 {vdd} {_s(delay)} {_s(EDGE)} {_s(EDGE)} "
+                f"{_s(high - EDGE)} {_s(period_of)})")
+
+    def stepped(name, first, second):
+        return f"b{name} {name} 0 v = time < {_s(change)} ? v({first}_node) : v({second}_node)"
+
+    quarter = out_period / 4
+    lines = _header(env, f"blocks: detector settling, sacomp firing every {DIVIDE} input periods "
+                         f"at {fin / 1e9:g} GHz")
+    lines += [
+        "* cmp_clk from the logic through the bitdrv clock buffer, 3/2 of its fins for three comparators",
+        f"vcmp cmp_clk 0 pulse(0 {vdd} {_s(plan['firings'][0])} {_s(BIT_EDGE)} {_s(BIT_EDGE)} "
+        f"{_s(control / 2 - BIT_EDGE)} {_s(control)})",
+        "xcmp_b cmp_clk cmp_b vdd 0 blk_inverter pfin=3 nfin=3",
+        "xcmp_buf cmp_b cmp_buf vdd 0 blk_inverter pfin=15 nfin=12",
+        "vaz az 0 0",
+        "* output phases into 20 fF, Q and Qb late by the skew",
+        phase("vsi", 20 * PS, out_period, out_period / 2),
+        phase("vsq_c", 20 * PS + quarter + CHOP_SKEW, out_period, out_period / 2),
+        phase("vsqb_c", 20 * PS + 3 * quarter + CHOP_SKEW, out_period, out_period / 2),
+        phase("vsq_a", 20 * PS + quarter + SKEW_FROM, out_period, out_period / 2),
+        phase("vsq_b", 20 * PS + quarter + SKEW_TO, out_period, out_period / 2),
+        phase("vsqb_a", 20 * PS + 3 * quarter + SKEW_FROM, out_period, out_period / 2),
+        phase("vsqb_b", 20 * PS + 3 * quarter + SKEW_TO, out_period, out_period / 2),
+        stepped("sq_s", "vsq_a", "vsq_b"), stepped("sqb_s", "vsqb_a", "vsqb_b"),
+        "* ckt and its complement, ckt high for half a period plus the step",
+        phase("vst_a", 20 * PS, period, period / 2 + HIGH_FROM),
+        phase("vst_b", 20 * PS, period, period / 2 + HIGH_TO),
+        stepped("st", "vst_a", "vst_b"),
+        f"bsc sc 0 v = {vdd} - v(st)",
+    ]
+    sources = {"chop": {"i": "vsi_node", "q": "vsq_c_node", "qb": "vsqb_c_node"},
+               "skew": {"i": "vsi_node", "q": "sq_s", "qb": "sqb_s"}}
+    for cell in ("chop", "skew"):
+        for p, node in sources[cell].items():
+            lines += [f"r{p}_{cell} {node} {p}_{cell} 200", f"c{p}_{cell} {p}_{cell} 0 {_s(LOAD)}"]
+    lines += [
+        "* chop exchanged at the change on the first qec_det, held direct on the second",
+        f"vchop_n chop_n 0 pwl(0 {vdd} {_s(change)} {vdd} {_s(change + BIT_EDGE)} 0)",
+        "xchop chop_n chop vdd 0 blk_inverter pfin=2 nfin=2",
+        "vdirect direct 0 0",
+        "xdet_chop i_chop q_chop qb_chop chop avp_chop avn_chop vdd 0 qec_det",
+        "xdet_skew i_skew q_skew qb_skew direct avp_skew avn_skew vdd 0 qec_det",
+        "rt st ckt 1k", "rc sc ckc 1k",
+        "xdet_dcc ckt ckc avp_dcc avn_dcc vdd 0 dcc_det",
+    ]
+    for cell in SETTLE_CELLS:
+        source = "dcc" if cell == "dcc" else "qec"
+        for position, level in enumerate(_trim_levels(trims[source])):
+            lines.append(f"vt{6 - position}_{cell} t{6 - position}_{cell} 0 {vdd * level}")
+        bits = " ".join(f"t{b}_{cell}" for b in range(6, -1, -1))
+        lines.append(f"xcmp_{cell} cmp_buf avp_{cell} avn_{cell} az {bits} dec_{cell} vdd 0 sacomp")
+        common, difference = presets[cell]
+        for side, sign in (("p", 1), ("n", -1)):
+            level = common + sign * difference / 2
+            nodes = [f"xdet_{cell}.{side}1", f"xdet_{cell}.{side}2", f"av{side}_{cell}"]
+            lines.append(".ic " + " ".join(f"v({node})={level:.5g}" for node in nodes))
+    lines.append(".nodeset " + " ".join(f"v(dec_{cell})=0 v(xcmp_{cell}.decb)={vdd}" for cell in SETTLE_CELLS))
+    columns = [f"v(av{side}_{cell})" for cell in SETTLE_CELLS for side in "pn"]
+    lines += _control(columns, plan["stop"], "settling.txt", columns, "blocks_settling_done")
+    return lines, plan
+
+
+def _settle_presets(vdd, fin):
+    """Ladder presets (common mode, difference in V): the ideal averages of each state before the change."""
+    out_period = 2 / fin
+    return {"chop": (COMMON["qec"] * vdd, vdd * 4 * CHOP_SKEW / out_period),
+            "skew": (COMMON["qec"] * vdd, vdd * 4 * SKEW_FROM / out_period),
+            "dcc": (COMMON["dcc"] * vdd, vdd * 2 * HIGH_FROM * fin)}
+
+
+def measure_settling(env, fin, nulls=None):
+    """What is left of a chop reversal, a QEC skew step and a DCC high-time step at the firing
+    1.5 control cycles after the change, with each detector's comparator firing on the loop's
+    schedule, and the single-pole time constants that leave as much.
+
+    Without nulls (the comparators' null trims by source) the trims are searched at the
+    detectors' usual common mode.
+    """
+    env = dict(env)
+    env["dir"] = Path(env["dir"])
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    loop.spiceinit(env["dir"])
+    vdd, fin = env["vdd"], float(fin)
+    if nulls is None:
+        nulls = {source: comparator_reversal(env, env["dir"], COMMON[source] * vdd * 1e3,
+                                             COMMON[source] * vdd * 1e3, source)
+                 for source in ("dcc", "qec")}
+    lines, plan = settling_deck(env, fin, nulls, _settle_presets(vdd, fin))
+    _run(env, "settling.sp", lines, "blocks_settling_done")
+
+    columns = [f"v(av{side}_{cell})" for cell in SETTLE_CELLS for side in "pn"]
+    waves = _waves(env, "settling.txt", columns)
+    if not waves["time"][-1] >= plan["firings"][-1]:
+        raise BlockError("settling run ended before its last firing")
+
+    # Each step must come to at least half its ideal size, or it was not applied.
+    ideal = {"chop": 8 * CHOP_SKEW * fin / 2, "skew": 4 * (SKEW_FROM - SKEW_TO) * fin / 2,
+             "dcc": 2 * (HIGH_FROM - HIGH_TO) * fin}
+    readings, left, floors = {}, {}, {}
+    for cell in SETTLE_CELLS:
+        difference = waves[f"v(avp_{cell})"] - waves[f"v(avn_{cell})"]
+        readings[cell] = np.interp(plan["read"], waves["time"], difference) * 1e3
+        left[cell], final = fraction_left(readings[cell], ideal[cell] * vdd * 1e3 / 2)
+        floors[cell] = READ_MV / abs(readings[cell][0] - final)
+    delay = COUNTED * plan["control"]
+    qec_left = worse(left["chop"], left["skew"])
+    qec_floor = floors["chop"] if qec_left == left["chop"] else floors["skew"]
+    return {"chop_left": left["chop"], "qec_step_left": left["skew"], "dcc_step_left": left["dcc"],
+            "step_left": worse(left["skew"], left["dcc"]),
+            "qec_det_tau_ns": settling_tau(qec_left, delay, qec_floor) / NS,
+            "dcc_det_tau_ns": settling_tau(left["dcc"], delay, floors["dcc"]) / NS,
+            "decision_delay_s": delay, "floors": floors, "readings_mv": readings, "nulls": nulls}
+
+
 # whole measurement
 
 def measure_blocks(env, fin_hz):
@@ -1085,18 +1317,30 @@ def measure_blocks(env, fin_hz):
             "qec": pool.submit(measure_det_sigma, env, fin, "qec_det", cms["qec"],
                                found["qec_det_tau_ns"] * NS, netlist_text)}
         found.update(measure_comparators(env, cms, netlist_text, pool))
+        settling_job = pool.submit(measure_settling, env, fin, found["cmp_nulls"])
         noise, bandwidth = measure_noise(env, cms["qec"], found["integration_s"], netlist_text)
         dcc_sigma, dcc_seeded = sigma_jobs["dcc"].result()
         qec_sigma, qec_seeded = sigma_jobs["qec"].result()
+        settling = settling_job.result()
 
     values = {name: found[name] for name, _ in CONTRACT if name in found}
     values.update({
         "corner": env["corner"], "fin_hz": fin, "vdd_mv": env["vdd"] * 1e3,
         "qec_det_ripple_mv": found["qec_det_sampled_ripple_mv"] + found["qec_det_static_mv"],
+        "dcc_det_tau_ns": settling["dcc_det_tau_ns"], "qec_det_tau_ns": settling["qec_det_tau_ns"],
         "cmp_noise_mv": noise, "dcc_det_offset_sigma_mv": dcc_sigma, "qec_det_offset_sigma_mv": qec_sigma,
     })
     steps, nulls = found["cmp_steps_mv"], found["cmp_nulls"]
+    delay_ns = settling["decision_delay_s"] / NS
+    floors = settling["floors"]
     notes = {
+        "dcc_det_tau_ns": [f"single pole that leaves {settling['dcc_step_left']:.6f} of a high-time step at the "
+                           f"firing {delay_ns:.2f} ns after it, sacomp firing every {DIVIDE} input periods "
+                           f"(floor {floors['dcc']:.1e}), idle fit {found['dcc_det_tau_ns']:.4f} ns"],
+        "qec_det_tau_ns": [f"single pole that leaves the worse of {settling['chop_left']:.6f} of a chop reversal and "
+                           f"{settling['qec_step_left']:.6f} of a skew step at the firing {delay_ns:.2f} ns after it, "
+                           f"sacomp firing every {DIVIDE} input periods (floors {floors['chop']:.1e}, "
+                           f"{floors['skew']:.1e}), idle fit {found['qec_det_tau_ns']:.4f} ns"],
         "ckt_high_ps": [f"input high time error at ck_in {found['input_high_error_ps']:.3f} ps, "
                         "taken out with duty_gain"],
         "dcc_det_ripple_mv": ["worst phase over an input period, the decision phase is set by the logic"],
@@ -1131,6 +1375,11 @@ def measure_blocks(env, fin_hz):
     print("path_fall_ps = " + " ".join(f"{v:.3f}" for v in values["path_fall_ps"]))
     print("cmp_offset_mv = " + " ".join(f"{v:.3f}" for v in values["cmp_offset_mv"]))
     print("cmp_trim_step_mv = " + " ".join(f"{v:.4f}" for v in values["cmp_trim_step_mv"]))
+    for name in ("chop_left", "step_left", "qec_step_left", "dcc_step_left"):
+        print(f"{name} = {settling[name]:.6f}")
+    print(f"settling_floor = {floors['chop']:.2e} {floors['skew']:.2e} {floors['dcc']:.2e}")
+    print(f"decision_delay_ns = {delay_ns:.3f}")
+    print(f"idle_tau_ns = {found['dcc_det_tau_ns']:.4f} {found['qec_det_tau_ns']:.4f}")
     print(f"blocks_cpu_minutes = {cpu:.2f}")
     print(f"blocks_wall_minutes = {(time.time() - started) / 60:.2f}")
     return path, values

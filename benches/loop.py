@@ -664,8 +664,9 @@ def run_loop(env):
     bands = re.findall(r"loop_cosim: preset .* dcc_band (\d+) qec_band (\d+)", body)
     if len(bands) != 1:
         raise BenchError("the wrapper did not report the dead bands it took")
-    print(f"dcc_band_trims = {bands[0][0]}")
-    print(f"qec_band_trims = {bands[0][1]}")
+    bands = (int(bands[0][0]), int(bands[0][1]))
+    print(f"dcc_band_trims = {bands[0]}")
+    print(f"qec_band_trims = {bands[1]}")
 
     log = measure.read_ctl_log(folder / "ctl_log.txt")
     settle = measure.settle_cycles(log, step_cycle=0, hold=HOLD_CYCLES)

@@ -32,15 +32,18 @@ TRIP_STEPS = 11
 TRIM_SHIFT = 8
 RULE_CYCLES = 4000
 
+# Decision schedule of the logic in input periods. The exchange flips every two control
+# cycles, and the firing that counts comes 1.5 control cycles after each flip.
+CONTROL_PERIODS = 64
+COUNTED_FIRING = 3 * CONTROL_PERIODS // 2
+EXCHANGE_PERIODS = 2 * CONTROL_PERIODS
+
+SETTLING_FRACTIONS = ("chop_left", "qec_step_left", "dcc_step_left", "step_left")
+SETTLING_TIMES = ("qec_det_tau_ns", "dcc_det_tau_ns", "decision_delay_s")
+
 # the nominal comparator's trips span 40 mV, a seeded one's 250 mV, as in measure_comparators
 NOMINAL_SPAN = 0.04
 SEEDED_SPAN = 0.25
-
-# A long guess for the QEC detector's time constant, which sizes its fit segments. With
-# the 1.5 ns of the block measurements and the idle comparator held in evaluation, the
-# segments were too short at 4.8 GHz, and at ff_cold the fit gave 3.2 and 5.7 mV/ps for
-# the two states instead of 7.2. The ladder now settles with 1.0 to 2.1 ns.
-QEC_TAU_TT = 3.0 * NS
 
 # The split carries high time one to one (duty_gain 1.003 at tt), so the second deck
 # must put ckt within this of the DCC's hold point, or the setting is wrong.
@@ -144,13 +147,46 @@ def ripple_phases(trace, period, count=PHASES):
     return ripple - ripple.mean()
 
 
-def pair_gain(period, tau, cycles=32):
-    """Share of a pair's signal that reaches the comparator, which fires half a control cycle
-    after each exchange, as logic_tb.sv takes it."""
+def pair_gain(period, tau, counted=COUNTED_FIRING, exchange=EXCHANGE_PERIODS):
+    """Share of a pair's signal that reaches the comparator in tracking.
+
+    The signal turns over at every exchange, exchange input periods apart, and the
+    firing that counts comes counted periods after each. A single pole with time
+    constant tau, in the steady state of the alternation, is left at that firing with
+    (1 - 2s + us) / (1 + us) of the signal, where s and u are what a step leaves after
+    counted periods and after the rest of the exchange.
+    """
     if not (period > 0 and tau > 0):
         raise TrimError("period and time constant must be positive")
-    settle = math.exp(-cycles * period / tau)
-    return (1 - settle) ** 2 / (1 + settle ** 2)
+    if not 0 < counted < exchange:
+        raise TrimError(f"the counted firing at {counted} periods must fall inside the exchange of {exchange}")
+    settle = math.exp(-counted * period / tau)
+    rest = math.exp(-(exchange - counted) * period / tau)
+    return (1 - 2 * settle + rest * settle) / (1 + rest * settle)
+
+
+def settling_figures(result):
+    """The settling that blocks.measure_settling measured, checked: what is left of a chop
+    reversal and of the code steps at the counted firing, and the effective time constants
+    that leave as much there."""
+    if not isinstance(result, dict):
+        raise TrimError(f"settling result {result!r} is not a table")
+    figures = {}
+    for name in SETTLING_FRACTIONS + SETTLING_TIMES:
+        try:
+            value = float(result[name])
+        except KeyError:
+            raise TrimError(f"settling result lacks {name}") from None
+        except (TypeError, ValueError):
+            raise TrimError(f"settling figure {name} = {result[name]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TrimError(f"settling figure {name} is not finite")
+        if name in SETTLING_FRACTIONS and not abs(value) < 1:
+            raise TrimError(f"settling figure {name} = {value} is not a fraction of a step")
+        if name in SETTLING_TIMES and not value > 0:
+            raise TrimError(f"settling figure {name} = {value} must be positive")
+        figures[name] = value
+    return figures
 
 
 # comparator
@@ -282,9 +318,14 @@ def _folder(env, name):
     return dict(env, dir=folder)
 
 
+def label(seed):
+    """Prefix of a seed's cases and folders, nominal for the cells as drawn."""
+    return "nominal" if seed is None else f"s{seed}"
+
+
 def path_deck(env, fin, seed, deck, codes, high_ps, netlist_text):
-    """A seeded path deck: the edges at each code and ckt's high-time error (ps)."""
-    run_env = _folder(env, f"seed{seed}")
+    """A path deck, seeded or as drawn: the edges at each code and ckt's high-time error (ps)."""
+    run_env = _folder(env, label(seed))
     waves, edges = seeded.run_paths(run_env, f"deck{deck}.sp", fin, list(codes), seed, netlist_text, high_ps)
     period = 1 / fin
     starts, span, _ = seeded.code_windows(fin, len(codes))
@@ -294,7 +335,7 @@ def path_deck(env, fin, seed, deck, codes, high_ps, netlist_text):
     try:
         high = measure.high_time_errors(rise, fall, period, (starts[0], starts[-1] + span - period))
     except ValueError as error:
-        raise TrimError(f"seed {seed} deck {deck}: {error}") from None
+        raise TrimError(f"{label(seed)} deck {deck}: {error}") from None
     return {"edges": dict(zip(codes, edges)), "ckt_high_ps": float(np.mean(high.errors_ps))}
 
 
@@ -316,13 +357,21 @@ def comparators(env, cm_mv, netlist_text):
     return {"null": null, "step_mv": step, "nominal_mv": nominal, "offsets_mv": dict(zip(SEEDS, offsets))}
 
 
+def measure_settling(env, fin):
+    """The detectors' settling with the comparators firing on the loop's schedule, checked."""
+    run = getattr(blocks, "measure_settling", None)
+    if run is None:
+        raise TrimError("benches/blocks.py has no measure_settling")
+    return settling_figures(run(env, fin))
+
+
 # one corner and rate
 
 def cases_of(seed, codes, direct, exchanged, ripples, tau_ns, cmp_offset_mv, step_mv):
-    cases = []
+    cases, prefix = [], label(seed)
     direct, exchanged = full_table(codes, direct), full_table(codes, exchanged)
-    for label, ripple in [("none", 0.0)] + [(f"p{k}", value) for k, value in enumerate(ripples)]:
-        cases.append({"name": f"s{seed}_{label}", "tau_ns": tau_ns, "cmp_offset_mv": cmp_offset_mv,
+    for name, ripple in [("none", 0.0)] + [(f"p{k}", value) for k, value in enumerate(ripples)]:
+        cases.append({"name": f"{prefix}_{name}", "tau_ns": tau_ns, "cmp_offset_mv": cmp_offset_mv,
                       "trim_step_mv": step_mv, "ripple_mv": float(ripple), "direct": direct,
                       "exchanged": exchanged})
     return cases
@@ -331,53 +380,65 @@ def cases_of(seed, codes, direct, exchanged, ripples, tau_ns, cmp_offset_mv, ste
 def trim_point(env, fin):
     netlist_text = Path(env["netlist"]).read_text()
     period, period_out = 1 / fin, 2 / fin
+    runs = [None, *SEEDS]
 
     with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
-        # nominal detectors, then the first deck of every seed
-        qec_job = pool.submit(blocks.measure_qec_det, _folder(env, "qec_det"), fin, QEC_TAU_TT)
+        # nominal detectors and their settling, then the first deck of every seed and of the cells as drawn
+        qec_job = pool.submit(blocks.measure_qec_det, _folder(env, "qec_det"), fin)
         dcc_job = pool.submit(blocks.measure_dcc_det, _folder(env, "dcc_det"), fin)
+        settling_job = pool.submit(measure_settling, _folder(env, "settling"), fin)
         first_jobs = {seed: pool.submit(path_deck, env, fin, seed, 1, FIRST_CODES, 0.0, netlist_text)
-                      for seed in SEEDS}
+                      for seed in runs}
         qec, dcc = qec_job.result(), dcc_job.result()
 
-        # seeded detector zeros and comparators at the detectors' own common mode and time constant
-        tau = qec["qec_det_tau_ns"] * NS
+        # Seeded detector zeros and comparators at the detectors' own common mode. The seeded
+        # ladders run with no comparator, so their fit takes the idle time constant.
+        idle_tau = qec["qec_det_tau_ns"] * NS
         qec_levels_job = pool.submit(blocks.det_levels, _folder(env, "qec_levels"), fin, "qec_det",
-                                     qec["qec_cm_mv"], tau, netlist_text, "qec_det")
+                                     qec["qec_cm_mv"], idle_tau, netlist_text, "qec_det")
         dcc_levels_job = pool.submit(blocks.det_levels, _folder(env, "dcc_levels"), fin, "dcc_det",
                                      dcc["dcc_cm_mv"], dcc["dcc_det_tau_ns"] * NS, netlist_text, "dcc_det")
         comparator_job = pool.submit(comparators, env, qec["qec_cm_mv"], netlist_text)
         first = {seed: job.result() for seed, job in first_jobs.items()}
-        qec_zeros = dict(zip(SEEDS, (np.array(levels) * 1e3 for levels in qec_levels_job.result())))
-        dcc_zeros = dict(zip(SEEDS, (levels[0] * 1e3 for levels in dcc_levels_job.result())))
+        nominal_zeros = (qec["qec_det_offset_mv"] + qec["qec_det_static_mv"],
+                         qec["qec_det_offset_mv"] - qec["qec_det_static_mv"])
+        qec_zeros = {None: np.array(nominal_zeros),
+                     **dict(zip(SEEDS, (np.array(levels) * 1e3 for levels in qec_levels_job.result())))}
+        dcc_zeros = {None: dcc["dcc_det_offset_mv"],
+                     **dict(zip(SEEDS, (levels[0] * 1e3 for levels in dcc_levels_job.result())))}
         cmp = comparator_job.result()
+        cmp_offsets = {None: cmp["nominal_mv"], **cmp["offsets_mv"]}
+        settling = settling_job.result()
 
+        # The rule reads the detector at the counted firing, so it takes the effective
+        # time constant of the settling run and not the idle fit.
         gains = (qec["qec_det_gain"], qec["qec_det_gain_exchanged"])
         ripples = ripple_phases(qec["qec_det_ripple_trace"], period)
-        gain_of_pair = pair_gain(period, tau)
+        rule_tau_ns = settling["qec_det_tau_ns"]
+        gain_of_pair = pair_gain(period, rule_tau_ns * NS)
         settings = {seed: ckd_high_ps(dcc_zeros[seed], dcc["dcc_det_gain"], first[seed]["ckt_high_ps"])
-                    for seed in SEEDS}
+                    for seed in runs}
 
         def cases(seed, edges, shift_ps=0.0):
             readings = {code: detector_reading_ps(value, period_out) + shift_ps for code, value in edges.items()}
             codes, direct, exchanged = state_tables(readings, gains, qec_zeros[seed])
-            return cases_of(seed, codes, direct, exchanged, ripples, qec["qec_det_tau_ns"],
-                            cmp["offsets_mv"][seed], cmp["step_mv"]), readings
+            return cases_of(seed, codes, direct, exchanged, ripples, rule_tau_ns,
+                            cmp_offsets[seed], cmp["step_mv"]), readings
 
         # First estimate: the first deck's readings moved by the change of ckt's high time,
         # which moves Q and Qb against I one to one.
         rule = env["dir"] / "rule"
         rule.mkdir(exist_ok=True)
         estimate = []
-        for seed in SEEDS:
+        for seed in runs:
             estimate += cases(seed, first[seed]["edges"], settings[seed])[0]
         landings = run_rule(rule, "rule1", estimate, fin)
 
         # Then decks at code 0 and the landings, with ckt where the DCC holds it. A landing
         # that moves off the measured codes gets a third deck around it.
-        measured = {seed: {} for seed in SEEDS}
-        highs, decks = {seed: [] for seed in SEEDS}, dict.fromkeys(SEEDS, 1)
-        wanted = {seed: _landing_codes(landings, seed, with_zero=True) for seed in SEEDS}
+        measured = {seed: {} for seed in runs}
+        highs, decks = {seed: [] for seed in runs}, dict.fromkeys(runs, 1)
+        wanted = {seed: _landing_codes(landings, seed, with_zero=True) for seed in runs}
         for deck in range(2, MAX_DECKS + 1):
             jobs = {seed: pool.submit(path_deck, env, fin, seed, deck, codes, settings[seed], netlist_text)
                     for seed, codes in wanted.items()}
@@ -385,56 +446,93 @@ def trim_point(env, fin):
                 result = job.result()
                 target = -dcc_zeros[seed] / dcc["dcc_det_gain"]
                 if abs(result["ckt_high_ps"] - target) > HIGH_TOLERANCE_PS:
-                    raise TrimError(f"seed {seed} deck {deck}: ckt's high-time error is "
+                    raise TrimError(f"{label(seed)} deck {deck}: ckt's high-time error is "
                                     f"{result['ckt_high_ps']:+.3f} ps, the DCC holds it at {target:+.3f} ps")
                 measured[seed].update(result["edges"])
                 highs[seed].append(result["ckt_high_ps"])
                 decks[seed] = deck
 
             final, readings = [], {}
-            for seed in SEEDS:
+            for seed in runs:
                 seed_cases, readings[seed] = cases(seed, measured[seed])
                 final += seed_cases
             landings = run_rule(rule, f"rule{deck}", final, fin)
-            wanted = {seed: _around(landings, seed, measured[seed]) for seed in SEEDS
+            wanted = {seed: _around(landings, seed, measured[seed]) for seed in runs
                       if not set(_landing_codes(landings, seed)) <= set(measured[seed])}
             if not wanted:
                 break
         else:
-            raise TrimError(f"seeds {sorted(wanted)}: the landing lies outside the measured codes after "
-                            f"{MAX_DECKS} decks")
+            raise TrimError(f"{', '.join(label(seed) for seed in wanted)}: the landing lies outside the "
+                            f"measured codes after {MAX_DECKS} decks")
 
     # figures
-    print(f"corner {env['corner']}, {fin / 1e9:g} GHz, schematic, {len(SEEDS)} seeds")
-    print(f"qec_det gain {gains[0]:.3f} direct, {gains[1]:.3f} exchanged mV/ps, tau {qec['qec_det_tau_ns']:.3f} ns, "
-          f"common mode {qec['qec_cm_mv']:.1f} mV, static term {qec['qec_det_static_mv']:.3f} mV (nominal)")
+    print(f"corner {env['corner']}, {fin / 1e9:g} GHz, schematic, {len(SEEDS)} seeds and the cells as drawn")
+    print(f"qec_det gain {gains[0]:.3f} direct, {gains[1]:.3f} exchanged mV/ps, tau {qec['qec_det_tau_ns']:.3f} ns "
+          f"with the comparator idle, common mode {qec['qec_cm_mv']:.1f} mV, static term "
+          f"{qec['qec_det_static_mv']:.3f} mV (nominal)")
     print(f"dcc_det gain {dcc['dcc_det_gain']:.3f} mV/ps, common mode {dcc['dcc_cm_mv']:.1f} mV (nominal)")
     print(f"qec comparator null trim {cmp['null']}, step {cmp['step_mv']:.4f} mV, nominal offset "
           f"{cmp['nominal_mv']:.3f} mV")
     print("sampled ripple at 8 phases of the input period (mV): " + " ".join(f"{value:+.4f}" for value in ripples))
+    print(f"settling with the comparators firing on the loop's schedule, left at the firing "
+          f"{COUNTED_FIRING} input periods after a change (nominal):")
+    for name in SETTLING_FRACTIONS:
+        print(f"{name} = {settling[name]:.3g}")
+    print(f"qec_det_tau_ns = {settling['qec_det_tau_ns']:.3f}")
+    print(f"dcc_det_tau_ns = {settling['dcc_det_tau_ns']:.3f}")
+    print(f"decision_delay_ns = {settling['decision_delay_s'] / NS:.3f}")
     print(f"pair_gain = {gain_of_pair:.3f}")
     print("Each seed's iq_residue_ps and spacing_error_ps take the worst of the 8 ripple phases; "
           "offset_before_ps is at code 0 and takes no phase.")
     worst = {}
     for seed in SEEDS:
-        phase_names = [f"s{seed}_p{k}" for k in range(PHASES)]
+        phase_names = [f"{label(seed)}_p{k}" for k in range(PHASES)]
         figures = seed_figures(measured[seed], [landings[name]["qec_code"] for name in phase_names], period_out)
         worst[seed] = figures
         info = {"decks": decks[seed], "split_ps": first[seed]["ckt_high_ps"], "ckd_ps": settings[seed],
                 "highs": highs[seed], "dcc_zero": dcc_zeros[seed], "qec_zeros": qec_zeros[seed],
-                "cmp_offset": cmp["offsets_mv"][seed], "move_ps": figures["ripple_move_ps"]}
+                "cmp_offset": cmp_offsets[seed], "move_ps": figures["ripple_move_ps"]}
         _seed_table(seed, info, measured[seed], readings[seed], gains, landings, period_out)
         print(f"offset_before_ps = {figures['offset_before_ps']:.3f}")
         print(f"iq_residue_ps = {figures['iq_residue_ps']:.3f}")
         print(f"spacing_error_ps = {figures['spacing_error_ps']:.3f}")
     print(f"ripple_move_ps = {max(figures['ripple_move_ps'] for figures in worst.values()):.3f}")
+
+    # The cells as drawn land where the whole loop should, to within a code. These
+    # figures are not rows, so they take names of their own.
+    nominal = nominal_landing(landings, measured[None], period_out)
+    info = {"decks": decks[None], "split_ps": first[None]["ckt_high_ps"], "ckd_ps": settings[None],
+            "highs": highs[None], "dcc_zero": dcc_zeros[None], "qec_zeros": qec_zeros[None],
+            "cmp_offset": cmp_offsets[None], "move_ps": nominal["move_ps"]}
+    _seed_table(None, info, measured[None], readings[None], gains, landings, period_out)
+    print(f"nominal_qec_code = {nominal['qec_code']}")
+    print(f"nominal_iq_error_ps = {nominal['iq_ps']:.3f}")
+    print(f"nominal_spacing_ps = {nominal['spacing_ps']:.3f}")
     return worst
+
+
+def nominal_landing(landings, edges, period_out):
+    """Where the rule lands the cells as drawn: the code with no ripple, the I-to-Q error and
+    worst spacing there (ps), the codes at the ripple phases and the I-to-Q error's spread
+    over them."""
+    try:
+        code = landings["nominal_none"]["qec_code"]
+        phase_codes = [landings[f"nominal_p{k}"]["qec_code"] for k in range(PHASES)]
+    except (KeyError, TypeError):
+        raise TrimError("no landing of the cells as drawn") from None
+    missing = sorted({code, *phase_codes} - set(edges))
+    if missing:
+        raise TrimError(f"no edges of the cells as drawn at landing codes {missing}")
+    errors = seeded.spacing_errors_ps(edges[code], period_out)
+    iq = [float(seeded.spacing_errors_ps(edges[value], period_out)[0]) for value in phase_codes]
+    return {"qec_code": code, "iq_ps": float(errors[0]), "spacing_ps": float(np.max(np.abs(errors))),
+            "phase_codes": phase_codes, "move_ps": max(iq) - min(iq)}
 
 
 def _landing_codes(landings, seed, with_zero=False):
     """The seed's landing codes, with code 0 if asked; a lone code 0 takes both neighbours,
     so that its table has a slope."""
-    codes = {value["qec_code"] for name, value in landings.items() if name.startswith(f"s{seed}_")}
+    codes = {value["qec_code"] for name, value in landings.items() if name.startswith(f"{label(seed)}_")}
     if with_zero:
         codes |= {0}
         if codes == {0}:
@@ -451,7 +549,8 @@ def _around(landings, seed, measured):
 
 def _seed_table(seed, info, edges, readings, gains, landings, period_out):
     zero = info["qec_zeros"]
-    print(f"seed {seed}: {info['decks']} path decks, ckt high-time error {info['split_ps']:+.3f} ps from the split, "
+    title = "cells as drawn" if seed is None else f"seed {seed}"
+    print(f"{title}: {info['decks']} path decks, ckt high-time error {info['split_ps']:+.3f} ps from the split, "
           f"ckd set to {info['ckd_ps']:+.3f} ps, ckt then " + ", ".join(f"{value:+.3f}" for value in info["highs"])
           + f" ps; dcc_det zero {info['dcc_zero']:+.3f} mV, qec_det zeros {zero[0]:+.3f} direct "
           f"{zero[1]:+.3f} exchanged mV, comparator offset {info['cmp_offset']:+.3f} mV")
@@ -461,10 +560,10 @@ def _seed_table(seed, info, edges, readings, gains, landings, period_out):
         print(f"  {code:5d}  {readings[code]:+10.3f}  {zero[0] + gains[0] * readings[code]:+9.3f}  "
               f"{zero[1] - gains[1] * readings[code]:+12.3f}  {errors[0]:+6.3f}  {np.max(np.abs(errors)):16.3f}")
     print("   ripple  qec_code  qec_trim  dcc_code  dcc_trim  cycles  iq_ps  worst_spacing_ps")
-    for name in [f"s{seed}_none"] + [f"s{seed}_p{k}" for k in range(PHASES)]:
+    for name in [f"{label(seed)}_none"] + [f"{label(seed)}_p{k}" for k in range(PHASES)]:
         land = landings[name]
         errors = seeded.spacing_errors_ps(edges[land["qec_code"]], period_out)
-        print(f"  {name.split('_')[1]:>6}  {land['qec_code']:8d}  {land['qec_trim']:8d}  {land['dcc_code']:8d}  "
+        print(f"  {name.rsplit('_', 1)[1]:>6}  {land['qec_code']:8d}  {land['qec_trim']:8d}  {land['dcc_code']:8d}  "
               f"{land['dcc_trim']:8d}  {land['cycles']:6d}  {errors[0]:+6.3f}  {np.max(np.abs(errors)):16.3f}")
     print(f"  residue move over the 8 phases {info['move_ps']:.3f} ps")
 

@@ -315,3 +315,132 @@ def test_seed_count_from_the_command_line():
     for bad in (["--seeds"], ["--seeds", "0"], ["--seeds", "x"], ["--seed", "8"], ["--seeds", "8", "9"]):
         with pytest.raises(ValueError):
             blocks.seed_count(bad)
+
+
+# settling on the loop's schedule
+
+CONTROL = 64 / 6.4e9
+
+
+def exponential_readings(before, final, tau, period=CONTROL):
+    """The detector just before the firings half a cycle before, and half, one and a half and
+    two and a half cycles after a step from before to final with one time constant."""
+    after = np.array([0.5, 1.5, 2.5]) * period
+    return np.concatenate(([before], final + (before - final) * np.exp(-after / tau)))
+
+
+def test_fraction_left_of_a_known_exponential():
+    for before, final in ((45.0, -47.0), (-30.0, 12.0)):
+        for tau in (2 * NS, 4 * NS):
+            left, settled = blocks.fraction_left(exponential_readings(before, final, tau), 5.0)
+            assert left == pytest.approx(np.exp(-1.5 * CONTROL / tau), rel=1e-6)
+            assert settled == pytest.approx(final, abs=1e-9)
+
+    # twice the time constant leaves far more, and readings out of order fail
+    slow = blocks.fraction_left(exponential_readings(45.0, -47.0, 4 * NS), 5.0)[0]
+    fast = blocks.fraction_left(exponential_readings(45.0, -47.0, 2 * NS), 5.0)[0]
+    assert slow > 10 * fast
+    swapped = exponential_readings(45.0, -47.0, 4 * NS)[[0, 2, 1, 3]]
+    with pytest.raises(blocks.BlockError):
+        blocks.fraction_left(swapped, 5.0)
+
+
+def test_fraction_left_fails_on_garbled_readings():
+    good = exponential_readings(45.0, -47.0, 3 * NS)
+    with pytest.raises(blocks.BlockError):
+        blocks.fraction_left(good[:3], 5.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.fraction_left(np.where(np.arange(4) == 2, np.nan, good), 5.0)
+    # a step far smaller than asked for was not applied
+    with pytest.raises(blocks.BlockError):
+        blocks.fraction_left(exponential_readings(1.0, -1.0, 3 * NS), 5.0)
+    # a level that grows after the change does not settle
+    with pytest.raises(blocks.BlockError):
+        blocks.fraction_left([45.0, -20.0, -30.0, -45.0], 5.0)
+
+
+def test_settling_tau_and_its_floor():
+    delay = 1.5 * CONTROL
+    assert blocks.settling_tau(np.exp(-delay / (2 * NS)), delay, 1e-5) == pytest.approx(2 * NS, rel=1e-9)
+    assert blocks.settling_tau(0.05, delay, 1e-5) == pytest.approx(delay / np.log(20), rel=1e-9)
+    # at or below the floor, and an overshoot, give the floor's time constant, never zero or infinity
+    at_floor = delay / np.log(1e5)
+    for left in (1e-5, 1e-7, 0.0, -0.002):
+        assert blocks.settling_tau(left, delay, 1e-5) == pytest.approx(at_floor, rel=1e-9)
+    for left in (1.0, 1.5, np.nan):
+        with pytest.raises(blocks.BlockError):
+            blocks.settling_tau(left, delay, 1e-5)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling_tau(0.01, delay, 0.0)
+
+
+def test_worse_takes_the_larger_part_left_in_either_order():
+    assert blocks.worse(0.01, 0.03) == blocks.worse(0.03, 0.01) == 0.03
+    assert blocks.worse(-0.04, 0.002) == blocks.worse(0.002, -0.04) == 0.002
+    with pytest.raises(blocks.BlockError):
+        blocks.worse(0.01, np.nan)
+
+
+def test_settling_schedule_follows_the_loop():
+    plan = blocks.settling_schedule(6.4e9)
+    assert plan["control"] == pytest.approx(10 * NS)
+    assert np.diff(plan["read"]) == pytest.approx(np.full(3, 10 * NS))
+    before, half, counted, _ = plan["read"]
+    assert plan["change"] - before == pytest.approx(5 * NS)
+    assert counted - plan["change"] == pytest.approx(15 * NS)
+    assert half - plan["change"] == pytest.approx(5 * NS)
+    # the change falls on an output period, where the stepped sources agree
+    periods = plan["change"] * 3.2e9
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
+def settling_waves(path, taus, columns=None, stop=None):
+    """wrdata file of the settling deck's detectors, each stepping at the change with its own tau."""
+    plan = blocks.settling_schedule(6.4e9)
+    t = np.linspace(0, stop or plan["stop"], 4001)
+    after = np.clip(t - plan["change"], 0, None)
+    steps = {"chop": (47.0, -47.0), "skew": (57.0, 9.5), "dcc": (48.0, 9.9)}
+    data = {"time": t}
+    for cell, (before, final) in steps.items():
+        difference = (final + (before - final) * np.exp(-after / taus[cell])) / 1e3
+        data[f"v(avp_{cell})"] = 0.38 + difference / 2
+        data[f"v(avn_{cell})"] = 0.38 - difference / 2
+    names = columns or list(data)
+    lines = [" ".join(names)] + [" ".join(f"{data[name][k]:.12e}" for name in names) for k in range(t.size)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fake_settling(monkeypatch, tmp_path, write):
+    monkeypatch.setattr(blocks.loop, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(blocks, "_run", lambda env, name, lines, marker: write(tmp_path / "settling.txt"))
+    env = {"dir": tmp_path, "vdd": 0.7, "header": tmp_path / "h", "netlist": tmp_path / "n", "corner": "tt"}
+    return blocks.measure_settling(env, 6.4e9, {"dcc": 3, "qec": 3})
+
+
+def test_measure_settling_reads_each_detector(monkeypatch, tmp_path):
+    taus = {"chop": 2.5 * NS, "skew": 3.0 * NS, "dcc": 2.0 * NS}
+    result = fake_settling(monkeypatch, tmp_path, lambda path: settling_waves(path, taus))
+    delay = 15 * NS
+    for name, cell in (("chop_left", "chop"), ("qec_step_left", "skew"), ("dcc_step_left", "dcc")):
+        assert result[name] == pytest.approx(np.exp(-delay / taus[cell]), rel=1e-3)
+    assert result["step_left"] == pytest.approx(result["qec_step_left"])
+    assert result["qec_det_tau_ns"] == pytest.approx(3.0, rel=1e-3)
+    assert result["dcc_det_tau_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert result["decision_delay_s"] == pytest.approx(delay)
+
+    # the other way round the chop reversal is the worse, and the dcc step the worse step
+    taus = {"chop": 3.0 * NS, "skew": 2.5 * NS, "dcc": 2.8 * NS}
+    result = fake_settling(monkeypatch, tmp_path, lambda path: settling_waves(path, taus))
+    assert result["qec_det_tau_ns"] == pytest.approx(3.0, rel=1e-3)
+    assert result["step_left"] == pytest.approx(result["dcc_step_left"])
+
+
+def test_measure_settling_fails_on_missing_or_short_waves(monkeypatch, tmp_path):
+    taus = {"chop": 2.5 * NS, "skew": 3.0 * NS, "dcc": 2.0 * NS}
+    with pytest.raises(blocks.BlockError):
+        fake_settling(monkeypatch, tmp_path, lambda path: None)
+    with pytest.raises(blocks.BlockError):
+        fake_settling(monkeypatch, tmp_path, lambda path: settling_waves(
+            path, taus, ["time", "v(avp_chop)", "v(avn_chop)", "v(avp_skew)", "v(avn_skew)", "v(avp_dcc)"]))
+    with pytest.raises(blocks.BlockError):
+        fake_settling(monkeypatch, tmp_path, lambda path: settling_waves(path, taus, stop=30 * NS))

@@ -129,12 +129,72 @@ def test_ripple_phases_fail_on_a_short_or_garbled_trace():
         trim.ripple_phases({"time": t, "mv": np.where(t > period, np.nan, 0.0)}, period)
 
 
-def test_pair_gain_of_a_half_settled_reversal():
+def alternating_level(period, tau, counted, exchange, pairs=40):
+    """Level at the counted firing of a single pole whose target turns over at every exchange."""
+    level, target, sampled = 0.0, 1.0, 0.0
+    for _ in range(2 * pairs):
+        target = -target
+        at_firing = target + (level - target) * math.exp(-counted * period / tau)
+        level = target + (level - target) * math.exp(-exchange * period / tau)
+        sampled = at_firing * target
+    return sampled
+
+
+def test_pair_gain_at_the_firing_that_counts():
     period = 156.25 * PS
-    assert trim.pair_gain(period, 32 * period / math.log(2)) == pytest.approx(0.25 / 1.25)
+    tau = 32 * period / math.log(2)
+
+    # a step leaves 1/8 at the counted firing and 1/16 over the exchange: 0.8125 / 1.0625
+    assert trim.pair_gain(period, tau) == pytest.approx(0.8125 / 1.0625)
+    assert trim.pair_gain(period, tau) == pytest.approx(alternating_level(period, tau, 96, 128))
+    assert trim.pair_gain(period, 3 * tau) == pytest.approx(alternating_level(period, 3 * tau, 96, 128))
+
+    # the ignored firing half a cycle after the exchange sees much less
+    assert trim.pair_gain(period, tau, counted=32) == pytest.approx(0.0625 / 1.0625)
     assert trim.pair_gain(period, period / 10) == pytest.approx(1.0)
     with pytest.raises(trim.TrimError):
         trim.pair_gain(period, 0.0)
+    with pytest.raises(trim.TrimError):
+        trim.pair_gain(period, tau, counted=128)
+
+
+SETTLING = {"chop_left": 0.031, "qec_step_left": 0.024, "dcc_step_left": 0.012, "step_left": 0.031,
+            "qec_det_tau_ns": 4.31, "dcc_det_tau_ns": 2.05, "decision_delay_s": 15.2e-9}
+
+
+def test_settling_figures_come_through_from_the_block_measurement(monkeypatch, tmp_path):
+    calls = []
+
+    def stand_in(env, fin):
+        calls.append((env, fin))
+        return dict(SETTLING, extra=1.0)
+
+    monkeypatch.setattr(blocks, "measure_settling", stand_in, raising=False)
+    figures = trim.measure_settling({"dir": tmp_path}, 6.4e9)
+    assert calls == [({"dir": tmp_path}, 6.4e9)]
+    assert figures == SETTLING
+
+    # the rule's cases carry the settled time constant, not the idle fit
+    cases = trim.cases_of(3, [0, 4], [1.0, 5.0], [-1.0, -5.0], [0.2, -0.2], figures["qec_det_tau_ns"], -1.5, 1.3)
+    trim.write_cases(tmp_path / "cases.txt", cases)
+    heads = [line.split() for line in (tmp_path / "cases.txt").read_text().splitlines() if line.startswith("case ")]
+    assert [head[1] for head in heads] == ["s3_none", "s3_p0", "s3_p1"]
+    assert all(float(head[2]) == pytest.approx(4.31) for head in heads)
+
+
+def test_settling_figures_fail_when_missing_or_garbled(monkeypatch):
+    monkeypatch.delattr(blocks, "measure_settling", raising=False)
+    with pytest.raises(trim.TrimError):
+        trim.measure_settling({}, 6.4e9)
+    for name in SETTLING:
+        with pytest.raises(trim.TrimError):
+            trim.settling_figures({key: value for key, value in SETTLING.items() if key != name})
+    for name, value in (("chop_left", math.nan), ("chop_left", "0.03x"), ("chop_left", None), ("step_left", 1.4),
+                        ("qec_det_tau_ns", 0.0), ("dcc_det_tau_ns", -2.0), ("decision_delay_s", math.inf)):
+        with pytest.raises(trim.TrimError):
+            trim.settling_figures(dict(SETTLING, **{name: value}))
+    with pytest.raises(trim.TrimError):
+        trim.settling_figures([SETTLING])
 
 
 # comparator
@@ -197,6 +257,55 @@ def test_landings_are_read_and_garbled_output_fails():
         trim.read_landings(output + output.splitlines()[0] + "\n", ["s1_none", "s1_p0"])
 
 
+def nominal_output(codes=(2, 2, 3, 2, 1, 2, 2, 2, 2)):
+    lines = ["landing s1_none locked cycles 64 dcc_code 0 qec_code -2 dcc_trim 1 qec_trim 4"]
+    for name, code in zip(["none"] + [f"p{k}" for k in range(8)], codes):
+        lines.append(f"landing nominal_{name} locked cycles 70 dcc_code 0 qec_code {code} dcc_trim 0 qec_trim -3")
+    return "\n".join(lines + [f"cases_done = {len(lines)}"]) + "\n"
+
+
+NOMINAL_NAMES = ["s1_none", "nominal_none"] + [f"nominal_p{k}" for k in range(8)]
+
+
+def test_nominal_landing_is_read_with_its_ripple_phases():
+    edges = {1: phase_edges({"q": 0.9}, {}), 2: phase_edges({"q": -0.3, "ib": 0.5}, {}),
+             3: phase_edges({"q": -1.4}, {})}
+    found = trim.read_landings(nominal_output(), NOMINAL_NAMES)
+    nominal = trim.nominal_landing(found, edges, PERIOD_OUT)
+    assert nominal["qec_code"] == 2
+    assert nominal["phase_codes"] == [2, 3, 2, 1, 2, 2, 2, 2]
+    assert nominal["iq_ps"] == pytest.approx(-0.3, abs=1e-6)
+    assert nominal["spacing_ps"] == pytest.approx(0.8, abs=1e-6)
+    assert nominal["move_ps"] == pytest.approx(2.3, abs=1e-6)
+
+    # the spread does not depend on which phase lands where
+    found = trim.read_landings(nominal_output((2, 1, 2, 2, 2, 2, 2, 3, 2)), NOMINAL_NAMES)
+    assert trim.nominal_landing(found, edges, PERIOD_OUT)["move_ps"] == pytest.approx(2.3, abs=1e-6)
+
+    # the nominal cases and the seeds' keep their own codes
+    assert trim._landing_codes(found, None) == [1, 2, 3]
+    assert trim._landing_codes(found, 1) == [-2]
+    assert trim.label(None) == "nominal" and trim.label(12) == "s12"
+
+
+def test_nominal_landing_fails_when_missing_or_garbled():
+    edges = {code: phase_edges({}, {}) for code in (1, 2, 3)}
+    output = nominal_output()
+    with pytest.raises(trim.TrimError):
+        trim.read_landings(output.replace("nominal_p3 locked", "nominal_p3 timeout"), NOMINAL_NAMES)
+    with pytest.raises(trim.TrimError):
+        trim.read_landings(output.replace("qec_code 3 ", "qec_code three "), NOMINAL_NAMES)
+    without = "".join(line + "\n" for line in output.splitlines() if not line.startswith("landing nominal_none"))
+    with pytest.raises(trim.TrimError):
+        trim.read_landings(without, NOMINAL_NAMES)
+
+    found = trim.read_landings(output, NOMINAL_NAMES)
+    with pytest.raises(trim.TrimError):
+        trim.nominal_landing({name: value for name, value in found.items() if name != "nominal_p7"}, edges, PERIOD_OUT)
+    with pytest.raises(trim.TrimError):
+        trim.nominal_landing(found, {2: edges[2], 3: edges[3]}, PERIOD_OUT)
+
+
 def linear_case(name, centre, slope=5.0, offset=0.0, static=0.0, cmp_offset=-0.65, ripple=0.0, tau=0.1):
     """Tables whose signal crosses zero at code centre, with a common offset and a static term."""
     codes = np.arange(-63, 64)
@@ -206,20 +315,24 @@ def linear_case(name, centre, slope=5.0, offset=0.0, static=0.0, cmp_offset=-0.6
 
 
 def test_rule_lands_on_codes_known_by_hand(tmp_path):
-    # With 5 mV a code and a band of two 1.3 mV trim steps, only the code nearest the
-    # zero lies inside the band. A static term of 6 mV moves the zero by 1.2 codes, and
-    # so does a ripple of 6 mV, which the exchange turns over with the signal. With a
-    # 3 ns detector only 0.635 of the signal reaches the comparator (pair gain), and the
-    # ripple does not settle, so at 8 mV a code it moves the zero by 1.181 codes.
-    cases = [linear_case("plain", 5.0),
-             linear_case("offsets", -7.2, offset=8.0, cmp_offset=-12.3),
-             linear_case("static", 3.0, static=6.0, offset=2.0),
-             linear_case("ripple", 3.0, ripple=6.0, cmp_offset=-3.0, offset=2.0),
-             linear_case("slow", 3.181, slope=8.0, ripple=6.0, cmp_offset=-3.0, offset=2.0, tau=3.0)]
-    assert trim.pair_gain(1 / 6.4e9, 3e-9) == pytest.approx(0.635, abs=1e-3)
+    # Each zero lies on a code and its neighbours lie a code's signal away, beyond the band of
+    # half a code plus up to 2.5 trim steps, so only that code is inside. A static term or
+    # a ripple of one code's signal moves the zero by a code, since the exchange turns both
+    # over with the signal. The ripple is taken at the firing and does not settle, while the
+    # signal of a 12.47 ns detector reaches the comparator with a pair gain of 0.5, so there
+    # a ripple of one code moves the zero by two.
+    slow_tau = 12.468
+    assert trim.pair_gain(1 / 6.4e9, slow_tau * 1e-9) == pytest.approx(0.5, abs=1e-3)
+    cases = [linear_case("plain", 5.0, slope=8.0),
+             linear_case("offsets", -7.0, slope=8.0, offset=8.0, cmp_offset=-12.3),
+             linear_case("static", 3.0, slope=8.0, static=8.0, offset=2.0),
+             linear_case("ripple", 3.0, slope=8.0, ripple=8.0, cmp_offset=-3.0, offset=2.0),
+             linear_case("fast", 5.0, slope=16.0, ripple=16.0, cmp_offset=-3.0, offset=2.0),
+             linear_case("slow", 5.0, slope=16.0, ripple=16.0, cmp_offset=-3.0, offset=2.0, tau=slow_tau),
+             linear_case("slow_down", -5.0, slope=16.0, ripple=-16.0, cmp_offset=-3.0, offset=2.0, tau=slow_tau)]
     found = trim.run_rule(tmp_path, "known", cases, 6.4e9)
     assert {name: land["qec_code"] for name, land in found.items()} == {
-        "plain": 5, "offsets": -7, "static": 2, "ripple": 2, "slow": 2}
+        "plain": 5, "offsets": -7, "static": 2, "ripple": 2, "fast": 4, "slow": 3, "slow_down": -3}
     assert all(land["dcc_code"] == 0 for land in found.values())
 
     # the stored trim cancels the common offset within -0.5 to +1 steps
