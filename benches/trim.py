@@ -484,15 +484,18 @@ def trim_point(env, fin):
     print(f"pair_gain = {gain_of_pair:.3f}")
     print("Each seed's iq_residue_ps and spacing_error_ps take the worst of the 8 ripple phases; "
           "offset_before_ps is at code 0 and takes no phase.")
+    def table(seed, move_ps):
+        info = {"decks": decks[seed], "split_ps": first[seed]["ckt_high_ps"], "ckd_ps": settings[seed],
+                "highs": highs[seed], "dcc_zero": dcc_zeros[seed], "qec_zeros": qec_zeros[seed],
+                "cmp_offset": cmp_offsets[seed], "move_ps": move_ps}
+        _seed_table(seed, info, measured[seed], readings[seed], gains, landings, period_out)
+
     worst = {}
     for seed in SEEDS:
         phase_names = [f"{label(seed)}_p{k}" for k in range(PHASES)]
         figures = seed_figures(measured[seed], [landings[name]["qec_code"] for name in phase_names], period_out)
         worst[seed] = figures
-        info = {"decks": decks[seed], "split_ps": first[seed]["ckt_high_ps"], "ckd_ps": settings[seed],
-                "highs": highs[seed], "dcc_zero": dcc_zeros[seed], "qec_zeros": qec_zeros[seed],
-                "cmp_offset": cmp_offsets[seed], "move_ps": figures["ripple_move_ps"]}
-        _seed_table(seed, info, measured[seed], readings[seed], gains, landings, period_out)
+        table(seed, figures["ripple_move_ps"])
         print(f"offset_before_ps = {figures['offset_before_ps']:.3f}")
         print(f"iq_residue_ps = {figures['iq_residue_ps']:.3f}")
         print(f"spacing_error_ps = {figures['spacing_error_ps']:.3f}")
@@ -501,10 +504,7 @@ def trim_point(env, fin):
     # The cells as drawn land where the whole loop should, to within a code. These
     # figures are not rows, so they take names of their own.
     nominal = nominal_landing(landings, measured[None], period_out)
-    info = {"decks": decks[None], "split_ps": first[None]["ckt_high_ps"], "ckd_ps": settings[None],
-            "highs": highs[None], "dcc_zero": dcc_zeros[None], "qec_zeros": qec_zeros[None],
-            "cmp_offset": cmp_offsets[None], "move_ps": nominal["move_ps"]}
-    _seed_table(None, info, measured[None], readings[None], gains, landings, period_out)
+    table(None, nominal["move_ps"])
     print(f"nominal_qec_code = {nominal['qec_code']}")
     print(f"nominal_iq_error_ps = {nominal['iq_ps']:.3f}")
     print(f"nominal_spacing_ps = {nominal['spacing_ps']:.3f}")

@@ -55,6 +55,12 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 **The detector decks held their comparator in evaluation.** `_idle_comparator` of `benches/blocks.py` was meant to hold the comparator in precharge, but its clock sat high through two inverters, so each detector's last node saw about 4.3 fF at tt instead of about 0.6 fF. In the loop the chop changes at the start of precharge, so the ladder settles against the smaller load, and the fitted time constants of the block measurements were too slow. The clock now sits low.
 
+**A firing comparator shifts the detector's level.** The settling deck of `measure_settling` (`benches/blocks.py`) reads each detector just before a firing, with a `sacomp` on its outputs clocked on the loop's schedule. Each firing scales the last node's difference by about 0.58 and the precharge edge roughly doubles it back, on top of a 0.5 to 1.7 mV kick that follows the decision, so the level before a firing sits about 6 % above the level with the comparator idle. The first version took its "before" reading at the deck's first firing, which put 3 to 7 % of error on each step. The deck now fires once a cycle before that reading. With the comparator firing, 18 to 23 % of a reversal is left half a cycle after the change at ss_hot, which is the old schedule's 0.248, and at most 0.45 % at the firing that counts (ss_hot, 6.4 GHz, skew step, `measure_settling` run by hand on 6ddce2f's blocks).
+
+**The settling deck is a large share of the block measurement.** Two `qec_det` (a chop reversal at 5 ps of skew and a 6 to 1 ps skew step), one `dcc_det` and three comparators, 141 transistors for about 40 ns, cost 2.2 to 3.9 CPU minutes a run on a loaded host. The other decks were cut by 27 to 29 %: DCC tables in one-period windows with each cell's code changed in its own quiet phase (the rise cell 60 ps before the window, the fall cell 20 ps into it), QEC tables in two-period windows with the code changed 90 ps in, and nine halvings instead of eleven for the comparator trips. Every figure stayed within its own resolution (tables within 0.008 ps, comparator figures within 0.073 mV and 0.56 %). The block measurement still costs 6.9 to 11.3 CPU minutes a corner on that host, against the 4 minutes aimed at.
+
+**One-period DCC windows first read the wrong edges.** With both cells' codes changed at the window's start, the previous falling edge was still inside the fall cell and the table moved by up to 1.25 ps at ss_hot. Stepping both cells in one window moved it by up to 0.35 ps, because each cell's code moves the other edge slightly. The cells keep separate windows, and each code changes in its cell's quiet phase. The first ckt pulse after the input step is 0.06 ps short, so `duty_gain` read 0.9935 instead of 1.0046 at tt until the duty window moved one period later, and the drift check now reads each cell right after its own change back to code 0.
+
 **The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold on the detectors of that time, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. On the final detectors, whose output common mode is 50 to 60 mV higher, the CI run of commit cbe5545 measured 34, 37 and 33 mV. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We resized it: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is in the design, with the trim ladder widened as the next note tells.
 
 **The resized comparator's trim step was too small for the QEC dead band.** With the resizing, the QEC hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. We first put it down to the trim step's dependence on the source (0.24 mV from a stiff source, 0.63 mV behind the DCC detector's section and 1.03 mV behind the QEC detector's at tt in `benches/sacomp.sp`) and to the slower detectors (the larger input capacitance took the QEC detector's time constant from 1.5 to 3.0 ns at tt and 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). The measurement of `benches/blocks.py`, behind each detector's section at that detector's own common mode, showed a plainer cause: there the step was 0.66 to 0.78 mV on both comparators, so with a dead band of 2 steps each side the QEC band was 2.6 mV wide at ss_hot against a code step of 3.3 mV at the comparator (the open-loop slope that bench `loop` prints), and no code lay inside it. On the old comparator the step was 0.93 to 1.15 mV and the band at least 3.7 mV wide. The ladder now reaches the trim pair with 0.375 of its swing instead of 0.25, which gives 0.98 to 1.16 mV a step at all three corners (DCC / QEC: 1.09 / 1.14 mV at tt, 1.10 / 0.99 at ss_hot, 0.98 / 1.16 at ff_cold), bands 3.9 to 4.6 mV wide against code steps of 2.3 to 3.3 mV, and about +-64 mV of range. The offset is 6.4, 6.8 and 6.2 mV sigma and the noise estimate 0.41, 0.53 and 0.32 mV at tt, ss_hot and ff_cold. The whole loop settles in 5 cycles at every corner without hunting (`signoff sim` of bench `loop` at each corner, schematic), and the model converges from reset in every one of the 48 cases at every corner within 169, 165 and 171 cycles (bench `model` at each corner). The model now takes each comparator's own step (`cmp_trim_step_mv` has a DCC and a QEC column). We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
@@ -147,6 +153,10 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **A planted slip stopped applying after a resizing.** The QEC MSB fault's patch quoted the load lines at 80 nm, and the widening for C-3 drew them at 252 nm, so the patch no longer applied. It was made again against the new lines and checked on a copy with bench `range` at ff_cold (13.1 ps with it, 17.7 ps without).
 
+**Bench trim's rule test assumed the old band.** The known-answer cases of `tests/test_trim.py` put a neighbouring code 4 mV away on a 5 mV-a-code slope, which the band of half a code plus its allowance now takes in, so the case landed one code off. The cases now put each zero on a code, at 8 and 16 mV a code, and a slow case with a pair gain of 0.5 and a ripple worth one code, whose zero must move by two codes. Bench `trim` gives the rule the time constant of its own settling run, since the rule reads the detector at the firing that counts, while the seeded ladders, which have no comparator, keep the idle fit.
+
+**Two DCC zeros for the landing with no mismatch.** The seeds' DCC zeros come from ladders driven by ideal ckt and ckc (`det_levels`), and their mean lies 0.29, 0.73, 0.10 and 0.52 ps of ckt high time above the nominal zero of `measure_dcc_det`, which runs through the real split, at tt, ss_hot, ff_cold and ss_cold. At ss_hot that is about two QEC codes. The landing with no mismatch takes the split's zero, which is what the whole deck's DCC sees.
+
 ## Model
 
 **DR-1 cases with comparator noise take one late step.** With 0.3 mV of noise, the QEC search can end 0.75 to 0.83 codes from its goal, inside the +-delta band, and noise then completes one pair at the band edge, so the code takes a single step after `locked` has risen. There is no limit cycle and `locked` holds. The DR-1 cases of bench `logic` run without noise as the review states the problem, and the `noise` case keeps noise on.
@@ -166,6 +176,12 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 **A preset test of the wrapper broke when `settled` was added.** The old preset testbench read fixed bit fields of the wrapper's output vector, so one more bit shifted them. Its check moved onto the model (`tests/test_model.py`), which reads the logic by name.
 
 **After the paths were widened, the transistor loop took one QEC step more than the model.** In `signoff sim` of bench `loop` on the widened paths (schematic, before the split's first stage went back to 3 fins), the loop settled in 7 cycles at tt and ss_hot, but its last QEC step took the code to -3 at tt and -4 at ss_hot, 0.77 and 1.46 codes below the open-loop lock estimate, while the model stopped one code higher (`model_error_pct` 40.3 and 48.0 %, and 5.9 % at ff_cold). At the open-loop lock codes the detector's signal taken at the decision phase was 1.4 mV at tt and 3.6 mV at ss_hot, within one code step of the band, so the open-loop runs do not show the last step. In the CI run of aeaf1b2, with the split as it is now, the same happens at ss_hot (to -2, where the model holds -1) and at ff_cold (to -1, where the model holds 0), and not at tt: 38.8, 37.8 and 9.3 %. Each time the last code sits at the edge of the dead band. The loop's comparator fires and precharges between the pairs and the open-loop runs' comparator does not, which is where we look next. The cause is not found yet, and the row stays in `signoff/pending`.
+
+**Settled decisions brought the model to the transistors at ss_hot (first attempt on M-3).** With pairs of four cycles (see Logic), the ss_hot loop took the same codes as the model in every cycle, and `model_error_pct` fell from 38.8 to 8.5 % (`signoff sim` of bench `loop` at ss_hot on 87d1746, schematic), the rest being a 0.2 ps offset of the I-to-Q error. At ff_cold, where the old schedule already left almost nothing of a reversal, it stayed at 39.4 %: the transistors stepped from QEC code 0 to -1 in cycle 13 and the model held 0.
+
+**The ff_cold step was not the comparator's threshold (second attempt).** The loop bench found where the transistor comparators trip at the trims the loop applies (the DCC's two dithered trims and the QEC's stored trim plus its band) behind each detector's section at its open-loop level, and moved the model's comparators to match. The shifts were 0.020 and -0.015 mV and the figure stayed at 39.4 % (replayed on the same transistor run), so the calibration is not in the bench.
+
+**The model's QEC detector gain was 14 % low at ff_cold (third attempt).** Open-loop runs of the whole deck at ff_cold (run by hand at DCC and QEC codes -9 and -2, -9 and 0, and -8 and 0) gave 2.96 mV a QEC code and 2.22 mV a DCC code at the QEC detector, against 2.66 and 1.98 mV in the model, so the model read 2.75 mV at -8 and 0 where the whole deck read 3.58 mV, above the band's edge of about 3.2 mV. The rising-edge I-to-Q steps agree within 3 %, so it was the detector's gain: 9.36 mV/ps in the whole deck, 8.41 mV/ps from `measure_qec_det` with its 1.5 ns guess, which at ff_cold left six output periods to fit, and 9.76 mV/ps from the same fit with the 3 ns guess that bench `trim` uses. The block measurement now takes the 3 ns guess. Replayed on the same transistor run with the longer fit's gain, the model takes the same codes in every cycle and the figure is 5.2 %.
 
 ## Bring-up models
 
