@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the generator was reviewed before design by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases C-1 to C-5, and a review of the first closed loop added L-1 to L-7. The tables keep each finding with its failing case, its severity, the fix that went into the design, and the test or run that covers it. "Not yet run" means that the test is written into the plan but does not exist in the repository yet. "The CI run" is the run of `bash .ci/run` quoted in the README's results.
+The plan of the generator was reviewed before design by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases C-1 to C-5, a review of the first closed loop added L-1 to L-7, and a review of the corners and mismatch benches added M-1 to M-7. The tables keep each finding with its failing case, its severity, the fix that went into the design, and the test or run that covers it. "Not yet run" means that the test is written into the plan but does not exist in the repository yet. "The CI run" is the run of `bash .ci/run` quoted in the README's results.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - With "step after two agreeing decisions" and a deterministic comparator, the target lies between two codes, so each loop steps back and forth forever and ``locked`` never rises.
      - serious
      - The two decisions of a DCC pair are taken at trim +Δ and -Δ, and a code steps only when both agree. The QEC holds its trim at the calibrated value plus Δ, which the Q/Qb exchange turns into a ±Δ band. The DCC steps only between QEC pairs.
-     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held 3 cycles and fails unless they do by cycle 19: in the CI run the codes last changed in cycle 5 at tt, 7 at ss_hot and 7 at ff_cold, and held 3 cycles after.
+     - Bench ``logic`` (model around the real logic, run in CI): cases ``dr1_fast0`` to ``dr1_fast7`` and ``dr1_slow0`` to ``dr1_slow7`` place the target at eight points across one LSB, and the codes must stop and ``locked`` rise within 40 cycles of tracking; all pass. Bench ``loop`` (whole loop on transistors, CI) ends once the codes have held for a whole pair, four control cycles, and fails unless they do by cycle 20: in the CI run the codes last changed in cycle 9 at tt, ss_hot and ff_cold, and held a whole pair after.
    * - DR-2
      - The comparators sample the detector ripple at one phase of fin, and the Q/Qb exchange inverts the ripple together with the signal, so two RC sections leave 15 mV of ripple that the loop nulls as 2.1 ps of skew.
      - serious
@@ -114,8 +114,8 @@ Cases of the review of the first closed loop
    * - L-2
      - The loop ran 20 control cycles although the codes settled by cycle 5: 50 to 56 CPU minutes a corner and 63 minutes of CI.
      - serious
-     - The d_cosim wrapper raises ``settled`` at the falling ``ctl_clk`` after the codes have held 3 rows, or after row 19, and the deck ends on it with ``stop when``; a loop that has not settled by then fails ``settle_cycles``. Each bench prints its CPU minutes, and ``.ci/run`` prints the wall and CPU minutes of the whole run.
-     - ``tests/test_rtl.py::test_settled_after_three_held_rows``. Bench ``loop`` (CI): 7 to 9 control cycles run, 12.2 to 15.9 CPU minutes a corner in the CI run of aeaf1b2, and ``.ci/run`` prints the wall and CPU minutes of the whole run (README).
+     - The d_cosim wrapper raises ``settled`` at the falling ``ctl_clk`` after the codes have held for one pair of four rows, the preset's release counting as a change, or after row 20, and the deck ends on it with ``stop when``; a loop that has not settled by then fails ``settle_cycles``. Each bench prints its CPU minutes, and ``.ci/run`` prints the wall and CPU minutes of the whole run.
+     - ``tests/test_rtl.py::test_settled_after_a_held_pair``. Bench ``loop`` (CI): 7 to 9 control cycles run, 12.2 to 15.9 CPU minutes a corner in the CI run of aeaf1b2, and ``.ci/run`` prints the wall and CPU minutes of the whole run (README).
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
@@ -141,3 +141,52 @@ Cases of the review of the first closed loop
      - moderate
      - ``bitdrv`` is in the deck, and the README states what the figure holds.
      - Bench ``loop`` at tt (CI): 0.522 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.
+
+Cases of the review of the corners and mismatch benches
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - M-1
+     - The loop decided on a detector that had not settled. The comparators fired half a control cycle after each exchange and code step, when 0.248 of a chop reversal was left at ss_hot, so the loop took an extra QEC step the way it was moving (ss_hot -1 to -2, ff_cold 0 to -1) and the block measurements fitted the ladder with the comparator idle.
+     - serious
+     - A pair takes four control cycles, two in each exchange state, and the logic reads only the firing in the second cycle of each state, 1.5 cycles (96 input periods) after any change of code, trim or chop (``rtl/quadclk_seq.sv``). The block measurements take each detector's settling with a real comparator firing on that schedule (``measure_settling`` in ``benches/blocks.py``) and write the time constants that leave as much, which the model, bench ``trim`` (from its own run) and bench ``logic`` (whose pair gain takes the same schedule) use.
+     - Bench ``loop`` (CI) prints ``chop_left`` and ``step_left`` from its own block measurement: 0.04, 0.36 and 0.002 % and 0.06, 0.45 and 0.002 % at tt, ss_hot and ff_cold, within 5 %. Bench ``trim`` (CI) prints them at every corner and rate, worst 0.36 and 0.45 % at ss_hot and 6.4 GHz. In the CI run the whole loop takes the model's codes in every cycle at tt, ss_hot and ff_cold. Bench ``trim`` with no mismatch lands the QEC at +1 at tt, ss_hot and ff_cold (6.4 GHz) where the whole loop ends at -1, two codes apart against the one of this test, so ``review_m1_landing`` stands in ``signoff/pending``: the trim decks start at ckd and hold ckt where the block DCC detector reads zero, and read their I-to-Q spacing 0.1 to 0.4 ps from the whole deck's at the same code.
+   * - M-2
+     - The dead band was two trim steps, and a trim step weighs 1.14 to 3.17 mV over corner and common mode, so the band in picoseconds moved with them (0.805 ps of residue at ss_cold on 8 seeds).
+     - serious
+     - After each search the logic weighs one code in trim steps: one probe with the code four codes away, then the same probe at the search's code (twice its move is the code's weight in eighths of a step). The QEC's delta is the least count above a register fraction of a code (half by default) plus 0.625 steps, and the DCC's, whose dither is centred by its auto-zero null, above the same fraction plus 0.125 steps (``rtl/quadclk_band.sv``). The probe that the code's move takes toward trim 0 is used, because an offset may already use most of the trim range.
+     - Bench ``logic`` (CI): cases ``band_half0`` to ``band_half3`` and ``band_double0`` to ``band_double3`` halve and double both trim steps with goals across one code, and check ``_band_width`` of every converging case holds a code in each band and keeps it within its fraction plus the allowance and the weighing's rounding; all pass. Bench ``loop`` (CI) prints the weights and bands it presets: DCC 15, 18 and 16 and QEC 17, 21 and 18 eighths of a trim step, both bands two trim steps, at tt, ss_hot and ff_cold. Bench ``trim`` at ss_cold (CI): worst residue 0.81 ps on 8 seeds at 6.4 GHz, where the band is still two trim steps because a trim step there is about 0.7 of a code.
+   * - M-3
+     - ``model_agreement`` missed at ss_hot and ff_cold (38.8 and 37.8 %) with its cause not found.
+     - serious
+     - The model takes M-1's settling. At ff_cold a second cause remained: the block fit of the QEC detector's gain used a 1.5 ns guess that left six output periods to fit and read 8.41 mV/ps where the whole deck gives about 9.4. The fit now takes the 3 ns guess of bench ``trim``. The figure's definition and its tests are unchanged.
+     - Bench ``loop`` (CI): ``model_error_pct`` 9.2, 8.5 and 3.4 % at tt, ss_hot and ff_cold (9.3, 38.8 and 37.8 % before). The three attempts at ff_cold are in the design notes (settled decisions, the comparators' thresholds, the detector's gain).
+   * - M-4
+     - The CPU budget's pending reason proposed that bench ``loop`` reuse bench ``model``'s block measurement, which benches may not do, and the block measurement took 7.5 to 9.3 CPU minutes a corner, nine times in CI.
+     - moderate
+     - The pending reason is corrected. The block decks were cut by 27 to 29 % with the same figures within their resolution, and bench ``loop`` takes its first lock estimate from the model at its own block figures and runs one open-loop deck of the whole generator instead of two. The settling deck of M-1 adds 2.2 to 3.9 CPU minutes to each block measurement.
+     - The CI run took 66 minutes of wall time and 357.9 CPU minutes against 60 and 160, with block measurements of 5.8 to 12.9 CPU minutes a run, so ``ci_cpu_budget`` stands in ``signoff/pending`` with the breakdown.
+   * - M-5
+     - With every wire load doubled the I-to-Q residue misses at ss_hot (1.25 ps in the loop, 1.54 ps in bench ``trim``), because ``qec_det`` takes its I edges through an inverter and its Q edges through pass gates.
+     - serious
+     - Open: both detector inputs through the same kind of stage.
+     - Not yet run. ``wires_iq_residue`` stands in ``signoff/pending`` (``make wires``, ``doc/wire_loads.md``).
+   * - M-6
+     - Over 64 seeds one seed gives 1.11 ps of residue at ss_hot, one edge after ckt or ckc is 0.25 to 0.36 ps sigma against the 0.15 ps aim, and the generator uses 0.52 mW of its 4 mW.
+     - serious
+     - Open: power spent on the clock edges into the flops and on the output paths' devices.
+     - Not yet run. ``mismatch_iq_residue`` and ``review_c3_residue`` stand in ``signoff/pending`` (``make mismatch``, ``doc/mismatch.md``).
+   * - M-7
+     - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
+     - moderate
+     - Open: the code bits updated in each cell's quiet phase. The pending reason of ``bit_retiming`` now says so.
+     - ``benches/bit_step.sp`` (outside CI). ``bit_retiming`` stands in ``signoff/pending``.
+

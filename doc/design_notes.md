@@ -183,6 +183,10 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The model's QEC detector gain was 14 % low at ff_cold (third attempt).** Open-loop runs of the whole deck at ff_cold (run by hand at DCC and QEC codes -9 and -2, -9 and 0, and -8 and 0) gave 2.96 mV a QEC code and 2.22 mV a DCC code at the QEC detector, against 2.66 and 1.98 mV in the model, so the model read 2.75 mV at -8 and 0 where the whole deck read 3.58 mV, above the band's edge of about 3.2 mV. The rising-edge I-to-Q steps agree within 3 %, so it was the detector's gain: 9.36 mV/ps in the whole deck, 8.41 mV/ps from `measure_qec_det` with its 1.5 ns guess, which at ff_cold left six output periods to fit, and 9.76 mV/ps from the same fit with the 3 ns guess that bench `trim` uses. The block measurement now takes the 3 ns guess. Replayed on the same transistor run with the longer fit's gain, the model takes the same codes in every cycle and the figure is 5.2 %.
 
+## Cost of the proof
+
+**A trim point passed its time-out in CI.** In the first CI run on the four-cycle pairs (commit 8faac9e, every bench sharing the 8 cores), the trim points took 12.5 to 18.7 CPU minutes each, against 3.5 to 5.0 before, and the one at ss_hot and 4.8 GHz reached the bench's 20-minute time-out with nothing printed, so the run would have ended SIGNOFF FAIL. The whole-loop benches had taken 50 minutes to reach cycle 9, close to their 75-minute time-out. Each trim point now runs its own settling deck (about 3 CPU minutes) and the landing with no mismatch (a ninth set of path decks), each block measurement runs the settling deck too (7.4 to 10.3 CPU minutes a run in that CI run), and each whole-loop run needs 13 to 18 control cycles, where the old schedule needed 8 to 10. At ff_cold the whole deck takes steps of about 0.12 ps, so a control cycle costs about 3 CPU minutes. The time-outs now allow for a fully shared host (trim 45, path and supply 25, the model bench 40 and the loop bench 110 minutes), and the project's budget of 160 CPU minutes and 60 minutes of wall time is missed, as `ci_cpu_budget` in `signoff/pending` records.
+
 ## Bring-up models
 
 **A singular matrix at start-up.** The behavioural delay cells' ramp node had no slope where its limiting tanh saturates, so nothing held it during the operating point. A 1 GOhm resistor to its target fixed it.
