@@ -349,14 +349,14 @@ def boundary_sources(env, dcc_changes, qec_changes):
     return lines
 
 
-def open_loop_deck(env, dcc_code, qec_code, stop_ns, detector_levels=None):
+def open_loop_deck(env, dcc_code, qec_code, stop_ns):
     """Path with fixed codes and idle comparators, for the lock point and the trims.
 
     Each exchange state lasts half the run, so the detectors settle for about six
     time constants before they are read, as they do before a decision in the loop."""
     vdd = env["vdd"]
     nodes = boundary_nodes()
-    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}", detector_levels)
+    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}")
     lines += boundary_sources(env, [(0.0, dcc_code)], [(0.0, qec_code)])
 
     # chop low for the first half, then high
@@ -377,9 +377,9 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns, detector_levels=None):
     return "\n".join(lines) + "\n"
 
 
-def open_loop(folder, env, dcc_code, qec_code, detector_levels=None):
+def open_loop(folder, env, dcc_code, qec_code):
     """Detector levels (mV) in both exchange states and edge errors (ps) at fixed codes."""
-    deck = open_loop_deck(env, dcc_code, qec_code, OPEN_LOOP_NS, detector_levels)
+    deck = open_loop_deck(env, dcc_code, qec_code, OPEN_LOOP_NS)
     body, _ = run_ngspice(folder, f"open_{dcc_code}_{qec_code}.sp", deck, "open_loop_done")
     values = meas_values(body)
     levels = {}

@@ -41,7 +41,8 @@ EXCHANGE_PERIODS = 2 * CONTROL_PERIODS
 SETTLING_FRACTIONS = ("chop_left", "qec_step_left", "dcc_step_left", "step_left")
 SETTLING_TIMES = ("qec_det_tau_ns", "dcc_det_tau_ns", "decision_delay_s")
 
-# the nominal comparator's trips span 40 mV, a seeded one's 250 mV, as in measure_comparators
+# The nominal comparator's trips span 40 mV and a seeded one's 250 mV, four times the
+# seeded span of measure_comparators, with two halvings more to keep the resolution.
 NOMINAL_SPAN = 0.04
 SEEDED_SPAN = 0.25
 
