@@ -411,13 +411,6 @@ def _idle_comparator(inp, inn):
             f"xcmp cmp_clk {inp} {inn} az 0 0 0 0 0 0 0 dec vdd 0 sacomp"]
 
 
-def _clock_loads(node, tag):
-    """div2 and two rflops on a clock, as gate loads of the same fins."""
-    return [f"xload_{tag}_div {node} vdd 0 blk_gate_load nfin=4",
-            f"xload_{tag}_ff1 {node} vdd 0 blk_gate_load nfin=12",
-            f"xload_{tag}_ff2 {node} vdd 0 blk_gate_load nfin=12"]
-
-
 def _retimers(vdd, cells=None):
     """The divider and the four retiming flops on ckt and ckc, started from a state the
     latches keep, as the whole deck loads the clocks. cells maps an instance (div2,
@@ -625,27 +618,36 @@ def measure_qec(env, fin):
 
 # clock to output paths at code 0
 
+def _dcc_pair(source, out):
+    """Both dcc_cells at code 0 between a source and ckd. Their edges set the split's skew:
+    an inverter in their place put the I-to-Q spacing 0.14 ps from the whole deck's at the
+    same ckt high time (tt, 6.4 GHz), and cell A's code moves it by 0.01 ps."""
+    return ["* ckd through both dcc_cells at code 0",
+            f"xdcc_rise {source} cka 0 0 0 0 0 0 vdd 0 dcc_cell",
+            f"xdcc_fall cka {out} 0 0 0 0 0 0 vdd 0 dcc_cell"]
+
+
 def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.0):
-    """Clock from a driver into split, the divider and flops, the four qec_cells and obufs into
-    20 fF with both detectors on them; the I and Q codes change as _code_pwl takes them.
+    """Clock through both dcc_cells at code 0 into split, the divider and flops, the four
+    qec_cells and obufs into 20 fF with both detectors on them; the I and Q codes change as
+    _code_pwl takes them.
 
     cells maps an instance (split, div2, rf_i, qec_i, obuf_i, qec_det, ...) to the subcircuit
-    it takes, for seeded copies. ckd's high time is half the period plus ckd_high_ps.
+    it takes, for seeded copies. The source's high time is half the period plus ckd_high_ps,
+    and ckd follows it with the cells' own offset, which the benches read at ckt.
     """
     cells = cells or {}
     name = {"split": cells.get("split", "split"), "qec_det": cells.get("qec_det", "qec_det"),
             "dcc_det": cells.get("dcc_det", "dcc_det"),
             **{f"qec_{p}": cells.get(f"qec_{p}", "qec_cell") for p in PHASES},
             **{f"obuf_{p}": cells.get(f"obuf_{p}", "obuf") for p in PHASES}}
-    # ckd is the inverse of the source, so its high time is the source's low time plus one edge
-    low = period / 2 - EDGE + ckd_high_ps * PS
-    if not 0 < low < period - 2 * EDGE:
+    high = period / 2 - EDGE + ckd_high_ps * PS
+    if not 0 < high < period - 2 * EDGE:
         raise BlockError(f"ckd high time error {ckd_high_ps} ps leaves no pulse")
     bits = {"i": _bits("qi"), "ib": _bits("qi"), "q": _bits("qq"), "qb": _bits("qq")}
     return [
-        "* ckd from the nand of dcc_cell B",
-        f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(low)} {_s(period)})",
-        "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
+        f"vck_src ck_src 0 pulse(0 {vdd} 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
+        *_dcc_pair("ck_src", "ckd"),
         f"xsplit ckd ckt ckc vdd 0 {name['split']}",
         *_retimers(vdd, cells),
         # not e{p} as in the whole deck: ngspice reads eq in a vector list as its operator
@@ -716,17 +718,19 @@ def measure_dcc_det(env, fin):
     stop = 2 * segment
 
     def clock(name, high):
-        return (f"{name} {name}_node 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} "
+        return (f"{name} {name}_node 0 pulse(0 {vdd} 20p {_s(EDGE)} {_s(EDGE)} "
                 f"{_s(high - EDGE)} {_s(period)})")
 
     lines = _header(env, f"blocks: dcc_det gain, offset, ripple and settling at {fin / 1e9:g} GHz")
     lines += [
-        "* split input from the nand of dcc_cell B, high time 4 ps long until the step",
+        "* high time 4 ps long until the step",
         clock("vsa", period / 2 + HIGH_STEP), clock("vsb", period / 2),
         f"bck ck_src 0 v = time < {_s(segment)} ? v(vsa_node) : v(vsb_node)",
-        "xck_drv ck_src ckd vdd 0 blk_inverter pfin=4 nfin=4",
+        *_dcc_pair("ck_src", "ckd"),
         "xsplit ckd ckt ckc vdd 0 split",
-        *_clock_loads("ckt", "t"), *_clock_loads("ckc", "c"),
+        # the divider and flops themselves, since gate loads in their place put the zero
+        # 0.4 ps of ckt's high time from the whole deck's (tt, 6.4 GHz)
+        *_retimers(vdd),
         "xdcc_det ckt ckc avp avn vdd 0 dcc_det",
         *_idle_comparator("avp", "avn"),
         _ladder_ic("xdcc_det", vdd / 2, ("avp", "avn")),
@@ -1028,18 +1032,21 @@ def _waves_named(env, data_file, scale, column):
     return {scale: data[:, 0], column: data[:, 1]}
 
 
-def det_levels(env, fin, cell, cm_mv, tau, netlist_text, instance="", settle=3.0):
+def det_levels(env, fin, cell, cm_mv, tau, netlist_text, instance="", settle=3.0, reference=False):
     """Settled outputs (V) of seeded copies, each preset at the common mode and fitted with the
     nominal time constant: dcc_det at 50 % duty gives one level a copy, qec_det in exact
     quadrature its direct and exchanged levels. An instance name gives the copies of that
     instance, as mismatch_copy draws them. Each state lasts settle time constants, and the
-    fit takes its second half."""
+    fit takes its second half. With reference, the cell as drawn runs beside the copies and
+    its levels come last."""
     vdd, period = env["vdd"], 1 / fin
     copies, extra = [], ""
     for seed in SEEDS:
         name, text = mismatch_copy(netlist_text, cell, seed, instance)
         copies.append(name)
         extra += text
+    if reference:
+        copies.append(cell)
     sample = period if cell == "dcc_det" else 2 * period
     skip = settle / 2 * tau
     length = math.ceil(settle * tau / sample) * sample

@@ -398,15 +398,20 @@ def trim_point(env, fin):
         qec_levels_job = pool.submit(blocks.det_levels, _folder(env, "qec_levels"), fin, "qec_det",
                                      qec["qec_cm_mv"], idle_tau, netlist_text, "qec_det")
         dcc_levels_job = pool.submit(blocks.det_levels, _folder(env, "dcc_levels"), fin, "dcc_det",
-                                     dcc["dcc_cm_mv"], dcc["dcc_det_tau_ns"] * NS, netlist_text, "dcc_det")
+                                     dcc["dcc_cm_mv"], dcc["dcc_det_tau_ns"] * NS, netlist_text, "dcc_det",
+                                     reference=True)
         comparator_job = pool.submit(comparators, env, qec["qec_cm_mv"], netlist_text)
         first = {seed: job.result() for seed, job in first_jobs.items()}
         nominal_zeros = (qec["qec_det_offset_mv"] + qec["qec_det_static_mv"],
                          qec["qec_det_offset_mv"] - qec["qec_det_static_mv"])
         qec_zeros = {None: np.array(nominal_zeros),
                      **dict(zip(SEEDS, (np.array(levels) * 1e3 for levels in qec_levels_job.result())))}
+        # The seeded dcc_det copies run on ideal clocks, so each zero is its move from the
+        # cell as drawn on the same clocks, added to the zero on the split's own clocks.
+        *dcc_seeded, (dcc_reference,) = dcc_levels_job.result()
         dcc_zeros = {None: dcc["dcc_det_offset_mv"],
-                     **dict(zip(SEEDS, (levels[0] * 1e3 for levels in dcc_levels_job.result())))}
+                     **dict(zip(SEEDS, (dcc["dcc_det_offset_mv"] + (levels[0] - dcc_reference) * 1e3
+                                        for levels in dcc_seeded)))}
         cmp = comparator_job.result()
         cmp_offsets = {None: cmp["nominal_mv"], **cmp["offsets_mv"]}
         settling = settling_job.result()

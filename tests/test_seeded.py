@@ -99,7 +99,8 @@ def test_path_deck_ckd_high_time_follows_the_setting():
         lines, _, _ = seeded.path_lines(env, 6.4e9, [0], dict(seeded.INSTANCES), ckd_high_ps=setting)
         source = next(line for line in lines if line.startswith("vck_src"))
         words = source.split("(")[1].rstrip(")").split()
-        assert float(words[0]) == pytest.approx(0.7) and float(words[1]) == 0
-        rise, fall, low = (float(word) for word in words[3:6])
-        # ckd inverts the source, so it is high while the source is low
-        assert (low + (rise + fall) / 2) / PS == pytest.approx(period / 2 / PS + setting, abs=1e-6)
+        assert float(words[0]) == 0 and float(words[1]) == pytest.approx(0.7)
+        rise, fall, high = (float(word) for word in words[3:6])
+        # two inverting dcc_cells, so ckd is high while the source is
+        assert (high + (rise + fall) / 2) / PS == pytest.approx(period / 2 / PS + setting, abs=1e-6)
+        assert sum(line.endswith(" dcc_cell") for line in lines) == 2

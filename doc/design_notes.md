@@ -113,6 +113,8 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 We closed the loop on the behavioural models of `benches/behavioural.sp` first and then swapped the blocks for transistors one at a time, in the order ibuf, dcc_cell, split, div2, rflop, qec_cell, obuf, tspc_div2, dcc_det, qec_det and sacomp. Each swap was a bring-up run of 10 to 14 control cycles at tt (`LOOP_CYCLES`), not a sign-off figure.
 
+**Bench trim landed two codes above the whole loop.** With no mismatch, bench `trim` put the QEC at +1 at tt, ss_hot and ff_cold, where the whole loop ends at -1 (CI run of 389b34d, 6.4 GHz). Path decks run by hand at tt, each compared at the same ckt high time, found two causes. First, the path decks drove ckd from an inverter, and the split's skew follows ckd's edges: an inverter gave the I-to-Q spacing 0.14 ps below a deck that starts at `ck_in` and runs through `ibuf` and both `dcc_cell`s, and two `dcc_cell`s at code 0 from an ideal source came within 0.005 ps of that deck, whatever cell A's code (0, -10 or -20). Second, the block measurement of `dcc_det` loaded ckt and ckc with gate loads in place of the divider and flops, which load the two clocks differently, and its zero sat at -0.12 ps of ckt's high time (with the cells in front) where the whole deck's sits at +0.28 to +0.29 ps (its open-loop lock estimate, and the path deck from `ck_in`). With the divider and flops themselves the block zero comes to +0.29 ps. Both are fixed in `benches/blocks.py`: the path decks and the `dcc_det` deck start with two `dcc_cell`s at code 0, and the `dcc_det` deck carries the real divider and flops. The seeded `dcc_det` copies still run on ideal clocks, so bench `trim` now takes each seed's zero as its move from the cell as drawn on those clocks, added to the nominal zero. Bench `trim` at tt and 6.4 GHz then lands at -1 with no mismatch, with -0.19 ps of I-to-Q error (`signoff sim`, before the CPU cuts of the next section).
+
 **The lock point read from output edges did not match the loop's.** The first preset put the QEC at the code where the rising-edge I-to-Q spacing is a quarter period, but the loop settles where its detector reads zero. The bench now finds the lock codes from the detector outputs of three short open-loop runs, with the QEC detector read in both exchange states so that its own offset cancels as it does in the loop's pairs.
 
 **The detector ladders started at a rail.** From the operating point the RC nodes sat at the level of the clock at time zero and took longer than a 4 ns open-loop run to settle, which put the first lock estimates 80 to 130 codes off. The loop and open-loop decks now start every ladder node at mid-rail, which is also the preset detector voltage of the loop run.
