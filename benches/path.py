@@ -19,8 +19,10 @@ PS = blocks.PS
 SKEW_PS = 15.0
 STAGES = ("rflop", "qec_cell", "obuf")
 
-# 15 ps of skew takes 42 to 55 codes over the corners, so it lies between 40 and 56
-COARSE_CODES = (0, 40, 56, 63, -40, -56, -63)
+# 15 ps of skew takes 42 to 55 codes over the corners, so it lies between 40 and 56.
+# The end codes get a deck of their own only where 56 falls short.
+COARSE_CODES = (0, 40, 56, -40, -56)
+END_CODES = (63, -63)
 
 
 def fin_from_env(environ):
@@ -148,7 +150,7 @@ def measure_run(env, fin, codes, seed, netlist_text):
     high = np.array([seeded.high_time_errors_ps(edges, 2 * period) for edges in windows])
 
     starts, span, measured = seeded.code_windows(fin, len(codes))
-    first, last = starts[0], starts[-1] + span - period
+    first, last = measured[0][0], starts[-1] + span - period
     setup, hold = [], []
     for p in PHASES:
         clock = blocks._edges(waves, f"v({seeded.CLOCK[p]})", vdd, "rise")
@@ -167,14 +169,23 @@ def measure_run(env, fin, codes, seed, netlist_text):
     return {"high": high, "setup": min(setup), "hold": min(hold), "delays": delays}
 
 
-def find_codes(env, fin):
-    """The codes that correct +-15 ps, from a nominal deck stepped over coarse codes."""
+def coarse_lags(env, fin, name, codes):
     folder = Path(env["dir"]) / "coarse"
     folder.mkdir(parents=True, exist_ok=True)
     loop.spiceinit(folder)
-    _, windows = seeded.run_paths(dict(env, dir=folder), "coarse.sp", fin, list(COARSE_CODES))
-    lags = [iq_lag_ps(edges, 2 / fin) for edges in windows]
-    return codes_for_skew(COARSE_CODES, lags, SKEW_PS), lags
+    _, windows = seeded.run_paths(dict(env, dir=folder), f"{name}.sp", fin, list(codes))
+    return [iq_lag_ps(edges, 2 / fin) for edges in windows]
+
+
+def find_codes(env, fin):
+    """The codes that correct +-15 ps from nominal decks stepped over coarse codes, and
+    the codes and lags measured."""
+    codes, lags = list(COARSE_CODES), coarse_lags(env, fin, "coarse", COARSE_CODES)
+    zero = lags[codes.index(0)]
+    if max(lags) - zero < SKEW_PS or zero - min(lags) < SKEW_PS:
+        codes += END_CODES
+        lags += coarse_lags(env, fin, "coarse_ends", END_CODES)
+    return codes_for_skew(codes, lags, SKEW_PS), codes, lags
 
 
 def run(env, fin):
@@ -182,10 +193,10 @@ def run(env, fin):
     started = time.time()
     netlist_text = Path(env["netlist"]).read_text()
 
-    (plus, minus), lags = find_codes(env, fin)
+    (plus, minus), coarse, lags = find_codes(env, fin)
     codes = (0, plus, minus)
     tags = ("code 0", f"code {plus:+d}", f"code {minus:+d}")
-    print("coarse I-to-Q lag (ps): " + ", ".join(f"{c:+d}: {lag:.3f}" for c, lag in zip(COARSE_CODES, lags)))
+    print("coarse I-to-Q lag (ps): " + ", ".join(f"{c:+d}: {lag:.3f}" for c, lag in zip(coarse, lags)))
     print(f"qec_code_skew_plus15 = {plus}")
     print(f"qec_code_skew_minus15 = {minus}")
 

@@ -21,8 +21,13 @@ INSTANCES = {"split": "split", "div2": "div2",
              **{f"obuf_{p}": "obuf" for p in PHASES},
              "qec_det": "qec_det", "dcc_det": "dcc_det"}
 
-# input periods before the first code window, for the divider and flops to start
-LEAD = 4
+# Window timing in input periods, set by ss_hot at 6.4 GHz, the slowest to settle. The
+# outputs start within 0.005 ps of their settled edges by 2.5 periods. After a change of
+# all 63 loads, a rise 0.8 periods on is within 0.01 ps and its fall a period later is
+# settled. An output edge 0.05 periods before a change keeps its time, so 0.1 is spare.
+FIRST_WINDOW = 2.5
+SETTLE = 0.8
+SPARE = 0.1
 
 
 def seeded_cells(netlist_text, seed):
@@ -39,12 +44,13 @@ def seeded_cells(netlist_text, seed):
 
 def code_windows(fin, count):
     """Start of each code's window, the span from the code change to the next, and the
-    part of it whose edges are measured: one input period for the bit lines to settle,
-    then the rises of one output period, the falls after them and half a period to spare."""
+    part of it whose edges are measured: SETTLE for the bit lines, then the rises of one
+    output period, the falls up to an input period after them and SPARE. The first code
+    holds from time 0, and the last span ends the run."""
     period = 1 / fin
-    span = 4.5 * period
-    starts = [LEAD * period + k * span for k in range(count)]
-    return starts, span, [(start + period, start + period + 2 * period) for start in starts]
+    span = (SETTLE + 3 + SPARE) * period
+    starts = [(FIRST_WINDOW - SETTLE) * period + k * span for k in range(count)]
+    return starts, span, [(start + SETTLE * period, start + (SETTLE + 2) * period) for start in starts]
 
 
 def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths"):

@@ -329,12 +329,12 @@ def path_deck(env, fin, seed, deck, codes, high_ps, netlist_text):
     run_env = _folder(env, label(seed))
     waves, edges = seeded.run_paths(run_env, f"deck{deck}.sp", fin, list(codes), seed, netlist_text, high_ps)
     period = 1 / fin
-    starts, span, _ = seeded.code_windows(fin, len(codes))
+    starts, span, windows = seeded.code_windows(fin, len(codes))
     vdd = env["vdd"]
     rise = blocks._edges(waves, "v(ckt)", vdd, "rise")
     fall = blocks._edges(waves, "v(ckt)", vdd, "fall")
     try:
-        high = measure.high_time_errors(rise, fall, period, (starts[0], starts[-1] + span - period))
+        high = measure.high_time_errors(rise, fall, period, (windows[0][0], starts[-1] + span - period))
     except ValueError as error:
         raise TrimError(f"{label(seed)} deck {deck}: {error}") from None
     return {"edges": dict(zip(codes, edges)), "ckt_high_ps": float(np.mean(high.errors_ps))}

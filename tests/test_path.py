@@ -55,6 +55,20 @@ def test_codes_for_skew_fail_out_of_range_or_not_monotonic():
         path.codes_for_skew(codes, lags[:-1], 5.0)
 
 
+def test_end_codes_get_a_deck_only_where_56_falls_short(monkeypatch):
+    for slope, decks, found in ((0.3, ["coarse"], (-50, 50)), (0.25, ["coarse", "coarse_ends"], (-60, 60))):
+        names = []
+
+        def lags(env, fin, name, codes):
+            names.append(name)
+            return [78 + slope * code for code in codes]
+
+        monkeypatch.setattr(path, "coarse_lags", lags)
+        skew_codes, codes, _ = path.find_codes({}, 6.4e9)
+        assert names == decks and skew_codes == found
+        assert sorted(codes) == sorted(path.COARSE_CODES + (path.END_CODES if len(decks) == 2 else ()))
+
+
 def test_retime_margins_of_known_data_edges():
     data = np.array([CLOCK[3] + 40 * PS, CLOCK[5] + 100 * PS])
     setup, hold = path.retime_margins_ps(CLOCK, data, CLOCK[2], CLOCK[8], PERIOD)

@@ -62,12 +62,13 @@ def test_phases_out_of_order_or_missing_edges_fail():
 def test_code_windows_hold_each_code_for_its_edges():
     starts, span, windows = seeded.code_windows(6.4e9, 3)
     period = 1 / 6.4e9
-    assert span == pytest.approx(4.5 * period)
+    assert span == pytest.approx(3.9 * period)
     assert np.diff(starts) == pytest.approx([span, span])
+    assert windows[0][0] == pytest.approx(2.5 * period)
     for start, (first, last) in zip(starts, windows):
-        assert first - start == pytest.approx(period)
+        assert first - start == pytest.approx(0.8 * period)
         assert last - first == pytest.approx(2 * period)
-        assert last + 2 * period / 2 < start + span
+        assert start + span - (last + 2 * period / 2) == pytest.approx(0.1 * period)
 
 
 def test_every_instance_gets_its_own_draw():
