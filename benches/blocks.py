@@ -399,16 +399,26 @@ def _bits(prefix):
     return " ".join(f"{prefix}{bit}" for bit in range(5, -1, -1))
 
 
-def _idle_comparator(inp, inn):
-    """sacomp on a detector's outputs, held in precharge.
+# sacomp devices that reach its inputs while it is held in precharge
+IDLE_DEVICES = ("ntail", "ninp", "ninn", "naz", "nrdp", "nrdn", "cw_tail", "cdp", "cdn", "cw_dp", "cw_dn")
+
+
+def _idle_comparator(netlist_text, inp, inn):
+    """sacomp's load on a detector's outputs, held in precharge.
 
     A decision kicks the detector by a few mV according to its outcome, which
     decays with the ladder before the next decision and would hide the settling
-    measured here, so the comparator does not fire in these decks.
+    measured here, so the comparator does not fire in these decks. With its clock
+    low only the input pair, its tail, the auto-zero tie and the precharged drains
+    reach the inputs, so the deck takes those devices from the netlist and leaves
+    out the regeneration, latch and trim, about a third of the deck's transistors.
     """
-    return ["vcmp_n cmp_n 0 0", "xcmp_n cmp_n cmp_b vdd 0 blk_inverter pfin=2 nfin=2",
-            "xcmp_b cmp_b cmp_clk vdd 0 blk_inverter pfin=5 nfin=4", "vaz az 0 0",
-            f"xcmp cmp_clk {inp} {inn} az 0 0 0 0 0 0 0 dec vdd 0 sacomp"]
+    body = [line.split("$")[0].rstrip() for line in subckt_text(netlist_text, "sacomp")[1:-1]]
+    devices = [line for line in body if line.split() and line.split()[0].lower() in IDLE_DEVICES]
+    if len(devices) != len(IDLE_DEVICES):
+        raise BlockError("sacomp: input devices for the idle comparator not found")
+    return [".subckt blk_sacomp_idle clk inp inn az vdd vss", *devices, ".ends blk_sacomp_idle",
+            "vcmp cmp_clk 0 0", "vaz az 0 0", f"xcmp cmp_clk {inp} {inn} az vdd 0 blk_sacomp_idle"]
 
 
 def _retimers(vdd, cells=None):
@@ -666,7 +676,9 @@ def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.
 
 def measure_paths(env, fin):
     vdd, period = env["vdd"], 1 / fin
-    stop = 12 * period
+    # The paths read the same within 0.001 ps from the second period on (tt), so the
+    # window starts at the third.
+    stop = 9 * period
     lines = _header(env, f"blocks: clock to output paths at code 0, {fin / 1e9:g} GHz")
     lines += output_paths(vdd, period, [(0.0, 0)], [(0.0, 0)])
     columns = (["v(ckt)", "v(ckc)"] + [f"v(r{p})" for p in PHASES] + [f"v(out_{p})" for p in PHASES])
@@ -674,7 +686,7 @@ def measure_paths(env, fin):
     _run(env, "paths.sp", lines, "blocks_paths_done")
 
     waves = _waves(env, "paths.txt", columns)
-    window = (6 * period, 10 * period)
+    window = (3 * period, 7 * period)
     clocks = {"i": "v(ckt)", "ib": "v(ckt)", "q": "v(ckc)", "qb": "v(ckc)"}
     result = {"path_rise_ps": [], "path_fall_ps": []}
     for p in PHASES:
@@ -732,7 +744,7 @@ def measure_dcc_det(env, fin):
         # 0.4 ps of ckt's high time from the whole deck's (tt, 6.4 GHz)
         *_retimers(vdd),
         "xdcc_det ckt ckc avp avn vdd 0 dcc_det",
-        *_idle_comparator("avp", "avn"),
+        *_idle_comparator(Path(env["netlist"]).read_text(), "avp", "avn"),
         _ladder_ic("xdcc_det", vdd / 2, ("avp", "avn")),
     ]
     columns = ["v(ckt)", "v(ckc)", "v(avp)", "v(avn)"]
@@ -769,7 +781,9 @@ QEC_DET_TAU_GUESS = 3.0 * NS
 def measure_qec_det(env, fin, tau_tt=QEC_DET_TAU_GUESS):
     vdd, period = env["vdd"], 1 / fin
     out_period = 2 * period
-    segment, skip = _segment(env, out_period, tau_tt, 4, 2)
+    # Segments of three guesses, fitted from two on, read the gain within 0.1 % and the
+    # time constant within 1 % of segments of four (tt and ff_cold).
+    segment, skip = _segment(env, out_period, tau_tt, 3, 2)
     starts = [k * segment for k in range(4)]
     stop = 4 * segment
 
@@ -794,7 +808,7 @@ def measure_qec_det(env, fin, tau_tt=QEC_DET_TAU_GUESS):
         f"vchop_n chop_n 0 {chop}",
         "xchop chop_n chop vdd 0 blk_inverter pfin=2 nfin=2",
         "xqec_det out_i out_q out_qb chop avp avn vdd 0 qec_det",
-        *_idle_comparator("avp", "avn"),
+        *_idle_comparator(Path(env["netlist"]).read_text(), "avp", "avn"),
         _ladder_ic("xqec_det", vdd / 2, ("avp", "avn")),
     ]
     columns = ["v(out_i)", "v(out_q)", "v(avp)", "v(avn)"]

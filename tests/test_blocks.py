@@ -293,13 +293,19 @@ def test_parameter_file_fails_on_a_bad_entry(tmp_path):
 
 
 def test_idle_comparator_is_held_in_precharge():
-    lines = blocks._idle_comparator("avp", "avn")
-    level = [line.split()[3] for line in lines if line.startswith("vcmp_n ")]
-    inverters = [line for line in lines if line.endswith("blk_inverter pfin=2 nfin=2")
-                 or "blk_inverter pfin=5" in line]
-    # an even number of inverters after a grounded source leaves cmp_clk low
-    assert level == ["0"] and len(inverters) == 2
-    assert any(line.startswith("xcmp cmp_clk avp avn") for line in lines)
+    netlist = (ROOT / "cells" / "sacomp.sp").read_text()
+    lines = blocks._idle_comparator(netlist, "avp", "avn")
+    # cmp_clk tied low, so the tail and the regeneration stay off
+    assert "vcmp cmp_clk 0 0" in lines
+    assert any(line.startswith("xcmp cmp_clk avp avn az vdd 0 ") for line in lines)
+    body = lines[lines.index(".subckt blk_sacomp_idle clk inp inn az vdd vss") + 1:lines.index(".ends blk_sacomp_idle")]
+    names = sorted(line.split()[0].lower() for line in body)
+    assert names == sorted(blocks.IDLE_DEVICES)
+    # each device exactly as the cell has it, without its comment
+    cell = [line.split("$")[0].rstrip() for line in blocks.subckt_text(netlist, "sacomp")]
+    assert all(line in cell for line in body)
+    with pytest.raises(blocks.BlockError):
+        blocks._idle_comparator(netlist.replace("Naz ", "Nazz "), "avp", "avn")
 
 
 def test_deck_stop_time_keeps_ten_digits():
