@@ -30,7 +30,8 @@ HIGH_STEP = 4 * PS
 SKEW_STEP = 2 * PS
 SEEDS = range(1, 9)
 SIGMA_VT = 0.015
-WORKERS = 2
+# simulations at once in one bench, each in its own folder or under its own names
+WORKERS = 3
 
 # A firing 50 ps into the run still sees the deck's start-up and reads 4 to 5
 # codes off; from 0.15 ns to 2 ns the null trims agree.

@@ -115,6 +115,7 @@ def one_rate(env, fin, netlist_text):
 
 
 def main():
+    loop.yield_to_loop()
     started = loop.cpu_seconds()
     wall = time.time()
     try:

@@ -101,6 +101,12 @@ def run_ngspice(folder, deck_name, text, marker):
     return body, cpu
 
 
+def yield_to_loop():
+    """Lower this bench's priority. The whole-loop runs are the longest benches in CI, so
+    the others give way to them while the host is full."""
+    os.nice(10)
+
+
 def cpu_seconds():
     """CPU time of this process and every simulation it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -811,6 +817,7 @@ def main(argv):
             behavioural_swap(env, names)
             print("bring-up run: behavioural " + ", ".join(names) + "; not a sign-off figure")
         if argv[1] == "model":
+            yield_to_loop()
             run_model(env)
         else:
             run_loop(env)

@@ -245,6 +245,7 @@ def run(env, fin):
 
 
 def main(argv):
+    loop.yield_to_loop()
     try:
         count = blocks.seed_count(argv[1:])
     except ValueError as error:

@@ -108,6 +108,7 @@ def ripple_run(env, dcc, qec):
 
 
 def main():
+    loop.yield_to_loop()
     started = loop.cpu_seconds()
     wall = time.time()
     try:

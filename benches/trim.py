@@ -576,6 +576,7 @@ def _seed_table(seed, info, edges, readings, gains, landings, period_out):
 
 def main(argv):
     global SEEDS
+    loop.yield_to_loop()
     try:
         count = blocks.seed_count(argv[1:])
     except ValueError as error:
