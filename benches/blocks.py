@@ -782,9 +782,7 @@ QEC_DET_TAU_GUESS = 3.0 * NS
 def measure_qec_det(env, fin, tau_tt=QEC_DET_TAU_GUESS):
     vdd, period = env["vdd"], 1 / fin
     out_period = 2 * period
-    # Segments of three guesses, fitted from two on, read the gain within 0.1 % and the
-    # time constant within 1 % of segments of four (tt and ff_cold).
-    segment, skip = _segment(env, out_period, tau_tt, 3, 2)
+    segment, skip = _segment(env, out_period, tau_tt, 4, 2)
     starts = [k * segment for k in range(4)]
     stop = 4 * segment
 

@@ -189,7 +189,7 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **A trim point passed its time-out in CI.** In the first CI run on the four-cycle pairs (commit 8faac9e, every bench sharing the 8 cores), the trim points took 12.5 to 18.7 CPU minutes each, against 3.5 to 5.0 before, and the one at ss_hot and 4.8 GHz reached the bench's 20-minute time-out with nothing printed, so the run would have ended SIGNOFF FAIL. The whole-loop benches had taken 50 minutes to reach cycle 9, close to their 75-minute time-out. Each trim point now runs its own settling deck (about 3 CPU minutes) and the landing with no mismatch (a ninth set of path decks), each block measurement runs the settling deck too (7.4 to 10.3 CPU minutes a run in that CI run), and each whole-loop run needs 13 to 18 control cycles, where the old schedule needed 8 to 10. At ff_cold the whole deck takes steps of about 0.12 ps, so a control cycle costs about 3 CPU minutes. The time-outs now allow for a fully shared host (trim 45, path and supply 25, the model bench 40 and the loop bench 110 minutes), and the project's budget of 160 CPU minutes and 60 minutes of wall time is missed, as `ci_cpu_budget` in `signoff/pending` records.
 
-**A second cut of the benches' cost.** Each path deck now holds a code for 3.9 input periods instead of 4.5 and opens its first window 2.5 periods in instead of 5, and bench `path` steps its coarse deck over 0, +-40 and +-56 only, with the end codes in a deck of their own where 56 falls short. That takes about 27 % of the time steps out of every path deck (30,007 against 41,075 over bench `trim`'s decks at tt and 6.4 GHz), and no figure of benches `path` and `trim` moved by more than 0.011 ps (bench `path` at tt and ss_hot, bench `trim` at tt and ff_cold, all at 6.4 GHz, `signoff sim` by hand). Windows were set at ss_hot, the slowest to settle: a rise 0.8 periods after all 63 loads change is within 0.01 ps, and the outputs start within 0.005 ps by 2.5 periods. The block decks gained less, about 10 %: the idle comparator beside each detector is now its input pair, tail, auto-zero tie and precharge devices only, taken from the `sacomp` netlist (the devices that reach its inputs with its clock low), and the QEC detector's fit segments are three time-constant guesses long instead of four (gain within 0.1 %, time constant within 1 %). The settling deck, the DCC tables, the trip searches and the seeded detector decks were each tried shorter and moved their figures, so they stay. The whole-loop run, 14 control cycles of 355 transistors at a 1 ps step, is the largest single cost and is untouched. Every bench but the whole loop now runs at a lower priority, and each bench runs three simulations at once, so that the whole-loop runs and their block measurements, CI's longest path, are not held up by the others.
+**A second cut of the benches' cost.** Each path deck now holds a code for 3.9 input periods instead of 4.5 and opens its first window 2.5 periods in instead of 5, and bench `path` steps its coarse deck over 0, +-40 and +-56 only, with the end codes in a deck of their own where 56 falls short. That takes about 27 % of the time steps out of every path deck (30,007 against 41,075 over bench `trim`'s decks at tt and 6.4 GHz), and no figure of benches `path` and `trim` moved by more than 0.011 ps (bench `path` at tt and ss_hot, bench `trim` at tt and ff_cold, all at 6.4 GHz, `signoff sim` by hand). Windows were set at ss_hot, the slowest to settle: a rise 0.8 periods after all 63 loads change is within 0.01 ps, and the outputs start within 0.005 ps by 2.5 periods. The block decks gained little: the idle comparator beside each detector is now its input pair, tail, auto-zero tie and precharge devices only, taken from the `sacomp` netlist (the devices that reach its inputs with its clock low), and the QEC detector's fit segments were cut from four time-constant guesses to three (gain within 0.1 %, time constant within 1 % at tt and ff_cold, 6.4 GHz). That cut failed bench `trim` at ff_cold and 4.8 GHz in the CI run of 5d2b3cb: with the guess scaled by rscale squared and output periods of 417 ps, each segment left four period means to fit after its skip, and the fit needs five, so the segments are back at four guesses. The settling deck, the DCC tables, the trip searches and the seeded detector decks were each tried shorter and moved their figures, so they stay. The whole-loop run, 14 control cycles of 355 transistors at a 1 ps step, is the largest single cost and is untouched. Every bench but the whole loop now runs at a lower priority, and each bench runs three simulations at once, so that the whole-loop runs and their block measurements, CI's longest path, are not held up by the others.
 
 ## Bring-up models
 
