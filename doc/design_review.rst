@@ -158,12 +158,12 @@ Cases of the review of the corners and mismatch benches
      - The loop decided on a detector that had not settled. The comparators fired half a control cycle after each exchange and code step, when 0.248 of a chop reversal was left at ss_hot, so the loop took an extra QEC step the way it was moving (ss_hot -1 to -2, ff_cold 0 to -1) and the block measurements fitted the ladder with the comparator idle.
      - serious
      - A pair takes four control cycles, two in each exchange state, and the logic reads only the firing in the second cycle of each state, 1.5 cycles (96 input periods) after any change of code, trim or chop (``rtl/quadclk_seq.sv``). The block measurements take each detector's settling with a real comparator firing on that schedule (``measure_settling`` in ``benches/blocks.py``) and write the time constants that leave as much, which the model, bench ``trim`` (from its own run) and bench ``logic`` (whose pair gain takes the same schedule) use.
-     - Bench ``loop`` (CI) prints ``chop_left`` and ``step_left`` from its own block measurement: 0.04, 0.36 and 0.002 % and 0.06, 0.45 and 0.002 % at tt, ss_hot and ff_cold, within 5 %. Bench ``trim`` (CI) prints them at every corner and rate, worst 0.36 and 0.45 % at ss_hot and 6.4 GHz. In the CI run the whole loop takes the model's codes in every cycle at tt, ss_hot and ff_cold. Bench ``trim`` with no mismatch lands the QEC at +1 at tt, ss_hot and ff_cold (6.4 GHz) where the whole loop ends at -1, two codes apart against the one of this test, so ``review_m1_landing`` stands in ``signoff/pending``: the trim decks start at ckd and hold ckt where the block DCC detector reads zero, and read their I-to-Q spacing 0.1 to 0.4 ps from the whole deck's at the same code.
+     - Bench ``loop`` (CI) prints ``chop_left`` and ``step_left`` from its own block measurement: 0.04, 0.36 and 0.002 % and 0.06, 0.45 and 0.002 % at tt, ss_hot and ff_cold, within 5 %. Bench ``trim`` (CI) prints them at every corner and rate, worst 0.36 and 0.45 % at ss_hot and 6.4 GHz. In the CI run the whole loop takes the model's codes in every cycle at tt, ss_hot and ff_cold. Bench ``trim`` with no mismatch lands the QEC at -1 at tt, ss_hot and ff_cold (6.4 GHz), the code the whole loop ends at in the same CI run (-1), and at -2 at ss_cold, which has no loop row. Its path decks now start at both ``dcc_cell``s, and the ``dcc_det`` block deck carries the real divider and flops, which brought the block detector's zero to the whole deck's (design notes).
    * - M-2
      - The dead band was two trim steps, and a trim step weighs 1.14 to 3.17 mV over corner and common mode, so the band in picoseconds moved with them (0.805 ps of residue at ss_cold on 8 seeds).
      - serious
      - After each search the logic weighs one code in trim steps: one probe with the code four codes away, then the same probe at the search's code (twice its move is the code's weight in eighths of a step). The QEC's delta is the least count above a register fraction of a code (half by default) plus 0.625 steps, and the DCC's, whose dither is centred by its auto-zero null, above the same fraction plus 0.125 steps (``rtl/quadclk_band.sv``). The probe that the code's move takes toward trim 0 is used, because an offset may already use most of the trim range.
-     - Bench ``logic`` (CI): cases ``band_half0`` to ``band_half3`` and ``band_double0`` to ``band_double3`` halve and double both trim steps with goals across one code, and check ``_band_width`` of every converging case holds a code in each band and keeps it within its fraction plus the allowance and the weighing's rounding; all pass. Bench ``loop`` (CI) prints the weights and bands it presets: DCC 15, 18 and 16 and QEC 17, 21 and 18 eighths of a trim step, both bands two trim steps, at tt, ss_hot and ff_cold. Bench ``trim`` at ss_cold (CI): worst residue 0.81 ps on 8 seeds at 6.4 GHz, where the band is still two trim steps because a trim step there is about 0.7 of a code.
+     - Bench ``logic`` (CI): cases ``band_half0`` to ``band_half3`` and ``band_double0`` to ``band_double3`` halve and double both trim steps with goals across one code, and check ``_band_width`` of every converging case holds a code in each band and keeps it within its fraction plus the allowance and the weighing's rounding; all pass. Bench ``loop`` (CI) prints the weights and bands it presets: DCC 15, 18 and 16 and QEC 17, 21 and 18 eighths of a trim step, both bands two trim steps, at tt, ss_hot and ff_cold. Bench ``trim`` at ss_cold (CI): worst residue 0.80 ps on 8 seeds at 6.4 GHz, where the band is still two trim steps because a trim step there is about 0.7 of a code.
    * - M-3
      - ``model_agreement`` missed at ss_hot and ff_cold (38.8 and 37.8 %) with its cause not found.
      - serious
@@ -172,8 +172,8 @@ Cases of the review of the corners and mismatch benches
    * - M-4
      - The CPU budget's pending reason proposed that bench ``loop`` reuse bench ``model``'s block measurement, which benches may not do, and the block measurement took 7.5 to 9.3 CPU minutes a corner, nine times in CI.
      - moderate
-     - The pending reason is corrected. The block decks were cut by 27 to 29 % with the same figures within their resolution, and bench ``loop`` takes its first lock estimate from the model at its own block figures and runs one open-loop deck of the whole generator instead of two. The settling deck of M-1 adds 2.2 to 3.9 CPU minutes to each block measurement.
-     - The CI run took 66 minutes of wall time and 357.9 CPU minutes against 60 and 160, with block measurements of 5.8 to 12.9 CPU minutes a run, so ``ci_cpu_budget`` stands in ``signoff/pending`` with the breakdown.
+     - The pending reason is corrected. In a first cut the block decks lost 27 to 29 % with the same figures within their resolution, and bench ``loop`` takes its first lock estimate from the model at its own block figures and runs one open-loop deck of the whole generator instead of two. The settling deck of M-1 adds 2.2 to 3.9 CPU minutes to each block measurement. A second cut shortened every path deck's windows (about 27 % fewer time steps) and the detector decks' idle comparator, and runs every bench but the whole loop at a lower priority.
+     - The CI run took 75 minutes of wall time and 427.6 CPU minutes against 60 and 160, on a host that ran the unchanged supply bench 1.5 times slower than the run of 389b34d the same morning (357.9 CPU minutes), with block measurements of 9.7 to 13.0 CPU minutes a run and whole-loop runs of 38.9 to 47.2, so ``ci_cpu_budget`` stands in ``signoff/pending`` with the breakdown, and the three cuts are in the design notes.
    * - M-5
      - With every wire load doubled the I-to-Q residue misses at ss_hot (1.25 ps in the loop, 1.54 ps in bench ``trim``), because ``qec_det`` takes its I edges through an inverter and its Q edges through pass gates.
      - serious

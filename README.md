@@ -15,33 +15,33 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 389b34d (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN, exit 0, faults 3 of 3 caught), which took 66 minutes of wall time and 357.9 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths (the trim, path and QEC-range decks start at ckd, driven by an inverter like the NAND that ends `dcc_cell`, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner. The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim` and `path` only. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 268b5fd (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN, exit 0, faults 3 of 3 caught), which took 75 minutes of wall time and 427.6 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). The host ran that day's unchanged supply bench 1.5 times slower than in the run of 389b34d the same morning, so CPU figures compare only within one run. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths (the trim, path and QEC-range decks start at both `dcc_cell`s at code 0, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner. The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim` and `path` only. Nothing is drawn yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
-| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 9 (met) | 9 (met) | 9 (met) | | schematic, loop |
-| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.09 ps (met) | 0.34 ps (met) | 0.09 ps (met) | | schematic, loop |
-| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.08 ps (met) | 0.34 ps (met) | 0.05 ps (met) | | schematic, loop |
-| `spacing_trim`: worst adjacent spacing after trim, 8 mismatch seeds, 4.8 and 6.4 GHz | ≤ 3 ps | 0.79 ps (met) | 1.03 ps (met) | 0.69 ps (met) | 0.96 ps (met) | schematic, trim |
-| `iq_residue`: rising-edge I-to-Q residue after trim, 8 seeds, both rates | ≤ 1 ps | 0.49 ps (met) | 0.49 ps (met) | 0.43 ps (met) | 0.81 ps (met) | schematic, trim |
-| `offset_before_trim` (stretch): I-to-Q offset before trim, 8 seeds, both rates | reported | -1.49 to 0.35 ps | -2.44 to 0.09 ps | -1.04 to 0.33 ps | -1.74 to 0.82 ps | schematic, trim |
-| `high_time`: untrimmed high time from half its period, 8 seeds, codes 0 and ±15 ps, both rates | ≤ 2 ps | 1.16 ps (met) | 1.88 ps (met) | 1.57 ps (met) | 1.72 ps (met) | schematic, path |
-| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 61.5 ps | 56.1 ps | 65.1 ps | 59.4 ps | schematic, path |
-| `qec_range`: I-to-Q skew the QEC covers in each direction | ≥ 15 ps | | | 17.7 ps (met) | | schematic, range |
-| `dcc_range`: high-time error the DCC covers in each direction | ≥ 11 ps | | | 12.4 ps (met) | | schematic, range |
-| `supply_jitter`: output jitter for 10 mV p-p at 100 MHz, codes frozen | ≤ 4 ps p-p | 1.30 ps (met) | 1.84 ps (met) | 0.88 ps (met) | | schematic, supply |
-| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.522 mW (met) | 0.447 mW (printed only) | 0.642 mW (printed only) | | schematic, loop |
-| `model_agreement`: model against transistors on the settling | ≤ 20 % | 9.2 % (met) | 8.5 % (met) | 3.4 % (met) | | model and schematic |
-| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 401 (met) | 437 (met) | 411 (met) | | model |
-| `logic_bench`: failed checks around the model | 0 | 0 (met, 346 checks) | | | | RTL and model |
-| `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | | RTL |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 27.7 | 28.1 | 29.6 | | |
+| `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 9 (met) | 9 (met) | 9 (met) |  | schematic, loop |
+| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.09 ps (met) | 0.34 ps (met) | 0.09 ps (met) |  | schematic, loop |
+| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.08 ps (met) | 0.34 ps (met) | 0.05 ps (met) |  | schematic, loop |
+| `spacing_trim`: worst adjacent spacing after trim, 8 mismatch seeds, 4.8 and 6.4 GHz | ≤ 3 ps | 0.79 ps (met) | 1.16 ps (met) | 0.79 ps (met) | 0.86 ps (met) | schematic, trim |
+| `iq_residue`: rising-edge I-to-Q residue after trim, 8 seeds, both rates | ≤ 1 ps | 0.31 ps (met) | 0.80 ps (met) | 0.50 ps (met) | 0.80 ps (met) | schematic, trim |
+| `offset_before_trim` (stretch): I-to-Q offset before trim, 8 seeds, both rates | reported | -1.31 to 1.13 ps | -2.04 to 1.26 ps | -1.00 to 0.85 ps | -1.41 to 1.89 ps | schematic, trim |
+| `high_time`: untrimmed high time from half its period, 8 seeds, codes 0 and ±15 ps, both rates | ≤ 2 ps | 1.13 ps (met) | 1.99 ps (met) | 1.53 ps (met) | 1.76 ps (met) | schematic, path |
+| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 60.4 ps | 55.6 ps | 63.8 ps | 57.9 ps | schematic, path |
+| `qec_range`: I-to-Q skew the QEC covers in each direction | ≥ 15 ps |  |  | 16.1 ps (met) |  | schematic, range |
+| `dcc_range`: high-time error the DCC covers in each direction | ≥ 11 ps |  |  | 12.4 ps (met) |  | schematic, range |
+| `supply_jitter`: output jitter for 10 mV p-p at 100 MHz, codes frozen | ≤ 4 ps p-p | 1.30 ps (met) | 1.84 ps (met) | 0.88 ps (met) |  | schematic, supply |
+| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.522 mW (met) | 0.447 mW (printed only) | 0.642 mW (printed only) |  | schematic, loop |
+| `model_agreement`: model against transistors on the settling | ≤ 20 % | 9.2 % (met) | 8.5 % (met) | 3.4 % (met) |  | model and schematic |
+| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 382 (met) | 393 (met) | 431 (met) |  | model |
+| `logic_bench`: failed checks around the model | 0 | 0 (met, 346 checks) |  |  |  | RTL and model |
+| `logic_reset`: outputs unknown after reset | 0 | 0 (met) |  |  |  | RTL |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 41.8 (missed) | 38.9 (missed) | 47.2 (missed) |  |  |
 
 The logic works on pairs of decisions that take four control cycles, two in each exchange state of the QEC detector, and it reads only the comparator firing in the second cycle of each state, 1.5 control cycles (15 ns at 6.4 GHz) after any change of code, trim or exchange, so every decision reads a settled detector. Each loop's dead band follows one code's signal as weighed in trim steps during calibration: after each search the logic moves the code by four and finds one comparator probe's reversal there and at the search's code, and the band is the least count of trim steps above half a code plus an allowance for the rounding of its trims (`rtl/quadclk_band.sv`). A trim step weighs 1.1 to 3.2 mV over corner and common mode, and a code's signal moves with corner and rate, so a fixed count of trim steps would not hold a fixed fraction of a code.
 
 The loop run starts from preset codes two codes above the lock point on each loop (the skew step), with both trims and both code weights where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The lock point comes from the model at the run's own block figures and one open-loop run of the whole deck near it. The wrapper ends the run once the codes have held for a whole pair (4 control cycles) after their last change, the preset's release counting as a change, or after cycle 20. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
 
-The mismatch benches draw `delvtrand` on every transistor instance (15 mV sigma for the 3-fin 20 nm unit, scaled by Pelgrom's law) over seeds 1 to 8. Bench `trim` runs the seeded paths at a few QEC codes, the seeded detectors in both exchange states and the seeded comparator in short decks, and then applies the real logic (`benches/landing_tb.sv` around `quadclk_ctl`, in Icarus) to those tables to find where the codes and trims land, with the detector's sampled ripple at the worst of eight comparator phases. Bench `path` gives each phase's untrimmed high time at QEC code 0 and at the codes that correct ±15 ps, and the spread of each edge after ckt and ckc: 0.25, 0.36, 0.18 and 0.31 ps sigma for the worst edge at tt, ss_hot, ff_cold and ss_cold, against the 0.15 ps aim of the output paths' sizing. Bench `trim` takes the QEC detector's settling from its own run with the comparator firing on the loop's schedule, and also lands the cells as drawn through the same rule (`nominal_qec_code`): at 6.4 GHz that is +1 at tt, ss_hot and ff_cold, where the whole loop ends at -1, two codes from it (`review_m1_landing` in `signoff/pending`). `make mismatch` runs both over 64 seeds (`doc/mismatch.md`, on the old two-cycle pairs), and `make wires` shows how every row moves with the wire loads doubled (`doc/wire_loads.md`, likewise).
+The mismatch benches draw `delvtrand` on every transistor instance (15 mV sigma for the 3-fin 20 nm unit, scaled by Pelgrom's law) over seeds 1 to 8. Bench `trim` runs the seeded paths at a few QEC codes, the seeded detectors in both exchange states and the seeded comparator in short decks, and then applies the real logic (`benches/landing_tb.sv` around `quadclk_ctl`, in Icarus) to those tables to find where the codes and trims land, with the detector's sampled ripple at the worst of eight comparator phases. Bench `path` gives each phase's untrimmed high time at QEC code 0 and at the codes that correct ±15 ps, and the spread of each edge after ckt and ckc: 0.27, 0.39, 0.19 and 0.34 ps sigma for the worst edge at tt, ss_hot, ff_cold and ss_cold, against the 0.15 ps aim of the output paths' sizing. Bench `trim` takes the QEC detector's settling from its own run with the comparator firing on the loop's schedule, and also lands the cells as drawn through the same rule (`nominal_qec_code`): at 6.4 GHz that is -1 at tt, ss_hot and ff_cold, where the whole loop ends at -1, and -2 at ss_cold, which has no loop row. `make mismatch` runs both over 64 seeds (`doc/mismatch.md`, on the old two-cycle pairs), and `make wires` shows how every row moves with the wire loads doubled (`doc/wire_loads.md`, likewise).
 
 In the whole loop the transistors and the model take the same codes in every control cycle at every corner, and `model_agreement` is 9.2, 8.5 and 3.4 % at tt, ss_hot and ff_cold. Every decision the loop reads comes after its detector has settled: with the comparator firing on the loop's schedule, 0.04, 0.36 and 0.002 % of a chop reversal and 0.06, 0.45 and 0.002 % of a code step are left at the firing that counts at tt, ss_hot and ff_cold (`chop_left`, `step_left` of bench `loop`), and bench `trim` finds at most 0.45 % at any corner and rate, ss_cold included. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
 
@@ -67,17 +67,17 @@ Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), about 55 CPU minutes on a shared host (55.1 in a run by hand on 36ca472) |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 56.4 to 62.2 CPU minutes a corner in the CI run of 268b5fd |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
 `make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), and `make logic` the logic bench and the reset test. The benches of the mismatch, range and supply rows run one at a time while designing:
 
-| Command | Bench | CPU minutes a point (CI run of 389b34d) |
+| Command | Bench | CPU minutes a point (CI run of 268b5fd) |
 |---|---|---|
-| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 11.6 to 18.7 |
-| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 2.9 to 5.0 |
-| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 1.8 |
-| `make supply CORNER=tt` | output jitter for supply ripple | 4.7 to 5.4 |
+| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 12.7 to 19.1 |
+| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 2.6 to 5.6 |
+| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 2.9 |
+| `make supply CORNER=tt` | output jitter for supply ripple | 7.3 to 8.1 |
 
 Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt.
 

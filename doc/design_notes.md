@@ -191,6 +191,8 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **A second cut of the benches' cost.** Each path deck now holds a code for 3.9 input periods instead of 4.5 and opens its first window 2.5 periods in instead of 5, and bench `path` steps its coarse deck over 0, +-40 and +-56 only, with the end codes in a deck of their own where 56 falls short. That takes about 27 % of the time steps out of every path deck (30,007 against 41,075 over bench `trim`'s decks at tt and 6.4 GHz), and no figure of benches `path` and `trim` moved by more than 0.011 ps (bench `path` at tt and ss_hot, bench `trim` at tt and ff_cold, all at 6.4 GHz, `signoff sim` by hand). Windows were set at ss_hot, the slowest to settle: a rise 0.8 periods after all 63 loads change is within 0.01 ps, and the outputs start within 0.005 ps by 2.5 periods. The block decks gained little: the idle comparator beside each detector is now its input pair, tail, auto-zero tie and precharge devices only, taken from the `sacomp` netlist (the devices that reach its inputs with its clock low), and the QEC detector's fit segments were cut from four time-constant guesses to three (gain within 0.1 %, time constant within 1 % at tt and ff_cold, 6.4 GHz). That cut failed bench `trim` at ff_cold and 4.8 GHz in the CI run of 5d2b3cb: with the guess scaled by rscale squared and output periods of 417 ps, each segment left four period means to fit after its skip, and the fit needs five, so the segments are back at four guesses. The settling deck, the DCC tables, the trip searches and the seeded detector decks were each tried shorter and moved their figures, so they stay. The whole-loop run, 14 control cycles of 355 transistors at a 1 ps step, is the largest single cost and is untouched. Every bench but the whole loop now runs at a lower priority, and each bench runs three simulations at once, so that the whole-loop runs and their block measurements, CI's longest path, are not held up by the others.
 
+**The budget stays out of reach.** The CI run of 268b5fd took 427.6 CPU minutes and 75 minutes of wall time, on a host that ran the unchanged supply bench 1.5 times slower than the run of 389b34d the same morning (357.9 CPU minutes and 66 minutes). By bench it took: loop 176.2 (the three whole-loop runs 128.0 and their block measurements 34.5), trim 125.7 over its eight points, model 32.4, the fault that reruns bench model 31.4, path 29.5, supply 23.5 and range 2.9. Three cuts are recorded: the block decks by 27 to 29 % with one open-loop run in bench loop (the settling-deck note above), the path decks' windows and the idle comparator (the note before this one), and the shorter decks that were tried and dropped because they moved figures or failed (the settling deck without its first firing, the DCC tables in one sweep, shorter seeded detector decks, and the QEC detector's fit segments at ff_cold and 4.8 GHz). The whole-loop runs alone, 14 control cycles of 355 transistors at the kit's 1 ps step, take 80 % of the 160 minutes in that run and 53 % in the run of 389b34d, and each point of bench trim runs its own detector, settling and comparator decks as well as its path decks, so the budget cannot be met while every bench measures what it uses.
+
 ## Bring-up models
 
 **A singular matrix at start-up.** The behavioural delay cells' ramp node had no slope where its limiting tanh saturates, so nothing held it during the operating point. A 1 GOhm resistor to its target fixed it.
