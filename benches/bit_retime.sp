@@ -169,8 +169,12 @@ foreach mode 0 2
     foreach dir $dirs
       let code_from = $step
       let code_to = $step + 1
+
+      * The LSB run goes from 63 to 0, because from code 0 the operating
+      * point fails at ss_hot with the load flops in.
       if $step = 0
-        let code_to = 63
+        let code_from = 63
+        let code_to = 0
       end
       if $dir = 1
         let code_from = $step + 1
@@ -276,7 +280,7 @@ foreach mode 0 2
           if $mode = 0
             if si = 0
               foreach stream 0 1 2 3 4 5
-                let lsb[$stream] = (ends_last[$stream] - ends_first[$stream])/63
+                let lsb[$stream] = abs(ends_last[$stream] - ends_first[$stream])/63
               end
             end
           end
