@@ -39,37 +39,36 @@ Npdf0 df0 df0_n vdd vdd pmos_lvt nfin=1 l=20n $ unit load, one fin
 Nndf0 df0 df0_n vss vss nmos_lvt nfin=1 l=20n $ smallest device
 
 * QEC I and Ib cells
-* A QEC load unit is about three DCC ones (1 fin at 252 nm), and these take
-* six fins a unit, twice the conductance by weight, to halve how far the
-* loads' edge charge moves each line. Each line feeds mid and out of two
-* cells, and these four nodes do not all switch the same way at an edge, so
-* their channel charges partly cancel on the line.
-Npqi5 qi5 qi5_n vdd vdd pmos_lvt nfin=192 l=20n $ 32 load units, six fins each
-Nnqi5 qi5 qi5_n vss vss nmos_lvt nfin=96 l=20n $ half the PMOS, least carry glitch
-Npqi4 qi4 qi4_n vdd vdd pmos_lvt nfin=96 l=20n $ 16 load units, six fins each
-Nnqi4 qi4 qi4_n vss vss nmos_lvt nfin=48 l=20n $ half the PMOS, least carry glitch
-Npqi3 qi3 qi3_n vdd vdd pmos_lvt nfin=48 l=20n $ 8 load units, six fins each
-Nnqi3 qi3 qi3_n vss vss nmos_lvt nfin=24 l=20n $ half the PMOS, least carry glitch
-Npqi2 qi2 qi2_n vdd vdd pmos_lvt nfin=24 l=20n $ 4 load units, six fins each
-Nnqi2 qi2 qi2_n vss vss nmos_lvt nfin=12 l=20n $ half the PMOS, least carry glitch
-Npqi1 qi1 qi1_n vdd vdd pmos_lvt nfin=12 l=20n $ 2 load units, six fins each
-Nnqi1 qi1 qi1_n vss vss nmos_lvt nfin=6 l=20n $ half the PMOS, least carry glitch
-Npqi0 qi0 qi0_n vdd vdd pmos_lvt nfin=6 l=20n $ unit load, six fins
-Nnqi0 qi0 qi0_n vss vss nmos_lvt nfin=2 l=20n $ smallest device
+* A QEC load unit is about three DCC ones (1 fin at 252 nm), so these take
+* three fins a unit. Each line feeds mid and out of two cells, and these four nodes
+* do not all switch the same way at an edge, so their channel charges partly
+* cancel on the line.
+Npqi5 qi5 qi5_n vdd vdd pmos_lvt nfin=96 l=20n $ 32 load units, three fins each
+Nnqi5 qi5 qi5_n vss vss nmos_lvt nfin=48 l=20n $ half the PMOS, least carry glitch
+Npqi4 qi4 qi4_n vdd vdd pmos_lvt nfin=48 l=20n $ 16 load units, three fins each
+Nnqi4 qi4 qi4_n vss vss nmos_lvt nfin=24 l=20n $ half the PMOS, least carry glitch
+Npqi3 qi3 qi3_n vdd vdd pmos_lvt nfin=24 l=20n $ 8 load units, three fins each
+Nnqi3 qi3 qi3_n vss vss nmos_lvt nfin=12 l=20n $ half the PMOS, least carry glitch
+Npqi2 qi2 qi2_n vdd vdd pmos_lvt nfin=12 l=20n $ 4 load units, three fins each
+Nnqi2 qi2 qi2_n vss vss nmos_lvt nfin=6 l=20n $ half the PMOS, least carry glitch
+Npqi1 qi1 qi1_n vdd vdd pmos_lvt nfin=6 l=20n $ 2 load units, three fins each
+Nnqi1 qi1 qi1_n vss vss nmos_lvt nfin=3 l=20n $ half the PMOS, least carry glitch
+Npqi0 qi0 qi0_n vdd vdd pmos_lvt nfin=3 l=20n $ unit load, three fins
+Nnqi0 qi0 qi0_n vss vss nmos_lvt nfin=1 l=20n $ smallest device
 
 * QEC Q and Qb cells, as the I pair
-Npqq5 qq5 qq5_n vdd vdd pmos_lvt nfin=192 l=20n $ 32 load units, six fins each
-Nnqq5 qq5 qq5_n vss vss nmos_lvt nfin=96 l=20n $ half the PMOS, least carry glitch
-Npqq4 qq4 qq4_n vdd vdd pmos_lvt nfin=96 l=20n $ 16 load units, six fins each
-Nnqq4 qq4 qq4_n vss vss nmos_lvt nfin=48 l=20n $ half the PMOS, least carry glitch
-Npqq3 qq3 qq3_n vdd vdd pmos_lvt nfin=48 l=20n $ 8 load units, six fins each
-Nnqq3 qq3 qq3_n vss vss nmos_lvt nfin=24 l=20n $ half the PMOS, least carry glitch
-Npqq2 qq2 qq2_n vdd vdd pmos_lvt nfin=24 l=20n $ 4 load units, six fins each
-Nnqq2 qq2 qq2_n vss vss nmos_lvt nfin=12 l=20n $ half the PMOS, least carry glitch
-Npqq1 qq1 qq1_n vdd vdd pmos_lvt nfin=12 l=20n $ 2 load units, six fins each
-Nnqq1 qq1 qq1_n vss vss nmos_lvt nfin=6 l=20n $ half the PMOS, least carry glitch
-Npqq0 qq0 qq0_n vdd vdd pmos_lvt nfin=6 l=20n $ unit load, six fins
-Nnqq0 qq0 qq0_n vss vss nmos_lvt nfin=2 l=20n $ smallest device
+Npqq5 qq5 qq5_n vdd vdd pmos_lvt nfin=96 l=20n $ 32 load units, three fins each
+Nnqq5 qq5 qq5_n vss vss nmos_lvt nfin=48 l=20n $ half the PMOS, least carry glitch
+Npqq4 qq4 qq4_n vdd vdd pmos_lvt nfin=48 l=20n $ 16 load units, three fins each
+Nnqq4 qq4 qq4_n vss vss nmos_lvt nfin=24 l=20n $ half the PMOS, least carry glitch
+Npqq3 qq3 qq3_n vdd vdd pmos_lvt nfin=24 l=20n $ 8 load units, three fins each
+Nnqq3 qq3 qq3_n vss vss nmos_lvt nfin=12 l=20n $ half the PMOS, least carry glitch
+Npqq2 qq2 qq2_n vdd vdd pmos_lvt nfin=12 l=20n $ 4 load units, three fins each
+Nnqq2 qq2 qq2_n vss vss nmos_lvt nfin=6 l=20n $ half the PMOS, least carry glitch
+Npqq1 qq1 qq1_n vdd vdd pmos_lvt nfin=6 l=20n $ 2 load units, three fins each
+Nnqq1 qq1 qq1_n vss vss nmos_lvt nfin=3 l=20n $ half the PMOS, least carry glitch
+Npqq0 qq0 qq0_n vdd vdd pmos_lvt nfin=3 l=20n $ unit load, three fins
+Nnqq0 qq0 qq0_n vss vss nmos_lvt nfin=1 l=20n $ smallest device
 
 * comparator clock into 44 fins of gate on the two sacomp
 Npck1 cmp_clk_b cmp_clk vdd vdd pmos_lvt nfin=2 l=20n $ 4 fins on the logic
