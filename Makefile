@@ -4,7 +4,7 @@ CORNER ?= tt
 FIN ?= 6.4e9
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot wires mismatch clean
+.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot jitter plot-jitter wires mismatch clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -39,6 +39,14 @@ path:
 # detector and trim with mismatch at one corner and rate
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at fin=$(FIN) --out build/signoff/trim_$(CORNER)_$(FIN)
+
+# random jitter estimate of the I path at one corner, and its plot by stage
+jitter:
+	signoff sim $(CONFIG) jitter --corner $(CORNER) --out build/signoff/jitter_$(CORNER)
+
+plot-jitter:
+	python3 doc/plot_jitter.py build/signoff/jitter_$(CORNER)/spec/jitter/$(CORNER)/jitter.json doc/jitter_sources.png \
+	  --run "bench jitter, $(CORNER), $$(git rev-parse --short HEAD)"
 
 # the logic's own benches around the model
 logic:
