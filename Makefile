@@ -46,7 +46,7 @@ jitter:
 
 plot-jitter:
 	python3 doc/plot_jitter.py build/signoff/jitter_$(CORNER)/spec/jitter/$(CORNER)/jitter.json doc/jitter_sources.png \
-	  --run "bench jitter, $(CORNER), $$(git rev-parse --short HEAD)"
+	  --run "bench jitter on $$(git rev-parse --short HEAD)"
 
 # the logic's own benches around the model
 logic:

@@ -41,7 +41,7 @@ def plot(data, out, run):
     axis.legend(loc="lower right", fontsize="small")
     low, high = data["band_hz"]
     axis.set_title(f"Random jitter by stage, estimate on the schematic\n{data['corner']}, "
-                   f"{data['fin_hz'] / 1e9:g} GHz in, {low / 1e6:g} MHz to {high / 1e9:g} GHz, run {run}",
+                   f"{data['fin_hz'] / 1e9:g} GHz in, {low / 1e6:g} MHz to {high / 1e9:g} GHz, {run}",
                    fontsize="medium")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
