@@ -21,13 +21,17 @@ PS = blocks.PS
 FIN = 6.4e9
 BAND_LOW = 1e6
 EDGES = ("rise", "fall")
-RUNS = blocks.WORKERS
+# Two kicked runs. Every run pays for its own start-up, but at ss_hot one run of 41 ns
+# left 0.8 fs of reference scatter, where 33 ns left 0.27 fs.
+RUNS = 2
 
-# Each kick is a 1 ps triangle carrying 2 % of the node's estimated charge swing. The
+# Each kick is a 1 ps triangle carrying 1 % of the node's estimated charge swing, or 2 %
+# on a node with few offsets, whose shifts are small against the reference scatter. The
 # estimate counts every fin on the node at C_FIN and its explicit capacitors; it only
 # sizes the kicks, whose linearity the bench checks.
 KICK_WIDTH = 1 * PS
-KICK_FRACTION = 0.02
+KICK_FRACTION = 0.01
+KICK_FRACTION_FEW = 0.02
 C_FIN = 0.05e-15
 CWIRE = 0.15e-15
 
@@ -45,9 +49,10 @@ TRAIL = 1 * PS
 # Nodes that carry the I edge: (node, stage, anchor node, anchor direction before an
 # out_i rise, whether it turns over for an out_i fall, kick offsets). The clock nodes
 # carry the same edge into both ckt rises, so their offsets alternate between the two
-# edges' cycles and make one ISF for both. The others get their offsets at each edge.
-# The divider's output and the flop's master are data, which the flop should retime
-# away, so they get few.
+# edges' cycles and make one ISF for both. Five offsets over a clock node's window
+# took 3.5 % off the tt sum, against 0.9 % for a spline through the seven, so they keep
+# seven. The others get their offsets at each edge. The divider's output and the flop's master are data, which the
+# flop should retime away, so they get few.
 NODES = [
     ("xibuf.mid", "ibuf", "xibuf.mid", "fall", False, 7),
     ("ckb", "ibuf", "ckb", "rise", False, 7),
@@ -74,15 +79,25 @@ NODES = [
     ("out_i", "obuf", "out_i", "rise", True, 4),
 ]
 
-# Every kick goes in once with +q and once with -q, and Gamma is their difference over
-# 2q. A kick's PWL corners alone change the solver's steps through the edge: at ckb an
-# empty pulse moved out_i by 17 fs against 49 fs for the 1 % kick (tt), and the pair
-# takes that out. The linearity points compare such pairs at q and q / 2.
+# Kicks of one edge go in groups of up to three on nodes far apart along the path, and a
+# group fills the four rows of a Hadamard design, each kick with the signs of its own
+# column. A kick's Gamma is its column's contrast over 4q, which takes out the other kicks
+# of the group and what the PWL corners alone do to the solver's steps (at ckb an empty
+# pulse moved out_i by 17 fs against 49 fs for a 1 % kick, tt). Two kicks in one edge move
+# it by a little more than their sum, and that product lands on the third kick's column,
+# so the kicks are kept small and the nodes with few offsets, whose Gamma is small, share
+# groups only with each other. Groups of seven in eight rows cost more than they save,
+# because each kick's corners add about 0.2 CPU s of short steps. A group of one is a
+# +q and -q pair, as are the linearity points, which compare Gamma at q and q / 2.
+GROUP = 3
+FEW_OFFSETS = 4
+PAIR = np.array([[1], [-1]])
+
 LINEARITY_NODES = ("ckb", "ri", "out_i")
 LINEARITY_TOLERANCE = 0.1
 
 # Kicks whose shift is below this many times the reference edges' scatter are not
-# resolved. Every node listed with 4 offsets or more must reach it somewhere.
+# resolved. Every node listed with FEW_OFFSETS offsets or more must reach it somewhere.
 RESOLVED = 20
 
 # Every device whose channel touches a node adds its drain current noise there, at its
@@ -316,8 +331,22 @@ def windows(waves, vdd, period):
 
 # kick plan
 
+def hadamard(order):
+    """Sylvester's Hadamard matrix without its all-ones column: order rows, order - 1 columns."""
+    rows = np.arange(order)[:, None] & np.arange(1, order)[None, :]
+    return np.array([[1 - 2 * (bin(value).count("1") % 2) for value in row] for row in rows])
+
+
+def design(size):
+    if size == 1:
+        return PAIR
+    if not 1 < size <= GROUP:
+        raise JitterError(f"no design for a group of {size}")
+    return hadamard(GROUP + 1)[:, :size]
+
+
 def plan_kicks(found, charges):
-    """Kicks as (node, edge, offset from the out_i edge, signed charge, tag)."""
+    """Kicks as (node, edge, offset from the out_i edge, charge, tag), before their signs."""
     kicks = []
     for node, _, _, _, flips, points in NODES:
         if flips:
@@ -326,26 +355,52 @@ def plan_kicks(found, charges):
         else:
             spots = [(EDGES[k % 2], offset)
                      for k, offset in enumerate(np.linspace(*found[(node, "rise")]["window"], points))]
-        for edge, offset in spots:
-            for sign in (1, -1):
-                kicks.append((node, edge, float(offset), sign * charges[node], "grid"))
+        kicks += [(node, edge, float(offset), charges[node], "grid") for edge, offset in spots]
     for node in LINEARITY_NODES:
         offset = found[(node, "rise")]["mid"] - 3 * PS
-        for tag, charge in (("full", charges[node]), ("half", charges[node] / 2)):
-            for sign in (1, -1):
-                kicks.append((node, "rise", offset, sign * charge, tag))
+        kicks += [(node, "rise", offset, charges[node], "full"), (node, "rise", offset, charges[node] / 2, "half")]
     return kicks
 
 
-def schedule(kicks, runs):
-    """Output cycle of every kick in each run. Kicks of the two edges share cycles, except that
-    a linearity kick leaves its cycle's fall alone to show any leak."""
-    shares = [kicks[k::runs] for k in range(runs)]
+def group_kicks(kicks):
+    """Kicks of one edge in groups on different nodes, spread along the path, the nodes with
+    fewer than FEW_OFFSETS offsets apart from the others. A linearity kick is a group of its own."""
+    points = {entry[0]: entry[5] for entry in NODES}
+    groups = []
+    for edge in EDGES:
+        for weak in (False, True):
+            mine = [kick for kick in kicks if kick[1] == edge and kick[4] == "grid"
+                    and (points[kick[0]] < FEW_OFFSETS) == weak]
+            count = -(-len(mine) // GROUP)
+            groups += [mine[k::count] for k in range(count)]
+    groups += [[kick] for kick in kicks if kick[4] != "grid"]
+    for group in groups:
+        if len({kick[0] for kick in group}) != len(group):
+            raise JitterError(f"a kick group has two kicks on {group[0][0]}")
+    return groups
+
+
+def signed_rows(groups):
+    """Rows of kicks that go into one output edge together: (node, edge, offset, signed charge,
+    tag, (group, row, rows)), the signs from the group's design, a column for each kick."""
+    rows = []
+    for number, group in enumerate(groups):
+        signs = design(len(group))
+        for row, line in enumerate(signs):
+            rows.append(tuple((node, edge, offset, float(sign) * charge, tag, (number, row, len(signs)))
+                              for (node, edge, offset, charge, tag), sign in zip(group, line)))
+    return rows
+
+
+def schedule(rows, runs):
+    """Output cycle of every row in each run. Rows of the two edges share cycles, except that
+    a linearity row leaves its cycle's fall alone to show any leak."""
+    shares = [rows[k::runs] for k in range(runs)]
     plans = []
     for share in shares:
-        rises = [kick for kick in share if kick[1] == "rise" and kick[4] == "grid"]
-        falls = [kick for kick in share if kick[1] == "fall"]
-        alone = [kick for kick in share if kick[4] != "grid"]
+        rises = [row for row in share if row[0][1] == "rise" and row[0][4] == "grid"]
+        falls = [row for row in share if row[0][1] == "fall"]
+        alone = [row for row in share if row[0][4] != "grid"]
         slots = []
         while rises or falls or alone:
             if len(slots) % REFERENCE_EVERY == 0:
@@ -366,17 +421,16 @@ def plan_edge(edges, edge, cycle, period):
 
 
 def kick_sources(slots, edges, period):
-    """One PWL current source a node, pushing charge into it, and where each kick is read."""
+    """One PWL current source a node, pushing charge into it, and where each row is read."""
     pulses, reads = {}, []
     for cycle, pair in enumerate(slots):
-        for kick in pair:
-            if kick is None:
+        for row in pair:
+            if row is None:
                 continue
-            node, edge, offset, charge, tag = kick
-            at = plan_edge(edges, edge, cycle, period) + offset
-            peak = 2 * charge / KICK_WIDTH
-            pulses.setdefault(node, []).append((at, peak))
-            reads.append((cycle, kick))
+            for node, edge, offset, charge, *_ in row:
+                at = plan_edge(edges, edge, cycle, period) + offset
+                pulses.setdefault(node, []).append((at, 2 * charge / KICK_WIDTH))
+            reads.append((cycle, row))
     lines = []
     for k, (node, pulse) in enumerate(sorted(pulses.items())):
         pulse.sort()
@@ -428,8 +482,8 @@ def cycle_edges(t, v, vdd, edges, period, count):
 
 
 def run_kicks(env, index, slots, edges, period):
-    """One kicked transient: each kick with its output edge shift (s), the reference scatter
-    (s) and, for the linearity kicks, the shift of the fall they leave alone."""
+    """One kicked transient: each row with its output edge shift (s), the reference scatter
+    (s) and, for the linearity rows, the shift of the fall they leave alone."""
     folder = Path(env["dir"]) / f"kicks{index}"
     folder.mkdir(parents=True, exist_ok=True)
     loop.spiceinit(folder)
@@ -445,23 +499,33 @@ def run_kicks(env, index, slots, edges, period):
     for edge in EDGES:
         scatter[edge] = reference_scatter(quiet, found[edge][quiet])
         reference[edge] = reference_times(quiet, found[edge][quiet], np.arange(len(slots)))
-    shifts = [(kick, float(found[kick[1]][cycle] - reference[kick[1]][cycle])) for cycle, kick in reads]
-    leaks = [(kick, float(found["fall"][cycle] - reference["fall"][cycle]))
-             for cycle, kick in reads if kick[4] != "grid"]
+    shifts = [(row, float(found[row[0][1]][cycle] - reference[row[0][1]][cycle])) for cycle, row in reads]
+    leaks = [(row, float(found["fall"][cycle] - reference["fall"][cycle]))
+             for cycle, row in reads if row[0][4] != "grid"]
     return shifts, scatter, leaks
 
 
 # sensitivities
 
-def paired(shifts, tag):
-    """Gamma (s/C) of every +q and -q pair with a tag: (node, edge, offset) -> Gamma."""
-    plus, minus = {}, {}
-    for (node, edge, offset, charge, kind), shift in shifts:
-        if kind == tag:
-            (plus if charge > 0 else minus)[(node, edge, offset)] = (shift, abs(charge))
-    if set(plus) != set(minus):
-        raise JitterError(f"{tag} kicks are not all in +q and -q pairs")
-    return {key: (plus[key][0] - minus[key][0]) / (2 * plus[key][1]) for key in plus}
+def contrasts(shifts, tag):
+    """Gamma (s/C) of every kick with a tag, from its group's rows: (node, edge, offset) -> Gamma.
+    Each kick's sign column takes out what its row mates and the pulse corners add."""
+    rows, members = {}, {}
+    for row, shift in shifts:
+        for node, edge, offset, charge, kind, (group, index, count) in row:
+            if kind != tag:
+                continue
+            rows.setdefault(group, {})[index] = (shift, count)
+            members.setdefault((group, node, edge, offset), {})[index] = charge
+    found = {}
+    for (group, node, edge, offset), charges in members.items():
+        count = next(iter(rows[group].values()))[1]
+        if set(rows[group]) != set(range(count)) or set(charges) != set(range(count)):
+            raise JitterError(f"{tag} kick on {node} is missing from a row of its group")
+        size = abs(charges[0])
+        found[(node, edge, offset)] = sum(np.sign(charges[index]) * rows[group][index][0]
+                                          for index in range(count)) / (count * size)
+    return found
 
 
 def isf_tables(shifts):
@@ -469,7 +533,7 @@ def isf_tables(shifts):
     kicks at both edges make one table, which both edges take."""
     rows = {}
     flips = {entry[0]: entry[4] for entry in NODES}
-    for (node, edge, offset), gamma in paired(shifts, "grid").items():
+    for (node, edge, offset), gamma in contrasts(shifts, "grid").items():
         edges = (edge,) if flips.get(node, True) else EDGES
         for each in edges:
             rows.setdefault((node, each), []).append((offset, gamma))
@@ -478,8 +542,8 @@ def isf_tables(shifts):
 
 def linearity(shifts):
     """Gamma from the pair at half charge over that at full charge, at each linearity point."""
-    full = {key[0]: gamma for key, gamma in paired(shifts, "full").items()}
-    half = {key[0]: gamma for key, gamma in paired(shifts, "half").items()}
+    full = {key[0]: gamma for key, gamma in contrasts(shifts, "full").items()}
+    half = {key[0]: gamma for key, gamma in contrasts(shifts, "half").items()}
     if set(full) != set(LINEARITY_NODES) or set(half) != set(LINEARITY_NODES):
         raise JitterError("a linearity kick was not read")
     return {node: half[node] / full[node] for node in LINEARITY_NODES}
@@ -487,67 +551,71 @@ def linearity(shifts):
 
 # noise sources
 
-def noise_deck(env, combos, gates, drains):
-    """One fin of each device type and length at every gate and drain bias of the grid, each
+def noise_deck(env, combo, gates, drains, name):
+    """One fin of one device type and length at every gate and drain bias of the grid, each
     held through a noiseless resistor and driven by a 1 A AC current for its impedance."""
     vdd = env["vdd"]
-    lines = [f"* jitter: drain current noise over a bias grid, {len(combos)} device types",
+    model, length = combo
+    side, rail = ("n", "0") if model.startswith("nmos") else ("p", "vdd")
+    lines = [f"* jitter: drain current noise of {model} l={length}n over a bias grid",
              f".include {Path(env['header']).resolve()}", ".options sparse",
              "vdd vdd 0 {vdd}", "vin nin 0 dc 0 ac 1", "rin nin 0 1k noisy=0"]
     for i, gate in enumerate(gates):
-        lines += [f"vgn{i} gn{i} 0 {gate:.6f}", f"vgp{i} gp{i} 0 {vdd - gate:.6f}"]
+        lines.append(f"vg{i} g{i} 0 {gate if side == 'n' else vdd - gate:.6f}")
     for j, drain in enumerate(drains):
-        lines += [f"vdn{j} dn{j} 0 {drain:.6f}", f"vdp{j} dp{j} 0 {vdd - drain:.6f}"]
+        lines.append(f"vd{j} e{j} 0 {drain if side == 'n' else vdd - drain:.6f}")
     k = 0
-    for model, length in combos:
-        side, rail = ("n", "0") if model.startswith("nmos") else ("p", "vdd")
-        for i in range(len(gates)):
-            for j in range(len(drains)):
-                lines += [f"N{k} d{k} g{side}{i} {rail} {rail} {model} nfin=1 l={length}n",
-                          f"rd{k} d{side}{j} d{k} {NOISE_OHMS:g} noisy=0", f"iac{k} 0 d{k} dc 0 ac 1"]
-                k += 1
+    for i in range(len(gates)):
+        for j in range(len(drains)):
+            lines += [f"N{k} d{k} g{i} {rail} {rail} {model} nfin=1 l={length}n",
+                      f"rd{k} e{j} d{k} {NOISE_OHMS:g} noisy=0", f"iac{k} 0 d{k} dc 0 ac 1"]
+            k += 1
     low, high = NOISE_BAND
     sweep = f"dec {NOISE_POINTS} {low:.3g} {high:.3g}"
     lines += [".control", f"ac {sweep}", "set wr_singlescale", "set wr_vecnames",
-              "wrdata impedance.txt " + " ".join(f"vm(d{n})" for n in range(k))]
+              f"wrdata {name}_impedance.txt " + " ".join(f"vm(d{n})" for n in range(k))]
     for n in range(k):
         lines += [f"noise v(d{n}) vin {sweep}", f"setplot noise{2 * n + 1}",
-                  f"wrdata noise{n}.txt onoise_spectrum"]
-    lines += ["echo jitter_noise_done", ".endc", ".end"]
+                  f"wrdata {name}_{n}.txt onoise_spectrum"]
+    lines += [f"echo jitter_{name}_done", ".endc", ".end"]
     return lines
 
 
 def noise_grid(env, combos, band):
     """Drain current noise of one fin over the bias grid: for each device type and length,
-    the white density (A^2/Hz) and the flicker power in the band (A^2), indexed [gate, drain]."""
+    the white density (A^2/Hz) and the flicker power in the band (A^2), indexed [gate, drain].
+    Each device type gets its own deck, because every .noise sums the noise of every device
+    in the deck and one deck for all four cost eight times as much."""
     vdd = env["vdd"]
     gates = np.linspace(0, vdd, GRID)
     drains = np.linspace(0, vdd, GRID)
     folder = Path(env["dir"]) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     loop.spiceinit(folder)
-    loop.run_ngspice(folder, "noise.sp", "\n".join(noise_deck(env, combos, gates, drains)) + "\n",
-                     "jitter_noise_done")
-    try:
-        impedance = waveform._read_table(folder / "impedance.txt", "impedance table")
-    except (OSError, ValueError) as error:
-        raise JitterError(str(error)) from None
-    freq = impedance.get("frequency")
-    if freq is None:
-        raise JitterError("impedance table has no frequency column")
-    tables, n = {}, 0
-    for combo in combos:
+    tables = {}
+    for number, combo in enumerate(combos):
+        name = f"noise{number}"
+        loop.run_ngspice(folder, f"{name}.sp", "\n".join(noise_deck(env, combo, gates, drains, name)) + "\n",
+                         f"jitter_{name}_done")
+        try:
+            impedance = waveform._read_table(folder / f"{name}_impedance.txt", "impedance table")
+        except (OSError, ValueError) as error:
+            raise JitterError(str(error)) from None
+        freq = impedance.get("frequency")
+        if freq is None:
+            raise JitterError(f"{name}_impedance.txt has no frequency column")
         white, flicker = np.zeros((GRID, GRID)), np.zeros((GRID, GRID))
+        n = 0
         for i in range(GRID):
             for j in range(GRID):
                 try:
-                    table = waveform._read_table(folder / f"noise{n}.txt", "noise spectrum")
+                    table = waveform._read_table(folder / f"{name}_{n}.txt", "noise spectrum")
                 except (OSError, ValueError) as error:
                     raise JitterError(str(error)) from None
                 magnitude = impedance.get(f"vm(d{n})")
                 if ("onoise_spectrum" not in table or magnitude is None
                         or not np.allclose(table["frequency"], freq, rtol=1e-9) or np.any(magnitude <= 0)):
-                    raise JitterError(f"noise{n}.txt: no spectrum or impedance on the sweep")
+                    raise JitterError(f"{name}_{n}.txt: no spectrum or impedance on the sweep")
                 density = table["onoise_spectrum"] ** 2 / magnitude ** 2
                 white[i, j], excess = budget.split_spectrum(freq, density)
                 flicker[i, j] = budget.band_power(freq, excess, *band)
@@ -615,7 +683,8 @@ def run(env, fin):
         capacitance = node_capacitance(devices, caps, entry[0])
         if not capacitance > 0:
             raise JitterError(f"node {entry[0]} has no device or capacitor")
-        charges[entry[0]] = KICK_FRACTION * capacitance * vdd
+        fraction = KICK_FRACTION_FEW if entry[5] < FEW_OFFSETS else KICK_FRACTION
+        charges[entry[0]] = fraction * capacitance * vdd
 
     # unkicked run for the transitions and the devices' bias through them
     terminals = {device[name] for entry in NODES for device in drivers(devices, entry[0])
@@ -625,11 +694,12 @@ def run(env, fin):
     edges, found = windows(base, vdd, period)
 
     kicks = plan_kicks(found, charges)
-    plans = schedule(kicks, RUNS)
+    rows = signed_rows(group_kicks(kicks))
+    plans = schedule(rows, RUNS)
     band = (BAND_LOW, fin / 4)
     combos = sorted({(device["model"], round(device["l"] * 1e9))
                      for entry in NODES for device in drivers(devices, entry[0])})
-    with ThreadPoolExecutor(max_workers=RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS + 1) as pool:
         jobs = [pool.submit(run_kicks, env, k, plan, edges, period) for k, plan in enumerate(plans)]
         noise_job = pool.submit(noise_grid, env, combos, band)
         results = [job.result() for job in jobs]
@@ -646,7 +716,7 @@ def run(env, fin):
         node, stage, points = entry[0], entry[1], entry[5]
         on_node = drivers(devices, node)
         peak = max(float(np.max(np.abs(tables[(node, edge)][:, 1]))) * charges[node] for edge in EDGES)
-        if points >= 4 and peak < RESOLVED * scatter:
+        if points >= FEW_OFFSETS and peak < RESOLVED * scatter:
             raise JitterError(f"kicks on {node} move out_i by at most {peak / PS * 1e3:.2f} fs, "
                               f"under {RESOLVED} times the reference scatter")
         for edge in EDGES:
@@ -673,7 +743,7 @@ def run(env, fin):
     gates, drains, noise_tables = grid
     data = {"corner": env["corner"], "fin_hz": fin, "band_hz": list(band), "entries": entries,
             "reference_scatter_s": scatter, "linearity": ratios,
-            "leaks": [[kick[0], shift] for kick, shift in leaks],
+            "leaks": [[row[0][0], shift] for row, shift in leaks],
             "noise_grid": {"gate_v": gates.tolist(), "drain_v": drains.tolist(),
                            **{f"{model} l={length}n": {"white": white.tolist(), "flicker": flicker.tolist()}
                               for (model, length), (white, flicker) in noise_tables.items()}}}
@@ -691,7 +761,7 @@ def run(env, fin):
     print("linearity (Gamma at half charge over Gamma at full charge): "
           + " ".join(f"{node} {ratio:.3f}" for node, ratio in ratios.items()))
     print(f"kick_leak_fs = {worst_leak / PS * 1e3:.3f}")
-    print(f"kicks = {len(kicks)}")
+    print(f"kicks = {len(kicks)} in {len(rows)} output edges")
     bad = {node: ratio for node, ratio in ratios.items() if abs(ratio - 1) > LINEARITY_TOLERANCE}
     if bad:
         raise JitterError("kicks are not linear: " + " ".join(f"{n} {r:.3f}" for n, r in bad.items()))

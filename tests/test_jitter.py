@@ -88,27 +88,31 @@ def kicks_for_test():
     return jitter.plan_kicks(found, charges)
 
 
-def test_schedule_places_every_kick_once_with_quiet_cycles():
-    kicks = kicks_for_test()
-    plans = jitter.schedule(kicks, 3)
-    placed = [kick for slots in plans for pair in slots for kick in pair if kick is not None]
-    assert sorted(placed) == sorted(kicks)
+def rows_for_test():
+    return jitter.signed_rows(jitter.group_kicks(kicks_for_test()))
+
+
+def test_schedule_places_every_row_once_with_quiet_cycles():
+    rows = rows_for_test()
+    plans = jitter.schedule(rows, 3)
+    placed = [row for slots in plans for pair in slots for row in pair if row is not None]
+    assert sorted(placed) == sorted(rows)
     for slots in plans:
         assert slots[0] == (None, None) and slots[-1] == (None, None)
         assert all(slots[k] == (None, None) for k in range(0, len(slots) - 1, jitter.REFERENCE_EVERY))
         for rise, fall in slots:
-            assert rise is None or rise[1] == "rise"
-            assert fall is None or fall[1] == "fall"
-            if rise is not None and rise[4] != "grid":
+            assert rise is None or {kick[1] for kick in rise} == {"rise"}
+            assert fall is None or {kick[1] for kick in fall} == {"fall"}
+            if rise is not None and rise[0][4] != "grid":
                 assert fall is None
 
 
 def test_kick_sources_carry_the_planned_charge():
-    kick = ("ckb", "rise", -20 * PS, 3e-17, "grid")
+    row = (("ckb", "rise", -20 * PS, 3e-17, "grid", (0, 0, 2)), ("ri", "rise", -5 * PS, -2e-17, "grid", (0, 0, 2)))
     edges = {"rise": (1000 * PS, 156 * PS), "fall": (1156 * PS, 156 * PS)}
-    lines, reads = jitter.kick_sources([(None, None), (kick, None)], edges, PERIOD)
-    assert reads == [(1, kick)]
-    assert len(lines) == 1 and lines[0].startswith("ikick0 0 ckb pwl(")
+    lines, reads = jitter.kick_sources([(None, None), (row, None)], edges, PERIOD)
+    assert reads == [(1, row)]
+    assert len(lines) == 2 and lines[0].startswith("ikick0 0 ckb pwl(") and lines[1].startswith("ikick1 0 ri pwl(")
     values = [blocks.spice_number(word) for word in lines[0].split("(")[1].rstrip(")").split()]
     t, i = np.array(values[0::2]), np.array(values[1::2])
     assert float(np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2)) == pytest.approx(3e-17, rel=1e-6, abs=0)
@@ -129,32 +133,104 @@ def test_reference_follows_a_drift_and_reads_a_kick():
         jitter.reference_times([3], [1e-9], [4])
 
 
-def pair(node, edge, offset, charge, tag, gamma, offset_error=0.0):
+def pair(node, edge, offset, charge, tag, gamma, offset_error=0.0, group=0):
     """Shifts of a +q and -q kick whose PWL corners alone move the edge by offset_error."""
-    return [((node, edge, offset, sign * charge, tag), sign * gamma * charge + offset_error) for sign in (1, -1)]
+    return [(((node, edge, offset, sign * charge, tag, (group, row, 2)),), sign * gamma * charge + offset_error)
+            for row, sign in enumerate((1, -1))]
+
+
+def measured(rows, gammas, corner=0.0, interaction=0.0):
+    """Shift of each row: the sum of its kicks' Gamma times charge, a fixed offset from the
+    pulse corners and a product term for each two kicks sharing the row."""
+    shifts = []
+    for row in rows:
+        moves = [gammas[kick[0]] * kick[3] for kick in row]
+        products = sum(moves[a] * moves[b] for a in range(len(moves)) for b in range(a + 1, len(moves)))
+        shifts.append((row, sum(moves) + corner + interaction * products))
+    return shifts
 
 
 def test_pairs_take_out_the_offset_of_the_pulse_corners():
     shifts = pair("ckb", "rise", -66 * PS, 1e-17, "grid", 4e3, offset_error=-17e-15)
-    assert jitter.paired(shifts, "grid") == {("ckb", "rise", -66 * PS): pytest.approx(4e3, rel=1e-9, abs=0)}
+    assert jitter.contrasts(shifts, "grid") == {("ckb", "rise", -66 * PS): pytest.approx(4e3, rel=1e-9, abs=0)}
     with pytest.raises(jitter.JitterError):
-        jitter.paired(shifts[:1], "grid")
+        jitter.contrasts(shifts[:1], "grid")
+
+
+def test_groups_hold_different_nodes_far_apart_and_every_kick_once():
+    kicks = kicks_for_test()
+    groups = jitter.group_kicks(kicks)
+    assert sorted(kick for group in groups for kick in group) == sorted(kicks)
+    order = [entry[0] for entry in jitter.NODES]
+    points = {entry[0]: entry[5] for entry in jitter.NODES}
+    for group in groups:
+        assert len({kick[0] for kick in group}) == len(group)
+        assert len({kick[1] for kick in group}) == 1
+        weak = {points[kick[0]] < jitter.FEW_OFFSETS for kick in group}
+        assert len(weak) == 1
+        assert len(group) <= jitter.GROUP
+        if group[0][4] != "grid":
+            assert len(group) == 1
+        elif weak == {False} and len(group) == jitter.GROUP:
+            assert max(order.index(kick[0]) for kick in group) - min(order.index(kick[0]) for kick in group) >= 6
+    with pytest.raises(jitter.JitterError):
+        jitter.group_kicks([("ckb", "rise", -70 * PS, 1e-17, "grid"), ("ckb", "rise", -60 * PS, 1e-17, "grid")])
+
+
+def test_designs_have_orthogonal_columns():
+    for size in range(1, jitter.GROUP + 1):
+        signs = jitter.design(size)
+        assert signs.shape == ((2 if size == 1 else 4), size)
+        assert np.array_equal(signs.T @ signs, len(signs) * np.eye(size))
+        assert np.all(signs.sum(axis=0) == 0)
+    assert np.array_equal(jitter.hadamard(4)[:, 2], jitter.hadamard(4)[:, 0] * jitter.hadamard(4)[:, 1])
+    with pytest.raises(jitter.JitterError):
+        jitter.design(jitter.GROUP + 1)
+
+
+GROUP_OF_THREE = [("xibuf.mid", "rise", -75 * PS, 1e-17, "grid"), ("ckt", "rise", -30 * PS, 3e-17, "grid"),
+                  ("out_i", "rise", -5 * PS, 4e-17, "grid")]
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
+def test_group_gives_each_gamma_and_drops_the_corners(size):
+    group = GROUP_OF_THREE[:size]
+    rows = jitter.signed_rows([group])
+    assert len(rows) == len(jitter.design(size))
+    gammas = {kick[0]: (k + 1) * (-1) ** k * 1e3 for k, kick in enumerate(group)}
+    found = jitter.contrasts(measured(rows, gammas, corner=-17e-15), "grid")
+    assert found == {(node, "rise", offset): pytest.approx(gammas[node], rel=1e-9, abs=0)
+                     for node, _, offset, _, _ in group}
+    with pytest.raises(jitter.JitterError):
+        jitter.contrasts(measured(rows[1:], gammas), "grid")
+
+
+def test_product_of_two_kicks_lands_on_the_third():
+    group = [("ckb", "rise", -66 * PS, 1e-17, "grid"), ("ckt", "rise", -30 * PS, 1e-17, "grid"),
+             ("ri", "rise", -15 * PS, 1e-17, "grid")]
+    gammas = {"ckb": 4e3, "ckt": 4e3, "ri": 4e3}
+    found = jitter.contrasts(measured(jitter.signed_rows([group]), gammas, interaction=1e12), "grid")
+    move = 4e3 * 1e-17
+    for node, _, offset, _, _ in group:
+        assert found[(node, "rise", offset)] / gammas[node] - 1 == pytest.approx(1e12 * move, rel=1e-6, abs=0)
 
 
 def test_linearity_needs_every_point():
     shifts = []
-    for node in jitter.LINEARITY_NODES:
-        shifts += pair(node, "rise", 0.0, 1e-17, "full", 5e3, 3e-15)
-        shifts += pair(node, "rise", 0.0, 5e-18, "half", 5e3, 3e-15)
+    for number, node in enumerate(jitter.LINEARITY_NODES):
+        shifts += pair(node, "rise", 0.0, 1e-17, "full", 5e3 + number, 3e-15, group=2 * number)
+        shifts += pair(node, "rise", 0.0, 5e-18, "half", 5e3 + number, 3e-15, group=2 * number + 1)
     assert all(ratio == pytest.approx(1, rel=1e-9, abs=0) for ratio in jitter.linearity(shifts).values())
     with pytest.raises(jitter.JitterError):
         jitter.linearity(shifts[4:])
 
 
 def test_isf_tables_sort_by_offset_and_share_clock_nodes():
-    shifts = (pair("ri", "fall", -5 * PS, 2e-17, "grid", 2e3) + pair("ri", "fall", -9 * PS, 2e-17, "grid", 1e3)
-              + pair("ckb", "rise", -70 * PS, 1e-17, "grid", 3e3) + pair("ckb", "fall", -68 * PS, 1e-17, "grid", 6e3)
-              + pair("ri", "rise", -3 * PS, 2e-17, "full", 1e4))
+    shifts = (pair("ri", "fall", -5 * PS, 2e-17, "grid", 2e3, group=0)
+              + pair("ri", "fall", -9 * PS, 2e-17, "grid", 1e3, group=1)
+              + pair("ckb", "rise", -70 * PS, 1e-17, "grid", 3e3, group=2)
+              + pair("ckb", "fall", -68 * PS, 1e-17, "grid", 6e3, group=3)
+              + pair("ri", "rise", -3 * PS, 2e-17, "full", 1e4, group=4))
     tables = jitter.isf_tables(shifts)
     assert set(tables) == {("ri", "fall"), ("ckb", "rise"), ("ckb", "fall")}
     assert tables[("ri", "fall")][:, 0] == pytest.approx([-9 * PS, -5 * PS], rel=1e-9, abs=0)
@@ -163,11 +239,14 @@ def test_isf_tables_sort_by_offset_and_share_clock_nodes():
     assert tables[("ckb", "rise")][:, 1] == pytest.approx([3e3, 6e3], rel=1e-9, abs=0)
 
 
-def test_plan_pairs_every_offset_and_alternates_clock_nodes():
+def test_plan_kicks_every_offset_and_alternates_clock_nodes():
     kicks = kicks_for_test()
     for entry in jitter.NODES:
         mine = [kick for kick in kicks if kick[0] == entry[0] and kick[4] == "grid"]
-        assert len(mine) == 2 * entry[5] * (2 if entry[4] else 1)
-        assert sum(kick[3] for kick in mine) == pytest.approx(0, abs=1e-30)
+        assert len(mine) == entry[5] * (2 if entry[4] else 1)
         if not entry[4]:
             assert {kick[1] for kick in mine} == set(jitter.EDGES)
+    rows = rows_for_test()
+    for entry in jitter.NODES:
+        signs = [kick[3] for row in rows for kick in row if kick[0] == entry[0] and kick[4] == "grid"]
+        assert sum(signs) == pytest.approx(0, abs=1e-30)
