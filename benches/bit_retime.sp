@@ -123,8 +123,8 @@ xfc2 ckc vdd 0 gate_load nfin=12
 * ckt is high.
 vdi di 0 pulse({vdd} 0 {20p + 0.65*period} {edge} {edge} {period-edge} {2*period})
 vdib dib 0 pulse(0 {vdd} {20p + 0.65*period} {edge} {edge} {period-edge} {2*period})
-xrf_i ckt ckc di ri vdd 0 rflop
-xrf_ib ckt ckc dib rib vdd 0 rflop
+xrf_i ckt di ri vdd 0 rflop
+xrf_ib ckt dib rib vdd 0 rflop
 xqi ri ei qi5 qi4 qi3 qi2 qi1 qi0 vdd 0 qec_cell
 xqib rib eib qi5 qi4 qi3 qi2 qi1 qi0 vdd 0 qec_cell
 xoi ei outi vdd 0 obuf

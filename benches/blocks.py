@@ -430,8 +430,8 @@ def _retimers(vdd, cells=None):
     div2 = cells.get("div2", "div2")
     flop = {p: cells.get(f"rf_{p}", "rflop") for p in PHASES}
     return [f"xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 {div2}",
-            f"xrf_i ckt ckc d90 ri vdd 0 {flop['i']}", f"xrf_ib ckt ckc d270 rib vdd 0 {flop['ib']}",
-            f"xrf_q ckc ckt d180 rq vdd 0 {flop['q']}", f"xrf_qb ckc ckt d0 rqb vdd 0 {flop['qb']}",
+            f"xrf_i ckt d90 ri vdd 0 {flop['i']}", f"xrf_ib ckt d270 rib vdd 0 {flop['ib']}",
+            f"xrf_q ckc d180 rq vdd 0 {flop['q']}", f"xrf_qb ckc d0 rqb vdd 0 {flop['qb']}",
             f".ic v(d0)=0 v(d90)={vdd} v(d180)={vdd} v(d270)=0",
             f".ic v(xrf_i.slave)=0 v(xrf_ib.slave)={vdd} v(xrf_q.master)=0 v(xrf_qb.master)={vdd}"]
 
@@ -587,14 +587,12 @@ def measure_qec(env, fin):
         "* clock from the split's driver, data from the divider's, launched half a period early",
         f"vck_src ck_src 0 pulse({vdd} 0 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
         "xck_drv ck_src ck vdd 0 blk_inverter pfin=6 nfin=6",
-        f"vckb_src ckb_src 0 pulse(0 {vdd} 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
-        "xckb_drv ckb_src ckb vdd 0 blk_inverter pfin=6 nfin=6",
         "xload_div ck vdd 0 blk_gate_load nfin=4",
         "xload_ff ck vdd 0 blk_gate_load nfin=12",
         "xload_det ck vdd 0 blk_gate_load nfin=4",
         f"vd_src d_src 0 pulse({vdd} 0 {_s(data_delay)} {_s(EDGE)} {_s(EDGE)} {_s(period - EDGE)} {_s(2 * period)})",
         "xd_drv d_src d vdd 0 blk_inverter pfin=2 nfin=2",
-        "xrflop ck ckb d r vdd 0 rflop",
+        "xrflop ck d r vdd 0 rflop",
         f"xqec r e {_bits('qq')} vdd 0 qec_cell",
         "xobuf e out vdd 0 obuf",
         f"cload out 0 {_s(LOAD)}",

@@ -63,10 +63,10 @@ xsplit ckd ckt ckc vdd 0 split
 
 * divider and retiming
 xdiv2 ckt ckc d0 d90 d180 d270 vdd 0 div2
-xrf_i ckt ckc d90 ri vdd 0 rflop
-xrf_ib ckt ckc d270 rib vdd 0 rflop
-xrf_q ckc ckt d180 rq vdd 0 rflop
-xrf_qb ckc ckt d0 rqb vdd 0 rflop
+xrf_i ckt d90 ri vdd 0 rflop
+xrf_ib ckt d270 rib vdd 0 rflop
+xrf_q ckc d180 rq vdd 0 rflop
+xrf_qb ckc d0 rqb vdd 0 rflop
 
 * quadrature correction and output drivers
 xqec_i ri ei qi5 qi4 qi3 qi2 qi1 qi0 vdd 0 qec_cell

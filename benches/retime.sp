@@ -27,10 +27,10 @@ xsplit ck_in ckt ckc vdd 0 split
 xdiv ckt ckc data_qb data_i data_q data_ib vdd 0 div2
 
 * retiming flops
-xrf_i ckt ckc data_i ri vdd 0 rflop
-xrf_ib ckt ckc data_ib rib vdd 0 rflop
-xrf_q ckc ckt data_q rq vdd 0 rflop
-xrf_qb ckc ckt data_qb rqb vdd 0 rflop
+xrf_i ckt data_i ri vdd 0 rflop
+xrf_ib ckt data_ib rib vdd 0 rflop
+xrf_q ckc data_q rq vdd 0 rflop
+xrf_qb ckc data_qb rqb vdd 0 rflop
 
 * next stages at code 0
 xqec_i ri ei 0 0 0 0 0 0 vdd 0 qec_cell

@@ -21,10 +21,10 @@ xsplit ckd ckt ckc vdd vss split
 
 * divider and retiming
 xdiv2 ckt ckc d0 d90 d180 d270 vdd vss div2
-xrf_i ckt ckc d90 ri vdd vss rflop
-xrf_ib ckt ckc d270 rib vdd vss rflop
-xrf_q ckc ckt d180 rq vdd vss rflop
-xrf_qb ckc ckt d0 rqb vdd vss rflop
+xrf_i ckt d90 ri vdd vss rflop
+xrf_ib ckt d270 rib vdd vss rflop
+xrf_q ckc d180 rq vdd vss rflop
+xrf_qb ckc d0 rqb vdd vss rflop
 
 * quadrature correction and output drivers
 xqec_i ri ei qi5 qi4 qi3 qi2 qi1 qi0 vdd vss qec_cell
