@@ -6,8 +6,8 @@
 * before the clock edge and stays small on div2.
 
 * local clock complement
-Npi ck_bar ck vdd vdd pmos_lvt nfin=10 l=40n $ matches Nni
-Nni ck_bar ck vss vss nmos_lvt nfin=10 l=40n $ times q fall, long for mismatch at 5 fins' drive
+Npi ck_bar ck vdd vdd pmos_lvt nfin=5 l=20n $ matches Nni
+Nni ck_bar ck vss vss nmos_lvt nfin=5 l=20n $ times q fall, 5 fins for mismatch
 
 * master, open while ck is low
 Nmn d ck_bar master vss nmos_lvt nfin=1 l=20n $ light load on div2
@@ -19,8 +19,8 @@ Nnm master_bar master vss vss nmos_lvt nfin=8 l=20n $ feeds the wider slave, eve
 * The NMOS switches on ck itself and the PMOS one inverter later on ck_bar,
 * so a rising slave edge lags a falling one by a delay that grows at the
 * slow corner. The output PMOS below is long to cancel that drift.
-Nsn master_bar ck slave vss nmos_lvt nfin=24 l=40n $ long for mismatch, early q rise, trims the path's high time
-Nsp master_bar ck_bar slave vdd pmos_lvt nfin=16 l=40n $ short clock to q, long for mismatch at 8 fins' drive
+Nsn master_bar ck slave vss nmos_lvt nfin=12 l=20n $ early q rise, trims the path's high time
+Nsp master_bar ck_bar slave vdd pmos_lvt nfin=8 l=20n $ short clock to q, 8 fins for mismatch
 
 * output
 Npo q slave vdd vdd pmos_lvt nfin=14 l=35n $ long l, q rise slows most at ss_hot
