@@ -8,22 +8,22 @@
 * took that much of the DCC's range at ff_cold.
 
 * true path, two inverters
-Np1 inb in vdd vdd pmos_lvt nfin=5 l=20n $ light load on dcc_cell B, matches pass gate path
-Nn1 inb in vss vss nmos_lvt nfin=5 l=20n $ light load on dcc_cell B, matches pass gate path
-Np2 ckt inb vdd vdd pmos_lvt nfin=20 l=20n $ drives divider and two wide flops
-Nn2 ckt inb vss vss nmos_lvt nfin=20 l=20n $ drives divider and two wide flops
+Np1 inb in vdd vdd pmos_lvt nfin=3 l=20n $ light load on dcc_cell B, matches pass gate path
+Nn1 inb in vss vss nmos_lvt nfin=3 l=20n $ light load on dcc_cell B, matches pass gate path
+Np2 ckt inb vdd vdd pmos_lvt nfin=12 l=20n $ drives divider and two wide flops
+Nn2 ckt inb vss vss nmos_lvt nfin=12 l=20n $ drives divider and two wide flops
 
 * complement path, pass gate for the missing inversion delay
-Npg pass vss in vdd pmos_lvt nfin=3 l=20n $ stands in for one inversion, light load
-Nng pass vdd in vss nmos_lvt nfin=3 l=20n $ stands in for one inversion, light load
-Np3 ckc pass vdd vdd pmos_lvt nfin=20 l=20n $ same as true driver
-Nn3 ckc pass vss vss nmos_lvt nfin=20 l=20n $ same as true driver
+Npg pass vss in vdd pmos_lvt nfin=2 l=20n $ stands in for one inversion, light load
+Nng pass vdd in vss nmos_lvt nfin=2 l=20n $ stands in for one inversion, light load
+Np3 ckc pass vdd vdd pmos_lvt nfin=12 l=20n $ same as true driver
+Nn3 ckc pass vss vss nmos_lvt nfin=12 l=20n $ same as true driver
 
 * weak cross-coupled pair aligns the crossings
-Np4 ckt ckc vdd vdd pmos_lvt nfin=3 l=20n $ weak against drivers
-Nn4 ckt ckc vss vss nmos_lvt nfin=3 l=20n $ weak against drivers
-Np5 ckc ckt vdd vdd pmos_lvt nfin=3 l=20n $ weak against drivers
-Nn5 ckc ckt vss vss nmos_lvt nfin=3 l=20n $ weak against drivers
+Np4 ckt ckc vdd vdd pmos_lvt nfin=2 l=20n $ weak against drivers
+Nn4 ckt ckc vss vss nmos_lvt nfin=2 l=20n $ weak against drivers
+Np5 ckc ckt vdd vdd pmos_lvt nfin=2 l=20n $ weak against drivers
+Nn5 ckc ckt vss vss nmos_lvt nfin=2 l=20n $ weak against drivers
 
 Cw_inb inb vss {cwire}
 Cw_pass pass vss {cwire}
