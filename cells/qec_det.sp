@@ -5,47 +5,47 @@
 Npc chopb chop vdd vdd pmos_lvt nfin=1 l=20n $ static, drives four gates
 Nnc chopb chop vss vss nmos_lvt nfin=1 l=20n $ static, drives four gates
 
-* exchange, x1 takes q while chop is low and qb while it is high
+* exchange, x1 takes q and x2 takes qb while chop is low
 Nn1 q chopb x1 vss nmos_lvt nfin=2 l=20n $ 1.3k with its pair
 Np1 q chop x1 vdd pmos_lvt nfin=3 l=20n $ 1.3k with its pair
 Nn2 qb chop x1 vss nmos_lvt nfin=2 l=20n $ 1.3k with its pair
 Np2 qb chopb x1 vdd pmos_lvt nfin=3 l=20n $ 1.3k with its pair
+Nn3 qb chopb x2 vss nmos_lvt nfin=2 l=20n $ 1.3k with its pair
+Np3 qb chop x2 vdd pmos_lvt nfin=3 l=20n $ 1.3k with its pair
+Nn4 q chop x2 vss nmos_lvt nfin=2 l=20n $ 1.3k with its pair
+Np4 q chopb x2 vdd pmos_lvt nfin=3 l=20n $ 1.3k with its pair
 
-* I passes a copy of the exchange with both inputs on i, so the I and Q edges
-* see the same stages, loads and gate drive, and any wire load moves both alike
-Nn5 i chopb it vss nmos_lvt nfin=2 l=20n $ as Nn1
-Np5 i chop it vdd pmos_lvt nfin=3 l=20n $ as Np1
-Nn6 i chop it vss nmos_lvt nfin=2 l=20n $ as Nn2
-Np6 i chopb it vdd pmos_lvt nfin=3 l=20n $ as Np2
+* i complement
+* Half the I edges reach the gates through this inverter and every Q edge
+* through a pass gate. The two paths are balanced by the gate devices that
+* load them, not by the inverter alone, so check the static term of
+* measure_qec_det at every corner after any change here or in the gates.
+Npi ib i vdd vdd pmos_lvt nfin=3 l=20n $ ib delay with the 4p/5n ib gates
+Nni ib i vss vss nmos_lvt nfin=3 l=20n $ ib delay with the 4p/5n ib gates
 
-* complements, one inverter each
-Npi ib it vdd vdd pmos_lvt nfin=3 l=20n $ same as Npq
-Nni ib it vss vss nmos_lvt nfin=3 l=20n $ same as Nnq
-Npq x1b x1 vdd vdd pmos_lvt nfin=3 l=20n $ same as Npi
-Nnq x1b x1 vss vss nmos_lvt nfin=3 l=20n $ same as Nni
-
-* gate A, sa = not(it x1 + ib x1b), XOR(i, q) while chop is low
+* gate A, sa = not(i x1 + ib x2), XOR(i, q) while chop is low
 * Stack order puts one I input and one Q input near the output in each
-* network, so rise and fall see the two paths alike. Every input device has
-* the same size, so it, x1, ib and x1b carry equal loads.
-Nna1 sa it ma1 vss nmos_lvt nfin=3 l=20n $ symmetric
-Nna2 ma1 x1 vss vss nmos_lvt nfin=3 l=20n $ symmetric
-Nna3 sa x1b ma2 vss nmos_lvt nfin=3 l=20n $ symmetric
-Nna4 ma2 ib vss vss nmos_lvt nfin=3 l=20n $ symmetric
-Npa1 ua ib vdd vdd pmos_lvt nfin=4 l=20n $ symmetric
-Npa2 ua x1b vdd vdd pmos_lvt nfin=4 l=20n $ symmetric
-Npa3 sa it ua vdd pmos_lvt nfin=4 l=20n $ symmetric
-Npa4 sa x1 ua vdd pmos_lvt nfin=4 l=20n $ symmetric
+* network, so rise and fall see the two paths alike. The 1-fin NMOS on x1 and
+* x2 holds the static term flat from ss_hot to ff_cold, and the wide i and ib
+* devices win back the stack resistance it adds to the first section.
+Nna1 sa i ma1 vss nmos_lvt nfin=6 l=20n $ i edge, low stack resistance beside the 1-fin x
+Nna2 ma1 x1 vss vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nna3 sa x2 ma2 vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nna4 ma2 ib vss vss nmos_lvt nfin=5 l=20n $ loads ib to match Q, shortens the settling
+Npa1 ua ib vdd vdd pmos_lvt nfin=4 l=20n $ loads ib to match Q, shortens the settling
+Npa2 ua x2 vdd vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
+Npa3 sa i ua vdd pmos_lvt nfin=4 l=20n $ i edge, trims the static term
+Npa4 sa x1 ua vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
 
-* gate B, sb = not(it x1b + ib x1), XOR(i, qb) while chop is low
-Nnb1 sb it mb1 vss nmos_lvt nfin=3 l=20n $ symmetric
-Nnb2 mb1 x1b vss vss nmos_lvt nfin=3 l=20n $ symmetric
-Nnb3 sb x1 mb2 vss nmos_lvt nfin=3 l=20n $ symmetric
-Nnb4 mb2 ib vss vss nmos_lvt nfin=3 l=20n $ symmetric
-Npb1 ub ib vdd vdd pmos_lvt nfin=4 l=20n $ symmetric
-Npb2 ub x1 vdd vdd pmos_lvt nfin=4 l=20n $ symmetric
-Npb3 sb it ub vdd pmos_lvt nfin=4 l=20n $ symmetric
-Npb4 sb x1b ub vdd pmos_lvt nfin=4 l=20n $ symmetric
+* gate B, sb = not(i x2 + ib x1), XOR(i, qb) while chop is low
+Nnb1 sb i mb1 vss nmos_lvt nfin=6 l=20n $ i edge, low stack resistance beside the 1-fin x
+Nnb2 mb1 x2 vss vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nnb3 sb x1 mb2 vss nmos_lvt nfin=1 l=20n $ light x load, flat static over corners
+Nnb4 mb2 ib vss vss nmos_lvt nfin=5 l=20n $ loads ib to match Q, shortens the settling
+Npb1 ub ib vdd vdd pmos_lvt nfin=4 l=20n $ loads ib to match Q, shortens the settling
+Npb2 ub x1 vdd vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
+Npb3 sb i ub vdd pmos_lvt nfin=4 l=20n $ i edge, trims the static term
+Npb4 sb x2 ub vdd pmos_lvt nfin=5 l=20n $ pull-up strength with the 1-fin x NMOS
 
 * three RC sections a side, impedance rising along the ladder
 * The first resistor is several times the gate's stacked on-resistance, so the
@@ -67,8 +67,7 @@ Cn3 avn vss {1.6f*cscale}
 
 Cw_chopb chopb vss {cwire}
 Cw_x1 x1 vss {cwire}
-Cw_x1b x1b vss {cwire}
-Cw_it it vss {cwire}
+Cw_x2 x2 vss {cwire}
 Cw_ib ib vss {cwire}
 Cw_sa sa vss {cwire}
 Cw_sb sb vss {cwire}
