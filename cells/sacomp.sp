@@ -22,14 +22,14 @@ Nrdn dn clk vdd vdd pmos_lvt nfin=1 l=20n $ low cap, 5 ns to reset
 * The X inputs sit at the bottom of the stacks and are 1 fin, so the load on xp
 * and xn is the same whichever state the latch holds. A state-dependent load
 * there reads as hysteresis.
-Npla dec xp vdd vdd pmos_lvt nfin=2 l=20n $ faster set at ss_cold
+Npla dec xp vdd vdd pmos_lvt nfin=1 l=20n $ small load on xp
 Npfa dec decb vdd vdd pmos_lvt nfin=1 l=20n $ feedback only
 Nnfa dec decb sa vss nmos_lvt nfin=2 l=20n $ feedback on top
-Nnla sa xp vss vss nmos_lvt nfin=2 l=20n $ faster set at ss_cold
-Nplb decb xn vdd vdd pmos_lvt nfin=2 l=20n $ faster set at ss_cold
+Nnla sa xp vss vss nmos_lvt nfin=1 l=20n $ small load on xp
+Nplb decb xn vdd vdd pmos_lvt nfin=1 l=20n $ small load on xn
 Npfb decb dec vdd vdd pmos_lvt nfin=1 l=20n $ feedback only
 Nnfb decb dec sb vss nmos_lvt nfin=2 l=20n $ feedback on top
-Nnlb sb xn vss vss nmos_lvt nfin=2 l=20n $ faster set at ss_cold
+Nnlb sb xn vss vss nmos_lvt nfin=1 l=20n $ small load on xn
 
 * auto-zero tie
 Naz inp az inn vss nmos_lvt nfin=4 l=20n $ 2k at mid-rail against the detector
@@ -77,8 +77,8 @@ Cw_tail tail vss {cwire}
 Cw_taux taux vss {cwire}
 * Integration capacitance. It takes the precharge, PMOS and latch devices out of
 * the offset, which they set when dp and dn fell within 10 ps.
-Cdp dp vss {3f*cscale}
-Cdn dn vss {3f*cscale}
+Cdp dp vss {4f*cscale}
+Cdn dn vss {4f*cscale}
 Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_xp xp vss {cwire}
