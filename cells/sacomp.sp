@@ -40,8 +40,8 @@ Naz inp az inn vss nmos_lvt nfin=4 l=20n $ 2k at mid-rail against the detector
 * integrating nodes. The separate tail keeps the pair's current off the input
 * pair's source and makes the trim odd about code 0.
 Ntaux taux clk vss vss nmos_lvt nfin=7 l=20n $ own tail, limits the trim current
-Nauxp dp trp taux vss nmos_lvt nfin=28 l=200n $ 1.4x trim step and range for ff_hot
-Nauxn dn trn taux vss nmos_lvt nfin=28 l=200n $ 1.4x trim step and range for ff_hot
+Nauxp dp trp taux vss nmos_lvt nfin=20 l=200n $ low gm for its area, 1.8 mV sigma
+Nauxn dn trn taux vss nmos_lvt nfin=20 l=200n $ low gm for its area, 1.8 mV sigma
 Npt6 t6b t6 vdd vdd pmos_lvt nfin=2 l=20n $ x1 logic drive, matches the other legs
 Nnt6 t6b t6 vss vss nmos_lvt nfin=2 l=20n $ x1 logic drive, matches the other legs
 
