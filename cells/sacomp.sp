@@ -70,8 +70,8 @@ Rleg6 t6b trp {800k*rscale}
 Rtpu vdd trp {314k*rscale}
 Rtnu vdd trn {128k*rscale}
 Rtnd trn vss {455k*rscale}
-Ctp trp vss {8f*cscale} $ holds trp against the pair's gate charge at the clock edge
-Ctn trn vss {8f*cscale} $ holds trn against the pair's gate charge at the clock edge
+Ctp trp vss {2f*cscale} $ 176k source, the trim pair gate adds to it
+Ctn trn vss {2f*cscale} $ 100k source, the trim pair gate adds to it
 
 Cw_tail tail vss {cwire}
 Cw_taux taux vss {cwire}
