@@ -20,18 +20,18 @@ Nn2 out mid vss vss nmos_lvt nfin=54 l=20n $ rise and fall shift equal over corn
 * loaded phases' high time. Np2 sets the fall shift a little above the rise
 * shift with ideal lines (benches/qec_cell.sp), so the two match behind
 * bitdrv at tt.
-Nm0 b0 mid b0 vdd pmos_lvt nfin=1 l=268n $ unit load
-Nm1 b1 mid b1 vdd pmos_lvt nfin=2 l=268n $ 2 units
-Nm2 b2 mid b2 vdd pmos_lvt nfin=4 l=268n $ 4 units
-Nm3 b3 mid b3 vdd pmos_lvt nfin=8 l=268n $ 8 units
-Nm4 b4 mid b4 vdd pmos_lvt nfin=16 l=268n $ 16 units
-Nm5 b5 mid b5 vdd pmos_lvt nfin=32 l=268n $ 32 units
-No0 b0 out b0 vdd pmos_lvt nfin=1 l=268n $ unit load
-No1 b1 out b1 vdd pmos_lvt nfin=2 l=268n $ 2 units
-No2 b2 out b2 vdd pmos_lvt nfin=4 l=268n $ 4 units
-No3 b3 out b3 vdd pmos_lvt nfin=8 l=268n $ 8 units
-No4 b4 out b4 vdd pmos_lvt nfin=16 l=268n $ 16 units
-No5 b5 out b5 vdd pmos_lvt nfin=32 l=268n $ 32 units
+Nm0 b0 mid b0 vdd pmos_lvt nfin=1 l=252n $ unit load
+Nm1 b1 mid b1 vdd pmos_lvt nfin=2 l=252n $ 2 units
+Nm2 b2 mid b2 vdd pmos_lvt nfin=4 l=252n $ 4 units
+Nm3 b3 mid b3 vdd pmos_lvt nfin=8 l=252n $ 8 units
+Nm4 b4 mid b4 vdd pmos_lvt nfin=16 l=252n $ 16 units
+Nm5 b5 mid b5 vdd pmos_lvt nfin=32 l=252n $ 32 units
+No0 b0 out b0 vdd pmos_lvt nfin=1 l=252n $ unit load
+No1 b1 out b1 vdd pmos_lvt nfin=2 l=252n $ 2 units
+No2 b2 out b2 vdd pmos_lvt nfin=4 l=252n $ 4 units
+No3 b3 out b3 vdd pmos_lvt nfin=8 l=252n $ 8 units
+No4 b4 out b4 vdd pmos_lvt nfin=16 l=252n $ 16 units
+No5 b5 out b5 vdd pmos_lvt nfin=32 l=252n $ 32 units
 
 Cw_mid mid vss {cwire}
 Cw_out out vss {cwire}
