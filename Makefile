@@ -2,9 +2,10 @@
 CONFIG := signoff/quadclk.toml
 CORNER ?= tt
 FIN ?= 6.4e9
+PYTHON_EXE ?= /opt/eda/bin/python3
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot wires mismatch clean
+.PHONY: test pytest signoff loop model trim path range supply logic flow layout_plot benches crossings plot wires mismatch clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -44,6 +45,14 @@ trim:
 logic:
 	signoff sim $(CONFIG) logic
 	signoff sim $(CONFIG) reset
+
+# the logic through the kit's stock OpenROAD flow, from nothing into build/flow
+flow:
+	flow/run.sh build/flow
+
+# routed logic from the last make flow
+layout_plot:
+	$(PYTHON_EXE) doc/plot_layout.py build/flow doc/logic_layout.png
 
 # block benches at one corner, outside sign-off
 benches:

@@ -1,0 +1,37 @@
+# quadclk_ctl on asap7 through the stock flow, run by flow/run.sh
+export PROJECT_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+export PROJECT_ROOT := $(abspath $(PROJECT_FLOW)/..)
+
+export PLATFORM    = asap7
+export DESIGN_NAME = quadclk_ctl
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(PROJECT_FLOW)/constraint.sdc
+
+# Synthesis maps to the slow library. The platform's default is the fast one.
+export CORNER = WC
+
+# every OpenROAD step times and repairs both corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 35
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.50
+
+export HOLD_SLACK_MARGIN  = 10
+export SETUP_SLACK_MARGIN = 20
+
+# The port budgets follow the tree, so the constraints are read again once it
+# is built and timing is repaired there (flow/post_cts.tcl). The stock flow
+# unsets SDC_FILE by then.
+export SKIP_CTS_REPAIR_TIMING = 1
+export QUADCLK_SDC            = $(SDC_FILE)
+export PRE_CTS_TCL            = $(PROJECT_FLOW)/pre_cts.tcl
+export POST_CTS_TCL           = $(PROJECT_FLOW)/post_cts.tcl
+
+# Port buffers and the root buffer stay out of this list: the tree builder
+# skips a clock net that already carries one of its own buffer cells.
+export CTS_BUF_LIST = BUFx10_ASAP7_75t_R BUFx16f_ASAP7_75t_R

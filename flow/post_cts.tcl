@@ -1,0 +1,7 @@
+# constraints again with the tree's latencies, then timing repair
+set ::clock_tree_built 1
+source $::env(QUADCLK_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
