@@ -6,7 +6,10 @@ RUN_DIR is a folder that flow/run.sh wrote (make flow leaves one in build/flow).
 """
 import os
 import re
+import struct
+import subprocess
 import sys
+import zlib
 from pathlib import Path
 
 import klayout.lay as lay
@@ -19,6 +22,20 @@ COLOURS = {
     "M1": 0xd0d0d0, "M2": 0x4a7fd4, "M3": 0x3fa34d, "M4": 0xd9822b,
     "M5": 0x9b4fc2, "M6": 0x2aa6a6, "M7": 0xc9b02a,
 }
+
+
+def add_text(png, key, text):
+    """Put a tEXt chunk right after the PNG's header chunk."""
+    data = Path(png).read_bytes()
+    body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    header_end = 8 + 8 + 13 + 4
+    Path(png).write_bytes(data[:header_end] + chunk + data[header_end:])
+
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
 def main(argv):
@@ -60,6 +77,9 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.zoom_fit()
     view.save_image(argv[2], PIXELS, PIXELS)
+    add_text(argv[2], "Description",
+             f"Routed quadclk_ctl (layout, metals M1 to M7 and vias) drawn by doc/plot_layout.py "
+             f"from {gds} on commit {commit()}")
     print(f"wrote {argv[2]} from {gds}")
     return 0
 
