@@ -35,3 +35,9 @@ export POST_CTS_TCL           = $(PROJECT_FLOW)/post_cts.tcl
 # Port buffers and the root buffer stay out of this list: the tree builder
 # skips a clock net that already carries one of its own buffer cells.
 export CTS_BUF_LIST = BUFx10_ASAP7_75t_R BUFx16f_ASAP7_75t_R
+
+# Nothing reads the stage metrics or the IR drop of the final report, and they
+# cost about a tenth of the flow's CPU time.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
