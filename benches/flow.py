@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
-# The flow took 22 CPU minutes and about 17 wall minutes on a loaded host, and
+# The flow took 21 CPU minutes and about 16 wall minutes on a loaded host, and
 # each timing session well under one, so these only catch a hung tool.
 FLOW_TIMEOUT = 3600
 STA_TIMEOUT = 600

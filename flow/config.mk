@@ -41,3 +41,9 @@ export CTS_BUF_LIST = BUFx10_ASAP7_75t_R BUFx16f_ASAP7_75t_R
 export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES   =
 export GND_NETS_VOLTAGES   =
+
+# The router's own pin access repeats what global routing worked out and left in
+# the database, about 110 CPU seconds. These are the stock arguments with that
+# pass left out. The platform has no antenna diode, so the router never runs a
+# second time on new cells that would need their own access points.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
