@@ -2,9 +2,10 @@
 CONFIG := signoff/quadclk.toml
 CORNER ?= tt
 FIN ?= 6.4e9
+PYTHON_EXE ?= /opt/eda/bin/python3
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model trim path range supply logic benches crossings plot jitter plot-jitter wires mismatch clean
+.PHONY: test pytest signoff loop model trim path range supply jitter logic flow benches crossings plot plot-codes plot-jitter plot-layout wires mismatch clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -53,6 +54,14 @@ logic:
 	signoff sim $(CONFIG) logic
 	signoff sim $(CONFIG) reset
 
+# the logic through the kit's stock OpenROAD flow, from nothing into build/flow
+flow:
+	flow/run.sh build/flow
+
+# routed logic from the last make flow
+plot-layout:
+	$(PYTHON_EXE) doc/plot_layout.py build/flow doc/logic_layout.png
+
 # block benches at one corner, outside sign-off
 benches:
 	@for bench in $(BLOCK_BENCHES); do \
@@ -68,6 +77,11 @@ crossings:
 # lock transient plot from the last loop run at tt
 plot:
 	python3 doc/plot_lock.py build/signoff/quadclk/spec/loop/tt/lock_data.txt doc/lock_transient.png
+
+# delay against code of both cells at the three corners, from the last whole sign-off run
+plot-codes:
+	python3 doc/plot_codes.py $(foreach corner,tt ss_hot ff_cold,build/signoff/quadclk/spec/model/$(corner)/blocks_6.4g/model_params.txt) \
+	  --title "Delay against code, bench model at 6.4 GHz, $$(git rev-parse --short HEAD) (schematic)"
 
 # benches trim and path over 64 seeds at every corner and rate, outside CI
 mismatch:
