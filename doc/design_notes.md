@@ -28,6 +28,12 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Bit drivers sized by weight keep the step, but an update on an edge still moves it.** `cells/bitdrv.sp` gives each code bit one inverter with one PMOS fin per load unit and an NMOS half that size, which holds every step within 0.09 LSB of an ideal driver at all three corners (`benches/bit_step.sp`). An update that lands while a cell's loaded node is switching still moves that edge by 1.5 to 2.9 LSB with no bit skew, and by 21 to 27 LSB at a carry with the +-25 ps of skew that bits have as they leave the logic. A bit line caught between the rails engages its MOS-capacitor loads over part of the swing only, and its swing couples through the loads into the loaded node. The driver ratio only tunes this: NMOS equal to the PMOS gave 4.3 / 6.6 LSB, a quarter 3.7 / 4.9 LSB and the half we kept 2.3 / 1.1 LSB (dcc / qec, tt, exploratory runs). Excursions above 1 LSB come only from updates between about 25 ps before and 15 ps after the rising input edge. The cure is the retiming of DR-6 into the cells' quiet phase. A dynamic flop beside each bit adds 8 devices a bit (about 543 in the whole deck) and a static one about 16 (about 735), against the deck's budget of 360, so it is not built and the item stays open. Timing the update inside the logic costs no transistors, with the rise-cell and I bits updated away from the rising input edge and the fall-cell and Q bits half a period later. Note also that the weight sets each driver's input gate, so the logic's bit-5 outputs see 48 fins and need about x4 output cells on bits 3 to 5.
 
+**Stiffer QEC bit drivers do not close the high time, and a tracking qec_cell does so at a cost in bit_step.** A set QEC bit line sits at vdd and feeds four PMOS-capacitor loads in two cells that switch opposite ways at each clock edge. A rising node gives back its channel charge early in its swing and a falling node takes it late, so the line bumps in the middle of every edge, by as much as the driver's PMOS lets it, and that shortens the loaded phases. We made three attempts, each run with `benches/high_time.sp` through `bitdrv` at tt, ss_hot and ff_cold (schematic, no mismatch, 4.8 and 6.4 GHz together, against 0.328, 0.233 and 0.821 ps on the cells as drawn). Twice the driver conductance (six PMOS fins a unit) raised the loaded phases by 0.32 to 0.42 ps at every corner and gave 0.117, 0.559 and 0.411 ps, because the spread over corners comes from qec_cell itself: with ideal lines its fall shift exceeds its rise shift by more at ss_hot than at ff_cold, and stiffer lines only bare that 0.7 ps spread. Four times the conductance could not be measured, because the ff_cold transient's step fell to 0.02 to 0.09 ps. Stronger pull-downs in qec_cell shorten the loaded part of each falling edge, so its rise and fall shifts keep their ratio over corners. With 40- and 100-fin pull-downs, a 36-fin second PMOS and loads at 284 nm, and `bitdrv` as drawn, the worst error is 0.085, 0.166 and 0.246 ps, the QEC step 0.305, 0.355 and 0.286 ps, and bench `range` gives 16.0 ps of QEC cover at ff_cold. A wider qec_cell input slowed the rflop most at ss_hot and moved every phase there 0.4 ps lower, and pull-downs alone cut the step so far that 63 codes covered 12.9 ps at ff_cold, which the longer loads restore. The same sizes raise the QEC bit-step excursions with no skew from 1.8 to 2.7 LSB to 2.5 to 3.9 LSB (`benches/bit_step.sp` with its skews cut to 0), while twice-stiff drivers cut them to 1.2 and 1.3 LSB at tt. So the tracking qec_cell is not in the design. With the retiming of the next note the excursions no longer depend on these sizes, and it can go in then. The attempts are the commits of the merged branch h-hightime (the last, eed8678, and its revert).
+
+**A flop on each code bit only moves the carry glitch, and a one-bit load removes it (DR-6).** We put a TSPC flop in front of each `bitdrv` input (`cells/bitflop.sp`), clocked through a local buffer (`cells/bitclk.sp`), with each cell's bits on the clock that follows its own loaded edge: the rise cell on ckt, the fall cell and the I pair on ckc. With no update near a flop's clock the DCC edges moved by 0.20 LSB at most. But bits that straddle the flop's clock edge are caught half changed, and that mixed code then holds for a whole period. This happens with ±25 ps of skew, and with none too, because the flop can sample a bit's own 15 ps edge. It moved edges by 30.4, 32.2 and 41.2 LSB (rise, fall and QEC cells) at tt and 31.2, 34.3 and 33.9 LSB at ss_hot, and half of all runs went over 1 LSB (`benches/bit_retime_flop.sp`). Clocking the I bits from cka, about 30 ps earlier, changed nothing (`benches/bit_retime_cka.sp`, tt). The logic must therefore never change a bit while a flop samples it. In the third attempt the logic moves the code and at least 60 ps later raises one `load` bit for two periods, each clock group retimes `load` in its own flop, and each bit flop takes its code through a mux only while the retimed `load` is high (`cells/bitload.sp`). A one-bit signal can only be a period early or late, never half changed. `benches/bit_retime.sp` then held every edge within 0.095, 0.163 and 0.051 LSB at tt, ss_hot and ff_cold (31 to 32 upward, ±25 ps of skew, eight load phases, schematic, run by hand with the sweep cut down). It costs 430 devices in the whole deck (785 in all), which would take the three whole-loop runs from about 128 to about 283 CPU minutes, and it needs a `load` output in the logic and a clock for the Q group, neither of which is built. The 15 to 16 and downward steps and skews of 0 and ±5 ps were not run. These cells and benches are the record of the attempts and are not in `cells/quadclk.sp`.
+
+**The retiming bench's first edges carried the flops' start-up state.** The dynamic flops and the load loop come up from the operating point in no known state, and the first I-pair fall was 9.5 ps late, which read as about 2.2 LSB of QEC excursion at every update phase. The bench loads the starting code with a first `load` pulse and measures only edges after about 400 ps. With the load flops in, the operating point also fails from code 0 at ss_hot, so the LSB run goes from 63 to 0.
+
 ## Detectors and comparators
 
 **A MOS-capacitor trim on the StrongARM's integrating nodes was not monotonic.** During integration the capacitor current bounced the lines that drive the capacitors, so trim -1 tripped at -6.8 mV. The offset follows the ratio of the two node capacitances, so a scheme whose total capacitance changes at a carry steps the wrong way there (15 to 16 moved the trip by 10 mV). The trim is now a 4-fin auxiliary pair on its own tail, whose gates take an offset-binary R-2R level against a fixed reference, so nothing switches on the integrating nodes.
@@ -85,6 +91,8 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 **One edge after ckt or ckc was 0.45 to 0.89 ps sigma.** Bench `path` (8 seeds, every corner and rate, schematic) first gave 0.62, 0.89 and 0.44 ps at tt, ss_hot and ff_cold on the worst edge, and the untrimmed high time of seed 4 at ss_hot reached 3.27 ps against the 2 ps row. Runs with one device at a time at +1 sigma put the 1- to 4-fin flop devices first (Nno, Npo, Nsn and the ck_bar inverter), and Nsn and Nni are held by the clock's slope, because their gate is the clock. We widened the flop's devices that time its output to about four times their fins, qec_cell's inverters to three times with loads three times as long (the LSB stays put), obuf by three and one and a half times, and the split's devices by two for a faster clock edge at the flops, with the transistor count unchanged. The worst edge came to 0.24, 0.34 and 0.17 ps, and the worst seed's high time to 1.20, 1.80 and 1.60 ps (bench `path` by `signoff sim`, before the split's first stage went back to 3 fins), and to 0.25, 0.36 and 0.18 ps and 1.16, 1.88 and 1.57 ps in the CI run of aeaf1b2. Going further gained little, because the wider flops slow ckt and ckc, so the 0.15 ps aim is not met.
 
+**Three more attempts left the edge spread of review C-3 where it was.** With every draw but one zeroed (the `path` deck of seed 1 at ss_hot and 6.4 GHz, by hand), Qb's fall moves by 0.16, 0.16 and 0.14 ps a sigma of the flop's Nno, Nsn and Nni. The flop holds about 72 % of the path's variance, and qec_cell, obuf and split alone give about 0.18 ps, already above the 0.15 ps aim. On a fall Nsn carries the slave's rise as a source follower before ck_bar opens Nsp, and neither that term nor the output inverter's shrinks with a faster clock, so every stage would have to widen, not the flop alone. Bench `path` at ss_hot and 6.4 GHz (8 seeds, schematic, on the merged branch h-c3) gives 0.391 ps for the worst edge on the cells as drawn. Taking the flop's ck_bar from the split's other output in place of its local inverter gave 0.593 ps, because q's fall then follows the ckt-to-ckc skew under mismatch. The clock-gated flop devices at twice the length and the same drive gave 0.372 ps, but the flops' gate on each clock rose from 46 to 178 fin units, ckt's rise slowed from 8.0 to 13.6 ps and the worst seed's high time reached 2.52 ps against the 2 ps row. 20-fin split drivers sped ckt's rise to 6.1 ps and gave 0.393 ps, while ckt's high time at code 0 grew from 3.1 to 5.7 ps over half the period, which the DCC's range would have to take. None of the three is in the design.
+
 **At the +-15 ps codes, mismatch moves the high time more.** An offset in a qec_cell inverter scales the whole 15 ps shift: seed 2 at ss_hot went from +0.56 ps at code 0 to +1.63 ps at code -41 (bench `path`). Only wider qec_cell inverters, with their loads, reduce it.
 
 **qec_cell's rise and fall balance tracks the bit lines only partly.** With the output PMOS set so that the cell's own rise/fall difference cancels the movement of the loaded bit lines at tt (-3.8, -6.3 and -1.6 % at code 63 with ideal lines, `benches/qec_cell.sp`), the loaded phases sit at -0.3, +0.17 and -0.8 ps at tt, ss_hot and ff_cold (`benches/high_time.sp`). Each extra fin on that PMOS moves ss_hot by +0.27 ps and ff_cold by +0.23 ps. A stronger NMOS flattens the tracking but gave a worse high-time row. Stiffer QEC bit drivers are the other cure: 4 PMOS fins a load unit took tt's loaded phases from -0.80 to -0.45 ps and 8 fins to -0.25 ps, at the price of more gate on the logic's outputs (the bit-5 line already puts 144 fins on the logic with 3 fins a unit).
@@ -108,6 +116,18 @@ The model (gate resistance, ladder, and the comparator's input switching between
 **The wrapper stopped a preset run before its first pair was read.** The d_cosim wrapper raised `settled` once the codes had held for one pair since the last change, and counted from row 0. The preset is released at row 1, so a run that held its codes stopped at row 4, one row before the first pair is read. The release now counts as a change. The preset's applied trims were also taken from the logic's band before its registers were reset, which gave an unknown band, so the wrapper works the bands out from the reset values through the same function as the logic (`rtl/quadclk_band.sv`).
 
 **Some bench `logic` windows were sized for pairs of two cycles.** With pairs of four, 12 DCC steps take 48 cycles, so `lol` could not be cleared 40 cycles after the duty step, a restart written two cycles after a chop change could land in the wrong exchange state, the first refresh came at the first pair boundary after 256 cycles (up to 259), and the refresh after tracking started was still running when the `drift` case moved its offset. The checks are the same, and the windows now follow the pair. The slow QEC drift case counted 18 steps for 19 LSB, because the number of steps depends on where in the band the goal starts, and a band wider than half a code can absorb one LSB. The case now starts its count with the goal at the band's edge, one step just taken. The same count was the reason a later comparator firing was dropped earlier (see the note on the comparator's trim step), so that reason was the bench's and not the logic's.
+
+## Logic flow
+
+`flow/run.sh` takes `rtl/` through the kit's stock OpenROAD flow on ASAP7, synthesised at the slow corner and repaired at the slow and fast corners, and bench `flow` times the routed design with one corner's libraries loaded at a time. The constraints time `clk_div8` at 1,250 ps and `ctl_clk` at 10,000 ps with a 5 % derate early and late. The register port is budgeted as a host that launches on rising `ctl_clk` and uses 4 ns of the period (`reg_*` in, status and `reg_rdata` out, no hold time at the host). The comparators' decisions arrive within 1 ns of falling `ctl_clk` and are read on the next rising edge, and the codes, trims, auto-zero and exchange outputs must settle within 2.5 ns of rising `ctl_clk`, half the time left before the comparators fire. These budgets count from `ctl_clk` where it enters its port's buffer, a few tens of ps ahead of the pin.
+
+**The tree builder crashed on the divided clock.** A generated clock on the inverter after the divider stopped `clock_tree_synthesis` with signal 11, because the stock `repair_clock_inverters` clones that inverter away and leaves the clock on a deleted pin. `flow/pre_cts.tcl` now puts a don't-touch buffer (`ctl_clk_root*`) after the inverter, and `ctl_clk` is defined on its output.
+
+**The tree builder then skipped ctl_clk.** With the clock defined, CTS skipped the net (CTS-0105), because the port buffer and the root buffer are cells it counts as its own. CTS_BUF_LIST now holds BUFx10 and BUFx16f only, and the port's buffer becomes a sink of the tree beside the registers.
+
+**Hold was over-repaired.** With slow and fast loaded in one session, the generated clock's latency mixes the corners, so port budgets tied to a separate forwarded clock missed hold by up to 244 ps, and the flow added 628 hold buffers and stopped at RSZ-0060. The budgets now use `-reference_pin` on the input of `ctl_clk`'s port buffer once the tree is built, where clock reconvergence pessimism removal applies. Hold buffers fell to about 110, and the one-corner check holds.
+
+**A reset removal check that cannot happen.** The removal check from `div_rst_n` to the `ctl_clk` domain's synchroniser missed by 309 ps. The divider is held at 3 while in reset, so `ctl_clk` first rises one `clk_div8` period after the release, never on the edge that releases it. That path is a hold false path, and its recovery stays timed.
 
 ## Whole loop
 
@@ -135,6 +155,10 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The comparator is slowest at ss_cold.** At 0.665 V its decision takes 239 ps at ss_cold against 190 ps at ss_hot, and its trim step behind the QEC section is 3.05 mV against 1.76 mV at tt (`benches/sacomp.sp` at mid-rail, `make crossings`). The logic reads the decision about 5 ns later, so the decision time costs nothing, but the ss_hot budget corner is not this cell's worst.
 
+**The comparator's trim pair decides with its gates pulled down.** When the clock rises, the trim pair's tail falls from about 0.3 V to ground, and the pair's gate charge pulls its gates from 0.52 to 0.33 V within 37 ps (ff_hot, a probe deck by hand) behind the R-2R's 100 to 176 kOhm and 2 fF, so the pair decides in weak inversion. We made three attempts on the comparator's misses at the crossings, each run with `benches/sacomp.sp` at ss_cold, ff_hot and tt (schematic, no mismatch, the merged branch h-cross). Integration capacitors of 3 fF instead of 4 and 2-fin latch set devices brought the decision at ss_cold from 239 to 203 ps, but left the DCC trim range at ff_hot at 42.4 mV and moved the auto-zero null there by a code through kickback. A 28-fin trim pair instead of 20 gave only 44.8 mV at ff_hot, since the pair's gates still fall. 8 fF on each trim gate holds them at about 0.42 V, and the range behind the DCC detector at ff_hot went from 43.1 to 94.9 mV and the decision at ss_cold to 187 ps, as the trim current now helps discharge the integrating nodes. Every trim step doubled with it (3.59 mV a QEC step at tt), which would move the loop's dead bands, the model and the offset rows, and one measurement at ss_cold failed, so it needs a smaller ladder swing and those benches before it can go in. The comparator stays as drawn.
+
+**Longer QEC loads would restore the step at ss_cold.** All twelve qec_cell loads at 268 nm instead of 252 nm gave a step of 0.285 ps at ss_cold and 0.296 ps at ff_cold, with the rise and fall shifts' difference unchanged and 18.5 ps of range at ff_cold (`benches/qec_cell.sp` at each crossing, schematic, h-cross, reverted). Note that the cell as drawn already reads 0.278 ps at ff_cold against the 0.28 ps block budget, while `qec_range` holds with 17.4 ps. The bit lines would carry about 6 % more charge, so `bitdrv`, `high_time` and `bit_step` need running with it, and it is not in the design.
+
 **The seeded path deck set ckd's high time the wrong way.** `seeded.path_lines` took `ckd_high_ps` off the source pulse's width, but ckd is that pulse inverted, so a positive setting shortened ckd's high time. The width now adds it, and a test reads the high time back from the deck.
 
 **The QEC detector's block fit used a stale time constant.** `measure_qec_det` sized its segments from 1.5 ns at tt, from before the detector's gates were resized, while its ladder then settled in about 3 ns (with the idle comparator still held in evaluation, see above). At ff_cold and 4.8 GHz only five output periods were left to fit, and the fit gave 1.68 ns, gains of 3.23 and 5.75 mV/ps in the two states and a 2.29 mV static term, where a 3 ns guess gives 2.84 ns, 7.21 and 7.22 mV/ps and -0.23 mV (run by hand). Bench `trim` takes the 3 ns guess.
@@ -147,6 +171,8 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The QEC detector's zero moves with the wire load.** With every local net at 0.30 fF instead of 0.15 fF (`make wires`), the nominal qec_det's static term at 6.4 and 4.8 GHz went from 0.35 to 1.4 mV to 3.0 to 6.0 mV (bench `trim`), so the loop nulls 0.4 to 0.9 ps away from quadrature, and the I-to-Q residue missed its 1 ps row at ss_hot: 1.25 ps in the whole loop and 1.54 ps on one seed of bench `trim`. The detector's I edges reach its gates through an inverter and its Q edges through pass gates, and the static term was nulled by sizing those paths at 0.15 fF, so the balance holds for one wire load only. Every other row keeps its margin, the high-time row with only 0.025 ps (`doc/wire_loads.md`). Giving both paths the same stages, so that a wire load moves them alike, is the mend, and it is not made yet.
 
+**A matched-path qec_det stops its zero following the wire load.** Doubling the wire load on one group of nodes at a time in the nominal qec_det (`measure_qec_det` alone, tt, 6.4 GHz, schematic, base 0.15 fF, diagnostic runs) moved the static term by +5.26 mV for x1 and x2, -3.11 mV for ib, +2.26 mV for the stack nodes and +0.24 mV for sa, sb and chopb, which adds up to the 4.7 mV of doubling every net. The Q pass-gate nodes and the 1-fin x devices are the cause, and the ib inverter cancels only part of it. We made three attempts, each run with `measure_qec_det` at 0.15 and 0.30 fF at ss_hot and tt, 6.4 GHz (schematic, the merged branch h-wires). In the first, I passes an always-on copy of the exchange pass gate, both complements come from equal 3-fin inverters and every XOR input device is 3n/4p (30 devices instead of 28). From 0.15 to 0.30 fF its static term moved by 0.08 to 0.13 mV at ss_hot, tt and ff_cold, against 3.6 to 6.5 mV on the cell as drawn, and stayed at -0.57 to -0.85 mV, with the gain 0.6 to 1.6 % lower and the sampled ripple unchanged. At ss_hot and 0.30 fF the detector's zero moves from 0.86 ps to 0.08 ps off quadrature. The offset that the exchange cancels grows to 1.1 to 1.8 mV and the common mode falls by 25 to 35 mV, to 330 to 371 mV. Tying the copy's off twin to the rails, or driving the I pass gates with chop, left the -0.7 mV as it was, so neither the load on i nor the gates' drive sets it, and its cause is not found. The cell is not in the design, because bench `trim`, the whole loop and `make wires` have not been run with it, nor has the comparator's trim range at the lower common mode.
+
 **The range bench counted its cover from code 0.** Its first cover was the move of each figure from code 0 to each end of the code, which leaves out the figure's own offset at code 0. With the split's drivers and first stage doubled for C-3, ckt's high time at code 0 was 3.0 ps long at ff_cold, so the bench printed 14.2 ps of DCC cover where the DCC could take back only 11.5 ps of a long input high time. The cover is now the figure at each end from a clean input, so the offset counts against one side (`measure.code_cover`).
 
 **The doubled split took the DCC's range.** Doubling the split's first stage and pass gate with its drivers loaded dcc_cell B enough to put 3.0 ps on ckt's high time at code 0 at ff_cold, against 1.0 ps with the old split (bench `range` by `signoff sim`, ff_cold). That left 11.5 ps of DCC cover, and 10.5 ps once the detector's offset at 3 sigma is taken off, against 11 ps. The first stage and pass gate went back to 3 and 2 fins behind the 12-fin drivers, which gives 2.1 ps at code 0 and 12.4 ps of cover (11.4 ps less 3 sigma) and costs about 6 % of edge sigma at ss_hot.
@@ -158,6 +184,14 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 **Bench trim's rule test assumed the old band.** The known-answer cases of `tests/test_trim.py` put a neighbouring code 4 mV away on a 5 mV-a-code slope, which the band of half a code plus its allowance now takes in, so the case landed one code off. The cases now put each zero on a code, at 8 and 16 mV a code, and a slow case with a pair gain of 0.5 and a ripple worth one code, whose zero must move by two codes. Bench `trim` gives the rule the time constant of its own settling run, since the rule reads the detector at the firing that counts, while the seeded ladders, which have no comparator, keep the idle fit.
 
 **Two DCC zeros for the landing with no mismatch.** The seeds' DCC zeros come from ladders driven by ideal ckt and ckc (`det_levels`), and their mean lies 0.29, 0.73, 0.10 and 0.52 ps of ckt high time above the nominal zero of `measure_dcc_det`, which runs through the real split, at tt, ss_hot, ff_cold and ss_cold. At ss_hot that is about two QEC codes. The landing with no mismatch takes the split's zero, which is what the whole deck's DCC sees.
+
+## Random jitter
+
+Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from ck_in to out_i, from 1 MHz to half the output rate. Charge kicks in the path deck give each node's impulse sensitivity and `.noise` over a grid of gate and drain voltages gives each device's drain noise at its bias through the edge, and `model/budget.py` sums them by stage. ngspice's devices are silent in transient, so the figure is an estimate. About 60 % of it comes from the dcc_cell pair at every corner run, from cka, ckd and cell A's stack node, whose NAND pull-ups are 4 fins, and the split adds about 19 %. Wider devices there are the lever if ss_hot's margin must grow, at the cost of load on ckb and cka, which moves the DCC step. The ASAP7 BSIM-CMG cards carry no flicker parameters, and the model's defaults put the 1/f corner of one fin near 30 MHz at tt, so flicker adds under 0.1 % of the variance. The divider's nodes add at most 9 fs, because the flops retime its edges.
+
+**Single kicks read as nonlinear.** A kick's PWL corners alone change the solver's steps through the edge: at ckb an empty pulse moved out_i by 17 fs, against 49 fs for a kick of 1 % of the node's charge swing (tt), and Gamma at half charge came out 0.58 to 0.63 of its full-charge value. The bench now reads every kick as a contrast of kicks of both signs, which gives 1.000 at ckb, ri and out_i.
+
+**The first bench took 8 to 10 CPU minutes a corner.** Its CPU goes into the kicked transients, about 1.9 CPU s an output cycle and 0.2 CPU s a kick, since each kick's corners force short steps. The kicks of one output edge now go in groups of three on nodes far apart along the path, filling four output edges with the signs of a Hadamard design, and each kick's Gamma is the contrast of its own column, which also removes the shift that the pulse corners alone cause. Two kicks in one edge add a small product term, so the kicks are 1 % of the node's swing, and nodes with few offsets are grouped only with each other at 2 %. Groups of seven in eight edges cost more than they saved, five offsets instead of seven took 3.5 % off the sum at tt, and one kicked run instead of two left 0.8 fs of reference scatter at ss_hot, so those stay. The tt run went from 0.1591 ps in 598 CPU s to 0.1570 ps in 349 CPU s, and ss_hot from 0.2502 ps in 479 CPU s to 0.2495 ps in 290 CPU s (`signoff sim` of bench `jitter` on d2cff20 and ef43353, schematic, a host at load 8). The divider's share, under 0.1 %, is at the bench's resolution and moved by up to 23 % between them.
 
 ## Model
 
@@ -192,6 +226,8 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 **A second cut of the benches' cost.** Each path deck now holds a code for 3.9 input periods instead of 4.5 and opens its first window 2.5 periods in instead of 5, and bench `path` steps its coarse deck over 0, +-40 and +-56 only, with the end codes in a deck of their own where 56 falls short. That takes about 27 % of the time steps out of every path deck (30,007 against 41,075 over bench `trim`'s decks at tt and 6.4 GHz), and no figure of benches `path` and `trim` moved by more than 0.011 ps (bench `path` at tt and ss_hot, bench `trim` at tt and ff_cold, all at 6.4 GHz, `signoff sim` by hand). Windows were set at ss_hot, the slowest to settle: a rise 0.8 periods after all 63 loads change is within 0.01 ps, and the outputs start within 0.005 ps by 2.5 periods. The block decks gained little: the idle comparator beside each detector is now its input pair, tail, auto-zero tie and precharge devices only, taken from the `sacomp` netlist (the devices that reach its inputs with its clock low), and the QEC detector's fit segments were cut from four time-constant guesses to three (gain within 0.1 %, time constant within 1 % at tt and ff_cold, 6.4 GHz). That cut failed bench `trim` at ff_cold and 4.8 GHz in the CI run of 5d2b3cb: with the guess scaled by rscale squared and output periods of 417 ps, each segment left four period means to fit after its skip, and the fit needs five, so the segments are back at four guesses. The settling deck, the DCC tables, the trip searches and the seeded detector decks were each tried shorter and moved their figures, so they stay. The whole-loop run, 14 control cycles of 355 transistors at a 1 ps step, is the largest single cost and is untouched. Every bench but the whole loop now runs at a lower priority, and each bench runs three simulations at once, so that the whole-loop runs and their block measurements, CI's longest path, are not held up by the others.
 
 **The budget stays out of reach.** The CI run of 268b5fd took 427.6 CPU minutes and 75 minutes of wall time, on a host that ran the unchanged supply bench 1.5 times slower than the run of 389b34d the same morning (357.9 CPU minutes and 66 minutes). By bench it took: loop 176.2 (the three whole-loop runs 128.0 and their block measurements 34.5), trim 125.7 over its eight points, model 32.4, the fault that reruns bench model 31.4, path 29.5, supply 23.5 and range 2.9. Three cuts are recorded: the block decks by 27 to 29 % with one open-loop run in bench loop (the settling-deck note above), the path decks' windows and the idle comparator (the note before this one), and the shorter decks that were tried and dropped because they moved figures or failed (the settling deck without its first firing, the DCC tables in one sweep, shorter seeded detector decks, and the QEC detector's fit segments at ff_cold and 4.8 GHz). The whole-loop runs alone, 14 control cycles of 355 transistors at the kit's 1 ps step, take 80 % of the 160 minutes in that run and 53 % in the run of 389b34d, and each point of bench trim runs its own detector, settling and comparator decks as well as its path decks, so the budget cannot be met while every bench measures what it uses.
+
+**The logic flow takes twice its bench budget.** The control logic takes about 21 CPU minutes through the stock flow, and 13.7 of them are detailed routing (bench `flow` by `signoff sim` on 35067e2, layout), against the project's 10 minutes for one bench point, and the layout fault runs it again. The router needs four passes, at 626, 50, 7 and 0 violations, and each of the first two costs about 5 CPU minutes. Most of the first pass's violations are end-of-line keep-out and spacing on M1 and M2 around the pins. Three cuts are recorded. The flow no longer writes stage metrics or the IR drop report, which nothing reads, and the detailed router takes the pin access that global routing left in the database instead of its own, which gives the same 626 violations and saves about 110 CPU seconds. Utilisation 50 % with a placement density of 0.60 gave 866 first-pass violations at the same cost, a density of 0.40 gave 532 and about 6 % less time in that pass, and one thread instead of two saved about 8 %. Sharing one tie cell among the 276 reset flops gave 554, but a glitch on that net would set every flop at once, so the constant pins keep a tie cell each. The same placement took 687 and 867 CPU seconds to route on two loads of the host, so these figures compare only within one run. The flow stays at about 21 CPU minutes, listed under `flow_cpu` in `signoff/pending`.
 
 ## Bring-up models
 
