@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 268b5fd (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN, exit 0, faults 3 of 3 caught), which took 75 minutes of wall time and 427.6 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). The host ran that day's unchanged supply bench 1.5 times slower than in the run of 389b34d the same morning, so CPU figures compare only within one run. All of them are from the schematic except the model's: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range and supply benches on the transistor paths (the trim, path and QEC-range decks start at both `dcc_cell`s at code 0, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner. The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim` and `path` only. Nothing is drawn yet.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 5b7e4e7 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF PASS, exit 0, 21 of 21 rows passed, faults 4 of 4 caught), which took 67 minutes of wall time and 447.6 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). CPU figures move with the host's load, so they compare only within one run. The analog figures are from the schematic: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range, supply and jitter benches on the transistor paths (the trim, path, QEC-range and jitter decks start at both `dcc_cell`s at code 0, or at `ibuf` for the jitter, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner, and the flow figures from the control logic routed by the kit's stock OpenROAD flow (layout). The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim`, `path` and `jitter` only. The analog blocks are not drawn yet. `doc/datasheet.md` gives the ports, registers, modes and register timing with these results.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -26,24 +26,33 @@ The figures below come from one run of `bash .ci/run` with an empty HOME on a fr
 | `iq_residue`: rising-edge I-to-Q residue after trim, 8 seeds, both rates | ≤ 1 ps | 0.31 ps (met) | 0.80 ps (met) | 0.50 ps (met) | 0.80 ps (met) | schematic, trim |
 | `offset_before_trim` (stretch): I-to-Q offset before trim, 8 seeds, both rates | reported | -1.31 to 1.13 ps | -2.04 to 1.26 ps | -1.00 to 0.85 ps | -1.41 to 1.89 ps | schematic, trim |
 | `high_time`: untrimmed high time from half its period, 8 seeds, codes 0 and ±15 ps, both rates | ≤ 2 ps | 1.13 ps (met) | 1.99 ps (met) | 1.53 ps (met) | 1.76 ps (met) | schematic, path |
-| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 60.4 ps | 55.6 ps | 63.8 ps | 57.9 ps | schematic, path |
+| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 60.4 ps (met) | 55.6 ps (met) | 63.8 ps (met) | 57.9 ps (met) | schematic, path |
 | `qec_range`: I-to-Q skew the QEC covers in each direction | ≥ 15 ps |  |  | 16.1 ps (met) |  | schematic, range |
 | `dcc_range`: high-time error the DCC covers in each direction | ≥ 11 ps |  |  | 12.4 ps (met) |  | schematic, range |
 | `supply_jitter`: output jitter for 10 mV p-p at 100 MHz, codes frozen | ≤ 4 ps p-p | 1.30 ps (met) | 1.84 ps (met) | 0.88 ps (met) |  | schematic, supply |
+| `random_jitter` (stretch): added random jitter of the I path, 1 MHz to 1.6 GHz, an estimate | ≤ 0.3 ps rms | 0.157 ps (met) | 0.249 ps (met) | 0.102 ps (met) | 0.178 ps (met) | schematic, jitter |
 | `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.522 mW (met) | 0.447 mW (printed only) | 0.642 mW (printed only) |  | schematic, loop |
 | `model_agreement`: model against transistors on the settling | ≤ 20 % | 9.2 % (met) | 8.5 % (met) | 3.4 % (met) |  | model and schematic |
 | `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 382 (met) | 393 (met) | 431 (met) |  | model |
-| `logic_bench`: failed checks around the model | 0 | 0 (met, 346 checks) |  |  |  | RTL and model |
+| `logic_bench`: failed checks around the model | 0 | 0 (met) |  |  |  | RTL and model |
 | `logic_reset`: outputs unknown after reset | 0 | 0 (met) |  |  |  | RTL |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | 30 | 41.8 (missed) | 38.9 (missed) | 47.2 (missed) |  |  |
+| `flow_violations`: routing violations of the logic | 0 | 0 (met) |  |  |  | layout, flow |
+| `flow_setup`: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ps | 989.8 ps (met) |  |  |  | layout, flow |
+| `flow_hold`: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ps | 11.3 ps (met) |  |  |  | layout, flow |
+| `flow_ctl_period`: period the flow times ctl_clk at | ≤ 10,000 ps | 10000 ps (met) |  |  |  | layout, flow |
+| `flow_div8_period`: period the flow times clk_div8 at | ≤ 1,250 ps | 1250 ps (met) |  |  |  | layout, flow |
+| `flow_derate`: derate early and late | ≥ 5 % | 5 % (met) |  |  |  | layout, flow |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | ≤ 30 | 33.1 (missed) | 31.4 (missed) | 38.2 (missed) |  |  |
 
 The logic works on pairs of decisions that take four control cycles, two in each exchange state of the QEC detector, and it reads only the comparator firing in the second cycle of each state, 1.5 control cycles (15 ns at 6.4 GHz) after any change of code, trim or exchange, so every decision reads a settled detector. Each loop's dead band follows one code's signal as weighed in trim steps during calibration: after each search the logic moves the code by four and finds one comparator probe's reversal there and at the search's code, and the band is the least count of trim steps above half a code plus an allowance for the rounding of its trims (`rtl/quadclk_band.sv`). A trim step weighs 1.1 to 3.2 mV over corner and common mode, and a code's signal moves with corner and rate, so a fixed count of trim steps would not hold a fixed fraction of a code.
 
-The loop run starts from preset codes two codes above the lock point on each loop (the skew step), with both trims and both code weights where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The lock point comes from the model at the run's own block figures and one open-loop run of the whole deck near it. The wrapper ends the run once the codes have held for a whole pair (4 control cycles) after their last change, the preset's release counting as a change, or after cycle 20. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and gets its own figure from the flow later.
+The loop run starts from preset codes two codes above the lock point on each loop (the skew step), with both trims and both code weights where the logic's own calibration would leave them on the transistor comparator and detector, and with the detector ladders at their open-loop levels. The lock point comes from the model at the run's own block figures and one open-loop run of the whole deck near it. The wrapper ends the run once the codes have held for a whole pair (4 control cycles) after their last change, the preset's release counting as a change, or after cycle 20. `settle_cycles` counts from the first control cycle of the run, the preset cycle included, to the last code change. The power figure covers the transistor blocks with the bit drivers and the 20 fF loads, not the logic, which runs in Icarus and has no power figure yet.
 
 The mismatch benches draw `delvtrand` on every transistor instance (15 mV sigma for the 3-fin 20 nm unit, scaled by Pelgrom's law) over seeds 1 to 8. Bench `trim` runs the seeded paths at a few QEC codes, the seeded detectors in both exchange states and the seeded comparator in short decks, and then applies the real logic (`benches/landing_tb.sv` around `quadclk_ctl`, in Icarus) to those tables to find where the codes and trims land, with the detector's sampled ripple at the worst of eight comparator phases. Bench `path` gives each phase's untrimmed high time at QEC code 0 and at the codes that correct ±15 ps, and the spread of each edge after ckt and ckc: 0.27, 0.39, 0.19 and 0.34 ps sigma for the worst edge at tt, ss_hot, ff_cold and ss_cold, against the 0.15 ps aim of the output paths' sizing. Bench `trim` takes the QEC detector's settling from its own run with the comparator firing on the loop's schedule, and also lands the cells as drawn through the same rule (`nominal_qec_code`): at 6.4 GHz that is -1 at tt, ss_hot and ff_cold, where the whole loop ends at -1, and -2 at ss_cold, which has no loop row. `make mismatch` runs both over 64 seeds (`doc/mismatch.md`, on the old two-cycle pairs), and `make wires` shows how every row moves with the wire loads doubled (`doc/wire_loads.md`, likewise).
 
 In the whole loop the transistors and the model take the same codes in every control cycle at every corner, and `model_agreement` is 9.2, 8.5 and 3.4 % at tt, ss_hot and ff_cold. Every decision the loop reads comes after its detector has settled: with the comparator firing on the loop's schedule, 0.04, 0.36 and 0.002 % of a chop reversal and 0.06, 0.45 and 0.002 % of a code step are left at the firing that counts at tt, ss_hot and ff_cold (`chop_left`, `step_left` of bench `loop`), and bench `trim` finds at most 0.45 % at any corner and rate, ss_cold included. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
+
+Bench `jitter` estimates the added random jitter of the I path from ck_in to out_i at 6.4 GHz, integrated from 1 MHz to 1.6 GHz. Charge kicks in groups of three in the path deck give each node's impulse sensitivity, `.noise` over a grid of gate and drain voltages gives each device's drain noise at its bias through the edge, and `model/budget.py` sums them by stage. It is an estimate, because ngspice's devices are silent in transient. The dcc_cell pair carries about 60 % of it and the split about 19 % (`doc/jitter_sources.png`, from the tt run of the same CI run). Bench `flow` runs `flow/run.sh`, which takes `rtl/` through the kit's stock OpenROAD flow on ASAP7 (synthesis at the slow corner, repair at the slow and fast corners), and times the routed logic with one corner's libraries loaded at a time. The logic routes with no violation in 357 µm² of cells at 39 % utilisation, its worst setup slack is the reset's 1 ns bound and its worst hold slack is on the register port's write data at the fast corner (`doc/logic_layout.png`, drawn from that run's GDS). The fourth planted slip constrains `clk_div8` at the bottom of the input range (1,667 ps), and bench `flow` catches it on `flow_div8_period`.
 
 Block figures (schematic), each from the named block bench run outside CI on the cells of commit aeaf1b2 (`benches/run_block.sh benches/NAME.sp CORNER`, run by hand after the CI run):
 
@@ -61,25 +70,27 @@ The QEC code lines move with their loads' edge charge behind `bitdrv`, which sho
 
 ## Set-up and use
 
-The project needs ngspice 45 with its Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Verilator, Yosys with `read_slang`, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part not built yet.
+The project needs ngspice 45 with its Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Verilator, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part not built yet. signoff judges the specification's rows and the planted faults. The other items of `signoff/pending` are the project's own: aims of the design review that no row holds, the crossing corners, runs outside CI and the cost of the proof. signoff does not judge them, so they stay open under a SIGNOFF PASS, and CI prints them.
 
 Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 56.4 to 62.2 CPU minutes a corner in the CI run of 268b5fd |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 48.3 to 52.4 CPU minutes a corner in the CI run of 5b7e4e7 |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
 `make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), and `make logic` the logic bench and the reset test. The benches of the mismatch, range and supply rows run one at a time while designing:
 
-| Command | Bench | CPU minutes a point (CI run of 268b5fd) |
+| Command | Bench | CPU minutes a point (CI run of 5b7e4e7) |
 |---|---|---|
-| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 12.7 to 19.1 |
-| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 2.6 to 5.6 |
-| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 2.9 |
-| `make supply CORNER=tt` | output jitter for supply ripple | 7.3 to 8.1 |
+| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 12.5 to 18.9 |
+| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 3.5 to 4.9 |
+| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 3.2 |
+| `make supply CORNER=tt` | output jitter for supply ripple | 5.7 to 6.7 |
+| `make jitter CORNER=tt` | added random jitter of the I path, an estimate | 6.2 to 7.3 |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow` (bench `flow` runs the same script and times the result) | 16.0 (about 21 on a busier host) |
 
-Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot` redraws `doc/lock_transient.png` from the last loop run at tt.
+Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The benches `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp` are the recorded attempts at the code-bit retiming of DR-6, which is not in the top netlist yet (`doc/design_notes.md`).
 
 ## Layout of the repository
 
@@ -89,6 +100,7 @@ Longer runs stay outside CI and write their results into `doc/`, each generated 
 | `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the mismatch benches `trim.py` and `path.py` on the seeded paths of `seeded.py` with the logic's own search in `landing_tb.sv`, the range and supply benches `code_range.py` and `supply.py`, the crossings generator `crossings.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
 | `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic |
 | `rtl/` | the control logic |
+| `flow/` | the logic's flow script, its configuration for the stock OpenROAD flow, the constraints and the timing script of bench `flow` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement functions, the model and the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table, the generated reports on mismatch, wire loads and crossings with their generators, and the plot generator |
+| `doc/` | the datasheet, design notes, the design review table, the generated reports on mismatch, wire loads and crossings with their generators, and the plots with their generators |
