@@ -97,8 +97,8 @@ Longer runs stay outside CI and write their results into `doc/`, each generated 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top netlist `quadclk.sp` |
-| `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the mismatch benches `trim.py` and `path.py` on the seeded paths of `seeded.py` with the logic's own search in `landing_tb.sv`, the range and supply benches `code_range.py` and `supply.py`, the crossings generator `crossings.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
-| `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic |
+| `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the mismatch benches `trim.py` and `path.py` on the seeded paths of `seeded.py` with the logic's own search in `landing_tb.sv`, the range, supply and random-jitter benches `code_range.py`, `supply.py` and `jitter.py`, the flow bench `flow.py`, the crossings generator `crossings.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
+| `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic, and `budget.py`, the sum of the random-jitter estimate |
 | `rtl/` | the control logic |
 | `flow/` | the logic's flow script, its configuration for the stock OpenROAD flow, the constraints and the timing script of bench `flow` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
