@@ -44,7 +44,7 @@ Findings of the first review
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
      - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell.
-     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). The retiming is not built, because flops beside the cells would take the loop deck to about 543 transistors, so ``bit_retiming`` stands in ``signoff/pending``.
+     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock (``benches/bit_retime_flop.sp``), clocking the I bits from cka changes nothing (``benches/bit_retime_cka.sp``), and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (``benches/bit_retime.sp``). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785), none of which is built, so ``bit_retiming`` stands in ``signoff/pending``.
    * - DR-7
      - A pair that starts in the exchanged state takes the offset's sign from the inverted decision, and the trim walks to its limit with ``cal_fail`` low.
      - moderate
@@ -82,7 +82,7 @@ Cases of the second review
      - Rising-edge I-to-Q spacing keeps half of the high-time error of I and of Q, and half the Q-to-Qb path difference, which takes the residue to about 1.4 ps against the 0.9 ps budget.
      - serious
      - Bench ``trim`` defines the residue on rising edges. The output paths are widened for mismatch: the flop's devices that time its output at about four times their first fins, ``qec_cell`` at three times with its loads three times as long and the QEC bit drivers three fins a load unit, ``obuf`` at three and one and a half times, and the split's drivers doubled for a faster clock edge at the flops (its first stage and pass gate kept small for the DCC's range). The transistor count is unchanged.
-     - Bench ``path`` (CI run of aeaf1b2, 8 seeds): one edge after ckt or ckc is 0.25, 0.36 and 0.18 ps sigma at tt, ss_hot and ff_cold (worst edge), against 0.62, 0.89 and 0.44 ps before the widening, so the 0.15 ps aim is not met and ``review_c3_residue`` stays in ``signoff/pending``. Bench ``trim`` gives a worst residue of 0.49 ps and a worst spacing of 1.03 ps (1.27 and 2.08 ps before the widening, when ``iq_residue`` missed at ss_hot). Over 64 seeds (``doc/mismatch.md``) one seed misses, with 1.11 ps of residue at ss_hot and 6.4 GHz, and is listed as ``mismatch_iq_residue``.
+     - Bench ``path`` (CI run of aeaf1b2, 8 seeds): one edge after ckt or ckc is 0.25, 0.36 and 0.18 ps sigma at tt, ss_hot and ff_cold (worst edge), against 0.62, 0.89 and 0.44 ps before the widening, so the 0.15 ps aim is not met and ``review_c3_residue`` stays in ``signoff/pending``. Three more attempts with bench ``path`` at ss_hot and 6.4 GHz by ``signoff sim`` (the split's complement as the flop's ck_bar, longer clock-gated flop devices, 20-fin split drivers) gave 0.593, 0.372 and 0.393 ps against 0.391 ps as drawn. Bench ``trim`` gives a worst residue of 0.49 ps and a worst spacing of 1.03 ps (1.27 and 2.08 ps before the widening, when ``iq_residue`` missed at ss_hot). Over 64 seeds (``doc/mismatch.md``) one seed misses, with 1.11 ps of residue at ss_hot and 6.4 GHz, and is listed as ``mismatch_iq_residue``.
    * - C-4
      - ``high_time`` signed off at QEC code 0 misses the loaded codes: at code 54 a 5 % difference between the rise and fall shift of ``qec_cell`` moves the high time by 0.75 ps.
      - moderate
@@ -125,7 +125,7 @@ Cases of the review of the first closed loop
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
      - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``). The whole loop still sat 0.41 to 0.60 ps high, for two reasons found in open-loop runs of the whole deck: the prescaler's first TSPC stage loaded ckb differently in its two states, which alternated the periods of ckt and ckc by up to ±0.17 ps and now has its own buffer, and the QEC code lines move with their loads' edge charge behind ``bitdrv``. Decoupling on the lines fixed the second but slowed them against DR-6, so it is not in the design.
-     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open.
+     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open. Of three attempts run with ``benches/high_time.sp`` by hand, a ``qec_cell`` with 40- and 100-fin pull-downs and 284 nm loads gives 0.085, 0.166 and 0.246 ps at tt, ss_hot and ff_cold but raises the QEC bit-step excursions with no skew to 2.5 to 3.9 LSB, so it waits for DR-6.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate
@@ -188,5 +188,5 @@ Cases of the review of the corners and mismatch benches
      - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
      - moderate
      - Open: the code bits updated in each cell's quiet phase. The pending reason of ``bit_retiming`` now says so.
-     - ``benches/bit_step.sp`` (outside CI). ``bit_retiming`` stands in ``signoff/pending``.
+     - ``benches/bit_step.sp`` and the three ``benches/bit_retime*.sp`` attempts of DR-6 (outside CI, by hand). ``bit_retiming`` stands in ``signoff/pending``.
 
