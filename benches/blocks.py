@@ -479,14 +479,21 @@ def _edges(waves, column, vdd, direction):
 
 # DCC tables
 
-def dcc_path(vdd, rise_changes, fall_changes):
-    """ck_src through the PLL wire, ibuf, both dcc_cells and split, with the divider, the
-    retiming flops and dcc_det on the clocks; each cell's code changes as _code_pwl takes them."""
+def _clock_input():
+    """ck_src through the PLL wire into ibuf, with the prescaler's buffer as a gate load on ckb."""
     return [
         f"rck ck_src ck_in {SOURCE_OHMS}",
         f"cck ck_in 0 {_s(SOURCE_CAP)}",
         "xibuf ck_in ckb vdd 0 ibuf",
         "xload_tspc ckb vdd 0 blk_gate_load nfin=3",
+    ]
+
+
+def dcc_path(vdd, rise_changes, fall_changes):
+    """ck_src through the PLL wire, ibuf, both dcc_cells and split, with the divider, the
+    retiming flops and dcc_det on the clocks; each cell's code changes as _code_pwl takes them."""
+    return [
+        *_clock_input(),
         f"xdcc_rise ckb cka {_bits('dr')} vdd 0 dcc_cell",
         f"xdcc_fall cka ckd {_bits('df')} vdd 0 dcc_cell",
         "xsplit ckd ckt ckc vdd 0 split",
@@ -638,10 +645,11 @@ def _dcc_pair(source, out):
             f"xdcc_fall cka {out} 0 0 0 0 0 0 vdd 0 dcc_cell"]
 
 
-def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.0):
+def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.0, ibuf=False):
     """Clock through both dcc_cells at code 0 into split, the divider and flops, the four
     qec_cells and obufs into 20 fF with both detectors on them; the I and Q codes change as
-    _code_pwl takes them.
+    _code_pwl takes them. With ibuf, the source reaches the dcc_cells through the PLL wire
+    and ibuf, as in the whole generator.
 
     cells maps an instance (split, div2, rf_i, qec_i, obuf_i, qec_det, ...) to the subcircuit
     it takes, for seeded copies. The source's high time is half the period plus ckd_high_ps,
@@ -658,7 +666,7 @@ def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.
     bits = {"i": _bits("qi"), "ib": _bits("qi"), "q": _bits("qq"), "qb": _bits("qq")}
     return [
         f"vck_src ck_src 0 pulse(0 {vdd} 20p {_s(EDGE)} {_s(EDGE)} {_s(high)} {_s(period)})",
-        *_dcc_pair("ck_src", "ckd"),
+        *_dcc_pair("ckb" if ibuf else "ck_src", "ckd"),
         f"xsplit ckd ckt ckc vdd 0 {name['split']}",
         *_retimers(vdd, cells),
         # not e{p} as in the whole deck: ngspice reads eq in a vector list as its operator
@@ -672,6 +680,7 @@ def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.
         *_bit_drivers("qi", vdd, qi_changes), *_bit_drivers("qq", vdd, qq_changes),
         _ladder_ic("xqec_det", vdd / 2, ("qec_avp", "qec_avn")),
         _ladder_ic("xdcc_det", vdd / 2, ("dcc_avp", "dcc_avn")),
+        *(_clock_input() if ibuf else []),
     ]
 
 

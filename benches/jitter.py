@@ -124,20 +124,8 @@ def node_direction(entry, edge):
 # deck
 
 def path_lines(vdd, period):
-    """output_paths at code 0 with ibuf and its wire in front of the dcc pair, as cells/quadclk.sp
-    has it, and the prescaler's buffer as a gate load on ckb."""
-    lines = blocks.output_paths(vdd, period, [(0.0, 0)], [(0.0, 0)])
-    found = [k for k, line in enumerate(lines) if line.startswith("xdcc_rise ck_src ")]
-    if len(found) != 1:
-        raise JitterError("output_paths no longer starts the dcc pair on ck_src")
-    lines[found[0]] = lines[found[0]].replace("xdcc_rise ck_src ", "xdcc_rise ckb ", 1)
-    return lines + [
-        "* ibuf in front, as in the whole generator",
-        f"rck ck_src ck_in {blocks.SOURCE_OHMS}",
-        f"cck ck_in 0 {blocks._s(blocks.SOURCE_CAP)}",
-        "xibuf ck_in ckb vdd 0 ibuf",
-        "xload_tspc ckb vdd 0 blk_gate_load nfin=3",
-    ]
+    """output_paths at code 0 with ibuf and its wire in front of the dcc pair."""
+    return blocks.output_paths(vdd, period, [(0.0, 0)], [(0.0, 0)], ibuf=True)
 
 
 def max_step(period):
