@@ -66,13 +66,13 @@ plot-layout:
 benches:
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench $(CORNER)"; \
-	  benches/run_block.sh benches/$$bench.sp $(CORNER) && \
+	  harness/run_block.sh benches/$$bench.sp $(CORNER) && \
 	  grep -E '^[a-z_0-9]+ += ' build/bench/$${bench}_$(CORNER)/run.log; \
 	done
 
 # each block's shortest bench at the four crossing corners, written to doc/crossings.md
 crossings:
-	python3 benches/crossings.py
+	python3 -m harness.crossings
 
 # lock transient plot from the last loop run at tt
 plot:

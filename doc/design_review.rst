@@ -44,7 +44,7 @@ Findings of the first review
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
      - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell.
-     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock (``benches/bit_retime_flop.sp``), clocking the I bits from cka changes nothing (``benches/bit_retime_cka.sp``), and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (``benches/bit_retime.sp``). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785), none of which is built, so ``bit_retiming`` stands in ``signoff/pending``.
+     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock, clocking the I bits from cka changes nothing, and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (the decks ``bit_retime_flop.sp``, ``bit_retime_cka.sp`` and ``bit_retime.sp`` with their cells, held in commit ab233b0). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785), none of which is built, so ``bit_retiming`` stands in ``signoff/pending``.
    * - DR-7
      - A pair that starts in the exchanged state takes the offset's sign from the inverted decision, and the trim walks to its limit with ``cal_fail`` low.
      - moderate
@@ -157,7 +157,7 @@ Cases of the review of the corners and mismatch benches
    * - M-1
      - The loop decided on a detector that had not settled. The comparators fired half a control cycle after each exchange and code step, when 0.248 of a chop reversal was left at ss_hot, so the loop took an extra QEC step the way it was moving (ss_hot -1 to -2, ff_cold 0 to -1) and the block measurements fitted the ladder with the comparator idle.
      - serious
-     - A pair takes four control cycles, two in each exchange state, and the logic reads only the firing in the second cycle of each state, 1.5 cycles (96 input periods) after any change of code, trim or chop (``rtl/quadclk_seq.sv``). The block measurements take each detector's settling with a real comparator firing on that schedule (``measure_settling`` in ``benches/blocks.py``) and write the time constants that leave as much, which the model, bench ``trim`` (from its own run) and bench ``logic`` (whose pair gain takes the same schedule) use.
+     - A pair takes four control cycles, two in each exchange state, and the logic reads only the firing in the second cycle of each state, 1.5 cycles (96 input periods) after any change of code, trim or chop (``rtl/quadclk_seq.sv``). The block measurements take each detector's settling with a real comparator firing on that schedule (``measure_settling`` in ``harness/blocks.py``) and write the time constants that leave as much, which the model, bench ``trim`` (from its own run) and bench ``logic`` (whose pair gain takes the same schedule) use.
      - Bench ``loop`` (CI) prints ``chop_left`` and ``step_left`` from its own block measurement: 0.04, 0.36 and 0.002 % and 0.06, 0.45 and 0.002 % at tt, ss_hot and ff_cold, within 5 %. Bench ``trim`` (CI) prints them at every corner and rate, worst 0.36 and 0.45 % at ss_hot and 6.4 GHz. In the CI run the whole loop takes the model's codes in every cycle at tt, ss_hot and ff_cold. Bench ``trim`` with no mismatch lands the QEC at -1 at tt, ss_hot and ff_cold (6.4 GHz), the code the whole loop ends at in the same CI run (-1), and at -2 at ss_cold, which has no loop row. Its path decks now start at both ``dcc_cell``s, and the ``dcc_det`` block deck carries the real divider and flops, which brought the block detector's zero to the whole deck's (design notes).
    * - M-2
      - The dead band was two trim steps, and a trim step weighs 1.14 to 3.17 mV over corner and common mode, so the band in picoseconds moved with them (0.805 ps of residue at ss_cold on 8 seeds).
@@ -188,5 +188,5 @@ Cases of the review of the corners and mismatch benches
      - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
      - moderate
      - Open: the code bits updated in each cell's quiet phase. The pending reason of ``bit_retiming`` now says so.
-     - ``benches/bit_step.sp`` and the three ``benches/bit_retime*.sp`` attempts of DR-6 (outside CI, by hand). ``bit_retiming`` stands in ``signoff/pending``.
+     - ``benches/bit_step.sp`` and the three ``bit_retime*.sp`` attempts of DR-6 (outside CI, by hand, held in commit ab233b0). ``bit_retiming`` stands in ``signoff/pending``.
 

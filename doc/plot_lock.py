@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure  # noqa: E402
 
 
 def spacing_from_wrdata(path, log, i_name, q_name):

@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import blocks  # noqa: E402
-import measure  # noqa: E402
+from harness import blocks  # noqa: E402
+from harness import measure  # noqa: E402
 import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -417,7 +417,7 @@ def settling_waves(path, taus, columns=None, stop=None):
 
 
 def fake_settling(monkeypatch, tmp_path, write):
-    monkeypatch.setattr(blocks.loop, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(blocks.ngspice, "spiceinit", lambda folder: None)
     monkeypatch.setattr(blocks, "_run", lambda env, name, lines, marker: write(tmp_path / "settling.txt"))
     env = {"dir": tmp_path, "vdd": 0.7, "header": tmp_path / "h", "netlist": tmp_path / "n", "corner": "tt"}
     return blocks.measure_settling(env, 6.4e9, {"dcc": 3, "qec": 3})

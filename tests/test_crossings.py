@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import crossings  # noqa: E402
+from harness import crossings  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PREFIXES = ("qec_det_",)

@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import blocks  # noqa: E402
-import jitter  # noqa: E402
+from harness import blocks  # noqa: E402
+from harness import jitter  # noqa: E402
 
 PS = 1e-12
 PERIOD = 1 / 6.4e9

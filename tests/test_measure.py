@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import measure  # noqa: E402
+from harness import measure  # noqa: E402
 import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -279,7 +279,7 @@ def test_model_error_aligns_cycles_and_rejects_bad_rows():
 
 # decision phase and sampled detector signals of the loop bench
 
-import loop  # noqa: E402
+from harness import loop, ngspice  # noqa: E402
 
 
 def test_decision_phase_is_the_delay_after_the_input_edge():
@@ -309,7 +309,7 @@ def test_sampled_signals_fail_without_a_decision_inside_a_window():
     t, ck = waves.square(0.0, PERIOD, cycles=4)
     wave = {"time": t, "ck_in": ck, "vdd": 0.7, "dcc": 0 * t, "qec": 0 * t,
             "direct": (0.0, 10 * PS), "exchanged": (0.5 * t[-1], t[-1])}
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(ngspice.BenchError):
         loop.sampled_signals(wave, 20 * PS, 10 * PS)
 
 

@@ -1,4 +1,4 @@
-"""Short runs of the real-number model through benches/model_run.py."""
+"""Short runs of the real-number model through harness/model_run.py."""
 
 import sys
 from pathlib import Path
@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import model_run  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from harness import model_run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TT = CASES / "model_params_tt.txt"
@@ -183,14 +183,14 @@ def test_rate_and_duty_from_the_run(model):
 def test_code_weight_as_the_weighing_leaves_it():
     """One code's signal in eighths of a trim step: 3.3 mV a code over 1.32 mV steps is
     2.5 steps, 20 eighths; the sign of the slope does not matter, a bad step fails."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import loop
+    sys.path.insert(0, str(ROOT))
+    from harness import loop, ngspice
     assert loop.code_weight(3.3, 1.32) == 20
     assert loop.code_weight(-3.3, 1.32) == 20
     assert loop.code_weight(1.32, 3.3) == 3
     assert loop.code_weight(300.0, 1.0) == 255
     for step in (0.0, -1.0, float("nan")):
-        with pytest.raises(loop.BenchError):
+        with pytest.raises(ngspice.BenchError):
             loop.code_weight(3.3, step)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(ngspice.BenchError):
         loop.code_weight(float("nan"), 1.32)

@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import code_range  # noqa: E402
-import loop  # noqa: E402
+from harness import code_range  # noqa: E402
+from harness import ngspice  # noqa: E402
 
 PERIOD = 156.25e-12
 
@@ -42,7 +42,7 @@ def test_settled_reads_the_whole_window_once_the_halves_agree():
     def drifting(window):
         return 2.0 * window[0]
 
-    with pytest.raises(loop.BenchError, match="two halves"):
+    with pytest.raises(ngspice.BenchError, match="two halves"):
         code_range.settled(drifting, (0.0, 1.0), "test")
-    with pytest.raises(loop.BenchError, match="two halves"):
+    with pytest.raises(ngspice.BenchError, match="two halves"):
         code_range.settled(lambda window: -drifting(window), (0.0, 1.0), "test")

@@ -55,7 +55,7 @@ def run(command, cwd, timeout=120, env=None):
 @pytest.fixture(scope="module")
 def logic_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("logic")
-    code, log = run([sys.executable, str(ROOT / "benches" / "logic.py"), "logic"], ROOT,
+    code, log = run([sys.executable, "-m", "harness.logic", "logic"], ROOT,
                     timeout=300, env={"SIGNOFF_DIR": str(folder)})
     assert code == 0, log
     return log
@@ -96,7 +96,7 @@ def test_logic_cpu_time(logic_bench):
 
 
 def test_reset_bench(tmp_path):
-    code, log = run([sys.executable, str(ROOT / "benches" / "logic.py"), "reset"], ROOT,
+    code, log = run([sys.executable, "-m", "harness.logic", "reset"], ROOT,
                     env={"SIGNOFF_DIR": str(tmp_path)})
     assert code == 0, log
     assert re.search(r"^unknown_outputs = 0$", log, re.M), log
@@ -107,8 +107,8 @@ def test_reset_bench(tmp_path):
 
 
 def test_reset_bench_fails_on_compile_error(tmp_path, monkeypatch):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import logic
+    sys.path.insert(0, str(ROOT))
+    from harness import logic
     (tmp_path / "rtl").mkdir()
     (tmp_path / "benches").mkdir()
     (tmp_path / "rtl" / "broken.sv").write_text("module broken (\n")

@@ -2,7 +2,7 @@
 """Bench flow: the logic through the kit's stock OpenROAD flow (flow/run.sh), then the routed
 design timed at the slow and fast corners, one corner a session.
 
-Run from the project root as `python3 benches/flow.py`; work goes to $SIGNOFF_DIR.
+Run from the project root as `python3 -m harness.flow`; work goes to $SIGNOFF_DIR.
 """
 import os
 import re

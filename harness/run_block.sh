@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run one block bench at one corner: benches/run_block.sh benches/NAME.sp [CORNER]
+# Run one block bench at one corner: harness/run_block.sh benches/NAME.sp [CORNER]
 # CORNER is a signed-off corner (tt, ss_hot, ff_cold) or a crossing (ss_cold, ff_hot,
 # ff_cold_slow_rc, ss_hot_fast_rc).
 # The deck includes corner.spice, then its cells as cells/NAME.sp (or benches/NAME.sp).

@@ -9,13 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+from harness import blocks, ngspice
+from harness import measure as waveform
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+
 sys.path.insert(0, str(ROOT / "model"))
-import blocks  # noqa: E402
 import budget  # noqa: E402
-import loop  # noqa: E402
-import measure as waveform  # noqa: E402
 
 PS = blocks.PS
 FIN = 6.4e9
@@ -474,7 +474,7 @@ def run_kicks(env, index, slots, edges, period):
     (s) and, for the linearity rows, the shift of the fall they leave alone."""
     folder = Path(env["dir"]) / f"kicks{index}"
     folder.mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(folder)
+    ngspice.spiceinit(folder)
     run_env = dict(env, dir=folder)
     vdd = env["vdd"]
     sources, reads = kick_sources(slots, edges, period)
@@ -579,11 +579,11 @@ def noise_grid(env, combos, band):
     drains = np.linspace(0, vdd, GRID)
     folder = Path(env["dir"]) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(folder)
+    ngspice.spiceinit(folder)
     tables = {}
     for number, combo in enumerate(combos):
         name = f"noise{number}"
-        loop.run_ngspice(folder, f"{name}.sp", "\n".join(noise_deck(env, combo, gates, drains, name)) + "\n",
+        ngspice.run(folder, f"{name}.sp", "\n".join(noise_deck(env, combo, gates, drains, name)) + "\n",
                          f"jitter_{name}_done")
         try:
             impedance = waveform._read_table(folder / f"{name}_impedance.txt", "impedance table")
@@ -657,12 +657,12 @@ def stage_lines(found, worst):
 
 
 def run(env, fin):
-    cpu_before = loop.cpu_seconds()
+    cpu_before = ngspice.cpu_seconds()
     started = time.time()
     vdd, period = env["vdd"], 1 / fin
     env = dict(env, dir=Path(env["dir"]))
     env["dir"].mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(env["dir"])
+    ngspice.spiceinit(env["dir"])
 
     library = subckts(Path(env["netlist"]).read_text() + "\n" + blocks.SUPPORT)
     devices, caps = flatten(path_lines(vdd, period), library)
@@ -755,18 +755,18 @@ def run(env, fin):
         raise JitterError("kicks are not linear: " + " ".join(f"{n} {r:.3f}" for n, r in bad.items()))
     print(f"random_rms_ps = {found_budget[worst][0] / PS:.4f}")
     print("\n".join(stage_lines(found_budget, worst)))
-    print(f"cpu_seconds = {loop.cpu_seconds() - cpu_before:.1f}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds() - cpu_before:.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
 
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: jitter.py (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)", file=sys.stderr)
+        print("usage: python3 -m harness.jitter (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    loop.yield_to_loop()
+    ngspice.yield_to_loop()
     try:
-        run(loop.corner_env(), FIN)
-    except (loop.BenchError, budget.BudgetError, ValueError, OSError, KeyError) as error:
+        run(ngspice.corner_env(), FIN)
+    except (ngspice.BenchError, budget.BudgetError, ValueError, OSError, KeyError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,12 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+from harness import blocks, measure, ngspice, seeded
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
-import loop  # noqa: E402
-import measure  # noqa: E402
-import seeded  # noqa: E402
 
 PS = blocks.PS
 NS = blocks.NS
@@ -315,7 +312,7 @@ def run_rule(folder, name, cases, fin):
 def _folder(env, name):
     folder = Path(env["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(folder)
+    ngspice.spiceinit(folder)
     return dict(env, dir=folder)
 
 
@@ -362,7 +359,7 @@ def measure_settling(env, fin):
     """The detectors' settling with the comparators firing on the loop's schedule, checked."""
     run = getattr(blocks, "measure_settling", None)
     if run is None:
-        raise TrimError("benches/blocks.py has no measure_settling")
+        raise TrimError("harness/blocks.py has no measure_settling")
     return settling_figures(run(env, fin))
 
 
@@ -576,17 +573,17 @@ def _seed_table(seed, info, edges, readings, gains, landings, period_out):
 
 def main(argv):
     global SEEDS
-    loop.yield_to_loop()
+    ngspice.yield_to_loop()
     try:
         count = blocks.seed_count(argv[1:])
     except ValueError as error:
-        print(f"usage: trim.py [--seeds N] (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, "
+        print(f"usage: python3 -m harness.trim [--seeds N] (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, "
               f"rate from $SIGNOFF_FIN): {error}", file=sys.stderr)
         return 2
     SEEDS = blocks.SEEDS = range(1, count + 1)
-    started = loop.cpu_seconds()
+    started = ngspice.cpu_seconds()
     try:
-        env = loop.corner_env()
+        env = ngspice.corner_env()
         text = os.environ.get("SIGNOFF_FIN")
         if not text:
             raise TrimError("missing environment: SIGNOFF_FIN")
@@ -595,13 +592,13 @@ def main(argv):
             raise TrimError(f"SIGNOFF_FIN {text!r} is not an input rate in Hz")
         env["dir"].mkdir(parents=True, exist_ok=True)
         env["rscale"] = blocks._header_scale(env["header"])
-        loop.spiceinit(env["dir"])
+        ngspice.spiceinit(env["dir"])
         trim_point(env, fin)
-    except (loop.BenchError, ValueError, RuntimeError, OSError) as error:
+    except (ngspice.BenchError, ValueError, RuntimeError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
     finally:
-        print(f"cpu_minutes = {(loop.cpu_seconds() - started) / 60:.2f}")
+        print(f"cpu_minutes = {(ngspice.cpu_seconds() - started) / 60:.2f}")
     return 0
 
 

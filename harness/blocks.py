@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
-import measure as waveform  # noqa: E402
+from harness import measure as waveform
+from harness import ngspice
+
 
 PS = 1e-12
 NS = 1e-9
@@ -363,6 +362,16 @@ def _header(env, title, extra=""):
             FAST_OP, "vdd vdd 0 {vdd}"]
 
 
+def bits(value, width):
+    return [(value >> b) & 1 for b in range(width - 1, -1, -1)]
+
+
+def sign_magnitude_loads(code):
+    """Loads of the two cells of a loop for a signed code: (negative side, positive side)."""
+    magnitude = min(abs(code), 63)
+    return (magnitude, 0) if code < 0 else (0, magnitude)
+
+
 def _bit_levels(code, width=6):
     return [(code >> bit) & 1 for bit in range(width)]
 
@@ -456,13 +465,13 @@ def _run(env, name, lines, marker):
     but source stepping alone fails on some decks, which then run again as written.
     """
     try:
-        body, _ = loop.run_ngspice(env["dir"], name, "\n".join(lines) + "\n", marker)
-    except loop.BenchError:
+        body, _ = ngspice.run(env["dir"], name, "\n".join(lines) + "\n", marker)
+    except ngspice.BenchError:
         log = (env["dir"] / (Path(name).stem + ".log")).read_text(errors="replace")
         if "source stepping failed" not in log.lower():
             raise
         plain = [line for line in lines if line != FAST_OP]
-        body, _ = loop.run_ngspice(env["dir"], name, "\n".join(plain) + "\n", marker)
+        body, _ = ngspice.run(env["dir"], name, "\n".join(plain) + "\n", marker)
     return body
 
 
@@ -858,7 +867,7 @@ def measure_qec_det(env, fin, tau_tt=QEC_DET_TAU_GUESS):
 def _trim_levels(trim):
     if not -64 <= trim <= 63:
         raise BlockError(f"trim {trim} outside -64..63")
-    return loop.bits(trim & 0x7F, 7)
+    return bits(trim & 0x7F, 7)
 
 
 def comparator_deck(env, instances, title, extra=""):
@@ -900,8 +909,8 @@ def comparator_decisions(env, name, instances, extra=""):
     """
     lines = comparator_deck(env, instances, "blocks: sacomp decisions", extra)
     try:
-        values = loop.meas_values(_run(env, name, lines, "blocks_cmp_done"))
-    except loop.BenchError:
+        values = ngspice.meas_values(_run(env, name, lines, "blocks_cmp_done"))
+    except ngspice.BenchError:
         log = (env["dir"] / (Path(name).stem + ".log")).read_text(errors="replace").lower()
         if len(instances) == 1 or "operating point" not in log and "initial timepoint" not in log:
             raise
@@ -923,7 +932,7 @@ def comparator_reversal(env, folder, vp_mv, vn_mv, source):
         raise BlockError(f"source {source!r} is not dcc or qec")
     env = dict(env, dir=Path(folder))
     env["dir"].mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(env["dir"])
+    ngspice.spiceinit(env["dir"])
     name = f"reversal_{source}_{round(vp_mv * 1000)}_{round(vn_mv * 1000)}.sp"
 
     def decide(trim):
@@ -1282,7 +1291,7 @@ def measure_settling(env, fin, nulls=None):
     env = dict(env)
     env["dir"] = Path(env["dir"])
     env["dir"].mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(env["dir"])
+    ngspice.spiceinit(env["dir"])
     vdd, fin = env["vdd"], float(fin)
     if nulls is None:
         nulls = {source: comparator_reversal(env, env["dir"], COMMON[source] * vdd * 1e3,
@@ -1325,7 +1334,7 @@ def measure_blocks(env, fin_hz):
     env["dir"] = Path(env["dir"])
     env["dir"].mkdir(parents=True, exist_ok=True)
     env["rscale"] = _header_scale(env["header"])
-    loop.spiceinit(env["dir"])
+    ngspice.spiceinit(env["dir"])
     netlist_text = Path(env["netlist"]).read_text()
     fin = float(fin_hz)
     if not 1e9 < fin < 2e10:
@@ -1415,7 +1424,7 @@ def measure_blocks(env, fin_hz):
 
 
 def measure(env, fin_hz):
-    """Block measurements for benches/loop.py: the path of the parameter file."""
+    """Block measurements for benches model and loop: the path of the parameter file."""
     return measure_blocks(env, fin_hz)[0]
 
 
@@ -1435,12 +1444,12 @@ def _header_scale(header):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: blocks.py FIN_HZ (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)",
+        print("usage: python3 -m harness.blocks FIN_HZ (corner from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)",
               file=sys.stderr)
         return 2
     try:
-        measure_blocks(loop.corner_env(), float(argv[1]))
-    except (loop.BenchError, ValueError) as error:
+        measure_blocks(ngspice.corner_env(), float(argv[1]))
+    except (ngspice.BenchError, ValueError) as error:
         print(f"block measurements failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,12 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
-import loop  # noqa: E402
-import measure  # noqa: E402
-from code_range import schedule, settled  # noqa: E402
+from harness import blocks, generator, measure, ngspice
+from harness.code_range import schedule, settled
+
 
 PS = 1e-12
 NS = 1e-9
@@ -28,9 +25,9 @@ LAUNCH = {"i": ("rise", "ckt"), "ib": ("rise", "ckt"), "q": ("fall", "ckc"), "qb
 def generator_deck(env, title, dcc_changes, qec_changes, stop, columns, data_file, supply="{vdd}"):
     """The whole generator with its codes as given, comparators idle and the chop held."""
     vdd = env["vdd"]
-    chop = loop.boundary_nodes()["chop"]
-    lines = loop.deck_head(env, title, supply=supply)
-    lines += loop.boundary_sources(env, dcc_changes, qec_changes)
+    chop = generator.boundary_nodes()["chop"]
+    lines = generator.deck_head(env, title, supply=supply)
+    lines += generator.boundary_sources(env, dcc_changes, qec_changes)
     lines.append(f"v_chop {chop} 0 {vdd if chop != 'chop' else 0}")
     marker = f"{data_file.split('.')[0]}_done"
     lines += [".control", "save " + " ".join(columns), f"tran 0.5p {stop:.6e} 0 1p",
@@ -46,7 +43,7 @@ def lock_codes(env):
     The loop locks where its detectors read zero, which lies within a code or two of this
     (bench `loop` finds its lock codes from the detectors of open-loop runs, too slow here).
     """
-    vdd, period = env["vdd"], 1 / loop.FIN
+    vdd, period = env["vdd"], 1 / generator.FIN
     pairs = [(0, 0), (PROBE, 0), (PROBE, PROBE)]
     starts, windows, stop = schedule(period, len(pairs))
     columns = ["v(out_i)", "v(out_q)", "v(xdut.ckt)"]
@@ -54,7 +51,7 @@ def lock_codes(env):
         env, "quadclk codes stepped for the lock search, no ripple",
         [(when, pair[0]) for when, pair in zip(starts, pairs)],
         [(when, pair[1]) for when, pair in zip(starts, pairs)], stop, columns, "search.txt")
-    loop.run_ngspice(env["dir"], "search.sp", deck, marker)
+    ngspice.run(env["dir"], "search.sp", deck, marker)
 
     waves = measure.read_wrdata(env["dir"] / "search.txt", columns)
     t = waves["time"]
@@ -77,12 +74,12 @@ def lock_codes(env):
     iq_dcc_slope = (iq[1] - iq[0]) / PROBE
     iq_qec_slope = (iq[2] - iq[1]) / PROBE
     if high_slope <= 0 or iq_qec_slope <= 0:
-        raise loop.BenchError(f"codes move the edges the wrong way: {high_slope:.4f} ps and "
+        raise ngspice.BenchError(f"codes move the edges the wrong way: {high_slope:.4f} ps and "
                               f"{iq_qec_slope:.4f} ps a code")
     dcc = -high[0] / high_slope
     qec = -(iq[0] + iq_dcc_slope * dcc) / iq_qec_slope
     if max(abs(dcc), abs(qec)) > 63:
-        raise loop.BenchError(f"lock codes {dcc:.1f}, {qec:.1f} lie outside the code range")
+        raise ngspice.BenchError(f"lock codes {dcc:.1f}, {qec:.1f} lie outside the code range")
     print("search_high_time_error_ps = " + " ".join(f"{v:.3f}" for v in high))
     print("search_iq_error_ps = " + " ".join(f"{v:.3f}" for v in iq))
     print(f"dcc_null_estimate = {dcc:.2f}")
@@ -100,7 +97,7 @@ def ripple_run(env, dcc, qec):
         env, f"quadclk, {RIPPLE_PP * 1e3:g} mV peak-to-peak at {RIPPLE_HZ / 1e6:g} MHz on vdd, "
              f"dcc {dcc}, qec {qec}",
         [(0.0, dcc)], [(0.0, qec)], stop, columns, "ripple.txt", supply)
-    loop.run_ngspice(env["dir"], "ripple.sp", deck, marker)
+    ngspice.run(env["dir"], "ripple.sp", deck, marker)
     waves = measure.read_wrdata(env["dir"] / "ripple.txt", columns)
     t = waves["time"]
     return {name[2:-1]: {direction: measure.crossings(t, waves[name], vdd / 2, direction)
@@ -108,13 +105,13 @@ def ripple_run(env, dcc, qec):
 
 
 def main():
-    loop.yield_to_loop()
-    started = loop.cpu_seconds()
+    ngspice.yield_to_loop()
+    started = ngspice.cpu_seconds()
     wall = time.time()
     try:
-        env = loop.corner_env()
+        env = ngspice.corner_env()
         env["dir"].mkdir(parents=True, exist_ok=True)
-        loop.spiceinit(env["dir"])
+        ngspice.spiceinit(env["dir"])
         dcc, qec = lock_codes(env)
         edges = ripple_run(env, dcc, qec)
 
@@ -126,9 +123,9 @@ def main():
         for p in PHASES:
             direction, clock = LAUNCH[p]
             found = blocks.launch_delays(edges["ck_in"][direction], edges[f"xdut.{clock}"]["rise"],
-                                         edges[f"out_{p}"]["rise"], *window, 1 / loop.FIN)
+                                         edges[f"out_{p}"]["rise"], *window, 1 / generator.FIN)
             delays[p] = float(np.mean(found)) / PS
-    except (loop.BenchError, ValueError, RuntimeError) as error:
+    except (ngspice.BenchError, ValueError, RuntimeError) as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -141,7 +138,7 @@ def main():
     print(f"worst output: out_{worst}")
     print(f"delay_ps = {max(delays.values()):.2f}")
     print(f"jitter_pp_ps = {jitter:.3f}")
-    print(f"cpu_minutes = {(loop.cpu_seconds() - started) / 60:.2f}")
+    print(f"cpu_minutes = {(ngspice.cpu_seconds() - started) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
     return 0
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Logic benches in Icarus: `logic` closes both loops around the block models, `reset` tests reset.
 
-Run from the project root as `python3 benches/logic.py logic|reset`; work goes to $SIGNOFF_DIR.
+Run from the project root as `python3 -m harness.logic logic|reset`; work goes to $SIGNOFF_DIR.
 """
 import os
 import re
@@ -11,9 +11,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from harness import model_run
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import model_run  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 WORKERS = 2
@@ -181,7 +181,7 @@ def reset_bench(folder):
 def main(argv):
     benches = {"logic": logic_bench, "reset": reset_bench}
     if len(argv) != 2 or argv[1] not in benches:
-        print("usage: logic.py logic|reset", file=sys.stderr)
+        print("usage: python3 -m harness.logic logic|reset", file=sys.stderr)
         return 2
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / "bench")
     folder = base / argv[1] if not os.environ.get("SIGNOFF_DIR") else base

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """The generator's clock-to-output paths with one mismatch seed, stepped over QEC codes."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
-import loop  # noqa: E402
+from harness import blocks
+
 
 PHASES = blocks.PHASES
 CLOCK = {"i": "ckt", "ib": "ckt", "q": "ckc", "qb": "ckc"}
@@ -66,7 +63,7 @@ def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths")
     starts, span, _ = code_windows(fin, len(codes))
     stop = starts[-1] + span
     changes = [(0.0 if k == 0 else when, code) for k, (when, code) in enumerate(zip(starts, codes))]
-    sides = [[(when, loop.sign_magnitude_loads(code)[side]) for when, code in changes] for side in (0, 1)]
+    sides = [[(when, blocks.sign_magnitude_loads(code)[side]) for when, code in changes] for side in (0, 1)]
     lines = blocks._header(env, f"{title}: ckd to outputs at {fin / 1e9:g} GHz, codes {codes}", extra)
     lines += blocks.output_paths(vdd, period, *sides, cells, ckd_high_ps)
     columns = (["v(ckt)", "v(ckc)"] + [f"v({node})" for node in ("d0", "d90", "d180", "d270")]

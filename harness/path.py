@@ -8,11 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
-import loop  # noqa: E402
-import seeded  # noqa: E402
+from harness import blocks, ngspice, seeded
+
 
 PHASES = seeded.PHASES
 PS = blocks.PS
@@ -143,7 +140,7 @@ def measure_run(env, fin, codes, seed, netlist_text):
     code and phase, retiming setup and hold, and the stage delays at code 0."""
     folder = Path(env["dir"]) / ("nominal" if seed is None else f"seed{seed}")
     folder.mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(folder)
+    ngspice.spiceinit(folder)
     run_env = dict(env, dir=folder)
     vdd, period = env["vdd"], 1 / fin
     waves, windows = seeded.run_paths(run_env, "paths.sp", fin, list(codes), seed, netlist_text)
@@ -172,7 +169,7 @@ def measure_run(env, fin, codes, seed, netlist_text):
 def coarse_lags(env, fin, name, codes):
     folder = Path(env["dir"]) / "coarse"
     folder.mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(folder)
+    ngspice.spiceinit(folder)
     _, windows = seeded.run_paths(dict(env, dir=folder), f"{name}.sp", fin, list(codes))
     return [iq_lag_ps(edges, 2 / fin) for edges in windows]
 
@@ -189,7 +186,7 @@ def find_codes(env, fin):
 
 
 def run(env, fin):
-    cpu_before = loop.cpu_seconds()
+    cpu_before = ngspice.cpu_seconds()
     started = time.time()
     netlist_text = Path(env["netlist"]).read_text()
 
@@ -240,22 +237,22 @@ def run(env, fin):
     print(f"edge_sigma_ps = {max(columns['path'].values()):.3f}")
     print(f"edge_sigma_rise_ps = {max(columns['path'][(p, 'rise')] for p in PHASES):.3f}")
 
-    print(f"cpu_minutes = {(loop.cpu_seconds() - cpu_before) / 60:.2f}")
+    print(f"cpu_minutes = {(ngspice.cpu_seconds() - cpu_before) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
 def main(argv):
-    loop.yield_to_loop()
+    ngspice.yield_to_loop()
     try:
         count = blocks.seed_count(argv[1:])
     except ValueError as error:
-        print(f"usage: path.py [--seeds N]: {error}", file=sys.stderr)
+        print(f"usage: python3 -m harness.path [--seeds N]: {error}", file=sys.stderr)
         return 2
     blocks.SEEDS = range(1, count + 1)
     try:
-        env = loop.corner_env()
+        env = ngspice.corner_env()
         run(env, fin_from_env(os.environ))
-    except (loop.BenchError, ValueError, OSError) as error:
+    except (ngspice.BenchError, ValueError, OSError) as error:
         print(f"path bench failed: {error}", file=sys.stderr)
         return 1
     return 0

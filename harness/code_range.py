@@ -5,11 +5,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
-import loop  # noqa: E402
-import measure  # noqa: E402
+from harness import blocks, generator, measure, ngspice
+
 
 NS = 1e-9
 CODES = (0, 63, -63)
@@ -32,7 +29,7 @@ def schedule(period, count=len(CODES)):
 
 def loads(starts, side):
     """Code changes of one cell of a sign-magnitude pair (side 0 negative, 1 positive)."""
-    return [(when, loop.sign_magnitude_loads(code)[side]) for when, code in zip(starts, CODES)]
+    return [(when, blocks.sign_magnitude_loads(code)[side]) for when, code in zip(starts, CODES)]
 
 
 def settled(figure, window, name):
@@ -41,7 +38,7 @@ def settled(figure, window, name):
     middle = (start + stop) / 2
     first, second = figure((start, middle)), figure((middle, stop))
     if abs(first - second) > SETTLED_PS:
-        raise loop.BenchError(f"{name}: {first:.3f} ps and {second:.3f} ps in the two halves of its window")
+        raise ngspice.BenchError(f"{name}: {first:.3f} ps and {second:.3f} ps in the two halves of its window")
     return figure(window)
 
 
@@ -102,7 +99,7 @@ def one_rate(env, fin, netlist_text):
     tag = f"{fin / 1e9:.1f}".replace(".", "g")
     env = dict(env, dir=env["dir"] / tag)
     env["dir"].mkdir(parents=True, exist_ok=True)
-    loop.spiceinit(env["dir"])
+    ngspice.spiceinit(env["dir"])
     spacing = qec_spacings(env, fin, tag)
     high = dcc_high_times(env, fin, tag)
     gain, sigma = detector_offset(env, fin, netlist_text)
@@ -115,17 +112,17 @@ def one_rate(env, fin, netlist_text):
 
 
 def main():
-    loop.yield_to_loop()
-    started = loop.cpu_seconds()
+    ngspice.yield_to_loop()
+    started = ngspice.cpu_seconds()
     wall = time.time()
     try:
-        env = loop.corner_env()
+        env = ngspice.corner_env()
         env["dir"].mkdir(parents=True, exist_ok=True)
         env["rscale"] = blocks._header_scale(env["header"])
         netlist_text = Path(env["netlist"]).read_text()
         with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
-            rates = list(pool.map(lambda fin: one_rate(env, fin, netlist_text), loop.RATES))
-    except (loop.BenchError, ValueError, RuntimeError) as error:
+            rates = list(pool.map(lambda fin: one_rate(env, fin, netlist_text), generator.RATES))
+    except (ngspice.BenchError, ValueError, RuntimeError) as error:
         print(f"range bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -148,7 +145,7 @@ def main():
     # Auto-zero ties the comparator's inputs, so it takes out the comparator's own
     # offset to within a trim step but not the detector's.
     print(f"dcc_cover_less_3sigma_ps = {min(rate['dcc'].worst_ps - rate['offset_ps'] for rate in rates):.3f}")
-    print(f"cpu_minutes = {(loop.cpu_seconds() - started) / 60:.2f}")
+    print(f"cpu_minutes = {(ngspice.cpu_seconds() - started) / 60:.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
     return 0
 

@@ -1,0 +1,1 @@
+"""Bench harness of rampart-quad: builds, runs and measures the ngspice decks of benches/."""

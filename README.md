@@ -54,7 +54,7 @@ In the whole loop the transistors and the model take the same codes in every con
 
 Bench `jitter` estimates the added random jitter of the I path from ck_in to out_i at 6.4 GHz, integrated from 1 MHz to 1.6 GHz. Charge kicks in groups of three in the path deck give each node's impulse sensitivity, `.noise` over a grid of gate and drain voltages gives each device's drain noise at its bias through the edge, and `model/budget.py` sums them by stage. It is an estimate, because ngspice's devices are silent in transient. The dcc_cell pair carries about 60 % of it and the split about 19 % (`doc/jitter_sources.png`, from the tt run of the same CI run). Bench `flow` runs `flow/run.sh`, which takes `rtl/` through the kit's stock OpenROAD flow on ASAP7 (synthesis at the slow corner, repair at the slow and fast corners), and times the routed logic with one corner's libraries loaded at a time. The logic routes with no violation in 357 µm² of cells at 39 % utilisation, its worst setup slack is the reset's 1 ns bound and its worst hold slack is on the register port's write data at the fast corner (`doc/logic_layout.png`, drawn from that run's GDS). The fourth planted slip constrains `clk_div8` at the bottom of the input range (1,667 ps), and bench `flow` catches it on `flow_div8_period`.
 
-Block figures (schematic), each from the named block bench run outside CI on the cells of commit aeaf1b2 (`benches/run_block.sh benches/NAME.sp CORNER`, run by hand after the CI run):
+Block figures (schematic), each from the named block bench run outside CI on the cells of commit aeaf1b2 (`harness/run_block.sh benches/NAME.sp CORNER`, run by hand after the CI run):
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
@@ -90,14 +90,15 @@ Two commands do all the set-up and work:
 | `make jitter CORNER=tt` | added random jitter of the I path, an estimate | 6.2 to 7.3 |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow` (bench `flow` runs the same script and times the result) | 16.0 (about 21 on a busier host) |
 
-Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The benches `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp` are the recorded attempts at the code-bit retiming of DR-6, which is not in the top netlist yet (`doc/design_notes.md`).
+Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The recorded attempts at the code-bit retiming of DR-6, which is not in the top netlist yet, are described in `doc/design_notes.md` and held in commit ab233b0 (the decks `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top netlist `quadclk.sp` |
-| `benches/` | block benches (plain ngspice decks), the model and loop benches `loop.py` with the block measurements `blocks.py`, the mismatch benches `trim.py` and `path.py` on the seeded paths of `seeded.py` with the logic's own search in `landing_tb.sv`, the range, supply and random-jitter benches `code_range.py`, `supply.py` and `jitter.py`, the flow bench `flow.py`, the crossings generator `crossings.py`, the model runner `model_run.py`, the logic and reset benches `logic.py`, the measurement functions, the d_cosim wrapper of the logic, and the behavioural models used for bring-up only |
+| `benches/` | plain ngspice decks: the block benches, the behavioural models used for bring-up only and their check; and the SystemVerilog testbenches: the logic bench `logic_tb.sv`, the reset test `reset_test.sv`, the d_cosim wrapper of the logic `loop_cosim.sv` and the landing testbench of bench trim `landing_tb.sv` |
+| `harness/` | the Python package that builds, runs and measures the benches, one module a bench on shared modules: `ngspice.py` runs every deck (run folder, `.spiceinit`, CPU time, failure on a missing marker or an ngspice error), `measure.py` holds the waveform measurements, `blocks.py` the block decks and measurements behind the model's parameters, `generator.py` the whole-generator deck, `model_run.py` the model runs in Icarus and `seeded.py` the seeded output paths; the bench commands are `loop.py` (benches model and loop), `trim.py`, `path.py`, `code_range.py` (bench range), `supply.py`, `jitter.py`, `logic.py` (benches logic and reset) and `flow.py`, each run as `python3 -m harness.NAME` from the root; `crossings.py` writes `doc/crossings.md`, and `run_block.sh` runs one block deck at one corner |
 | `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic, and `budget.py`, the sum of the random-jitter estimate |
 | `rtl/` | the control logic |
 | `flow/` | the logic's flow script, its configuration for the stock OpenROAD flow, the constraints and the timing script of bench `flow` |

@@ -30,7 +30,7 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Stiffer QEC bit drivers do not close the high time, and a tracking qec_cell does so at a cost in bit_step.** A set QEC bit line sits at vdd and feeds four PMOS-capacitor loads in two cells that switch opposite ways at each clock edge. A rising node gives back its channel charge early in its swing and a falling node takes it late, so the line bumps in the middle of every edge, by as much as the driver's PMOS lets it, and that shortens the loaded phases. We made three attempts, each run with `benches/high_time.sp` through `bitdrv` at tt, ss_hot and ff_cold (schematic, no mismatch, 4.8 and 6.4 GHz together, against 0.328, 0.233 and 0.821 ps on the cells as drawn). Twice the driver conductance (six PMOS fins a unit) raised the loaded phases by 0.32 to 0.42 ps at every corner and gave 0.117, 0.559 and 0.411 ps, because the spread over corners comes from qec_cell itself: with ideal lines its fall shift exceeds its rise shift by more at ss_hot than at ff_cold, and stiffer lines only bare that 0.7 ps spread. Four times the conductance could not be measured, because the ff_cold transient's step fell to 0.02 to 0.09 ps. Stronger pull-downs in qec_cell shorten the loaded part of each falling edge, so its rise and fall shifts keep their ratio over corners. With 40- and 100-fin pull-downs, a 36-fin second PMOS and loads at 284 nm, and `bitdrv` as drawn, the worst error is 0.085, 0.166 and 0.246 ps, the QEC step 0.305, 0.355 and 0.286 ps, and bench `range` gives 16.0 ps of QEC cover at ff_cold. A wider qec_cell input slowed the rflop most at ss_hot and moved every phase there 0.4 ps lower, and pull-downs alone cut the step so far that 63 codes covered 12.9 ps at ff_cold, which the longer loads restore. The same sizes raise the QEC bit-step excursions with no skew from 1.8 to 2.7 LSB to 2.5 to 3.9 LSB (`benches/bit_step.sp` with its skews cut to 0), while twice-stiff drivers cut them to 1.2 and 1.3 LSB at tt. So the tracking qec_cell is not in the design. With the retiming of the next note the excursions no longer depend on these sizes, and it can go in then. The attempts are the commits of the merged branch h-hightime (the last, eed8678, and its revert).
 
-**A flop on each code bit only moves the carry glitch, and a one-bit load removes it (DR-6).** We put a TSPC flop in front of each `bitdrv` input (`cells/bitflop.sp`), clocked through a local buffer (`cells/bitclk.sp`), with each cell's bits on the clock that follows its own loaded edge: the rise cell on ckt, the fall cell and the I pair on ckc. With no update near a flop's clock the DCC edges moved by 0.20 LSB at most. But bits that straddle the flop's clock edge are caught half changed, and that mixed code then holds for a whole period. This happens with ±25 ps of skew, and with none too, because the flop can sample a bit's own 15 ps edge. It moved edges by 30.4, 32.2 and 41.2 LSB (rise, fall and QEC cells) at tt and 31.2, 34.3 and 33.9 LSB at ss_hot, and half of all runs went over 1 LSB (`benches/bit_retime_flop.sp`). Clocking the I bits from cka, about 30 ps earlier, changed nothing (`benches/bit_retime_cka.sp`, tt). The logic must therefore never change a bit while a flop samples it. In the third attempt the logic moves the code and at least 60 ps later raises one `load` bit for two periods, each clock group retimes `load` in its own flop, and each bit flop takes its code through a mux only while the retimed `load` is high (`cells/bitload.sp`). A one-bit signal can only be a period early or late, never half changed. `benches/bit_retime.sp` then held every edge within 0.095, 0.163 and 0.051 LSB at tt, ss_hot and ff_cold (31 to 32 upward, ±25 ps of skew, eight load phases, schematic, run by hand with the sweep cut down). It costs 430 devices in the whole deck (785 in all), which would take the three whole-loop runs from about 128 to about 283 CPU minutes, and it needs a `load` output in the logic and a clock for the Q group, neither of which is built. The 15 to 16 and downward steps and skews of 0 and ±5 ps were not run. These cells and benches are the record of the attempts and are not in `cells/quadclk.sp`.
+**A flop on each code bit only moves the carry glitch, and a one-bit load removes it (DR-6).** We put a TSPC flop in front of each `bitdrv` input (`cells/bitflop.sp`), clocked through a local buffer (`cells/bitclk.sp`), with each cell's bits on the clock that follows its own loaded edge: the rise cell on ckt, the fall cell and the I pair on ckc. With no update near a flop's clock the DCC edges moved by 0.20 LSB at most. But bits that straddle the flop's clock edge are caught half changed, and that mixed code then holds for a whole period. This happens with ±25 ps of skew, and with none too, because the flop can sample a bit's own 15 ps edge. It moved edges by 30.4, 32.2 and 41.2 LSB (rise, fall and QEC cells) at tt and 31.2, 34.3 and 33.9 LSB at ss_hot, and half of all runs went over 1 LSB (`benches/bit_retime_flop.sp`). Clocking the I bits from cka, about 30 ps earlier, changed nothing (`benches/bit_retime_cka.sp`, tt). The logic must therefore never change a bit while a flop samples it. In the third attempt the logic moves the code and at least 60 ps later raises one `load` bit for two periods, each clock group retimes `load` in its own flop, and each bit flop takes its code through a mux only while the retimed `load` is high (`cells/bitload.sp`). A one-bit signal can only be a period early or late, never half changed. `benches/bit_retime.sp` then held every edge within 0.095, 0.163 and 0.051 LSB at tt, ss_hot and ff_cold (31 to 32 upward, ±25 ps of skew, eight load phases, schematic, run by hand with the sweep cut down). It costs 430 devices in the whole deck (785 in all), which would take the three whole-loop runs from about 128 to about 283 CPU minutes, and it needs a `load` output in the logic and a clock for the Q group, neither of which is built. The 15 to 16 and downward steps and skews of 0 and ±5 ps were not run. These cells and decks are the record of the attempts and were never in `cells/quadclk.sp`. They left the tree with the move of the bench harness, and commit ab233b0 holds them (`benches/bit_retime_flop.sp`, `benches/bit_retime_cka.sp`, `benches/bit_retime.sp`, `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
 
 **The retiming bench's first edges carried the flops' start-up state.** The dynamic flops and the load loop come up from the operating point in no known state, and the first I-pair fall was 9.5 ps late, which read as about 2.2 LSB of QEC excursion at every update phase. The bench loads the starting code with a first `load` pulse and measures only edges after about 400 ps. With the load flops in, the operating point also fails from code 0 at ss_hot, so the LSB run goes from 63 to 0.
 
@@ -42,13 +42,13 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **The comparator's SR latch had 3.6 mV of hysteresis.** xp and xn drove the top of the NAND stacks, whose channel state follows the stored decision. The X inputs moved to the bottom of the stacks as 1-fin devices, which leaves 0.02 mV.
 
-**The trim step depends on the source impedance.** The comparator's kickback pulls its inputs' common mode down during a decision, which lowers the input pair's gm. The step is 0.85 mV from a stiff source and about 1.15 mV behind the detector's last RC section, so `benches/sacomp.sp` measures it behind each detector's section. Note that the auto-zero search of `benches/loop.py` drives the comparator from a stiff source, so its null code can differ by a code from the one found in the circuit.
+**The trim step depends on the source impedance.** The comparator's kickback pulls its inputs' common mode down during a decision, which lowers the input pair's gm. The step is 0.85 mV from a stiff source and about 1.15 mV behind the detector's last RC section, so `benches/sacomp.sp` measures it behind each detector's section. Note that the auto-zero search of `harness/loop.py` drives the comparator from a stiff source, so its null code can differ by a code from the one found in the circuit.
 
 **The first dcc_det ran in current mode.** Its first resistor (1.7 kOhm) was below the inverter's on-resistance, so the gain was 14 instead of 9.5 mV/ps and 37 % of a step was left at ss_hot. A first resistor of about three times the on-resistance fixed it.
 
 **Ripple and settling in qec_det cannot both be met.** Even three ideal isolated RC poles leave 17 % of a chop reversal at the decision when the sampled ripple is 0.3 mV. The ladder is sized for the 20 % settling. In the detector bench runs of the last sizing tried during design (not yet committed), that left 0.65 mV of sampled ripple at ff_cold and 4.8 GHz (about 0.07 ps) against the 0.3 mV budget. This stays open.
 
-**Three resizings of qec_det met its ripple but not its settling.** We tried three ladders, each the best that a linear model of the bench found in its direction, and each run with `benches/qec_det.sp` at ff_cold, ss_hot and tt (schematic, by hand). The static term comes from `measure_qec_det` of `benches/blocks.py` at 6.4 GHz, run on its own. Ripple is the sampled ripple at ff_cold and 4.8 GHz, and "left" is the part of a chop reversal still there at the firing at ss_hot and 6.4 GHz.
+**Three resizings of qec_det met its ripple but not its settling.** We tried three ladders, each the best that a linear model of the bench found in its direction, and each run with `benches/qec_det.sp` at ff_cold, ss_hot and tt (schematic, by hand). The static term comes from `measure_qec_det` of `harness/blocks.py` at 6.4 GHz, run on its own. Ripple is the sampled ripple at ff_cold and 4.8 GHz, and "left" is the part of a chop reversal still there at the firing at ss_hot and 6.4 GHz.
 
 | Ladder (R1, R2, R3 / C1, C2, C3) | Ripple | Left | Static term, tt / ss_hot / ff_cold |
 |---|---|---|---|
@@ -59,21 +59,21 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 The model (gate resistance, ladder, and the comparator's input switching between about 0.6 fF in precharge and 3.4 to 5.7 fF in evaluation) predicted each attempt within 1 % of settling and 0.01 mV of ripple. Three things pin the ladder. The comparator takes charge at the firing and returns it at the precharge edge, where the chop changes, and that charge follows the detector's voltage rather than the decision, so it lifts the last node against a reversal. The gate adds about 9 kOhm to the first resistor at ss_hot, just where the settling is measured. And the first resistor sets the static term, which crosses zero only near 25.7 kOhm. Three isolated ideal poles leave 18.5 % at 0.3 mV, the best loaded ideal ladder about 25.6 %, and with the gate and the comparator 32 to 34 %. The detector stays as it was. Two changes of architecture would get there and neither is built: a fourth section leaves 23.5 % at 0.27 mV and 19.7 % at 0.38 mV in the model, and a comparator clock retimed from an output phase, so that the firing lands where the ripple crosses its mean, leaves 18.2 % with a ladder sized for settling but must land within about 14 ps of that crossing at ff_cold and 4.8 GHz.
 
-**The detector decks held their comparator in evaluation.** `_idle_comparator` of `benches/blocks.py` was meant to hold the comparator in precharge, but its clock sat high through two inverters, so each detector's last node saw about 4.3 fF at tt instead of about 0.6 fF. In the loop the chop changes at the start of precharge, so the ladder settles against the smaller load, and the fitted time constants of the block measurements were too slow. The clock now sits low.
+**The detector decks held their comparator in evaluation.** `_idle_comparator` of `harness/blocks.py` was meant to hold the comparator in precharge, but its clock sat high through two inverters, so each detector's last node saw about 4.3 fF at tt instead of about 0.6 fF. In the loop the chop changes at the start of precharge, so the ladder settles against the smaller load, and the fitted time constants of the block measurements were too slow. The clock now sits low.
 
-**A firing comparator shifts the detector's level.** The settling deck of `measure_settling` (`benches/blocks.py`) reads each detector just before a firing, with a `sacomp` on its outputs clocked on the loop's schedule. Each firing scales the last node's difference by about 0.58 and the precharge edge roughly doubles it back, on top of a 0.5 to 1.7 mV kick that follows the decision, so the level before a firing sits about 6 % above the level with the comparator idle. The first version took its "before" reading at the deck's first firing, which put 3 to 7 % of error on each step. The deck now fires once a cycle before that reading. With the comparator firing, 18 to 23 % of a reversal is left half a cycle after the change at ss_hot, which is the old schedule's 0.248, and at most 0.45 % at the firing that counts (ss_hot, 6.4 GHz, skew step, `measure_settling` run by hand on 6ddce2f's blocks).
+**A firing comparator shifts the detector's level.** The settling deck of `measure_settling` (`harness/blocks.py`) reads each detector just before a firing, with a `sacomp` on its outputs clocked on the loop's schedule. Each firing scales the last node's difference by about 0.58 and the precharge edge roughly doubles it back, on top of a 0.5 to 1.7 mV kick that follows the decision, so the level before a firing sits about 6 % above the level with the comparator idle. The first version took its "before" reading at the deck's first firing, which put 3 to 7 % of error on each step. The deck now fires once a cycle before that reading. With the comparator firing, 18 to 23 % of a reversal is left half a cycle after the change at ss_hot, which is the old schedule's 0.248, and at most 0.45 % at the firing that counts (ss_hot, 6.4 GHz, skew step, `measure_settling` run by hand on 6ddce2f's blocks).
 
 **The settling deck is a large share of the block measurement.** Two `qec_det` (a chop reversal at 5 ps of skew and a 6 to 1 ps skew step), one `dcc_det` and three comparators, 141 transistors for about 40 ns, cost 2.2 to 3.9 CPU minutes a run on a loaded host. The other decks were cut by 27 to 29 %: DCC tables in one-period windows with each cell's code changed in its own quiet phase (the rise cell 60 ps before the window, the fall cell 20 ps into it), QEC tables in two-period windows with the code changed 90 ps in, and nine halvings instead of eleven for the comparator trips. Every figure stayed within its own resolution (tables within 0.008 ps, comparator figures within 0.073 mV and 0.56 %). The block measurement still costs 6.9 to 11.3 CPU minutes a corner on that host, against the 4 minutes aimed at.
 
 **One-period DCC windows first read the wrong edges.** With both cells' codes changed at the window's start, the previous falling edge was still inside the fall cell and the table moved by up to 1.25 ps at ss_hot. Stepping both cells in one window moved it by up to 0.35 ps, because each cell's code moves the other edge slightly. The cells keep separate windows, and each code changes in its cell's quiet phase. The first ckt pulse after the input step is 0.06 ps short, so `duty_gain` read 0.9935 instead of 1.0046 at tt until the duty window moved one period later, and the drift check now reads each cell right after its own change back to code 0.
 
-**The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`benches/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold on the detectors of that time, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. On the final detectors, whose output common mode is 50 to 60 mV higher, the CI run of commit cbe5545 measured 34, 37 and 33 mV. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We resized it: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is in the design, with the trim ladder widened as the next note tells.
+**The comparator's mismatch offset was 46 to 54 mV sigma.** The block measurements for the model (`harness/blocks.py`, 8 seeds with `delvtrand` on every device) gave 48 mV at tt, 46 mV at ss_hot and 54 mV at ff_cold on the detectors of that time, against the 8 mV budget and about +-86 mV of trim, and in the model from reset 12 of 48 cases at tt ended in `cal_fail`. On the final detectors, whose output common mode is 50 to 60 mV higher, the CI run of commit cbe5545 measured 34, 37 and 33 mV. With mismatch on the input pair alone it was 15.9 mV, and on the trim pair alone 18.4 mV (tt). Shifting one device at a time showed that the regeneration NMOS referred about 1.05 mV per mV of its own threshold and the trim pair 15.9 mV per sigma. The trim pair drew about twice the input pair's current, so the common mode of dp and dn fell through the NMOS threshold before much difference built up, and the input pair's gain over the later devices was only about 1.3. We resized it: the input pair at 28 fins and 80 nm, the regeneration NMOS at 10 fins and 100 nm and the PMOS at 60 nm, a long trim pair (20 fins at 200 nm) on a weaker tail with a wider ladder swing, and 4 fF on dp and dn, which takes the precharge, PMOS and latch devices out of the offset. It gave 7.45, 7.93 and 7.52 mV sigma at tt, ss_hot and ff_cold (8 seeds), decisions in 138 to 188 ps, and a model that converged from reset in every case (worst 187 cycles at tt). It is in the design, with the trim ladder widened as the next note tells.
 
-**The resized comparator's trim step was too small for the QEC dead band.** With the resizing, the QEC hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. We first put it down to the trim step's dependence on the source (0.24 mV from a stiff source, 0.63 mV behind the DCC detector's section and 1.03 mV behind the QEC detector's at tt in `benches/sacomp.sp`) and to the slower detectors (the larger input capacitance took the QEC detector's time constant from 1.5 to 3.0 ns at tt and 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). The measurement of `benches/blocks.py`, behind each detector's section at that detector's own common mode, showed a plainer cause: there the step was 0.66 to 0.78 mV on both comparators, so with a dead band of 2 steps each side the QEC band was 2.6 mV wide at ss_hot against a code step of 3.3 mV at the comparator (the open-loop slope that bench `loop` prints), and no code lay inside it. On the old comparator the step was 0.93 to 1.15 mV and the band at least 3.7 mV wide. The ladder now reaches the trim pair with 0.375 of its swing instead of 0.25, which gives 0.98 to 1.16 mV a step at all three corners (DCC / QEC: 1.09 / 1.14 mV at tt, 1.10 / 0.99 at ss_hot, 0.98 / 1.16 at ff_cold), bands 3.9 to 4.6 mV wide against code steps of 2.3 to 3.3 mV, and about +-64 mV of range. The offset is 6.4, 6.8 and 6.2 mV sigma and the noise estimate 0.41, 0.53 and 0.32 mV at tt, ss_hot and ff_cold. The whole loop settles in 5 cycles at every corner without hunting (`signoff sim` of bench `loop` at each corner, schematic), and the model converges from reset in every one of the 48 cases at every corner within 169, 165 and 171 cycles (bench `model` at each corner). The model now takes each comparator's own step (`cmp_trim_step_mv` has a DCC and a QEC column). We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
+**The resized comparator's trim step was too small for the QEC dead band.** With the resizing, the QEC hunted between two codes every pair at ss_hot in the whole loop (a CI attempt that we stopped), where it had settled on the old comparator. We first put it down to the trim step's dependence on the source (0.24 mV from a stiff source, 0.63 mV behind the DCC detector's section and 1.03 mV behind the QEC detector's at tt in `benches/sacomp.sp`) and to the slower detectors (the larger input capacitance took the QEC detector's time constant from 1.5 to 3.0 ns at tt and 3.5 ns at ss_hot, where 24 % of a chop reversal is left at the decision). The measurement of `harness/blocks.py`, behind each detector's section at that detector's own common mode, showed a plainer cause: there the step was 0.66 to 0.78 mV on both comparators, so with a dead band of 2 steps each side the QEC band was 2.6 mV wide at ss_hot against a code step of 3.3 mV at the comparator (the open-loop slope that bench `loop` prints), and no code lay inside it. On the old comparator the step was 0.93 to 1.15 mV and the band at least 3.7 mV wide. The ladder now reaches the trim pair with 0.375 of its swing instead of 0.25, which gives 0.98 to 1.16 mV a step at all three corners (DCC / QEC: 1.09 / 1.14 mV at tt, 1.10 / 0.99 at ss_hot, 0.98 / 1.16 at ff_cold), bands 3.9 to 4.6 mV wide against code steps of 2.3 to 3.3 mV, and about +-64 mV of range. The offset is 6.4, 6.8 and 6.2 mV sigma and the noise estimate 0.41, 0.53 and 0.32 mV at tt, ss_hot and ff_cold. The whole loop settles in 5 cycles at every corner without hunting (`signoff sim` of bench `loop` at each corner, schematic), and the model converges from reset in every one of the 48 cases at every corner within 169, 165 and 171 cycles (bench `model` at each corner). The model now takes each comparator's own step (`cmp_trim_step_mv` has a DCC and a QEC column). We also tried firing the comparators late in the control cycle instead of at its middle, to give the detectors 8.75 ns instead of 5 ns. One case of bench `logic` (the slow QEC drift, whose count sits on the edge of the dead band) then counted 18 steps for 19 LSB, so that change is not in the design either.
 
 **The dead band still missed its rule at ss_hot.** The rule at the head of `rtl/quadclk_search.sv` asks that delta trim steps exceed half a code step of signal by half a trim step, so that a code always lies inside the band whichever way the calibrated trim rounds. At ss_hot the QEC code step at the comparator is 3.26 mV, so with delta 2 the trim step must exceed 1.09 mV, and with the ladder at 0.375 it was 0.99 mV. The loop at ss_hot had settled in our runs so far, but after the high-time fixes above it took one QEC step past its band (to code -2, 0.65 ps of I-to-Q residue, `signoff sim` of bench `loop`). The ladder now reaches the trim pair with 0.44 of its swing, with nothing to ground, which gives QEC steps of 1.33, 1.15 and 1.35 mV and DCC steps of 1.28, 1.29 and 1.14 mV at tt, ss_hot and ff_cold (bench `model`), +-73 to +-87 mV of range, and a 6 % margin on the rule at ss_hot. The offset stays 6.3, 6.8 and 6.1 mV sigma, and the model converges from reset in all 48 cases at every corner within 168, 161 and 169 cycles (bench `model` at each corner).
 
-**qec_det read zero about 0.3 ps from quadrature.** Besides the offset that the exchange cancels, the detector had a static term of 2.5 to 3.2 mV that changes sign with the exchange like the signal, so the loop locked there. In the tt whole-loop run the QEC settled 2 codes past the detector's open-loop zero, with 0.61 ps of I-to-Q residue (`signoff sim` of bench `loop`, schematic). The I path was effectively faster than the Q path. Resizing the I inverter or the pass gates moved ss_hot 1.2 to 1.4 times as much as tt and ff_cold 0.7 to 0.85 times, so nulling tt left the other corners 1 to 1.5 mV out. A 1-fin NMOS on each exchanged input with a 5-fin PMOS made the term flat over the corners, and wider I and Ib devices then zeroed it: +0.03, +0.05 and -0.03 mV at tt, ss_hot and ff_cold at 6.4 GHz (`measure_qec_det` of `benches/blocks.py`). Its fit is not reliable at 4.8 GHz, where it reads -0.86 mV at tt. The output common mode rose by 50 to 60 mV, to about 0.4 V. The model carries the term in `qec_det_ripple_mv`, beside the sampled ripple.
+**qec_det read zero about 0.3 ps from quadrature.** Besides the offset that the exchange cancels, the detector had a static term of 2.5 to 3.2 mV that changes sign with the exchange like the signal, so the loop locked there. In the tt whole-loop run the QEC settled 2 codes past the detector's open-loop zero, with 0.61 ps of I-to-Q residue (`signoff sim` of bench `loop`, schematic). The I path was effectively faster than the Q path. Resizing the I inverter or the pass gates moved ss_hot 1.2 to 1.4 times as much as tt and ff_cold 0.7 to 0.85 times, so nulling tt left the other corners 1 to 1.5 mV out. A 1-fin NMOS on each exchanged input with a 5-fin PMOS made the term flat over the corners, and wider I and Ib devices then zeroed it: +0.03, +0.05 and -0.03 mV at tt, ss_hot and ff_cold at 6.4 GHz (`measure_qec_det` of `harness/blocks.py`). Its fit is not reliable at 4.8 GHz, where it reads -0.86 mV at tt. The output common mode rose by 50 to 60 mV, to about 0.4 V. The model carries the term in `qec_det_ripple_mv`, beside the sampled ripple.
 
 **The open-loop lock estimate read the detector before it had settled.** The first lock estimate read each exchange state 4 to 5 ns after the ladders started at mid-rail, 14 mV from their level, and was about 1 mV off, which is two QEC codes. Each state now lasts 9 ns, and the second run starts the ladders at the first run's levels.
 
@@ -133,7 +133,7 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 We closed the loop on the behavioural models of `benches/behavioural.sp` first and then swapped the blocks for transistors one at a time, in the order ibuf, dcc_cell, split, div2, rflop, qec_cell, obuf, tspc_div2, dcc_det, qec_det and sacomp. Each swap was a bring-up run of 10 to 14 control cycles at tt (`LOOP_CYCLES`), not a sign-off figure.
 
-**Bench trim landed two codes above the whole loop.** With no mismatch, bench `trim` put the QEC at +1 at tt, ss_hot and ff_cold, where the whole loop ends at -1 (CI run of 389b34d, 6.4 GHz). Path decks run by hand at tt, each compared at the same ckt high time, found two causes. First, the path decks drove ckd from an inverter, and the split's skew follows ckd's edges: an inverter gave the I-to-Q spacing 0.14 ps below a deck that starts at `ck_in` and runs through `ibuf` and both `dcc_cell`s, and two `dcc_cell`s at code 0 from an ideal source came within 0.005 ps of that deck, whatever cell A's code (0, -10 or -20). Second, the block measurement of `dcc_det` loaded ckt and ckc with gate loads in place of the divider and flops, which load the two clocks differently, and its zero sat at -0.12 ps of ckt's high time (with the cells in front) where the whole deck's sits at +0.28 to +0.29 ps (its open-loop lock estimate, and the path deck from `ck_in`). With the divider and flops themselves the block zero comes to +0.29 ps. Both are fixed in `benches/blocks.py`: the path decks and the `dcc_det` deck start with two `dcc_cell`s at code 0, and the `dcc_det` deck carries the real divider and flops. The seeded `dcc_det` copies still run on ideal clocks, so bench `trim` now takes each seed's zero as its move from the cell as drawn on those clocks, added to the nominal zero. Bench `trim` at tt and 6.4 GHz then lands at -1 with no mismatch, with -0.19 ps of I-to-Q error (`signoff sim` of bench `trim` by hand, before the path decks were shortened).
+**Bench trim landed two codes above the whole loop.** With no mismatch, bench `trim` put the QEC at +1 at tt, ss_hot and ff_cold, where the whole loop ends at -1 (CI run of 389b34d, 6.4 GHz). Path decks run by hand at tt, each compared at the same ckt high time, found two causes. First, the path decks drove ckd from an inverter, and the split's skew follows ckd's edges: an inverter gave the I-to-Q spacing 0.14 ps below a deck that starts at `ck_in` and runs through `ibuf` and both `dcc_cell`s, and two `dcc_cell`s at code 0 from an ideal source came within 0.005 ps of that deck, whatever cell A's code (0, -10 or -20). Second, the block measurement of `dcc_det` loaded ckt and ckc with gate loads in place of the divider and flops, which load the two clocks differently, and its zero sat at -0.12 ps of ckt's high time (with the cells in front) where the whole deck's sits at +0.28 to +0.29 ps (its open-loop lock estimate, and the path deck from `ck_in`). With the divider and flops themselves the block zero comes to +0.29 ps. Both are fixed in `harness/blocks.py`: the path decks and the `dcc_det` deck start with two `dcc_cell`s at code 0, and the `dcc_det` deck carries the real divider and flops. The seeded `dcc_det` copies still run on ideal clocks, so bench `trim` now takes each seed's zero as its move from the cell as drawn on those clocks, added to the nominal zero. Bench `trim` at tt and 6.4 GHz then lands at -1 with no mismatch, with -0.19 ps of I-to-Q error (`signoff sim` of bench `trim` by hand, before the path decks were shortened).
 
 **The lock point read from output edges did not match the loop's.** The first preset put the QEC at the code where the rising-edge I-to-Q spacing is a quarter period, but the loop settles where its detector reads zero. The bench now finds the lock codes from the detector outputs of three short open-loop runs, with the QEC detector read in both exchange states so that its own offset cancels as it does in the loop's pairs.
 
@@ -141,7 +141,7 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **qec_det read a skew of its own.** With the first qec_det the loop settled about 2.3 ps away from quadrature (bring-up run `swap11`, 2.65 ps of I-to-Q residue). Half the I edges reach the XOR gates through the local I inverter and every Q edge through a pass gate, and the 1-fin inverter was much slower than twice the pass gate, so the detector saw Q early. The exchange does not cancel this, because it is a delay in the I path and not an offset. A 3-fin inverter and 3-fin gates brought the whole-loop residue at tt to 0.36 ps (bring-up run `full1`, 14 cycles).
 
-**The whole deck had no operating point at ff_cold.** In the first CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. There were two causes. First, the deck's start values contradicted the state at time zero: `ck_in` starts low, so ckt is low, the divider's slave is open and drives d90 to not d180 and d270 to not d0, and the third TSPC stage's clock starts high, which leaves `p3b` and its precharge node floating. The old values (d90 = vdd, d270 = 0, and nothing on the third stage) fought that, and at tt they gave a spurious `clk_div8` edge within 5 ps. They now start at d90 = 0, d270 = vdd, `p3b` = 0 and precharge = vdd. Second, the compiled BSIM-CMG keeps 1 mOhm between each device's external and internal source and drain and puts no gmin on its junctions, so the switched MOS loads, with source and drain on the bit line and the well at vdd, leave pivots near 1000 S against fA of real conductance when cold. An inverter driving two such loads fails Newton alone at FF -40 C. No circuit change should fix this, because the loads must sit as in silicon, so the decks carry `.option rshunt=1e9`, which moves no output edge by more than 0.005 ps at tt. With both changes the open-loop deck finds its operating point at 9 code pairs at each of ff_cold, ss_hot, tt and ss at -40 C, where 5, 0, 0 and 9 of them failed before. The `.ic` lines for the detectors' last nodes now name the port nets at the top (`xdut.dcc_avp`), and the bench fails on ngspice's "IC on non-existent node" warning. The block measurements of `benches/blocks.py` first went without the shunt, and in the first CI attempt their path deck failed at ff_cold ("Timestep too small" at the first time point, with a nan operating point), which stopped both the model and the loop bench there. They now carry the same option.
+**The whole deck had no operating point at ff_cold.** In the first CI run the open-loop deck at ff_cold failed gmin and source stepping, then the transient operating point, so the loop bench stopped before the loop ran. There were two causes. First, the deck's start values contradicted the state at time zero: `ck_in` starts low, so ckt is low, the divider's slave is open and drives d90 to not d180 and d270 to not d0, and the third TSPC stage's clock starts high, which leaves `p3b` and its precharge node floating. The old values (d90 = vdd, d270 = 0, and nothing on the third stage) fought that, and at tt they gave a spurious `clk_div8` edge within 5 ps. They now start at d90 = 0, d270 = vdd, `p3b` = 0 and precharge = vdd. Second, the compiled BSIM-CMG keeps 1 mOhm between each device's external and internal source and drain and puts no gmin on its junctions, so the switched MOS loads, with source and drain on the bit line and the well at vdd, leave pivots near 1000 S against fA of real conductance when cold. An inverter driving two such loads fails Newton alone at FF -40 C. No circuit change should fix this, because the loads must sit as in silicon, so the decks carry `.option rshunt=1e9`, which moves no output edge by more than 0.005 ps at tt. With both changes the open-loop deck finds its operating point at 9 code pairs at each of ff_cold, ss_hot, tt and ss at -40 C, where 5, 0, 0 and 9 of them failed before. The `.ic` lines for the detectors' last nodes now name the port nets at the top (`xdut.dcc_avp`), and the bench fails on ngspice's "IC on non-existent node" warning. The block measurements of `harness/blocks.py` first went without the shunt, and in the first CI attempt their path deck failed at ff_cold ("Timestep too small" at the first time point, with a nan operating point), which stopped both the model and the loop bench there. They now carry the same option.
 
 ## Mismatch, range and supply benches
 
@@ -201,13 +201,13 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 **The model's comparators had noise the transistors lack.** With the new comparator the model took one step more than the transistors in the last pair of the run, a DCC step at tt and a QEC step at ss_hot, which put `model_error_pct` at 38.8 and 52.1 % (`signoff sim` of bench `loop`). Each time the first pair after the last code step sat near a band edge, and the model's comparators added the file's input noise (0.41 and 0.53 mV) while a transient run of the transistors has none. The model now runs beside the transistors without that noise, as the DR-1 cases of bench `logic` do.
 
-**The model's lock point lay 0.13 to 0.24 ps of high time away from the transistors'.** The block decks give each path's delay alone. At the same codes the open-loop run of the whole deck reads ckt's high time 0.19, 0.24 and 0.13 ps longer than the model (tt, ss_hot, ff_cold) and the Q path 0.06, 0.03 and 0.10 ps earlier, which moves the model's lock by about half a code on each loop, so each of its runs settled a different distance. The difference is the same kind as the high-time gap of the whole loop against `benches/high_time.sp` (the high-time note under Clock path), and we have not found its cause. The agreement row is about the settling of a step, so bench `loop` now gives the model the input duty and Q-path skew at which its detectors read what the whole deck's did at those codes, and prints both terms (`model_high_time_offset_ps`, `model_q_skew_ps`) and the figure without them (`model_error_uncalibrated_pct`: 34.1, 64.4 and 27.0 % on the runs above). With both changes, the same three transistor runs give 1.9, 6.4 and 1.8 % (read again through `model_agreement` of `benches/loop.py`).
+**The model's lock point lay 0.13 to 0.24 ps of high time away from the transistors'.** The block decks give each path's delay alone. At the same codes the open-loop run of the whole deck reads ckt's high time 0.19, 0.24 and 0.13 ps longer than the model (tt, ss_hot, ff_cold) and the Q path 0.06, 0.03 and 0.10 ps earlier, which moves the model's lock by about half a code on each loop, so each of its runs settled a different distance. The difference is the same kind as the high-time gap of the whole loop against `benches/high_time.sp` (the high-time note under Clock path), and we have not found its cause. The agreement row is about the settling of a step, so bench `loop` now gives the model the input duty and Q-path skew at which its detectors read what the whole deck's did at those codes, and prints both terms (`model_high_time_offset_ps`, `model_q_skew_ps`) and the figure without them (`model_error_uncalibrated_pct`: 34.1, 64.4 and 27.0 % on the runs above). With both changes, the same three transistor runs give 1.9, 6.4 and 1.8 % (read again through `model_agreement` of `harness/loop.py`).
 
-**The model's DCC steps were uneven where the whole deck's are not.** After the fixes above, the ff_cold loop held the DCC one code above where the model took it, and `model_error_pct` was 44.4 % there (`signoff sim` of bench `loop`). The transistors' DCC signal at that code lay 0.07 mV inside the band edge, and the model's 0.3 mV outside it. The block measurement of the DCC tables hung replica gate loads on ckt and ckc, and gave steps of 0.213 and 0.243 ps from code 2 to 3 and 3 to 4 at ff_cold, where the whole deck gives 0.221 and 0.220 ps. With the real divider and retiming flops on the clocks the table gives 0.220 and 0.221 ps (`measure_dcc` of `benches/blocks.py`, run by hand). Reading each code a period later changed nothing, so it was the loads and not the settling. We also made the calibration take the detectors where the comparators take them: the loop bench finds the delay from each input edge to the comparator clock in the loop run (62 to 96 ps) and averages the open-loop detector outputs over the integration from there, instead of over a whole nanosecond. At ff_cold that reads the DCC 0.10 mV lower. With both, the loop bench gives 0.9 % at tt and 4.6 % at ss_hot, and still 44.4 % at ff_cold (`signoff sim` of bench `loop` at each corner): at the code where the transistors hold, the model's DCC comparator reads 1.756 mV against its threshold of 1.753 mV at trim 2, while a trip search on the transistor comparator at that trim and common mode finds 1.768 mV, which is inside the search's 0.02 mV resolution. A decision that close to a band edge falls either way, and the figure sums the one code that follows from it over every later cycle. Three attempts are recorded here and in the two notes above (the settling summed instead of the worst cycle, the comparators noiseless with the whole deck's static terms, the real clock loads with the decision-phase sampling); the row stays in `signoff/pending` with 44.4 % at ff_cold.
+**The model's DCC steps were uneven where the whole deck's are not.** After the fixes above, the ff_cold loop held the DCC one code above where the model took it, and `model_error_pct` was 44.4 % there (`signoff sim` of bench `loop`). The transistors' DCC signal at that code lay 0.07 mV inside the band edge, and the model's 0.3 mV outside it. The block measurement of the DCC tables hung replica gate loads on ckt and ckc, and gave steps of 0.213 and 0.243 ps from code 2 to 3 and 3 to 4 at ff_cold, where the whole deck gives 0.221 and 0.220 ps. With the real divider and retiming flops on the clocks the table gives 0.220 and 0.221 ps (`measure_dcc` of `harness/blocks.py`, run by hand). Reading each code a period later changed nothing, so it was the loads and not the settling. We also made the calibration take the detectors where the comparators take them: the loop bench finds the delay from each input edge to the comparator clock in the loop run (62 to 96 ps) and averages the open-loop detector outputs over the integration from there, instead of over a whole nanosecond. At ff_cold that reads the DCC 0.10 mV lower. With both, the loop bench gives 0.9 % at tt and 4.6 % at ss_hot, and still 44.4 % at ff_cold (`signoff sim` of bench `loop` at each corner): at the code where the transistors hold, the model's DCC comparator reads 1.756 mV against its threshold of 1.753 mV at trim 2, while a trip search on the transistor comparator at that trim and common mode finds 1.768 mV, which is inside the search's 0.02 mV resolution. A decision that close to a band edge falls either way, and the figure sums the one code that follows from it over every later cycle. Three attempts are recorded here and in the two notes above (the settling summed instead of the worst cycle, the comparators noiseless with the whole deck's static terms, the real clock loads with the decision-phase sampling); the row stays in `signoff/pending` with 44.4 % at ff_cold.
 
 **The shared detector settling first read no time constant.** When the settling code of both detector models moved into one module (`model/rc_settle.sv`), its time constant came in through a port from the parameter package. The package is read in an initial block after elaboration, and the port kept the value of time zero, so the detectors settled at once and two cases of bench `logic` failed (`drift_unseen` and `run_qec_slow`). The module now reads its side's time constant from the package when it is used, and all 256 checks pass again.
 
-**The block measurements stopped at their print-out.** With the trim step in two columns, `benches/blocks.py` printed every entry as one number and failed on the list, after the parameter file was written (a `signoff sim` of bench `model`). The steps now print as a line of their own.
+**The block measurements stopped at their print-out.** With the trim step in two columns, `harness/blocks.py` printed every entry as one number and failed on the list, after the parameter file was written (a `signoff sim` of bench `model`). The steps now print as a line of their own.
 
 **A preset test of the wrapper broke when `settled` was added.** The old preset testbench read fixed bit fields of the wrapper's output vector, so one more bit shifted them. Its check moved onto the model (`tests/test_model.py`), which reads the logic by name.
 
