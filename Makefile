@@ -5,7 +5,7 @@ FIN ?= 6.4e9
 PYTHON_EXE ?= /opt/eda/bin/python3
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model trim path range supply jitter logic flow benches crossings plot plot-codes plot-jitter plot-layout wires mismatch clean
+.PHONY: test pytest signoff loop model trim path range supply jitter logic flow benches crossings plot plot-codes plot-jitter plot-layout wires mismatch cost clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -90,6 +90,10 @@ mismatch:
 # every bench with the wire loads doubled, outside CI (about 300 CPU minutes)
 wires:
 	python3 doc/wire_loads.py --jobs 8
+
+# CPU of every bench at tt against an older tree, both run side by side (BEFORE=rev)
+cost:
+	harness/cost.sh $(BEFORE)
 
 clean:
 	rm -rf build

@@ -190,3 +190,23 @@ Cases of the review of the corners and mismatch benches
      - Open: the code bits updated in each cell's quiet phase. The pending reason of ``bit_retiming`` now says so.
      - ``benches/bit_step.sp`` and the three ``bit_retime*.sp`` attempts of DR-6 (outside CI, by hand, held in commit ab233b0). ``bit_retiming`` stands in ``signoff/pending``.
 
+
+Findings of the review in mission mode
+--------------------------------------
+
+A review of the signed-off generator asked what happens after calibration, while the chip tracks for hours, and what mismatch seeds that CI does not draw do to the rows. Its items T-1 to T-3 (tracking, ``locked`` and force during calibration), T-5 (the band and the residue on other seeds) and T-6 (jitter at the codes in use) are not entered here yet; they go in with their repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - T-4
+     - A bench can fail at random, and CI with it. ``.spiceinit`` was rewritten in place (truncated, then written) in a run folder while other ngspice runs started there, and a run that read it empty loaded no BSIM-CMG ("Unknown model type bsimcmg_va"). It stopped bench ``loop`` at ff_cold twice in the review's runs, once inside a whole ``.ci/run`` on two cores, which ended SIGNOFF FAIL.
+     - serious
+     - ``harness/ngspice.py`` writes ``.spiceinit`` once per folder, into a temporary file that is then renamed, and every run writes it before ngspice starts. A folder that has the file keeps it, and one whose file holds other settings fails the bench.
+     - ``tests/test_ngspice_run.py`` (unit tests, CI): a second call leaves the file untouched (same inode, time and size), the file takes its name by rename only once it is complete, readers never see it empty while eight writers race, a file with other settings fails, and a run writes the file first.

@@ -1,0 +1,64 @@
+#!/usr/bin/env bash
+# CPU of every bench at tt on two trees run side by side: harness/cost.sh BEFORE [AFTER] [PAIRS]
+# Each bench of BEFORE runs at the same time as the same bench of AFTER, so both see the
+# same load; trim and path run at 6.4 GHz. AFTER defaults to HEAD, PAIRS (pairs at once) to 2.
+set -euo pipefail
+top=$(cd "$(dirname "$0")/.." && pwd)
+before=${1:?usage: harness/cost.sh BEFORE [AFTER] [PAIRS]}
+after=${2:-HEAD}
+pairs=${3:-2}
+benches="loop model trim path jitter supply range logic reset flow"
+work=$top/build/cost
+rm -rf "$work"
+mkdir -p "$work"
+
+# both trees as committed, each in its own folder
+for side in before after; do
+  rev=$before
+  [ "$side" = after ] && rev=$after
+  mkdir -p "$work/$side/tree"
+  git -C "$top" archive "$rev" | tar -x -C "$work/$side/tree"
+  git -C "$top" rev-parse --short "$rev" > "$work/$side/rev"
+done
+
+run_one() {
+  local side=$1 bench=$2 extra=""
+  case $bench in trim|path) extra="--at fin=6.4e9" ;; esac
+  cd "$work/$side/tree"
+  /usr/bin/time -f "%U %S %e" -o "$work/$side/$bench.time" \
+    signoff sim signoff/quadclk.toml "$bench" --corner tt $extra --out "$work/$side/$bench" \
+    > "$work/$side/$bench.log" 2>&1 || echo "failed" > "$work/$side/$bench.failed"
+}
+
+# longest first, each pair together
+running=0
+for bench in $benches; do
+  run_one before "$bench" &
+  run_one after "$bench" &
+  running=$((running + 1))
+  if [ "$running" -ge "$pairs" ]; then
+    wait -n; wait -n
+    running=$((running - 1))
+  fi
+done
+wait
+
+status=0
+for bench in $benches; do
+  for side in before after; do
+    [ -f "$work/$side/$bench.failed" ] && { echo "bench $bench failed on $side ($work/$side/$bench.log)"; status=1; }
+  done
+done
+
+printf '%-8s %12s %12s %7s\n' bench before_min after_min ratio > "$work/table.txt"
+for bench in $benches; do
+  read -r bu bs _ < "$work/before/$bench.time"
+  read -r au as _ < "$work/after/$bench.time"
+  awk -v b="$bench" -v x="$bu" -v y="$bs" -v p="$au" -v q="$as" \
+    'BEGIN { printf "%-8s %12.2f %12.2f %7.3f\n", b, (x + y) / 60, (p + q) / 60, (p + q) / (x + y) }'
+done >> "$work/table.txt"
+awk 'NR > 1 { b += $2; a += $3 } END { printf "%-8s %12.2f %12.2f %7.3f\n", "sum", b, a, a / b }' \
+  "$work/table.txt" >> "$work/table.txt"
+echo "before $(cat "$work/before/rev"), after $(cat "$work/after/rev"), $(nproc) cores, $pairs pairs at once" >> "$work/table.txt"
+cat "$work/table.txt"
+exit $status
