@@ -61,4 +61,15 @@ awk 'NR > 1 { b += $2; a += $3 } END { printf "%-8s %12.2f %12.2f %7.3f\n", "sum
   "$work/table.txt" >> "$work/table.txt"
 echo "before $(cat "$work/before/rev"), after $(cat "$work/after/rev"), $(nproc) cores, $pairs pairs at once" >> "$work/table.txt"
 cat "$work/table.txt"
+
+# every row figure of the two trees, line against line
+for side in before after; do
+  for bench in $benches; do grep -h "^row " "$work/$side/$bench.log" || true; done > "$work/$side/rows.txt"
+done
+if diff "$work/before/rows.txt" "$work/after/rows.txt" > "$work/rows.diff"; then
+  echo "every row figure is the same on both trees ($(wc -l < "$work/after/rows.txt") rows)"
+else
+  echo "row figures that differ ($work/rows.diff):"
+  cat "$work/rows.diff"
+fi
 exit $status
