@@ -96,29 +96,26 @@ def retime_margins_ps(clock_rises, data_edges, start, stop, period):
 
 
 def stage_delays(clock_rises, stage_edges, start, stop, period):
-    """Delay (s) from the clock rise to each stage's edge, for the one last-stage edge
-    launched by a clock rise in [start, stop). stage_edges holds each stage's edges of
-    one direction, first stage first; no stage inverts."""
+    """Delay (s) from the launching clock rise to each stage's edge, for the one last-stage
+    edge in [start, stop). stage_edges holds each stage's edges of one direction, first
+    stage first; no stage inverts."""
     clock = blocks._edge_array("clock", clock_rises)
     stages = [blocks._edge_array(f"stage {k}", edges) for k, edges in enumerate(stage_edges)]
     if not stages:
         raise blocks.BlockError("no stage edges")
-    found = []
-    for last in stages[-1][(stages[-1] >= start) & (stages[-1] < stop + 2 * period)]:
-        chain = [last]
-        for edges in reversed(stages[:-1]):
-            before = edges[edges < chain[0]]
-            if before.size == 0 or chain[0] - before[-1] > period:
-                raise blocks.BlockError(f"no stage edge within a period before {chain[0]:.4e} s")
-            chain.insert(0, before[-1])
-        launch = clock[clock <= chain[0]]
-        if launch.size == 0 or chain[0] - launch[-1] > period:
-            raise blocks.BlockError(f"no clock rise within a period before {chain[0]:.4e} s")
-        if start <= launch[-1] < stop:
-            found.append(np.array(chain) - launch[-1])
-    if len(found) != 1:
-        raise blocks.BlockError(f"{len(found)} edges launched in {start:.4e} to {stop:.4e} s, expected 1")
-    return found[0]
+    inside = stages[-1][(stages[-1] >= start) & (stages[-1] < stop)]
+    if inside.size != 1:
+        raise blocks.BlockError(f"{inside.size} last-stage edges in {start:.4e} to {stop:.4e} s, expected 1")
+    chain = [inside[0]]
+    for edges in reversed(stages[:-1]):
+        before = edges[edges < chain[0]]
+        if before.size == 0 or chain[0] - before[-1] > period:
+            raise blocks.BlockError(f"no stage edge within a period before {chain[0]:.4e} s")
+        chain.insert(0, before[-1])
+    launch = clock[clock <= chain[0]]
+    if launch.size == 0 or chain[0] - launch[-1] > period:
+        raise blocks.BlockError(f"no clock rise within a period before {chain[0]:.4e} s")
+    return np.array(chain) - launch[-1]
 
 
 def worst_abs(values):
@@ -143,26 +140,27 @@ def measure_run(env, fin, codes, seed, netlist_text):
     ngspice.spiceinit(folder)
     run_env = dict(env, dir=folder)
     vdd, period = env["vdd"], 1 / fin
-    waves, windows = seeded.run_paths(run_env, "paths.sp", fin, list(codes), seed, netlist_text)
-    high = np.array([seeded.high_time_errors_ps(edges, 2 * period) for edges in windows])
+    run = seeded.run_paths(run_env, "paths.sp", fin, list(codes), seed, netlist_text, pairs=True)
+    high = np.array([seeded.high_time_errors_ps(edges, 2 * period) for edges in run.edges])
 
-    starts, span, measured = seeded.code_windows(fin, len(codes))
-    first, last = measured[0][0], starts[-1] + span - period
+    first, last = seeded.FIRST_WINDOW * period, run.stop - period
     setup, hold = [], []
     for p in PHASES:
-        clock = blocks._edges(waves, f"v({seeded.CLOCK[p]})", vdd, "rise")
+        clock = blocks._edges(run.waves, f"v({seeded.CLOCK[p]})", vdd, "rise")
         for direction in ("rise", "fall"):
-            data = blocks._edges(waves, f"v({seeded.DATA[p]})", vdd, direction)
+            data = blocks._edges(run.waves, f"v({seeded.DATA[p]})", vdd, direction)
             found = retime_margins_ps(clock, data, first, last, period)
             setup.append(found[0].min())
             hold.append(found[1].min())
 
+    # code 0 comes first
     delays = {}
     for p in PHASES:
-        clock = blocks._edges(waves, f"v({seeded.CLOCK[p]})", vdd, "rise")
+        clock = blocks._edges(run.waves, f"v({seeded.CLOCK[p]})", vdd, "rise")
         for direction in ("rise", "fall"):
-            chain = [blocks._edges(waves, f"v({node})", vdd, direction) for node in (f"r{p}", f"dly_{p}", f"out_{p}")]
-            delays[(p, direction)] = stage_delays(clock, chain, *measured[0], period)
+            chain = [blocks._edges(run.waves, f"v({node})", vdd, direction)
+                     for node in (f"r{p}", f"dly_{p}", f"out_{p}")]
+            delays[(p, direction)] = stage_delays(clock, chain, *run.windows[0][p], period)
     return {"high": high, "setup": min(setup), "hold": min(hold), "delays": delays}
 
 
@@ -170,8 +168,8 @@ def coarse_lags(env, fin, name, codes):
     folder = Path(env["dir"]) / "coarse"
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.spiceinit(folder)
-    _, windows = seeded.run_paths(dict(env, dir=folder), f"{name}.sp", fin, list(codes))
-    return [iq_lag_ps(edges, 2 / fin) for edges in windows]
+    run = seeded.run_paths(dict(env, dir=folder), f"{name}.sp", fin, list(codes), pairs=True)
+    return [iq_lag_ps(edges, 2 / fin) for edges in run.edges]
 
 
 def find_codes(env, fin):

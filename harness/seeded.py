@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The generator's clock-to-output paths with one mismatch seed, stepped over QEC codes."""
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -20,11 +21,19 @@ INSTANCES = {"split": "split", "div2": "div2",
 
 # Window timing in input periods, set by ss_hot at 6.4 GHz, the slowest to settle. The
 # outputs start within 0.005 ps of their settled edges by 2.5 periods. After a change of
-# all 63 loads, a rise 0.8 periods on is within 0.01 ps and its fall a period later is
-# settled. An output edge 0.05 periods before a change keeps its time, so 0.1 is spare.
+# all 63 loads a rise settles within 0.005 ps by 0.8 periods but a fall takes 1.1 periods
+# for 0.003 ps (0.04 ps off at 0.8), so every edge is read from 1.1 periods on. An output
+# edge before a change keeps its time within 0.001 ps, and 0.1 is spare.
 FIRST_WINDOW = 2.5
-SETTLE = 0.8
+SETTLE = 1.1
 SPARE = 0.1
+
+
+class PathRun(NamedTuple):
+    waves: dict
+    edges: list
+    windows: list
+    stop: float
 
 
 def seeded_cells(netlist_text, seed):
@@ -40,31 +49,53 @@ def seeded_cells(netlist_text, seed):
 
 
 def code_windows(fin, count):
-    """Start of each code's window, the span from the code change to the next, and the
-    part of it whose edges are measured: SETTLE for the bit lines, then the rises of one
-    output period, the falls up to an input period after them and SPARE. The first code
-    holds from time 0, and the last span ends the run."""
+    """Start of each window, the span from one load change to the next, and the part of
+    it whose edges are read: one output period from SETTLE on, then SPARE. The first
+    window holds from time 0, and the last span ends the run."""
     period = 1 / fin
-    span = (SETTLE + 3 + SPARE) * period
+    span = (SETTLE + 2 + SPARE) * period
     starts = [(FIRST_WINDOW - SETTLE) * period + k * span for k in range(count)]
     return starts, span, [(start + SETTLE * period, start + (SETTLE + 2) * period) for start in starts]
 
 
-def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths"):
-    """Deck from ckd to the four outputs, each signed QEC code held for one window.
+def pair_windows(codes, pairs=False):
+    """Loads (I pair, Q pair) of each window, and for each code the windows that hold
+    its I-pair and its Q-pair edges.
+
+    Without pairs every code has a window of its own. With pairs both pairs step side
+    by side, so that a window holds one load of each and a code reads each pair where
+    that pair carries the code's loads. The pairs have bit lines of their own, and a
+    change of 63 loads on one moves the other's edges by 0.003 ps at most (ss_hot).
+    """
+    if not codes or any(not -63 <= code <= 63 for code in codes):
+        raise blocks.BlockError(f"codes {codes} must be 1 or more signed codes within 63")
+    loads = [blocks.sign_magnitude_loads(code) for code in codes]
+    if not pairs:
+        return loads, [(k, k) for k in range(len(codes))]
+    levels = [sorted({load[side] for load in loads}) for side in (0, 1)]
+    count = max(len(level) for level in levels)
+    levels = [level + [level[-1]] * (count - len(level)) for level in levels]
+    places = [(levels[0].index(low), levels[1].index(high)) for low, high in loads]
+    return list(zip(*levels)), places
+
+
+def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths", pairs=False):
+    """Deck from ckd to the four outputs, the QEC loads held for one window each as
+    pair_windows sets them.
 
     ckd comes from an inverter like the NAND that ends dcc_cell B, with its high time
     half the period plus ckd_high_ps. The chop stays in the direct state and both
     detectors load their clocks and outputs as in the whole deck.
     """
-    if not codes or any(not -63 <= code <= 63 for code in codes):
-        raise blocks.BlockError(f"codes {codes} must be 1 or more signed codes within 63")
+    states, _ = pair_windows(codes, pairs)
     vdd, period = env["vdd"], 1 / fin
-    starts, span, _ = code_windows(fin, len(codes))
+    starts, span, _ = code_windows(fin, len(states))
     stop = starts[-1] + span
-    changes = [(0.0 if k == 0 else when, code) for k, (when, code) in enumerate(zip(starts, codes))]
-    sides = [[(when, blocks.sign_magnitude_loads(code)[side]) for when, code in changes] for side in (0, 1)]
-    lines = blocks._header(env, f"{title}: ckd to outputs at {fin / 1e9:g} GHz, codes {codes}", extra)
+    changes = [(0.0 if k == 0 else when, state) for k, (when, state) in enumerate(zip(starts, states))]
+    sides = [[(when, state[side]) for when, state in changes] for side in (0, 1)]
+    loads = ", ".join(f"{low}/{high}" for low, high in states)
+    lines = blocks._header(env, f"{title}: ckd to outputs at {fin / 1e9:g} GHz, codes {codes}, "
+                                f"I/Q loads {loads}", extra)
     lines += blocks.output_paths(vdd, period, *sides, cells, ckd_high_ps)
     columns = (["v(ckt)", "v(ckc)"] + [f"v({node})" for node in ("d0", "d90", "d180", "d270")]
                + [f"v(r{p})" for p in PHASES] + [f"v(dly_{p})" for p in PHASES]
@@ -72,39 +103,50 @@ def path_lines(env, fin, codes, cells, extra="", ckd_high_ps=0.0, title="paths")
     return lines, columns, stop
 
 
-def run_paths(env, name, fin, codes, seed=None, netlist_text=None, ckd_high_ps=0.0):
-    """Run the path deck in env['dir'] and return its waves and the edges of every code."""
+def run_paths(env, name, fin, codes, seed=None, netlist_text=None, ckd_high_ps=0.0, pairs=False):
+    """Run the path deck in env['dir']: its waves, the edges of every code, the window
+    each code's edges come from, by phase, and the end of the run."""
     if seed is not None and netlist_text is None:
         raise blocks.BlockError("a seeded run needs the netlist text")
     cells, extra = seeded_cells(netlist_text, seed)
     lines, columns, stop = path_lines(env, fin, codes, cells, extra, ckd_high_ps,
-                                      title="paths" if seed is None else f"paths, seed {seed}")
+                                      title="paths" if seed is None else f"paths, seed {seed}", pairs=pairs)
     marker = f"{Path(name).stem}_done"
     lines += blocks._control(columns, stop, f"{Path(name).stem}.txt", columns, marker)
     blocks._run(env, name, lines, marker)
     waves = blocks._waves(env, f"{Path(name).stem}.txt", columns)
-    _, _, windows = code_windows(fin, len(codes))
+    states, places = pair_windows(codes, pairs)
+    _, _, windows = code_windows(fin, len(states))
     vdd = env["vdd"]
     rises = {p: blocks._edges(waves, f"v(out_{p})", vdd, "rise") for p in PHASES}
     falls = {p: blocks._edges(waves, f"v(out_{p})", vdd, "fall") for p in PHASES}
-    return waves, [window_edges(rises, falls, window) for window in windows]
+    found = [window_edges(rises, falls, window) for window in windows]
+    edges, spans = [], []
+    for low, high in places:
+        source = {p: low if p in ("i", "ib") else high for p in PHASES}
+        edges.append({p: found[source[p]][p] for p in PHASES})
+        spans.append({p: windows[source[p]] for p in PHASES})
+    return PathRun(waves, edges, spans, stop)
 
 
 def window_edges(rises, falls, window):
-    """Each phase's one rise in the window's first output period and the fall after it (s)."""
+    """Each phase's one rise and one fall in the window, an output period long (s).
+
+    Once settled, every phase repeats each output period, so a fall ahead of the rise
+    stands for the one an output period after it.
+    """
     start, stop = window
-    period_out = (stop - start)
     edges = {}
     for p in PHASES:
-        rise = blocks._edge_array(f"{p} rise", rises[p])
-        fall = blocks._edge_array(f"{p} fall", falls[p])
-        inside = rise[(rise >= start) & (rise < stop)]
-        if inside.size != 1:
-            raise blocks.BlockError(f"{inside.size} rises of {p} in {start:.4e} to {stop:.4e} s, expected 1")
-        after = fall[fall > inside[0]]
-        if after.size == 0 or after[0] - inside[0] >= period_out:
-            raise blocks.BlockError(f"no fall of {p} within an output period of its rise at {inside[0]:.4e} s")
-        edges[p] = (float(inside[0]), float(after[0]))
+        found = []
+        for direction, times in (("rise", rises[p]), ("fall", falls[p])):
+            times = blocks._edge_array(f"{p} {direction}", times)
+            inside = times[(times >= start) & (times < stop)]
+            if inside.size != 1:
+                raise blocks.BlockError(f"{inside.size} {direction}s of {p} in {start:.4e} to {stop:.4e} s, "
+                                        f"expected 1")
+            found.append(float(inside[0]))
+        edges[p] = tuple(found)
     return edges
 
 
@@ -125,7 +167,8 @@ def spacing_errors_ps(edges, period_out):
 
 
 def high_time_errors_ps(edges, period_out):
-    """Each phase's high time less half the output period (ps), in PHASES order."""
+    """Each phase's high time less half the output period (ps), in PHASES order, the fall
+    taken modulo the output period after the rise."""
     if not period_out > 0:
         raise blocks.BlockError(f"output period {period_out!r} must be positive")
-    return np.array([(edges[p][1] - edges[p][0] - period_out / 2) / blocks.PS for p in PHASES])
+    return np.array([((edges[p][1] - edges[p][0]) % period_out - period_out / 2) / blocks.PS for p in PHASES])

@@ -324,17 +324,16 @@ def label(seed):
 def path_deck(env, fin, seed, deck, codes, high_ps, netlist_text):
     """A path deck, seeded or as drawn: the edges at each code and ckt's high-time error (ps)."""
     run_env = _folder(env, label(seed))
-    waves, edges = seeded.run_paths(run_env, f"deck{deck}.sp", fin, list(codes), seed, netlist_text, high_ps)
+    run = seeded.run_paths(run_env, f"deck{deck}.sp", fin, list(codes), seed, netlist_text, high_ps)
     period = 1 / fin
-    starts, span, windows = seeded.code_windows(fin, len(codes))
     vdd = env["vdd"]
-    rise = blocks._edges(waves, "v(ckt)", vdd, "rise")
-    fall = blocks._edges(waves, "v(ckt)", vdd, "fall")
+    rise = blocks._edges(run.waves, "v(ckt)", vdd, "rise")
+    fall = blocks._edges(run.waves, "v(ckt)", vdd, "fall")
     try:
-        high = measure.high_time_errors(rise, fall, period, (windows[0][0], starts[-1] + span - period))
+        high = measure.high_time_errors(rise, fall, period, (seeded.FIRST_WINDOW * period, run.stop - period))
     except ValueError as error:
         raise TrimError(f"{label(seed)} deck {deck}: {error}") from None
-    return {"edges": dict(zip(codes, edges)), "ckt_high_ps": float(np.mean(high.errors_ps))}
+    return {"edges": dict(zip(codes, run.edges)), "ckt_high_ps": float(np.mean(high.errors_ps))}
 
 
 def comparators(env, cm_mv, netlist_text):

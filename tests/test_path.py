@@ -100,7 +100,7 @@ def test_stage_delays_follow_the_launching_clock():
     assert delays / PS == pytest.approx([18, 30, 47], abs=1e-6)
     # a path longer than a period still reads against its own clock rise
     long = chain((120, 150, 170), (1, 3, 5, 7))
-    delays = path.stage_delays(CLOCK, long, CLOCK[3] - PS, CLOCK[4] + PS, PERIOD)
+    delays = path.stage_delays(CLOCK, long, CLOCK[4] - PS, CLOCK[5] + PS, PERIOD)
     assert delays / PS == pytest.approx([120, 150, 170], abs=1e-6)
 
 

@@ -59,16 +59,89 @@ def test_phases_out_of_order_or_missing_edges_fail():
         seeded.window_edges(rises, falls, (100 * PS + 2 * PERIOD_OUT, 100 * PS + 3 * PERIOD_OUT))
 
 
-def test_code_windows_hold_each_code_for_its_edges():
+def test_code_windows_hold_each_load_for_its_edges():
     starts, span, windows = seeded.code_windows(6.4e9, 3)
     period = 1 / 6.4e9
-    assert span == pytest.approx(3.9 * period)
+    assert span == pytest.approx(3.2 * period)
     assert np.diff(starts) == pytest.approx([span, span])
     assert windows[0][0] == pytest.approx(2.5 * period)
     for start, (first, last) in zip(starts, windows):
-        assert first - start == pytest.approx(0.8 * period)
+        assert first - start == pytest.approx(1.1 * period)
         assert last - first == pytest.approx(2 * period)
-        assert start + span - (last + 2 * period / 2) == pytest.approx(0.1 * period)
+        assert start + span - last == pytest.approx(0.1 * period)
+
+
+def test_a_fall_ahead_of_the_rise_stands_for_the_next():
+    late = dict.fromkeys(seeded.PHASES, 0.0)
+    high = {"i": 0.3, "q": -0.7, "ib": 0.0, "qb": 1.1}
+    rises, falls = quadrature(late, high)
+    # I and Q fall before they rise in this window, Ib and Qb after
+    start = 100 * PS + 1.4 * PERIOD_OUT
+    edges = seeded.window_edges(rises, falls, (start, start + PERIOD_OUT))
+    assert [edges[p][1] < edges[p][0] for p in seeded.PHASES] == [True, True, False, False]
+    assert seeded.high_time_errors_ps(edges, PERIOD_OUT) == pytest.approx([0.3, -0.7, 0.0, 1.1], abs=1e-6)
+    with pytest.raises(blocks.BlockError):
+        seeded.window_edges(rises, falls, (start, start + 1.5 * PERIOD_OUT))
+
+
+def test_pairs_step_side_by_side():
+    states, places = seeded.pair_windows([0, -49, 47], pairs=True)
+    assert states == [(0, 0), (49, 47)]
+    assert places == [(0, 0), (1, 0), (0, 1)]
+    states, places = seeded.pair_windows([0, 40, 56, -40, -56], pairs=True)
+    assert states == [(0, 0), (40, 40), (56, 56)]
+    assert [states[low][0] for low, _ in places] == [0, 0, 0, 40, 56]
+    assert [states[high][1] for _, high in places] == [0, 40, 56, 0, 0]
+    states, places = seeded.pair_windows([0, 2], pairs=True)
+    assert states == [(0, 0), (0, 2)] and places == [(0, 0), (0, 1)]
+    states, places = seeded.pair_windows([-8, 8])
+    assert states == [(8, 0), (0, 8)] and places == [(0, 0), (1, 1)]
+    for codes in ([], [0, -64], [70]):
+        with pytest.raises(blocks.BlockError):
+            seeded.pair_windows(codes, pairs=True)
+
+
+def test_each_code_reads_its_pairs_from_their_windows(monkeypatch, tmp_path):
+    fin, vdd = 6.4e9, 0.7
+    period_out = 2 / fin
+    codes = [0, -49, 47]
+    states, _ = seeded.pair_windows(codes, pairs=True)
+    _, _, windows = seeded.code_windows(fin, len(states))
+    # each pair's edges move 0.3 ps a load, as its window holds them
+    times = {}
+    for p in seeded.PHASES:
+        side = 0 if p in ("i", "ib") else 1
+        rises, falls = [], []
+        for (start, stop), state in zip(windows, states):
+            rise = start + 10 * PS + seeded.PHASES.index(p) * period_out / 4 + 0.3 * PS * state[side]
+            fall = rise + period_out / 2
+            rises.append(rise)
+            falls.append(fall if fall < stop else fall - period_out)
+        times[p] = (np.array(rises), np.sort(falls))
+
+    def run(env, name, lines, marker):
+        pass
+
+    def waves(env, data_file, columns):
+        return {"time": np.array([0.0, 1.0])}
+
+    def edges(table, column, level, direction):
+        p = column[len("v(out_"):-1]
+        return times[p][0 if direction == "rise" else 1]
+
+    monkeypatch.setattr(blocks, "_run", run)
+    monkeypatch.setattr(blocks, "_waves", waves)
+    monkeypatch.setattr(blocks, "_edges", edges)
+    env = {"header": "h", "netlist": "n", "vdd": vdd, "dir": tmp_path}
+    found = seeded.run_paths(env, "paths.sp", fin, codes, pairs=True)
+    def lateness(k, p):
+        return found.edges[k][p][0] - found.windows[k][p][0]
+
+    shifts = [{p: (lateness(k, p) - lateness(0, p)) / PS for p in seeded.PHASES} for k in range(len(codes))]
+    assert shifts[1] == pytest.approx({"i": 14.7, "ib": 14.7, "q": 0.0, "qb": 0.0})
+    assert shifts[2] == pytest.approx({"i": 0.0, "ib": 0.0, "q": 14.1, "qb": 14.1})
+    assert found.windows[1]["i"] == windows[1] and found.windows[1]["q"] == windows[0]
+    assert found.stop == pytest.approx(windows[-1][1] + 0.1 / fin)
 
 
 def test_every_instance_gets_its_own_draw():
