@@ -1032,7 +1032,7 @@ def measure_noise(env, cm_mv, integration, netlist_text):
         raise BlockError(f"integration time {integration!r} s is not plausible")
     bandwidth = 1 / (2 * integration)
     lines = [f"* blocks: sacomp input pair noise at {cm_mv:.1f} mV", f".include {Path(env['header']).resolve()}",
-             "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}", "vss vss 0 0",
+             ".options sparse", "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}", "vss vss 0 0",
              f"vinp inp 0 dc {cm_mv / 1e3:.6f} ac 1", f"vinn inn 0 dc {cm_mv / 1e3:.6f}",
              *devices,
              "* noiseless loads, the pair alone",

@@ -35,7 +35,10 @@ def spiceinit(folder):
     osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.exists():
         raise BenchError(f"no BSIM-CMG model at {osdi}")
-    text = f"set num_threads=1\nosdi {osdi}\n"
+    # KLU solves the whole generator's matrix in about 13 % less CPU than Sparse 1.3 and
+    # the small decks in 2 to 6 % less, with the same time points. It breaks .noise, so
+    # noise decks set .options sparse, which overrides this.
+    text = f"set num_threads=1\nosdi {osdi}\noption klu\n"
     path = Path(folder) / ".spiceinit"
     if path.exists():
         if path.read_text() != text:
