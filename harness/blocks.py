@@ -450,10 +450,10 @@ def _ladder_ic(instance, level, outputs):
     return ".ic " + " ".join(f"v({node})={level:.5g}" for node in nodes)
 
 
-def _control(save, stop, data_file, columns, marker):
+def _control(save, stop, data_file, columns, marker, step=1 * PS):
     # The stop time takes ten digits, because a fit window that ends at the stop fails when
     # seven digits round the run a few fs short of it (qec_det at 4.8 GHz and tt).
-    return [".control", "save " + " ".join(save), f"tran 0.5p {stop:.9e} 0 1p",
+    return [".control", "save " + " ".join(save), f"tran 0.5p {stop:.9e} 0 {step / PS:g}p",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} " + " ".join(columns), f"echo {marker}", ".endc", ".end"]
 
@@ -696,8 +696,9 @@ def output_paths(vdd, period, qi_changes, qq_changes, cells=None, ckd_high_ps=0.
 def measure_paths(env, fin):
     vdd, period = env["vdd"], 1 / fin
     # The paths read the same within 0.001 ps from the second period on (tt), so the
-    # window starts at the third.
-    stop = 9 * period
+    # window starts at the third. The run ends 100 ps or half a period after the window,
+    # whichever is longer, past the last output edge launched in it (37 ps at ss_hot).
+    stop = 7 * period + max(period / 2, 100 * PS)
     lines = _header(env, f"blocks: clock to output paths at code 0, {fin / 1e9:g} GHz")
     lines += output_paths(vdd, period, [(0.0, 0)], [(0.0, 0)])
     columns = (["v(ckt)", "v(ckc)"] + [f"v(r{p})" for p in PHASES] + [f"v(out_{p})" for p in PHASES])
@@ -985,10 +986,13 @@ SEEDED_SPAN = 0.0625
 TRIP_STEPS = 9
 
 
-def measure_comparators(env, cms, netlist_text, pool):
-    nulls = dict(zip(("dcc", "qec"), pool.map(
+def comparator_nulls(env, cms, pool):
+    """Null trim of each source's comparator at its detector's common mode."""
+    return dict(zip(("dcc", "qec"), pool.map(
         lambda source: comparator_reversal(env, env["dir"], cms[source], cms[source], source), ("dcc", "qec"))))
 
+
+def measure_comparators(env, cms, nulls, netlist_text):
     seeded, instances = "", []
     for source in ("dcc", "qec"):
         for shift in (0, -8, 8):
@@ -1137,6 +1141,13 @@ COMMON = {"qec": 0.545, "dcc": 0.47}
 # that floor, or an overshoot, is taken at the floor, which gives a short finite tau.
 READ_MV = 1e-3
 SETTLE_CELLS = ("chop", "skew", "dcc")
+# The settling deck takes a 2 ps step where the other decks take 1 ps. Its parts left are
+# ratios of one detector's readings, which move by under 0.3 % at 2 ps while the readings
+# themselves move by up to 1 %. The time constants stay within 0.05 % at tt and ss_hot and
+# 0.35 % at ff_cold, where the DCC's part left lies under its floor and follows the readings
+# (6.4 GHz). The deck is the longest of the block measurements, and at 2 ps it takes 38 %
+# fewer Newton iterations.
+SETTLING_STEP = 2 * PS
 
 
 def fraction_left(readings, least_step):
@@ -1268,7 +1279,7 @@ def settling_deck(env, fin, trims, presets):
             lines.append(".ic " + " ".join(f"v({node})={level:.5g}" for node in nodes))
     lines.append(".nodeset " + " ".join(f"v(dec_{cell})=0 v(xcmp_{cell}.decb)={vdd}" for cell in SETTLE_CELLS))
     columns = [f"v(av{side}_{cell})" for cell in SETTLE_CELLS for side in "pn"]
-    lines += _control(columns, plan["stop"], "settling.txt", columns, "blocks_settling_done")
+    lines += _control(columns, plan["stop"], "settling.txt", columns, "blocks_settling_done", SETTLING_STEP)
     return lines, plan
 
 
@@ -1340,23 +1351,30 @@ def measure_blocks(env, fin_hz):
     if not 1e9 < fin < 2e10:
         raise BlockError(f"fin_hz {fin_hz!r} is not an input rate in Hz")
 
+    # The detectors' common modes set the comparators' null trims, and the settling deck,
+    # the longest, waits only on those, so it starts before the QEC tables and the paths.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(function, env, fin) for name, function in (
-            ("dcc", measure_dcc), ("qec", measure_qec), ("dcc_det", measure_dcc_det),
-            ("qec_det", measure_qec_det), ("paths", measure_paths))}
+            ("dcc_det", measure_dcc_det), ("qec_det", measure_qec_det), ("dcc", measure_dcc))}
         found = {}
-        for name in ("dcc_det", "qec_det", "dcc", "qec", "paths"):
+        for name in ("dcc_det", "qec_det"):
             found.update(jobs[name].result())
 
         cms = {"dcc": found["dcc_cm_mv"], "qec": found["qec_cm_mv"]}
+        nulls = comparator_nulls(env, cms, pool)
+        settling_job = pool.submit(measure_settling, env, fin, nulls)
+        comparator_job = pool.submit(measure_comparators, env, cms, nulls, netlist_text)
+        jobs.update({name: pool.submit(function, env, fin) for name, function in (
+            ("qec", measure_qec), ("paths", measure_paths))})
         sigma_jobs = {
             "dcc": pool.submit(measure_det_sigma, env, fin, "dcc_det", cms["dcc"],
                                found["dcc_det_tau_ns"] * NS, netlist_text),
             "qec": pool.submit(measure_det_sigma, env, fin, "qec_det", cms["qec"],
                                found["qec_det_tau_ns"] * NS, netlist_text)}
-        found.update(measure_comparators(env, cms, netlist_text, pool))
-        settling_job = pool.submit(measure_settling, env, fin, found["cmp_nulls"])
+        found.update(comparator_job.result())
         noise, bandwidth = measure_noise(env, cms["qec"], found["integration_s"], netlist_text)
+        for name in ("dcc", "qec", "paths"):
+            found.update(jobs[name].result())
         dcc_sigma, dcc_seeded = sigma_jobs["dcc"].result()
         qec_sigma, qec_seeded = sigma_jobs["qec"].result()
         settling = settling_job.result()
