@@ -1,6 +1,7 @@
 """Tests of the block measurement functions against signals with known answers."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -313,6 +314,30 @@ def test_deck_stop_time_keeps_ten_digits():
     tran = next(line for line in blocks._control(["v(a)"], stop, "a.txt", ["v(a)"], "done")
                 if line.startswith("tran"))
     assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-9, abs=0)
+
+
+def test_only_the_settling_deck_takes_the_longer_step():
+    def step(lines):
+        return next(line for line in lines if line.startswith("tran")).split()[4]
+
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+    lines, _ = blocks.settling_deck(env, 6.4e9, {"dcc": 3, "qec": 3}, blocks._settle_presets(0.7, 6.4e9))
+    assert step(lines) == "2p"
+    assert step(blocks._control(["v(a)"], 1e-9, "a.txt", ["v(a)"], "done")) == "1p"
+
+
+def test_comparator_nulls_search_each_source_at_its_common_mode(monkeypatch):
+    searched = []
+
+    def reversal(env, folder, vp_mv, vn_mv, source):
+        searched.append((source, vp_mv, vn_mv))
+        return {"dcc": 3, "qec": -2}[source]
+
+    monkeypatch.setattr(blocks, "comparator_reversal", reversal)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        nulls = blocks.comparator_nulls({"dir": Path("run")}, {"dcc": 332.2, "qec": 379.4}, pool)
+    assert nulls == {"dcc": 3, "qec": -2}
+    assert sorted(searched) == [("dcc", 332.2, 332.2), ("qec", 379.4, 379.4)]
 
 
 def test_seed_count_from_the_command_line():
