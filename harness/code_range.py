@@ -10,20 +10,27 @@ from harness import blocks, generator, measure, ngspice
 
 NS = 1e-9
 CODES = (0, 63, -63)
-# input periods: start-up ahead of the first code's reading, then each code's segment,
-# of which the first part is left for the bit lines and cells to settle
-LEAD = 12
-SEGMENT = 8
-SETTLE = 4
+# Input periods: start-up ahead of the first code's reading, then each code's segment,
+# of which the first part is left for the bit lines and cells to settle. A code step
+# reads within 0.003 ps of its end value two periods after the change (tt, both decks
+# and the whole generator). The QEC reads two output periods, and the DCC, which reads
+# each input period's high time, only two input periods.
+LEAD = 10
+SEGMENT = 6
+SETTLE = 2
+DCC_READ = 2
 SETTLED_PS = 0.05
 SIGMAS = 3
 
 
-def schedule(period, count=len(CODES)):
-    """Time each of count codes is set (the first from time 0), each reading window, and the stop."""
-    starts = [0.0] + [(LEAD + SEGMENT * k) * period for k in range(count - 1)]
-    windows = [((LEAD - SEGMENT + SETTLE + SEGMENT * k) * period, (LEAD + SEGMENT * k) * period)
+def schedule(period, count=len(CODES), read=SEGMENT - SETTLE):
+    """Time each of count codes is set (the first from time 0), each reading window of read
+    periods, and the stop."""
+    first = LEAD - SEGMENT + SETTLE
+    segment = SETTLE + read
+    windows = [((first + segment * k) * period, (first + read + segment * k) * period)
                for k in range(count)]
+    starts = [0.0] + [window[1] for window in windows[:-1]]
     return starts, windows, windows[-1][1] + period
 
 
@@ -66,7 +73,7 @@ def qec_spacings(env, fin, tag):
 def dcc_high_times(env, fin, tag):
     """High-time error of ckt (ps) at each code, from ck_in through its source impedance."""
     vdd, period = env["vdd"], 1 / fin
-    starts, windows, stop = schedule(period)
+    starts, windows, stop = schedule(period, read=DCC_READ)
     high = period / 2 - blocks.EDGE
     lines = blocks._header(env, f"range: dcc codes {CODES} from ck_in to split at {fin / 1e9:g} GHz")
     lines += [f"vck ck_src 0 pulse(0 {vdd} 20p {blocks._s(blocks.EDGE)} {blocks._s(blocks.EDGE)} "

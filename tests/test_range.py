@@ -27,6 +27,17 @@ def test_schedule_reads_each_code_after_it_settles():
     assert len(code_range.schedule(PERIOD, 5)[1]) == 5
 
 
+def test_a_shorter_reading_keeps_the_start_up_and_the_settling():
+    starts, windows, stop = code_range.schedule(PERIOD, read=2)
+    assert windows[0][0] == pytest.approx(code_range.schedule(PERIOD)[1][0][0])
+    assert windows[0][0] >= 6 * PERIOD
+    for start, (first, last) in zip(starts[1:], windows[1:]):
+        assert first == pytest.approx(start + code_range.SETTLE * PERIOD)
+    for (first, last), following in zip(windows, starts[1:] + [stop]):
+        assert last - first == pytest.approx(2 * PERIOD)
+        assert last <= following
+
+
 def test_loads_are_sign_magnitude():
     starts = [0.0, 1e-9, 2e-9]
     assert code_range.loads(starts, 0) == [(0.0, 0), (1e-9, 0), (2e-9, 63)]
