@@ -21,6 +21,16 @@ PHASES = ("i", "q", "ib", "qb")
 # I and Ib leave on ckt's rise, which follows ck_in's rise; Q and Qb on ckc's
 LAUNCH = {"i": ("rise", "ckt"), "ib": ("rise", "ckt"), "q": ("fall", "ckc"), "qb": ("fall", "ckc")}
 
+# The edges repeat with the ripple once the start-up has gone, because a ripple period is
+# exactly 32 output periods. So the run covers one ripple period, and the edges of the
+# second are those of the first one period later. The run opens its window 6 output
+# periods before START with the ripple's phase advanced to match, so that every edge in the
+# window sees the ripple as it would from START. The output period before the window must
+# repeat one ripple period later within 2 fs, and it does so within 0.5 fs at tt.
+EARLIER = 6 * 2 / generator.FIN
+CHECK = 2 / generator.FIN
+REPEAT_PS = 0.002
+
 
 def generator_deck(env, title, dcc_changes, qec_changes, stop, columns, data_file, supply="{vdd}"):
     """The whole generator with its codes as given, comparators idle and the chop held."""
@@ -87,11 +97,38 @@ def lock_codes(env):
     return int(round(dcc)), int(round(qec))
 
 
+def repeat_ripple(edges, start, count, span=CHECK, tolerance=REPEAT_PS * PS):
+    """Edges of a run over one ripple period from start, stretched to count periods.
+
+    The edges from start to one period later are repeated, and the run's edges after
+    that period follow the last copy. Each edge within span ahead of start must have its
+    counterpart one period later within tolerance (s), or ValueError is raised.
+    """
+    edges = np.asarray(edges, dtype=float)
+    ripple = 1 / RIPPLE_HZ
+    head = edges[(edges >= start - span) & (edges < start)]
+    again = edges[(edges >= start - span + ripple) & (edges < start + ripple)]
+    if head.size == 0 or head.size != again.size:
+        raise ValueError(f"{head.size} edges in the check span ahead of the window and "
+                         f"{again.size} one ripple period later")
+    worst = float(np.max(np.abs(again - head - ripple)))
+    if worst > tolerance:
+        raise ValueError(f"the edges do not repeat with the ripple: {worst / PS:.4f} ps apart "
+                         f"one period on, against {tolerance / PS:.4f} ps")
+    first = edges[(edges >= start) & (edges < start + ripple)]
+    return np.concatenate([edges[edges < start + ripple]]
+                          + [first + k * ripple for k in range(1, count)]
+                          + [edges[edges >= start + ripple] + (count - 1) * ripple])
+
+
 def ripple_run(env, dcc, qec):
-    """Edges of the outputs, the input and the clocks with the supply rippled at the given codes."""
+    """Edges of the outputs, the input and the clocks over RIPPLES ripple periods, with the
+    supply rippled at the given codes, and the window they fill."""
     vdd = env["vdd"]
-    stop = START + RIPPLES / RIPPLE_HZ + 0.2 * NS
-    supply = f"sin({vdd} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g})"
+    start = START - EARLIER
+    stop = start + 1 / RIPPLE_HZ + 0.2 * NS
+    phase = 360 * RIPPLE_HZ * EARLIER
+    supply = f"sin({vdd} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} 0 0 {phase:g})"
     columns = [f"v(out_{p})" for p in PHASES] + ["v(ck_in)", "v(xdut.ckt)", "v(xdut.ckc)"]
     deck, marker = generator_deck(
         env, f"quadclk, {RIPPLE_PP * 1e3:g} mV peak-to-peak at {RIPPLE_HZ / 1e6:g} MHz on vdd, "
@@ -100,8 +137,10 @@ def ripple_run(env, dcc, qec):
     ngspice.run(env["dir"], "ripple.sp", deck, marker)
     waves = measure.read_wrdata(env["dir"] / "ripple.txt", columns)
     t = waves["time"]
-    return {name[2:-1]: {direction: measure.crossings(t, waves[name], vdd / 2, direction)
-                         for direction in ("rise", "fall")} for name in columns}
+    edges = {name[2:-1]: {direction: repeat_ripple(measure.crossings(t, waves[name], vdd / 2, direction),
+                                                   start, RIPPLES)
+                          for direction in ("rise", "fall")} for name in columns}
+    return edges, (start, start + RIPPLES / RIPPLE_HZ)
 
 
 def main():
@@ -113,9 +152,7 @@ def main():
         env["dir"].mkdir(parents=True, exist_ok=True)
         ngspice.spiceinit(env["dir"])
         dcc, qec = lock_codes(env)
-        edges = ripple_run(env, dcc, qec)
-
-        window = (START, START + RIPPLES / RIPPLE_HZ)
+        edges, window = ripple_run(env, dcc, qec)
         worst, jitter, figures = measure.worst_tie_pp_ps(
             {p: edges[f"out_{p}"]["rise"] for p in PHASES}, window)
         input_jitter = measure.tie_pp_ps(edges["ck_in"]["rise"], window)
