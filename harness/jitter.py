@@ -35,9 +35,10 @@ KICK_FRACTION_FEW = 0.02
 C_FIN = 0.05e-15
 CWIRE = 0.15e-15
 
-# Output cycles: the ladders' start-up leaves the out_i period 0.2 fs long after
-# 6 cycles (tt), and every 8th cycle stays unkicked as the reference.
-SETTLE_CYCLES = 6
+# Output cycles: the ladders' start-up leaves the out_i period 0.2 fs long after 1 cycle
+# and 0.06 fs after 5 (tt and ss_hot), a drift the reference takes out, so the kicks
+# start 3 cycles in. Every 8th cycle stays unkicked as the reference.
+SETTLE_CYCLES = 3
 REFERENCE_EVERY = 8
 
 # Window around a transition, from its 10 % and 90 % crossings: before the 10 % point
