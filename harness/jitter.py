@@ -335,15 +335,21 @@ def design(size):
 
 
 def plan_kicks(found, charges):
-    """Kicks as (node, edge, offset from the out_i edge, charge, tag), before their signs."""
+    """Kicks as (node, edge, offset from the out_i edge, charge, tag), before their signs.
+
+    The clock nodes with an odd count of offsets take turns to start on the fall, so that
+    both edges carry as many kicks and no fall is left idle beside a rise row."""
     kicks = []
+    turn = 0
     for node, _, _, _, flips, points in NODES:
         if flips:
             spots = [(edge, offset) for edge in EDGES
                      for offset in np.linspace(*found[(node, edge)]["window"], points)]
         else:
-            spots = [(EDGES[k % 2], offset)
+            first = turn if points % 2 else 0
+            spots = [(EDGES[(first + k) % 2], offset)
                      for k, offset in enumerate(np.linspace(*found[(node, "rise")]["window"], points))]
+            turn ^= points % 2
         kicks += [(node, edge, float(offset), charges[node], "grid") for edge, offset in spots]
     for node in LINEARITY_NODES:
         offset = found[(node, "rise")]["mid"] - 3 * PS

@@ -239,6 +239,15 @@ def test_isf_tables_sort_by_offset_and_share_clock_nodes():
     assert tables[("ckb", "rise")][:, 1] == pytest.approx([3e3, 6e3], rel=1e-9, abs=0)
 
 
+def test_clock_nodes_take_turns_so_both_edges_carry_as_many_kicks():
+    grid = [kick for kick in kicks_for_test() if kick[4] == "grid"]
+    assert sum(kick[1] == "rise" for kick in grid) == sum(kick[1] == "fall" for kick in grid)
+    for entry in jitter.NODES:
+        if not entry[4]:
+            mine = sorted((kick[2], kick[1]) for kick in grid if kick[0] == entry[0])
+            assert all(a[1] != b[1] for a, b in zip(mine, mine[1:]))
+
+
 def test_plan_kicks_every_offset_and_alternates_clock_nodes():
     kicks = kicks_for_test()
     for entry in jitter.NODES:
