@@ -1,14 +1,15 @@
 #!/usr/bin/env bash
 # CPU of every bench at tt on two trees run side by side: harness/cost.sh BEFORE [AFTER] [PAIRS]
 # Each bench of BEFORE runs at the same time as the same bench of AFTER, so both see the
-# same load; trim and path run at 6.4 GHz. AFTER defaults to HEAD, PAIRS (pairs at once) to 2.
+# same load; trim and path run at 6.4 GHz. AFTER defaults to HEAD, PAIRS (pairs at once) to 2,
+# and the work goes to build/cost or COST_DIR.
 set -euo pipefail
 top=$(cd "$(dirname "$0")/.." && pwd)
 before=${1:?usage: harness/cost.sh BEFORE [AFTER] [PAIRS]}
 after=${2:-HEAD}
 pairs=${3:-2}
 benches="loop model trim path jitter supply range logic reset flow"
-work=$top/build/cost
+work=${COST_DIR:-$top/build/cost}
 rm -rf "$work"
 mkdir -p "$work"
 
