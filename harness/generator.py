@@ -247,10 +247,9 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns):
 
     average = {"dcc_p": "v(xdut.dcc_avp)", "dcc_n": "v(xdut.dcc_avn)",
                "qec_p": "v(xdut.qec_avp)", "qec_n": "v(xdut.qec_avn)"}
-    lines += [".control", f"tran 0.5p {stop_ns}n 0 1p",
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata open.txt v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) v(ck_in) "
-              "v(xdut.dcc_avp) v(xdut.dcc_avn) v(xdut.qec_avp) v(xdut.qec_avn)"]
+    vectors = "v(out_i) v(out_q) v(out_ib) v(out_qb) v(xdut.ckt) v(ck_in) " + " ".join(average.values())
+    lines += [f".save {vectors}", ".control", f"tran 0.5p {stop_ns}n 0 1p",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata open.txt {vectors}"]
     for key, vector in average.items():
         lines.append(f"meas tran {key}_direct avg {vector} from={exchange - 1}n to={exchange}n")
         lines.append(f"meas tran {key}_exchanged avg {vector} from={stop_ns - 1}n to={stop_ns}n")
