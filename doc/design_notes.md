@@ -229,6 +229,20 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 **The logic flow takes twice its bench budget.** The control logic takes about 21 CPU minutes through the stock flow, and 13.7 of them are detailed routing (bench `flow` by `signoff sim` on 35067e2, layout), against the project's 10 minutes for one bench point, and the layout fault runs it again. The router needs four passes, at 626, 50, 7 and 0 violations, and each of the first two costs about 5 CPU minutes. Most of the first pass's violations are end-of-line keep-out and spacing on M1 and M2 around the pins. Three cuts are recorded. The flow no longer writes stage metrics or the IR drop report, which nothing reads, and the detailed router takes the pin access that global routing left in the database instead of its own, which gives the same 626 violations and saves about 110 CPU seconds. Utilisation 50 % with a placement density of 0.60 gave 866 first-pass violations at the same cost, a density of 0.40 gave 532 and about 6 % less time in that pass, and one thread instead of two saved about 8 %. Sharing one tie cell among the 276 reset flops gave 554, but a glitch on that net would set every flop at once, so the constant pins keep a tie cell each. The same placement took 687 and 867 CPU seconds to route on two loads of the host, so these figures compare only within one run. The flow stays at about 21 CPU minutes, listed under `flow_cpu` in `signoff/pending`.
 
+**A bench read an empty `.spiceinit` (review T-4).** Each bench and each of its workers called `spiceinit` on entering a run folder, which truncated and rewrote `.spiceinit` there, and the block measurements, comparator searches and open-loop run of one bench start ngspice in the same folder from three threads. An ngspice that started while the file was empty loaded no BSIM-CMG and stopped with "Unknown model type bsimcmg_va", as bench `loop` did twice at ff_cold in the review's runs, once inside a whole `.ci/run` on two cores. `harness/ngspice.py` now writes the file once per folder, into a temporary file that is renamed into place, and every run writes it before ngspice starts. A folder keeps the file it has, and a file with other settings fails the bench (`tests/test_ngspice_run.py`).
+
+**The harness outgrew `benches/`.** Forty files stood side by side in `benches/`: decks, testbenches, recorded attempts and about 4,800 lines of Python, in which `blocks.py` and `loop.py` imported each other and `loop.py` both ran ngspice for every bench and was the model and loop bench. The Python is now the package `harness/`, with the runner in `ngspice.py`, the whole-generator deck in `generator.py` and one module a bench, and `tests/test_harness_imports.py` fails on any import circle. `benches/` holds decks and testbenches only. The recorded retiming attempts of DR-6 left the tree (the DR-6 note above names the commit that holds them).
+
+**KLU for every deck but the noise runs.** This ngspice build solves with Sparse 1.3 unless a deck asks for KLU. On the same decks at tt, run side by side by hand, KLU took 13 % less CPU over 8 ns of the whole-loop deck's transient (99.5 against 84.8 CPU s for 12 ns with the operating point), 8 % less on the supply deck, 2 to 6 % less on the block and path decks, and the same on the settling and kicked jitter decks, with the same time points and the same solution to about 1e-6. Bench `loop` with KLU gave every figure of the README at tt and ff_cold (9 cycles, 0.089 and 0.093 ps spacing, 0.084 and 0.049 ps residue, 0.522 and 0.642 mW, 9.2 and 3.4 % agreement). KLU breaks `.noise`, so the noise decks of benches `jitter` and of the block measurements set `.options sparse`, which overrides the `option klu` of `.spiceinit`.
+
+**Path decks read one output period a window.** After a change of all 63 loads, falls settle more slowly than rises: a fall 0.8 input periods after the change is still 0.04 ps off at ss_hot, while from 1.1 periods on the worst edge is within 0.0026 ps at ss_hot, 0.0006 at tt, 0.0005 at ff_cold and 0.0007 at ss_cold (6.4 GHz, seed 1, ten change phases). Each window now reads one output period from 1.1 input periods after its change, 3.2 input periods a code instead of 3.9, and a fall that comes before the rise in that period stands for the next one. Bench `path` also steps the I and Q pairs' loads in the same window, since a change of 63 loads on one pair moves the other pair's edges by 0.003 ps at most (ss_hot), so codes 0 and ±49 take two windows instead of three. Side by side on one host, bench `path` took 0.60, 0.52 and 0.56 of its CPU at tt and ss_hot (6.4 GHz) and ff_cold (4.8 GHz), and bench `trim` 0.94 to 0.96, with every seed's figures within 0.001 ps, the retiming margins within their 0.01 ps print step, and every landing the same.
+
+**The settling deck at a 2 ps step.** The block measurements' settling deck reads ratios of one detector's readings, which move by less than 0.3 % at a 2 ps maximum step where the readings themselves move by up to 1 %, and it takes 38 % fewer Newton iterations there (130,149 against 81,302 at tt). The path deck of the block measurements now ends after its last launched edge. Bench `model` took 0.89 of its CPU at tt side by side, with every parameter the same but the two detector time constants (within 0.041 % at tt and ss_hot and 0.33 % at ff_cold) and `reset_cycles` at 382, 393 and 431 as before; bench `trim` at ss_cold and 6.4 GHz took 5.44 against 6.65 CPU minutes with every figure within 0.001 ps. The same step elsewhere moves figures: path delays by 0.33 ps, the DCC and QEC tables by up to 0.07 and 0.13 ps, and `qec_det`'s static term by 17 %, so only the settling deck takes it. Note that `reset_cycles` answers to changes far below any parameter's resolution (±0.003 ps of noise on the DCC tables, or `dcc_rise_ps` scaled by 1.001, moves it from 382 to 390 or 398), so it can only be compared where the parameters are the same.
+
+**Benches supply, range and jitter read less.** A ripple period is exactly 32 output periods, and in the old run the second ripple period's edges sat within 0.04 fs of the first's, so bench `supply` simulates one ripple period and repeats its edges for the second (11.3 ns of the whole generator instead of 23.2), failing unless the output period ahead of its window repeats within 2 fs. Bench `range` reads each code two input periods after it changes instead of four. Bench `jitter` starts its kicked cycles 3 output cycles in instead of 6, and the clock nodes with an odd count of offsets take turns on the falling edge, so each edge carries 96 kick rows and a kicked run needs 62 output cycles instead of 71. Side by side at tt, supply took 0.55 of its CPU, range 0.85 and jitter 0.91. Every supply and range figure is the same to its last digit (ss_hot and ff_cold checked as well), and `random_rms_ps` moved from 0.157 to 0.158 ps at tt and from 0.2495 to 0.2505 ps at ss_hot, with the stage shares within 0.003.
+
+**A reference cycle every 16th failed bench jitter at ss_hot.** With the kicked cycles starting 3 cycles in and a reference cycle every 16th instead of every 8th, the bench stopped with "kicks on xdcc_rise.stack move out_i by at most 24.68 fs, under 20 times the reference scatter": one of only three reference edges a run lay 3.7 fs off, moved by same-sign kicks on `xrf_i.master` and `xrf_i.slave` in the cycle before. Kicks on the flop's data and latch nodes move the next output edge as well as their own at ss_hot (0.9 fs after a same-sign kick on d90 in the old tree), which `kick_leak_fs` does not read, and a row read right after such a row carries that error, which is why single-node estimates move by 2 to 4 % when rows are regrouped. The reference stays every 8th cycle. Reading each weak node's effect on the following edge would mend the estimate; it is not built.
+
 ## Bring-up models
 
 **A singular matrix at start-up.** The behavioural delay cells' ramp node had no slope where its limiting tanh saturates, so nothing held it during the operating point. A 1 GOhm resistor to its target fixed it.
