@@ -21,6 +21,14 @@ export CORE_UTILIZATION = 35
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.50
 
+# One site of space beside every cell. Abutting cells crowd each other's pin
+# access on M1 and M2, and pin access over rows of abutting cells took three
+# times as long.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+export FASTROUTE_TCL = $(PROJECT_FLOW)/fastroute.tcl
+
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 20
 
