@@ -50,8 +50,16 @@ export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES   =
 export GND_NETS_VOLTAGES   =
 
+# the final report ends ahead of the layout images
+export POST_FINAL_REPORT_TCL = $(PROJECT_FLOW)/final_report_end.tcl
+
 # The router's own pin access repeats what global routing worked out and left in
 # the database, about 110 CPU seconds. These are the stock arguments with that
 # pass left out. The platform has no antenna diode, so the router never runs a
 # second time on new cells that would need their own access points.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# With no diode to insert, antenna repair only checks again. The check after
+# detailed routing stays.
+export SKIP_ANTENNA_REPAIR           = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT  = 1

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
-# The flow took 21 CPU minutes and about 16 wall minutes on a loaded host, and
-# each timing session well under one, so these only catch a hung tool.
+# The flow took about 6 CPU minutes and as many wall minutes on one thread, and
+# each timing session a few seconds, so these only catch a hung tool.
 FLOW_TIMEOUT = 3600
 STA_TIMEOUT = 600
 
@@ -130,23 +130,25 @@ def check_setup_clean(report):
 
 # runs
 
-def flow_variable(name, work):
-    """One variable of the flow's configuration, as its Makefile expands it."""
+def flow_variables(names, work):
+    """Variables of the flow's configuration, as its Makefile expands them, from one make run."""
     command = ["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
-               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"print-{name}"]
+               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", *(f"print-{name}" for name in names)]
     done = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=120)
-    match = re.search(rf"^{name}: (.*)$", done.stdout, re.MULTILINE)
-    if done.returncode or not match or not match.group(1).split():
-        raise FlowError(f"flow variable {name} not found:\n{done.stdout}{done.stderr}")
-    return match.group(1).split()
+    values = {}
+    for name in names:
+        match = re.search(rf"^{name}: (.*)$", done.stdout, re.MULTILINE)
+        if done.returncode or not match or not match.group(1).split():
+            raise FlowError(f"flow variable {name} not found:\n{done.stdout}{done.stderr}")
+        values[name] = match.group(1).split()
+    return values
 
 
-def time_corner(corner, work, results):
+def time_corner(corner, work, results, libs):
     out = work / f"sta_{corner}"
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir()
-    env = dict(os.environ, STA_LIBS=" ".join(flow_variable(CORNERS[corner], work)),
-               STA_RESULTS=str(results), STA_OUT=str(out))
+    env = dict(os.environ, STA_LIBS=" ".join(libs), STA_RESULTS=str(results), STA_OUT=str(out))
     done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "sta.tcl")], cwd=out, env=env,
                           capture_output=True, text=True, timeout=STA_TIMEOUT)
     log = done.stdout + done.stderr
@@ -161,23 +163,28 @@ def time_corner(corner, work, results):
 
 def measure(work):
     flow_dir = work / "flow"
+    results = flow_dir / "results" / "asap7" / "quadclk_ctl" / "base"
+    logs = flow_dir / "logs" / "asap7" / "quadclk_ctl" / "base"
+
+    # the final report and constraints, without the GDS
+    targets = [str(logs / "6_report.log"), str(results / "6_final.sdc")]
     with open(work / "flow.log", "w") as log:
-        done = subprocess.run([str(FLOW / "run.sh"), str(flow_dir)], stdout=log, stderr=subprocess.STDOUT,
-                              timeout=FLOW_TIMEOUT)
+        done = subprocess.run([str(FLOW / "run.sh"), str(flow_dir), *targets], stdout=log,
+                              stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT)
     if done.returncode:
         raise FlowError(f"flow/run.sh failed (exit {done.returncode}), see {work / 'flow.log'}")
 
-    results = flow_dir / "results" / "asap7" / "quadclk_ctl" / "base"
-    route_log = flow_dir / "logs" / "asap7" / "quadclk_ctl" / "base" / "5_2_route.log"
+    route_log = logs / "5_2_route.log"
     drc_report = flow_dir / "reports" / "asap7" / "quadclk_ctl" / "base" / "5_route_drc.rpt"
     for path in (route_log, drc_report):
         if not path.is_file():
             raise FlowError(f"no {path.name} from the flow")
     figures = {"route_violations": route_violations(route_log.read_text(), drc_report.read_text())}
 
+    libs = flow_variables(list(CORNERS.values()), work)
     setup, hold, periods, derates = [], [], [], []
-    for corner in CORNERS:
-        report, sdc = time_corner(corner, work, results)
+    for corner, variable in CORNERS.items():
+        report, sdc = time_corner(corner, work, results, libs[variable])
         check_setup_clean(report)
         setup.append(worst_slack(report, "max"))
         hold.append(worst_slack(report, "min"))
