@@ -243,6 +243,10 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 **A reference cycle every 16th failed bench jitter at ss_hot.** With the kicked cycles starting 3 cycles in and a reference cycle every 16th instead of every 8th, the bench stopped with "kicks on xdcc_rise.stack move out_i by at most 24.68 fs, under 20 times the reference scatter": one of only three reference edges a run lay 3.7 fs off, moved by same-sign kicks on `xrf_i.master` and `xrf_i.slave` in the cycle before. Kicks on the flop's data and latch nodes move the next output edge as well as their own at ss_hot (0.9 fs after a same-sign kick on d90 in the old tree), which `kick_leak_fs` does not read, and a row read right after such a row carries that error, which is why single-node estimates move by 2 to 4 % when rows are regrouped. The reference stays every 8th cycle. Reading each weak node's effect on the following edge would mend the estimate; it is not built.
 
+**The whole-loop run has no slack to cut.** Bench `loop` at tt spends about 70 % of its CPU in the whole-loop run, and 85 % of that in the kit's BSIM-CMG evaluation: 149,783 time points (one a ps at the 1 ps maximum step, plus about 7 % at the input clock's breakpoints) at 3.7 Newton iterations each over 355 devices. Icarus takes 0.1 %. The logic releases the preset at row 1 (14.14 ns), the first decision that counts fires at 29.1 ns, the codes change at rows 5 and 9, and the hold of one whole pair ends at row 13, so the run can neither start later nor stop earlier without moving `settle_cycles` or the figures' window. KLU took the whole-loop run from 16.47 to 15.21 CPU minutes at tt, 13.74 to 12.71 at ss_hot and 18.46 to 14.17 at ff_cold, side by side with every figure, code, trim, band and time point the same. The open-loop deck now saves only the vectors it writes and measures, about 2 % of that deck. Two cuts moved figures and were dropped: an input clock from a B-source with no breakpoints saved about 8 % but moved the spacing by 0.009 ps, `model_error_pct` from 9.2 to 10.2 % at tt and the high-time error from 0.182 to 0.154 ps at ff_cold (a 0.25 ps reference shows the pulse's figure is the right one), and an open-loop run of 8 to 9 ns leaves the detectors 0.1 to 0.15 mV from settled, which moves the lock estimates by several hundredths of a code. Against a 0.25 ps reference the open-loop lock estimates sit 0.02 to 0.06 code and its edge figures up to 0.015 ps from their values at 1 ps, which is those figures' own resolution. Looser tolerances save little (reltol 2e-3 saves 2.5 % of the iterations) and change accuracy, so they were not tried on a full run.
+
+**Bench flow routes in three passes.** Most of the router's first-pass violations were end-of-line and spacing on M1 and M2 around the pins of abutting cells. With one site of padding beside every cell and 85 % of M2 held back from global routing (`flow/fastroute.tcl`), the passes go 424, 4 and 0 instead of 626, 50, 7 and 0, with the same cell area, core and die. The flow now runs on one thread (two cost 8 % more CPU for the same result), skips antenna repair, which can only check again on a platform without a diode (the check after detailed routing stays), and bench `flow` asks the stock flow for the final report and SDC only, so the GDS and the layout images are made by `make flow` alone. Side by side on one host the bench took 361 against 519 CPU seconds (0.695), with no violation, setup slack 990.45 ps against 989.82 and hold slack 12.85 ps against 11.27 (layout, fast corner), and the same constraints. Two routing passes remain 60 % of the bench, because about 70 % of the first pass's violations lie on the router's own worker boundaries. A density of 0.40, two sites of padding, 70 or 95 % of M2 held back, M5 as the top layer, a 0.5 µm core margin and placement without its timing- and routability-driven modes were tried and were no cheaper.
+
 ## Bring-up models
 
 **A singular matrix at start-up.** The behavioural delay cells' ramp node had no slope where its limiting tanh saturates, so nothing held it during the operating point. A 1 GOhm resistor to its target fixed it.
