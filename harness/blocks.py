@@ -450,10 +450,10 @@ def _ladder_ic(instance, level, outputs):
     return ".ic " + " ".join(f"v({node})={level:.5g}" for node in nodes)
 
 
-def _control(save, stop, data_file, columns, marker, step=1 * PS):
+def _control(save, stop, data_file, columns, marker):
     # The stop time takes ten digits, because a fit window that ends at the stop fails when
     # seven digits round the run a few fs short of it (qec_det at 4.8 GHz and tt).
-    return [".control", "save " + " ".join(save), f"tran 0.5p {stop:.9e} 0 {step / PS:g}p",
+    return [".control", "save " + " ".join(save), f"tran 0.5p {stop:.9e} 0 1p",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data_file} " + " ".join(columns), f"echo {marker}", ".endc", ".end"]
 
@@ -1141,13 +1141,6 @@ COMMON = {"qec": 0.545, "dcc": 0.47}
 # that floor, or an overshoot, is taken at the floor, which gives a short finite tau.
 READ_MV = 1e-3
 SETTLE_CELLS = ("chop", "skew", "dcc")
-# The settling deck takes a 2 ps step where the other decks take 1 ps. Its parts left are
-# ratios of one detector's readings, which move by under 0.3 % at 2 ps while the readings
-# themselves move by up to 1 %. The time constants stay within 0.05 % at tt and ss_hot and
-# 0.35 % at ff_cold, where the DCC's part left lies under its floor and follows the readings
-# (6.4 GHz). The deck is the longest of the block measurements, and at 2 ps it takes 38 %
-# fewer Newton iterations.
-SETTLING_STEP = 2 * PS
 
 
 def fraction_left(readings, least_step):
@@ -1279,7 +1272,7 @@ def settling_deck(env, fin, trims, presets):
             lines.append(".ic " + " ".join(f"v({node})={level:.5g}" for node in nodes))
     lines.append(".nodeset " + " ".join(f"v(dec_{cell})=0 v(xcmp_{cell}.decb)={vdd}" for cell in SETTLE_CELLS))
     columns = [f"v(av{side}_{cell})" for cell in SETTLE_CELLS for side in "pn"]
-    lines += _control(columns, plan["stop"], "settling.txt", columns, "blocks_settling_done", SETTLING_STEP)
+    lines += _control(columns, plan["stop"], "settling.txt", columns, "blocks_settling_done")
     return lines, plan
 
 

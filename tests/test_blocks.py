@@ -316,13 +316,13 @@ def test_deck_stop_time_keeps_ten_digits():
     assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-9, abs=0)
 
 
-def test_only_the_settling_deck_takes_the_longer_step():
+def test_every_block_deck_keeps_the_kit_step():
     def step(lines):
         return next(line for line in lines if line.startswith("tran")).split()[4]
 
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
     lines, _ = blocks.settling_deck(env, 6.4e9, {"dcc": 3, "qec": 3}, blocks._settle_presets(0.7, 6.4e9))
-    assert step(lines) == "2p"
+    assert step(lines) == "1p"
     assert step(blocks._control(["v(a)"], 1e-9, "a.txt", ["v(a)"], "done")) == "1p"
 
 
