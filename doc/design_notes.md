@@ -237,7 +237,7 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 **Path decks read one output period a window.** After a change of all 63 loads, falls settle more slowly than rises: a fall 0.8 input periods after the change is still 0.04 ps off at ss_hot, while from 1.1 periods on the worst edge is within 0.0026 ps at ss_hot, 0.0006 at tt, 0.0005 at ff_cold and 0.0007 at ss_cold (6.4 GHz, seed 1, ten change phases). Each window now reads one output period from 1.1 input periods after its change, 3.2 input periods a code instead of 3.9, and a fall that comes before the rise in that period stands for the next one. Bench `path` also steps the I and Q pairs' loads in the same window, since a change of 63 loads on one pair moves the other pair's edges by 0.003 ps at most (ss_hot), so codes 0 and ±49 take two windows instead of three. Side by side on one host, bench `path` took 0.60, 0.52 and 0.56 of its CPU at tt and ss_hot (6.4 GHz) and ff_cold (4.8 GHz), and bench `trim` 0.94 to 0.96, with every seed's figures within 0.001 ps, the retiming margins within their 0.01 ps print step, and every landing the same.
 
-**The settling deck at a 2 ps step.** The block measurements' settling deck reads ratios of one detector's readings, which move by less than 0.3 % at a 2 ps maximum step where the readings themselves move by up to 1 %, and it takes 38 % fewer Newton iterations there (130,149 against 81,302 at tt). The path deck of the block measurements now ends after its last launched edge. Bench `model` took 0.89 of its CPU at tt side by side, with every parameter the same but the two detector time constants (within 0.041 % at tt and ss_hot and 0.33 % at ff_cold) and `reset_cycles` at 382, 393 and 431 as before; bench `trim` at ss_cold and 6.4 GHz took 5.44 against 6.65 CPU minutes with every figure within 0.001 ps. The same step elsewhere moves figures: path delays by 0.33 ps, the DCC and QEC tables by up to 0.07 and 0.13 ps, and `qec_det`'s static term by 17 %, so only the settling deck takes it. Note that `reset_cycles` answers to changes far below any parameter's resolution (±0.003 ps of noise on the DCC tables, or `dcc_rise_ps` scaled by 1.001, moves it from 382 to 390 or 398), so it can only be compared where the parameters are the same.
+**The settling deck failed at a 2 ps step.** The block measurements' settling deck reads ratios of one detector's readings, which moved by less than 0.3 % at a 2 ps maximum step at tt, ss_hot and ff_cold (6.4 GHz), and it took 38 % fewer Newton iterations there (130,149 against 81,302 at tt), so for one cut it ran at 2 ps. In the first CI run of the cut (dc8322a), bench `trim` at ff_cold and 4.8 GHz then stopped with "settling readings ... do not settle geometrically (ratio -0.565)": at 2 ps the chop reversal's readings at that point alternate instead of decaying. The kit needs a step of 1 ps or less, and the deck is back at 1 ps. The same step elsewhere had already moved figures (path delays by 0.33 ps, the DCC and QEC tables by up to 0.07 and 0.13 ps, `qec_det`'s static term by 17 %). What stays of that cut is the block measurements' path deck ending after its last launched edge, with the same figures. Note that `reset_cycles` answers to changes far below any parameter's resolution (±0.003 ps of noise on the DCC tables, or `dcc_rise_ps` scaled by 1.001, moves it from 382 to 390 or 398 at tt), so it can only be compared where the parameters are the same.
 
 **Benches supply, range and jitter read less.** A ripple period is exactly 32 output periods, and in the old run the second ripple period's edges sat within 0.04 fs of the first's, so bench `supply` simulates one ripple period and repeats its edges for the second (11.3 ns of the whole generator instead of 23.2), failing unless the output period ahead of its window repeats within 2 fs. Bench `range` reads each code two input periods after it changes instead of four. Bench `jitter` starts its kicked cycles 3 output cycles in instead of 6, and the clock nodes with an odd count of offsets take turns on the falling edge, so each edge carries 96 kick rows and a kicked run needs 62 output cycles instead of 71. Side by side at tt, supply took 0.55 of its CPU, range 0.85 and jitter 0.91. Every supply and range figure is the same to its last digit (ss_hot and ff_cold checked as well), and `random_rms_ps` moved from 0.157 to 0.158 ps at tt and from 0.2495 to 0.2505 ps at ss_hot, with the stage shares within 0.003.
 
