@@ -229,7 +229,7 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 **The logic flow takes twice its bench budget.** The control logic takes about 21 CPU minutes through the stock flow, and 13.7 of them are detailed routing (bench `flow` by `signoff sim` on 35067e2, layout), against the project's 10 minutes for one bench point, and the layout fault runs it again. The router needs four passes, at 626, 50, 7 and 0 violations, and each of the first two costs about 5 CPU minutes. Most of the first pass's violations are end-of-line keep-out and spacing on M1 and M2 around the pins. Three cuts are recorded. The flow no longer writes stage metrics or the IR drop report, which nothing reads, and the detailed router takes the pin access that global routing left in the database instead of its own, which gives the same 626 violations and saves about 110 CPU seconds. Utilisation 50 % with a placement density of 0.60 gave 866 first-pass violations at the same cost, a density of 0.40 gave 532 and about 6 % less time in that pass, and one thread instead of two saved about 8 %. Sharing one tie cell among the 276 reset flops gave 554, but a glitch on that net would set every flop at once, so the constant pins keep a tie cell each. The same placement took 687 and 867 CPU seconds to route on two loads of the host, so these figures compare only within one run. The flow stays at about 21 CPU minutes, listed under `flow_cpu` in `signoff/pending`.
 
-**A bench read an empty `.spiceinit` (review T-4).** Each bench and each of its workers called `spiceinit` on entering a run folder, which truncated and rewrote `.spiceinit` there, and the block measurements, comparator searches and open-loop run of one bench start ngspice in the same folder from three threads. An ngspice that started while the file was empty loaded no BSIM-CMG and stopped with "Unknown model type bsimcmg_va", as bench `loop` did twice at ff_cold in the review's runs, once inside a whole `.ci/run` on two cores. `harness/ngspice.py` now writes the file once per folder, into a temporary file that is renamed into place, and every run writes it before ngspice starts. A folder keeps the file it has, and a file with other settings fails the bench (`tests/test_ngspice_run.py`).
+**A bench read an empty `.spiceinit` (review T-4).** Each bench and each of its workers called `spiceinit` on entering a run folder, which truncated and rewrote `.spiceinit` there, and the block measurements, comparator searches and open-loop run of one bench start ngspice in the same folder from three threads. An ngspice that started while the file was empty loaded no BSIM-CMG and stopped with "Unknown model type bsimcmg_va", as bench `loop` did twice at ff_cold in the review's runs, once inside a whole `.ci/run` on two cores. `harness/ngspice.py` now writes the file once per folder, into a temporary file that is renamed into place, and every run writes it before ngspice starts. A folder keeps the file it has, and a file with other settings fails the bench (`tests/test_ngspice_run.py`). The race is real on this host too: in the side-by-side cost run of this change (`harness/cost.sh ab233b0`), the tree before stopped bench `loop` at tt on its block measurements' noise deck with "Unknown model type bsimcmg_va", while the tree after ran through.
 
 **The harness outgrew `benches/`.** Forty files stood side by side in `benches/`: decks, testbenches, recorded attempts and about 4,800 lines of Python, in which `blocks.py` and `loop.py` imported each other and `loop.py` both ran ngspice for every bench and was the model and loop bench. The Python is now the package `harness/`, with the runner in `ngspice.py`, the whole-generator deck in `generator.py` and one module a bench, and `tests/test_harness_imports.py` fails on any import circle. `benches/` holds decks and testbenches only. The recorded retiming attempts of DR-6 left the tree (the DR-6 note above names the commit that holds them).
 
