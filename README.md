@@ -68,6 +68,27 @@ Block figures (schematic), each from the named block bench run outside CI on the
 
 The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set against that at tt, so the cell's own shifts differ with ideal lines. They track the lines only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold (the whole loop, near code 0, stays within it). `benches/bit_step.sp` was last run on the widened paths before the split's first stage went back to 3 fins, with a few more fins of load on dcc_cell B than now: every step through `bitdrv` lies within 0.079, 0.090 and 0.066 LSB of an ideal driver at tt, ss_hot and ff_cold, but an update that lands on a cell's edge moves it by up to 2.1 to 2.9 LSB with no bit skew and 21 to 27 LSB with ±25 ps, against the one-LSB aim, because the retiming of the code bits into each cell's quiet phase is not built.
 
+## Cost of the proof
+
+The benches were cut this round without moving their figures: every deck solves with KLU (noise runs with Sparse 1.3), the seeded path decks read one output period a window, bench `supply` simulates one ripple period and repeats it, bench `range` reads each code sooner, bench `jitter` kicks fewer cycles, the open-loop deck saves only what it reads, and the logic flow routes in three passes on one thread and makes no GDS in the bench (`doc/design_notes.md`, "Cost of the proof"). `make cost BEFORE=REV` (`harness/cost.sh`) runs every bench at tt on two trees side by side, trim and path at 6.4 GHz, and lists the row figures that differ. Its run against ab233b0 on this host (six cores, three bench pairs at once, with the two-core CI run below on the other two cores) gave:
+
+| Bench | Before (CPU min) | After (CPU min) | After / before |
+|---|---|---|---|
+| loop | 27.86 | 26.34 | 0.945 |
+| model | 4.79 | 4.62 | 0.964 |
+| trim | 5.29 | 4.88 | 0.923 |
+| path | 1.55 | 0.99 | 0.638 |
+| jitter | 4.02 | 3.57 | 0.888 |
+| supply | 3.76 | 1.84 | 0.488 |
+| range | 2.17 | 1.80 | 0.827 |
+| logic and reset | 0.09 | 0.09 | 1.0 |
+| flow | 10.19 | 7.15 | 0.701 |
+| sum | 59.72 | 51.28 | 0.859 |
+
+The tree before stopped its bench `loop` on an empty `.spiceinit` in that run (review T-4), so both loop benches were run again side by side on their own. Every row figure is the same on both trees but the last digit of `spacing_trim` (0.716 against 0.717 ps), `offset_before_trim`, `random_jitter` (0.158 against 0.157 ps), `dcc_range` (13.028 against 13.027 ps), the flow's slacks (990.45 and 12.85 ps against 989.82 and 11.27 ps, from the new placement and routing) and `loop_cpu`. The sum falls short of two thirds of the tree before: the whole-loop run, 70 % of bench loop, is 149,783 time points at the kit's 1 ps step over 355 devices, with no simulated time to spare before the first decision that counts or after the hold, and the block measurements that benches model, loop and trim each run for themselves were tried shorter and moved figures. `ci_cpu_budget` in `signoff/pending` keeps the figures.
+
+On all 8 cores, `.ci/run` on a fresh clone of dc8322a took 27 minutes of wall time and 154.2 CPU minutes (the run of 5b7e4e7 took 67 and 447.6 on a busier host, and a rerun of ab233b0 took 35 and 201 on an idle one). That run ended SIGNOFF FAIL: bench `trim` at ff_cold and 4.8 GHz stopped on its settling deck, which that commit ran at a 2 ps step, and the deck went back to 1 ps (ffbd4ae). TWO_CORE_RESULT
+
 ## Set-up and use
 
 The project needs ngspice 45 with its Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Verilator, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part not built yet. signoff judges the specification's rows and the planted faults. The other items of `signoff/pending` are the project's own: aims of the design review that no row holds, the crossing corners, runs outside CI and the cost of the proof. signoff does not judge them, so they stay open under a SIGNOFF PASS, and CI prints them.
