@@ -52,7 +52,7 @@ The mismatch benches draw `delvtrand` on every transistor instance (15 mV sigma 
 
 In the whole loop the transistors and the model take the same codes in every control cycle at every corner, and `model_agreement` is 9.2, 8.5 and 3.4 % at tt, ss_hot and ff_cold. Every decision the loop reads comes after its detector has settled: with the comparator firing on the loop's schedule, 0.04, 0.36 and 0.002 % of a chop reversal and 0.06, 0.45 and 0.002 % of a code step are left at the firing that counts at tt, ss_hot and ff_cold (`chop_left`, `step_left` of bench `loop`), and bench `trim` finds at most 0.45 % at any corner and rate, ss_cold included. `doc/lock_transient.png` (drawn by `doc/plot_lock.py` from the tt run of the same CI run) shows the codes and the I-to-Q spacing error of the transistor run and of the model against control cycles.
 
-Bench `jitter` estimates the added random jitter of the I path from ck_in to out_i at 6.4 GHz, integrated from 1 MHz to 1.6 GHz. Charge kicks in groups of three in the path deck give each node's impulse sensitivity, `.noise` over a grid of gate and drain voltages gives each device's drain noise at its bias through the edge, and `model/budget.py` sums them by stage. It is an estimate, because ngspice's devices are silent in transient. The dcc_cell pair carries about 60 % of it and the split about 19 % (`doc/jitter_sources.png`, from the tt run of the same CI run). Bench `flow` runs `flow/run.sh`, which takes `rtl/` through the kit's stock OpenROAD flow on ASAP7 (synthesis at the slow corner, repair at the slow and fast corners), and times the routed logic with one corner's libraries loaded at a time. The logic routes with no violation in 357 µm² of cells at 39 % utilisation, its worst setup slack is the reset's 1 ns bound and its worst hold slack is on the register port's write data at the fast corner (`doc/logic_layout.png`, drawn from that run's GDS). The fourth planted slip constrains `clk_div8` at the bottom of the input range (1,667 ps), and bench `flow` catches it on `flow_div8_period`.
+Bench `jitter` estimates the added random jitter of the I path from ck_in to out_i at 6.4 GHz, integrated from 1 MHz to 1.6 GHz. Charge kicks in groups of three in the path deck give each node's impulse sensitivity, `.noise` over a grid of gate and drain voltages gives each device's drain noise at its bias through the edge, and `model/budget.py` sums them by stage. It is an estimate, because ngspice's devices are silent in transient. The dcc_cell pair carries about 60 % of it and the split about 19 % (`doc/jitter_sources.png`, from the tt run of the same CI run). Bench `flow` runs `flow/run.sh`, which takes `rtl/` through the kit's stock OpenROAD flow on ASAP7 (synthesis at the slow corner, repair at the slow and fast corners), and times the routed logic with one corner's libraries loaded at a time. The logic routes with no violation in 357 µm² of cells at 39 % utilisation, with a site of space beside every cell and most of M2 held back from global routing, in three router passes, its worst setup slack is the reset's 1 ns bound and its worst hold slack is on the register port's write data at the fast corner (`doc/logic_layout.png`, drawn from the GDS of a `flow/run.sh` run of 4d09103, whose flow is the CI run's). The fourth planted slip constrains `clk_div8` at the bottom of the input range (1,667 ps), and bench `flow` catches it on `flow_div8_period`.
 
 Block figures (schematic), each from the named block bench run outside CI on the cells of commit aeaf1b2 (`harness/run_block.sh benches/NAME.sp CORNER`, run by hand after the CI run):
 

@@ -142,6 +142,6 @@ Added random jitter by stage, an estimate on the schematic at tt and 6.4 GHz (be
 
 ![Jitter by source](jitter_sources.png)
 
-The routed control logic on ASAP7, 357 µm² of cells at 39 % utilisation (layout, bench `flow` in the CI run of 5b7e4e7, drawn by `doc/plot_layout.py` with KLayout's Python module):
+The routed control logic on ASAP7, 357 µm² of cells at 39 % utilisation (layout, the GDS of a `flow/run.sh` run of 4d09103, the flow of the CI run below, drawn by `doc/plot_layout.py` with KLayout's Python module):
 
 ![Routed logic](logic_layout.png)
