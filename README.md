@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 5b7e4e7 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF PASS, exit 0, 21 of 21 rows passed, faults 4 of 4 caught), which took 67 minutes of wall time and 447.6 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). CPU figures move with the host's load, so they compare only within one run. The analog figures are from the schematic: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range, supply and jitter benches on the transistor paths (the trim, path, QEC-range and jitter decks start at both `dcc_cell`s at code 0, or at `ibuf` for the jitter, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner, and the flow figures from the control logic routed by the kit's stock OpenROAD flow (layout). The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim`, `path` and `jitter` only. The analog blocks are not drawn yet. `doc/datasheet.md` gives the ports, registers, modes and register timing with these results.
+The results table below has not been re-quoted this round, because no whole CI run of the final tree ended within the session (see "Cost of the proof"). The runs of this round, named there, gave the same figures but for the last digits listed there, the flow's slacks (990.45 and 12.85 ps), `random_jitter` (0.158, 0.2505, 0.1029 and 0.1791 ps) and `loop_cpu` (12.4 to 13.5 CPU minutes, met), and `reset_convergence` read 434 and 401 cycles at ss_hot and ff_cold in the run of dc8322a, whose settling deck ran at the 2 ps step since reverted. The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 5b7e4e7 (2026-12-21, `signoff run signoff/quadclk.toml`, verdict SIGNOFF PASS, exit 0, 21 of 21 rows passed, faults 4 of 4 caught), which took 67 minutes of wall time and 447.6 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). CPU figures move with the host's load, so they compare only within one run. The analog figures are from the schematic: the whole generator on transistors (355 MOS devices, the bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range, supply and jitter benches on the transistor paths (the trim, path, QEC-range and jitter decks start at both `dcc_cell`s at code 0, or at `ibuf` for the jitter, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator). The model figures are from the real-number model, with parameters from block simulations at the same corner, and the flow figures from the control logic routed by the kit's stock OpenROAD flow (layout). The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim`, `path` and `jitter` only. The analog blocks are not drawn yet. `doc/datasheet.md` gives the ports, registers, modes and register timing with these results.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The benches were cut this round without moving their figures: every deck solves 
 
 The tree before stopped its bench `loop` on an empty `.spiceinit` in that run (review T-4), so both loop benches were run again side by side on their own. Every row figure is the same on both trees but the last digit of `spacing_trim` (0.716 against 0.717 ps), `offset_before_trim`, `random_jitter` (0.158 against 0.157 ps), `dcc_range` (13.028 against 13.027 ps), the flow's slacks (990.45 and 12.85 ps against 989.82 and 11.27 ps, from the new placement and routing) and `loop_cpu`. The sum falls short of two thirds of the tree before: the whole-loop run, 70 % of bench loop, is 149,783 time points at the kit's 1 ps step over 355 devices, with no simulated time to spare before the first decision that counts or after the hold, and the block measurements that benches model, loop and trim each run for themselves were tried shorter and moved figures. `ci_cpu_budget` in `signoff/pending` keeps the figures.
 
-On all 8 cores, `.ci/run` on a fresh clone of dc8322a took 27 minutes of wall time and 154.2 CPU minutes (the run of 5b7e4e7 took 67 and 447.6 on a busier host, and a rerun of ab233b0 took 35 and 201 on an idle one). That run ended SIGNOFF FAIL: bench `trim` at ff_cold and 4.8 GHz stopped on its settling deck, which that commit ran at a 2 ps step, and the deck went back to 1 ps (ffbd4ae). TWO_CORE_RESULT
+On all 8 cores, `.ci/run` on a fresh clone of dc8322a took 27 minutes of wall time and 154.2 CPU minutes (the run of 5b7e4e7 took 67 and 447.6 on a busier host, and a rerun of ab233b0 took 35 and 201 on an idle one). That run ended SIGNOFF FAIL: bench `trim` at ff_cold and 4.8 GHz stopped on its settling deck, which that commit ran at a 2 ps step, and the deck went back to 1 ps (ffbd4ae). On two cores (`taskset -c 0,1`), `.ci/run` on a fresh clone of ffbd4ae, the tree as it stands but for documents, had run 72 minutes when this was written, with the unit tests, benches loop, trim, path, supply and range done at every point and none failed, and benches jitter, model, flow, logic and reset and the four faults still to run. It cannot finish within 75 minutes, and at 154.2 CPU minutes a run (the 8-core figure) two cores cannot either. It shared the host with the side-by-side cost runs on the other six cores for its first 52 minutes, and it did not end within this session, so it has no verdict or total here. The whole CI on the final tree therefore ran only in parts this session: the 8-core run of dc8322a, whose one failure the settling deck's revert mends, and bench `trim` at ff_cold and 4.8 GHz on the reverted deck by hand (0.795 ps spacing and 0.498 ps residue, as in the results table).
 
 ## Set-up and use
 
@@ -97,21 +97,21 @@ Two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 48.3 to 52.4 CPU minutes a corner in the CI run of 5b7e4e7 |
+| `make loop` | measures the blocks and runs the whole loop on transistors at tt, then the model from the same preset (`signoff sim signoff/quadclk.toml loop --corner tt`), 18.0 to 18.6 CPU minutes a corner in the 8-core CI run of dc8322a |
 | `bash .ci/run` | installs the Python packages, checks the tools, runs the unit tests and then `signoff run signoff/quadclk.toml`, fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN, and prints its wall and CPU minutes at the end |
 
 `make model` runs the block measurements and the model from reset at one corner (`CORNER=tt` by default), and `make logic` the logic bench and the reset test. The benches of the mismatch, range and supply rows run one at a time while designing:
 
-| Command | Bench | CPU minutes a point (CI run of 5b7e4e7) |
+| Command | Bench | CPU minutes a point (8-core CI run of dc8322a) |
 |---|---|---|
-| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 12.5 to 18.9 |
-| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 3.5 to 4.9 |
-| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 3.2 |
-| `make supply CORNER=tt` | output jitter for supply ripple | 5.7 to 6.7 |
-| `make jitter CORNER=tt` | added random jitter of the I path, an estimate | 6.2 to 7.3 |
-| `make flow` | the logic through the stock OpenROAD flow into `build/flow` (bench `flow` runs the same script and times the result) | 16.0 (about 21 on a busier host) |
+| `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 3.6 to 5.7 (the failed point aside) |
+| `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 0.8 to 1.0 |
+| `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 1.2 |
+| `make supply CORNER=tt` | output jitter for supply ripple | 1.4 to 1.5 |
+| `make jitter CORNER=tt` | added random jitter of the I path, an estimate | 3.0 to 3.1 |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow` (bench `flow` runs the same script and times the result) | 6.2 |
 
-Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The recorded attempts at the code-bit retiming of DR-6, which is not in the top netlist yet, are described in `doc/design_notes.md` and held in commit ab233b0 (the decks `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
+Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make cost BEFORE=REV` runs every bench at tt on that tree and this one side by side, `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The recorded attempts at the code-bit retiming of DR-6, which is not in the top netlist yet, are described in `doc/design_notes.md` and held in commit ab233b0 (the decks `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
 
 ## Layout of the repository
 

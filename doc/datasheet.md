@@ -126,7 +126,7 @@ These items are the project's own aims beyond the rows, open and listed in `sign
 | crossing corners | comparator decision 239 ps at ss_cold, DCC trim range 43 mV at ff_hot, QEC step 0.269 ps at ss_cold |
 | doubled wire load | I-to-Q residue 1.25 ps at ss_hot with every local net at 0.30 fF |
 | 64 mismatch seeds | one seed of 64 gives 1.11 ps of I-to-Q residue at ss_hot |
-| CPU of the proof | the CI run took 447.6 CPU minutes and 67 minutes on 8 cores against 160 and 60, half of it the three whole-loop runs and bench `trim`, and bench `flow` takes 16 to 21 CPU minutes against 10 |
+| CPU of the proof | after this round's cuts the 8-core CI run of dc8322a took 154.2 CPU minutes and 27 minutes against 160 and 60, every bench at tt took 0.859 of the tree before side by side, and a two-core run passes the 75 minutes a two-core host allows (README, "Cost of the proof") |
 
 ## Plots
 
