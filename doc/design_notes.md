@@ -239,7 +239,7 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 **The settling deck failed at a 2 ps step.** The block measurements' settling deck reads ratios of one detector's readings, which moved by less than 0.3 % at a 2 ps maximum step at tt, ss_hot and ff_cold (6.4 GHz), and it took 38 % fewer Newton iterations there (130,149 against 81,302 at tt), so for one cut it ran at 2 ps. In the first CI run of the cut (dc8322a), bench `trim` at ff_cold and 4.8 GHz then stopped with "settling readings ... do not settle geometrically (ratio -0.565)": at 2 ps the chop reversal's readings at that point alternate instead of decaying. The kit needs a step of 1 ps or less, and the deck is back at 1 ps. The same step elsewhere had already moved figures (path delays by 0.33 ps, the DCC and QEC tables by up to 0.07 and 0.13 ps, `qec_det`'s static term by 17 %). What stays of that cut is the block measurements' path deck ending after its last launched edge, with the same figures. Note that `reset_cycles` answers to changes far below any parameter's resolution (±0.003 ps of noise on the DCC tables, or `dcc_rise_ps` scaled by 1.001, moves it from 382 to 390 or 398 at tt), so it can only be compared where the parameters are the same.
 
-**Benches supply, range and jitter read less.** A ripple period is exactly 32 output periods, and in the old run the second ripple period's edges sat within 0.04 fs of the first's, so bench `supply` simulates one ripple period and repeats its edges for the second (11.3 ns of the whole generator instead of 23.2), failing unless the output period ahead of its window repeats within 2 fs. Bench `range` reads each code two input periods after it changes instead of four. Bench `jitter` starts its kicked cycles 3 output cycles in instead of 6, and the clock nodes with an odd count of offsets take turns on the falling edge, so each edge carries 96 kick rows and a kicked run needs 62 output cycles instead of 71. Side by side at tt, supply took 0.55 of its CPU, range 0.85 and jitter 0.91. Every supply and range figure is the same to its last digit (ss_hot and ff_cold checked as well), and `random_rms_ps` moved from 0.157 to 0.158 ps at tt and from 0.2495 to 0.2505 ps at ss_hot, with the stage shares within 0.003.
+**Benches supply, range and jitter read less.** A ripple period is exactly 32 output periods, and in the old run the second ripple period's edges sat within 0.04 fs of the first's, so bench `supply` simulates one ripple period and repeats its edges for the second (11.3 ns of the whole generator instead of 23.2), failing unless the output period ahead of its window repeats within 2 fs. The first version repeated the edges from the window's start, and `launch_delays` then failed at tt with "no clock rise within a period before the flop edge", because a flop edge at the window's start had lost the clock rise before it; `repeat_ripple` now keeps the run's own edges before and after the repeated period. Bench `range` reads each code two input periods after it changes instead of four. Bench `jitter` starts its kicked cycles 3 output cycles in instead of 6, and the clock nodes with an odd count of offsets take turns on the falling edge, so each edge carries 96 kick rows and a kicked run needs 62 output cycles instead of 71. Side by side at tt, supply took 0.55 of its CPU, range 0.85 and jitter 0.91. Every supply and range figure is the same to its last digit (ss_hot and ff_cold checked as well), and `random_rms_ps` moved from 0.157 to 0.158 ps at tt and from 0.2495 to 0.2505 ps at ss_hot, with the stage shares within 0.003.
 
 **A reference cycle every 16th failed bench jitter at ss_hot.** With the kicked cycles starting 3 cycles in and a reference cycle every 16th instead of every 8th, the bench stopped with "kicks on xdcc_rise.stack move out_i by at most 24.68 fs, under 20 times the reference scatter": one of only three reference edges a run lay 3.7 fs off, moved by same-sign kicks on `xrf_i.master` and `xrf_i.slave` in the cycle before. Kicks on the flop's data and latch nodes move the next output edge as well as their own at ss_hot (0.9 fs after a same-sign kick on d90 in the old tree), which `kick_leak_fs` does not read, and a row read right after such a row carries that error, which is why single-node estimates move by 2 to 4 % when rows are regrouped. The reference stays every 8th cycle. Reading each weak node's effect on the following edge would mend the estimate; it is not built.
 
