@@ -31,7 +31,7 @@ module landing_tb;
   logic       dcc_az, qec_az, chop, cmp_clk, ctl_clk;
   logic [5:0] dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b;
   logic [7:0] reg_rdata;
-  logic       locked, lol, cal_fail;
+  logic       load, locked, lol, cal_fail;
 
   quadclk_ctl dut (.*);
 

@@ -5,9 +5,9 @@
 //   cosim_in    = clk_div8 rst_n dcc_dec qec_dec
 //   cosim_out_a = cmp_clk chop dcc_az qec_az dcc_trim[6:0] qec_trim[6:0]
 //   cosim_out_b = dcc_rise_b[5:0] dcc_fall_b[5:0] qec_i_b[5:0] qec_q_b[5:0]
-//                 locked lol cal_fail ctl_clk settled
+//                 load locked lol cal_fail ctl_clk settled
 // The outputs take two vectors because the Icarus shim of d_cosim carries at
-// most 32 bits a port. The instance lists the 47 output nodes in the order above
+// most 32 bits a port. The instance lists the 48 output nodes in the order above
 // and needs delay=1p, since the default output delay of d_cosim is 1 ns.
 //
 // settled is no logic output. It rises at the falling ctl_clk after the row of
@@ -40,7 +40,7 @@
 module loop_cosim (
   input  wire [3:0]  cosim_in,
   output wire [17:0] cosim_out_a,
-  output wire [28:0] cosim_out_b
+  output wire [29:0] cosim_out_b
 );
 
   wire       clk_div8, rst_in, dcc_dec, qec_dec;
@@ -48,7 +48,7 @@ module loop_cosim (
   wire       dcc_az, qec_az, chop, cmp_clk, ctl_clk;
   wire [5:0] dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b;
   wire [7:0] reg_rdata;
-  wire       locked, lol, cal_fail;
+  wire       load, locked, lol, cal_fail;
   logic      settle_due = 1'b0, settled = 1'b0;
 
   assign {clk_div8, rst_in, dcc_dec, qec_dec} = cosim_in;
@@ -60,7 +60,7 @@ module loop_cosim (
   wire  rst_n = rst_in & power_on_n;
 
   assign cosim_out_a = {cmp_clk, chop, dcc_az, qec_az, dcc_trim, qec_trim};
-  assign cosim_out_b = {dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b, locked, lol, cal_fail, ctl_clk,
+  assign cosim_out_b = {dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b, load, locked, lol, cal_fail, ctl_clk,
                         settled};
 
   quadclk_ctl u_ctl (
@@ -81,6 +81,7 @@ module loop_cosim (
     .dcc_fall_b,
     .qec_i_b,
     .qec_q_b,
+    .load,
     .reg_addr  (4'd0),
     .reg_wdata (8'd0),
     .reg_we    (1'b0),

@@ -14,7 +14,7 @@ module reset_test;
   logic       dcc_az, qec_az, chop, cmp_clk, ctl_clk;
   logic [5:0] dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b;
   logic [7:0] reg_rdata;
-  logic       locked, lol, cal_fail;
+  logic       load, locked, lol, cal_fail;
 
   quadclk_ctl dut (.*);
 
@@ -30,10 +30,10 @@ module reset_test;
   int at_assert = 0, in_reset = 0, after_release = 0, at_reassert = 0;
 
   function automatic int unknown_bits();
-    logic [84:0] outputs;
+    logic [85:0] outputs;
     int count = 0;
     outputs = {dcc_code, qec_code, dcc_trim, qec_trim, dcc_az, qec_az, chop, cmp_clk, ctl_clk,
-               dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b, reg_rdata, locked, lol, cal_fail};
+               dcc_rise_b, dcc_fall_b, qec_i_b, qec_q_b, load, reg_rdata, locked, lol, cal_fail};
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
     return count;

@@ -61,7 +61,7 @@ set_input_delay -clock ctl_clk {*}$port_reference -clock_fall -min 50   $decisio
 # rising edge itself: the comparators last fired half a period before it and
 # have long decided, so they may change as early as 4 ns ahead of it.
 set analog_outputs [get_ports {dcc_code* qec_code* dcc_trim* qec_trim* dcc_az qec_az chop \
-  dcc_rise_b* dcc_fall_b* qec_i_b* qec_q_b*}]
+  dcc_rise_b* dcc_fall_b* qec_i_b* qec_q_b* load}]
 set_output_delay -clock ctl_clk {*}$port_reference -max [expr {$ctl_period - 2500}] $analog_outputs
 set_output_delay -clock ctl_clk {*}$port_reference -min 4000 $analog_outputs
 

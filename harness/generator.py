@@ -22,7 +22,7 @@ CELLS = ["ibuf", "dcc_cell", "split", "div2", "rflop", "qec_cell", "obuf",
          "dcc_det", "qec_det", "sacomp", "tspc_div2", "bitdrv"]
 
 # logic boundary, in the order of the cosim module's vectors
-STATUS = ["locked", "lol", "cal_fail", "ctl_clk", "settled"]
+STATUS = ["load", "locked", "lol", "cal_fail", "ctl_clk", "settled"]
 COSIM_IN = ["clk_div8", "rst_n", "dcc_dec", "qec_dec"]
 COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + [f"dt{b}" for b in range(6, -1, -1)]

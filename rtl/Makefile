@@ -13,8 +13,8 @@ lint:
 	verilator --lint-only -Wall --top-module $(TOP) $(SRC)
 
 sim: | $(BUILD)
-	cd .. && SIGNOFF_DIR=$(BUILD)/logic python3 benches/logic.py logic
-	cd .. && SIGNOFF_DIR=$(BUILD)/reset python3 benches/logic.py reset
+	cd .. && SIGNOFF_DIR=$(BUILD)/logic python3 -m harness.logic logic
+	cd .. && SIGNOFF_DIR=$(BUILD)/reset python3 -m harness.logic reset
 
 # abc stalls when TMPDIR is long
 synth: | $(BUILD)

@@ -28,6 +28,7 @@ module quadclk_ctl (
   output logic [5:0] dcc_fall_b,
   output logic [5:0] qec_i_b,
   output logic [5:0] qec_q_b,
+  output logic       load,
 
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -238,22 +239,47 @@ module quadclk_ctl (
 
   // load steering
   // A positive DCC code loads the falling-edge cell, a positive QEC code the Q cells.
+  logic bus_update, dcc_change, qec_change;
+
   quadclk_steer u_dcc_steer (
     .clk       (ctl_clk),
     .rst_n     (ctl_rst_n),
+    .update    (bus_update),
     .code_next (dcc_value_next),
     .code_sm   (dcc_code),
     .neg_bus   (dcc_rise_b),
-    .pos_bus   (dcc_fall_b)
+    .pos_bus   (dcc_fall_b),
+    .change    (dcc_change)
   );
 
   quadclk_steer u_qec_steer (
     .clk       (ctl_clk),
     .rst_n     (ctl_rst_n),
+    .update    (bus_update),
     .code_next (qec_value_next),
     .code_sm   (qec_code),
     .neg_bus   (qec_i_b),
-    .pos_bus   (qec_q_b)
+    .pos_bus   (qec_q_b),
+    .change    (qec_change)
   );
+
+  // code loading
+  // The retimers beside the cells take the buses while load is high, in each
+  // cell's quiet phase. load is high for the whole cycle after a bus change,
+  // and the buses change at most every third cycle, so a retimer never sees
+  // the bits move, whatever their skew. Steps come a pair apart, so only a
+  // forced code or a restart can wait here, for up to two cycles.
+  logic [1:0] bus_age;
+
+  assign bus_update = bus_age == 2'd2;
+
+  always_ff @(posedge ctl_clk or negedge ctl_rst_n)
+    if (!ctl_rst_n) begin
+      bus_age <= 2'd2;
+      load    <= 1'b0;
+    end else begin
+      bus_age <= dcc_change || qec_change ? 2'd0 : bus_age + {1'b0, bus_age != 2'd2};
+      load    <= bus_age == 2'd0;
+    end
 
 endmodule

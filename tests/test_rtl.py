@@ -175,7 +175,7 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
 
     deck = (tmp_path / "rtl_cosim.cir").read_text().replace("\n+", " ")
     names = re.search(r"^adac \[[^\]]*\] \[([^\]]*)\]", deck, re.M).group(1).split()
-    assert len(names) == 47
+    assert len(names) == 48
     raw = np.loadtxt(tmp_path / "outputs.txt")
     time = raw[:, 0]
     level = {name[2:]: raw[:, 2 * i + 1] > 0.35 for i, name in enumerate(names)}
@@ -192,9 +192,12 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
                 int(level["chop"][index]), int(level["locked"][index]),
                 int(level["lol"][index]), int(level["cal_fail"][index]),
                 int(level["ctl_clk"][index]), int(level["cmp_clk"][index]),
-                int(level["settled"][index])]
-        # the codes move in every pair here, so settled rises only after row 20
-        assert seen == [*row[1:6], *row[8:11], 1, 0, int(number > 20)], f"at {row[0]} ps"
+                int(level["settled"][index]), int(level["load"][index])]
+        # the codes move in every pair here, so settled rises only after row 20, and
+        # load is high in the row after each change
+        moved = number >= 2 and bool(np.any(rows[number - 1, 1:3] != rows[number - 2, 1:3]))
+        assert seen == [*row[1:6], *row[8:11], 1, 0, int(number > 20), int(moved)], \
+            f"at {row[0]} ps"
 
 
 def test_settled_after_a_held_pair(tmp_path):
