@@ -10,9 +10,11 @@ module logic_tb;
   // for the end of one.
   localparam int PAIR_CYCLES = 4;
 
-  localparam logic [3:0] TRACK   = 4'd5;
-  localparam logic [3:0] FAIL    = 4'd6;
-  localparam logic [3:0] MEASURE = 4'd7;
+  localparam logic [3:0] TRACK     = 4'd5;
+  localparam logic [3:0] FAIL      = 4'd6;
+  localparam logic [3:0] MEASURE   = 4'd7;
+  localparam logic [3:0] WEIGH     = 4'd8;
+  localparam logic [3:0] DCC_WEIGH = 4'd9;
 
   // test conditions
   real fin, duty = 0.5, q_skew_ps = 0.0;
@@ -268,9 +270,13 @@ module logic_tb;
 
   // calibration from reset, then 100 cycles of tracking
   task automatic converge();
+    do_reset();
+    lock_checks();
+  endtask
+
+  task automatic lock_checks();
     int lock_at;
     real dcc_error, qec_error;
-    do_reset();
     run_to_lock();
     lock_at = cycle;
     cycles(100);
@@ -292,11 +298,100 @@ module logic_tb;
              name, lock_at, measure_cycles, iq_error_ps, dut.u_dcc.band_delta, dut.u_qec.band_delta);
   endtask
 
+  // Figures that temperature, supply or rate move after calibration, as
+  // factors on the parameter file's: comparator trim steps, code tables
+  // (LSBs), detector gains, and the delays whose errors the loops correct.
+  real base_step[2], base_dcc_rise[64], base_dcc_fall[64], base_qec_rise[64], base_qec_fall[64];
+  real base_path_rise[4], base_path_fall[4];
+  real base_high_ps, base_split_ps, base_dcc_gain, base_qec_gain;
+
+  task automatic keep_figures();
+    foreach (base_step[k]) base_step[k] = cmp_trim_step_mv[k];
+    foreach (base_dcc_rise[k]) begin
+      base_dcc_rise[k] = dcc_rise_ps[k];
+      base_dcc_fall[k] = dcc_fall_ps[k];
+      base_qec_rise[k] = qec_rise_ps[k];
+      base_qec_fall[k] = qec_fall_ps[k];
+    end
+    foreach (base_path_rise[k]) begin
+      base_path_rise[k] = path_rise_ps[k];
+      base_path_fall[k] = path_fall_ps[k];
+    end
+    base_high_ps   = ckt_high_ps;
+    base_split_ps  = split_skew_ps;
+    base_dcc_gain  = dcc_det_gain;
+    base_qec_gain  = qec_det_gain;
+  endtask
+
+  task automatic move_figures(input real step, input real lsb, input real gain,
+                              input real delay);
+    foreach (cmp_trim_step_mv[k]) cmp_trim_step_mv[k] = base_step[k] * step;
+    foreach (dcc_rise_ps[k]) begin
+      dcc_rise_ps[k] = base_dcc_rise[k] * lsb;
+      dcc_fall_ps[k] = base_dcc_fall[k] * lsb;
+      qec_rise_ps[k] = base_qec_rise[k] * lsb;
+      qec_fall_ps[k] = base_qec_fall[k] * lsb;
+    end
+    foreach (path_rise_ps[k]) begin
+      path_rise_ps[k] = base_path_rise[k] * delay;
+      path_fall_ps[k] = base_path_fall[k] * delay;
+    end
+    ckt_high_ps   = base_high_ps * delay;
+    split_skew_ps = base_split_ps * delay;
+    dcc_det_gain  = base_dcc_gain * gain;
+    qec_det_gain  = base_qec_gain * gain;
+    loop_figures();
+  endtask
+
+  // Goals moved to the given fractions of a code past the code below them,
+  // the DCC's first, since its high time moves the QEC's goal. A goal halfway
+  // between codes is where a band narrower than a code shows.
+  real dcc_frac = -1.0, qec_frac = -1.0;
+
+  task automatic place_fractions();
+    real shift;
+    if (dcc_frac >= 0.0) begin
+      shift = dcc_frac - (dcc_goal() - $floor(dcc_goal()));
+      duty -= shift * dcc_lsb / (duty_gain * period_ps);
+      #1;
+    end
+    if (qec_frac >= 0.0) begin
+      shift = qec_frac - (qec_goal() - $floor(qec_goal()));
+      q_skew_ps -= shift * qec_lsb;
+      #1;
+    end
+  endtask
+
+  // After a move ending at cycle moved_at, the codes settle within two refresh
+  // periods and then hold for 300 cycles that include a refresh, with lol low
+  // from the move on.
+  task automatic track_checks(input string stage, input int moved_at);
+    int settle_end, refresh_before;
+    real dcc_error, qec_error;
+    settle_end = moved_at + 2 * 64 * dut.refresh_period;
+    while (cycle < settle_end) cycles(1);
+    refresh_before = refreshes;
+    cycles(300);
+    dcc_error = sm_value(dcc_code) - dcc_goal();
+    qec_error = sm_value(qec_code) - qec_goal();
+    check({stage, "_settled"}, cycle - last_change >= 300 && refreshes > refresh_before && locked,
+          $sformatf("last code change %0d cycles after the move, %0d refreshes in the hold, locked %b",
+                    last_change - moved_at, refreshes - refresh_before, locked));
+    check({stage, "_no_lol"}, !lol_seen && !lock_dropped, $sformatf("lol %b locked %b", lol_seen, locked));
+    check({stage, "_codes"}, dcc_error <= dcc_band() + 1.0 && dcc_error >= -dcc_band() - 1.0
+          && qec_error <= qec_band() + 1.0 && qec_error >= -qec_band() - 1.0,
+          $sformatf("dcc code %0d goal %.3f band %0d, qec code %0d goal %.3f band %0d, widened %b%b",
+                    sm_value(dcc_code), dcc_goal(), dut.u_dcc.band_delta, sm_value(qec_code),
+                    qec_goal(), dut.u_qec.band_delta, dut.qec_widened, dut.dcc_widened));
+  endtask
+
   // cases
   logic [7:0] data;
   int         dcc_before, qec_before, refresh_before, restart_chop, chop_at, moves;
-  real        dcc_at, qec_at, iq_before, step_scale;
-  string      test;
+  int         moved_at, release_at, held_code, first_code;
+  real        dcc_at, qec_at, iq_before, step_scale, vdd_ratio, delay_ratio;
+  string      test, mode;
+  bit         on_dcc, moved;
 
   initial begin
     string path;
@@ -323,6 +418,9 @@ module logic_tb;
     place(dcc_at, qec_at);
     void'($value$plusargs("duty=%f", duty));
     void'($value$plusargs("q_skew_ps=%f", q_skew_ps));
+    void'($value$plusargs("dcc_frac=%f", dcc_frac));
+    void'($value$plusargs("qec_frac=%f", qec_frac));
+    keep_figures();
     $display("case %s: fin %.4g Hz duty %.5f q_skew %.3f ps, pair gain %.3f", name, fin, duty,
              q_skew_ps, pair_gain);
 
@@ -559,6 +657,123 @@ module logic_tb;
             && iq_error_ps >= -qec_band() * qec_lsb,
             $sformatf("I-to-Q error %.3f ps (%.3f before), band %.3f ps", iq_error_ps,
                       iq_before, qec_band() * qec_lsb));
+    end
+
+    // T-1: calibrated where a code weighs 0.45 of what it does in tracking, as
+    // at ss_cold against ss_hot (trim steps 1.7x, LSBs 0.77x). The offset that a
+    // change of trim step leaves on the stored trims is the refresh's to cancel,
+    // so the figures come back in eight parts, one after each refresh, as a
+    // temperature change would over many refreshes.
+    else if (test == "rescale") begin
+      move_figures(1.7, 0.77, 1.0, 1.0);
+      converge();
+      lol_seen = 1'b0;
+      lock_dropped = 1'b0;
+      for (int k = 1; k <= 8; k++) begin
+        next_refresh(400);
+        move_figures(1.7 - 0.7 * k / 8.0, 0.77 + 0.23 * k / 8.0, 1.0, 1.0);
+      end
+      place_fractions();
+      track_checks("", cycle);
+
+      // and back to the calibration's figures, where a widened band has room
+      // to narrow again
+      if ($test$plusargs("and_back")) begin
+        for (int k = 7; k >= 0; k--) begin
+          next_refresh(400);
+          move_figures(1.7 - 0.7 * k / 8.0, 0.77 + 0.23 * k / 8.0, 1.0, 1.0);
+        end
+        moved_at = cycle;
+        track_checks("_back", moved_at);
+        check("_back_narrowed", !dut.dcc_widened && !dut.qec_widened,
+              $sformatf("widened %b%b, bands %0d %0d", dut.qec_widened, dut.dcc_widened,
+                        dut.u_dcc.band_delta, dut.u_qec.band_delta));
+      end
+    end
+
+    // T-1: calibrated at 4.8 GHz, tracking at 6.4 GHz, where the detectors'
+    // gains are a third higher
+    else if (test == "rate") begin
+      converge();
+      lol_seen = 1'b0;
+      lock_dropped = 1'b0;
+      fin = 6.4e9;
+      loop_figures();
+      #1;
+      place_fractions();
+      track_checks("", cycle);
+    end
+
+    // T-1: the supply moved after calibration by vdd_ratio. The detectors'
+    // slopes are vdd over the period, and the trim ladder swings with vdd, so
+    // gains and trim steps follow vdd. Delays, and with them the LSBs and the
+    // clock path's own errors, move by 1.24 % for 1 % of vdd, the sensitivity of
+    // the generator's delay in bench supply (0.184 ps/mV on 98.7 ps at ss_hot).
+    // The offsets in mV, the input's duty and the Q skew stay.
+    else if (test == "supply") begin
+      if (!$value$plusargs("vdd_ratio=%f", vdd_ratio)) $fatal(1, "logic_tb: no +vdd_ratio");
+      delay_ratio = 1.0 - 1.24 * (vdd_ratio - 1.0);
+      converge();
+      lol_seen = 1'b0;
+      lock_dropped = 1'b0;
+      move_figures(vdd_ratio, delay_ratio, vdd_ratio, delay_ratio);
+      place_fractions();
+      track_checks("", cycle);
+    end
+
+    // T-2: trim steps cut to a quarter after calibration, so that a code weighs
+    // four times what it did and even the widened bands cannot hold one, with
+    // both goals halfway between codes. The offsets are near zero, so that the
+    // stored trims stay centred.
+    else if (test == "hunt") begin
+      converge();
+      moved_at = cycle;
+      move_figures(0.25, 1.0, 1.0, 1.0);
+      place_fractions();
+      while ((locked || !lol) && cycle - moved_at < 2 * 64 * dut.refresh_period) cycles(1);
+      reg_read(4'd14, data);
+      check("_lol", lol && !locked,
+            $sformatf("lol %b locked %b %0d cycles after the move, widened %b", lol, locked,
+                      cycle - moved_at, data[1:0]));
+    end
+
+    // T-3: a loop forced or frozen from reset and released at release_at goes on
+    // from its code, by a search step or by the weighing's move
+    else if (test == "hold_from_reset") begin
+      void'($value$plusargs("mode=%s", mode));
+      on_dcc = mode == "force_dcc";
+      held_code = 0;
+      void'($value$plusargs("code=%d", held_code));
+      release_at = 400;
+      do_reset();
+      while (dut.ctl_rst_n !== 1'b1) cycles(1);
+      if (mode == "force_dcc") begin
+        reg_write(4'd2, 8'(held_code));
+        reg_write(4'd0, 8'h04);
+      end else if (mode == "force_qec") begin
+        reg_write(4'd3, 8'(held_code));
+        reg_write(4'd0, 8'h08);
+      end else if (mode == "freeze_qec") begin
+        reg_write(4'd0, 8'h02);
+      end else $fatal(1, "logic_tb: unknown mode %s", mode);
+      moved = 1'b0;
+      while (cycle < release_at) begin
+        cycles(1);
+        if ((on_dcc ? sm_value(dcc_code) : sm_value(qec_code)) != held_code) moved = 1'b1;
+      end
+      check("_held", !moved && dut.state != TRACK && !cal_fail,
+            $sformatf("code %0d, state %0d at cycle %0d", on_dcc ? sm_value(dcc_code)
+                      : sm_value(qec_code), dut.state, cycle));
+      reg_write(4'd0, 8'h00);
+      while ((on_dcc ? sm_value(dcc_code) : sm_value(qec_code)) == held_code
+             && cycle < release_at + 600) cycles(1);
+      first_code = on_dcc ? sm_value(dcc_code) : sm_value(qec_code);
+      check("_release", first_code == held_code + 1 || first_code == held_code - 1
+            || ((first_code == held_code + 4 || first_code == held_code - 4)
+                && dut.state == (on_dcc ? DCC_WEIGH : WEIGH)),
+            $sformatf("first change from %0d to %0d at cycle %0d, state %0d", held_code,
+                      first_code, cycle, dut.state));
+      lock_checks();
     end
 
     else $fatal(1, "logic_tb: unknown case %s", test);

@@ -92,6 +92,43 @@ def cases():
                 "dcc_cmp_mv": 3.1, "qec_cmp_mv": -4.4 if k % 2 else 4.4,
                 "qec_det_mv": 6.0 if k < 2 else -6.0, "seed": 101 + k + (10 if scale > 1 else 0)}))
 
+    # T-1: a code's signal grown since calibration, by temperature (trim steps
+    # 1.7x and LSBs 0.77x through calibration, then restored), by the rate and
+    # by the supply, with goals across one code after the move and offsets of
+    # both signs. The goal halfway between codes also goes back to the
+    # calibration's figures, where its widened band must narrow again.
+    for k in range(8):
+        plusargs = {
+            "dcc_at": 1.3, "qec_at": -2.2, "dcc_frac": k / 8, "qec_frac": k / 8,
+            "dcc_cmp_mv": 2.0 if k % 2 else -5.0, "qec_cmp_mv": 5.0 if k % 4 < 2 else -1.0,
+            "qec_det_mv": 5.0 if k < 4 else 0.0, "seed": 121 + k}
+        if k == 4:
+            plusargs["and_back"] = 1
+        runs.append((f"rescale{k}", "rescale", plusargs))
+    for k in range(2):
+        runs.append((f"rate{k}", "rate", {
+            "fin_hz": 4.8e9, "dcc_at": -1.6, "qec_at": 2.3, "dcc_frac": 0.5 - k / 4,
+            "qec_frac": 0.5 + k / 4, "dcc_cmp_mv": 1.5, "qec_cmp_mv": -2.5 if k else 2.5,
+            "qec_det_mv": 3.0, "seed": 131 + k}))
+    for label, ratio in (("up", 1.05), ("down", 0.95)):
+        runs.append((f"supply_{label}", "supply", {
+            "vdd_ratio": ratio, "dcc_at": 0.7, "qec_at": -1.4, "dcc_frac": 0.5, "qec_frac": 0.5,
+            "dcc_cmp_mv": -2.5, "qec_cmp_mv": 3.5, "qec_det_mv": -4.0,
+            "seed": 135 + (ratio > 1)}))
+
+    # T-2: bands that cannot hold a code even widened raise lol
+    runs.append(("hunt", "hunt", {
+        "dcc_at": 0.3, "qec_at": -0.4, "dcc_frac": 0.5, "qec_frac": 0.5, "dcc_cmp_mv": -3.0, "qec_cmp_mv": 4.0,
+        "qec_det_mv": 2.0, "seed": 141}))
+
+    # T-3: a loop forced or frozen from reset goes on from its code once released
+    runs.append(("force_dcc", "hold_from_reset", {
+        "mode": "force_dcc", "code": 2, "dcc_at": -3.4, "qec_at": 1.6, "seed": 151}))
+    runs.append(("force_qec", "hold_from_reset", {
+        "mode": "force_qec", "code": -3, "dcc_at": 0.8, "qec_at": 2.6, "seed": 152}))
+    runs.append(("freeze_qec", "hold_from_reset", {
+        "mode": "freeze_qec", "dcc_at": -0.9, "qec_at": -4.3, "seed": 153}))
+
     # Every case above runs with deterministic comparators, as DR-1 states
     # the problem. This one keeps the file's comparator noise.
     for _, _, plusargs in runs:

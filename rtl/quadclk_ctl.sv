@@ -62,6 +62,7 @@ module quadclk_ctl (
 
   logic signed [6:0] dcc_value, qec_value, dcc_value_next, qec_value_next;
   logic signed [6:0] dcc_cal_trim, qec_cal_trim;
+  logic       dcc_widened, qec_widened;
 
   quadclk_regs u_regs (
     .clk       (ctl_clk),
@@ -90,6 +91,8 @@ module quadclk_ctl (
     .qec_weight,
     .dcc_band,
     .qec_band,
+    .dcc_widened,
+    .qec_widened,
     .refresh_period,
     .restart,
     .lol_clear
@@ -101,12 +104,19 @@ module quadclk_ctl (
   logic hold, weigh_start, weigh_end, measure, measure_next, dcc_offset_next, qec_offset_next;
   logic dcc_weigh_start, dcc_weigh_end, dcc_measure, dcc_measure_next;
   logic dcc_az_done, qec_az_done, dcc_search_done, qec_search_done;
-  logic dcc_measure_done, qec_measure_done, qec_measure_fail;
+  logic dcc_measure_done, dcc_measure_fail, qec_measure_done, qec_measure_fail;
+  logic dcc_hunting, qec_hunting;
+  logic dcc_stop, qec_stop, dcc_refresh_probe;
   logic dcc_limit, qec_limit, dcc_at_limit, qec_at_limit, dcc_run_long, qec_run_long;
   logic code_change, refresh_block;
 
   assign code_change   = dcc_value_next != dcc_value || qec_value_next != qec_value;
   assign refresh_block = qec_freeze || qec_force || dcc_force;
+  assign dcc_stop      = dcc_freeze || dcc_force;
+  assign qec_stop      = qec_freeze || qec_force;
+
+  // the DCC probes in a refresh only to see whether its band can narrow
+  assign dcc_refresh_probe = dcc_widened && !dcc_freeze;
 
   quadclk_seq u_seq (
     .clk    (ctl_clk),
@@ -118,6 +128,12 @@ module quadclk_ctl (
     .dcc_search_done,
     .qec_search_done,
     .dcc_measure_done,
+    .dcc_measure_fail,
+    .dcc_hunting,
+    .qec_hunting,
+    .dcc_stop,
+    .qec_stop,
+    .dcc_refresh_probe,
     .dcc_limit,
     .qec_limit,
     .dcc_at_limit,
@@ -189,13 +205,12 @@ module quadclk_ctl (
     .az_done         (dcc_az_done),
     .search_done     (dcc_search_done),
     .measure_done    (dcc_measure_done),
-    // the DCC's weighing runs once with the search and cannot end in a refresh
-    /* verilator lint_off PINCONNECTEMPTY */
-    .measure_fail    (),
-    /* verilator lint_on PINCONNECTEMPTY */
+    .measure_fail    (dcc_measure_fail),
     .limit_hit       (dcc_limit),
     .at_limit        (dcc_at_limit),
     .run_long        (dcc_run_long),
+    .hunting         (dcc_hunting),
+    .widened         (dcc_widened),
     .code_weight     (dcc_weight),
     .band_delta      (dcc_band)
   );
@@ -233,6 +248,8 @@ module quadclk_ctl (
     .limit_hit       (qec_limit),
     .at_limit        (qec_at_limit),
     .run_long        (qec_run_long),
+    .hunting         (qec_hunting),
+    .widened         (qec_widened),
     .code_weight     (qec_weight),
     .band_delta      (qec_band)
   );

@@ -21,6 +21,8 @@ module quadclk_regs (
   input  logic       [7:0] qec_weight,
   input  logic       [3:0] dcc_band,
   input  logic       [3:0] qec_band,
+  input  logic             dcc_widened,
+  input  logic             qec_widened,
 
   output logic       dcc_freeze,
   output logic       qec_freeze,
@@ -49,6 +51,7 @@ module quadclk_regs (
   localparam logic [3:0] ADDR_QEC_WEIGHT = 4'd11;
   localparam logic [3:0] ADDR_BAND       = 4'd12;
   localparam logic [3:0] ADDR_DCC_WEIGHT = 4'd13;
+  localparam logic [3:0] ADDR_WIDENED    = 4'd14;
 
   // both dead bands at half a code, in eighths, plus their allowances
   localparam logic [7:0] DELTA_RESET = 8'h44;
@@ -100,6 +103,7 @@ module quadclk_regs (
       ADDR_QEC_WEIGHT: reg_rdata = qec_weight;
       ADDR_BAND:       reg_rdata = {qec_band, dcc_band};
       ADDR_DCC_WEIGHT: reg_rdata = dcc_weight;
+      ADDR_WIDENED:    reg_rdata = {6'd0, qec_widened, dcc_widened};
       default:        reg_rdata = 8'd0;
     endcase
 

@@ -30,6 +30,20 @@
 // 0.625 trim steps, half a step for the stored trim's rounding and an eighth
 // for the weight's. The DCC dithers around its auto-zero null, whose rounding
 // moves its band but leaves the width, so its allowance is the eighth alone.
+//
+// Temperature, supply and rate move a code's signal after calibration, by up
+// to a factor of two (a DCC code is 1.15 trim steps at ss_cold and 2.25 to 2.53
+// at ss_hot). Tracking cannot weigh again, because the weighing moves the code
+// by four while the serialisers use the phases. So a tracking loop that
+// reverses its last step with no hold between widens its band by one trim step,
+// and a refresh narrows it again when its probes put the present code inside
+// the narrower band whatever the bracket's rounding. The DCC runs a probe of
+// its own in a refresh for that, which only moves its comparator. A band
+// narrowed too far costs one reversal when the goal next moves, and widens
+// again. A widened loop that still reverses twice in a row is hunting.
+//
+// A forced or frozen loop evaluates no pair, so its search never ends, and the
+// code returns from the weighing pass only if no force has moved it since.
 
 module quadclk_search
   import quadclk_band::*;
@@ -75,6 +89,8 @@ module quadclk_search
   output logic              limit_hit,
   output logic              at_limit,
   output logic              run_long,
+  output logic              hunting,
+  output logic              widened,
   output logic        [7:0] code_weight,
   output logic        [3:0] band_delta
 );
@@ -177,19 +193,23 @@ module quadclk_search
   // moves that probe down, and lowers the exchanged one's. The QEC's code moves
   // toward 0, and the direct probe is taken when that moves it toward trim 0.
   // The DCC's code moves the way of its trim's sign unless that leaves the range.
-  logic              weigh_enter, weigh_leave, weigh_valid, weigh_done, weigh_up;
+  logic              weigh_enter, weigh_leave, weigh_valid, weigh_done, weigh_up, weigh_moved;
   logic signed [6:0] weigh_home, code_searched, weigh_probe, probe_chosen;
   logic signed [7:0] probe_move;
   logic        [8:0] weight_next;
 
   assign weigh_enter  = weigh_start && !force_en;
-  assign weigh_leave  = weigh_end && !force_en;
+  assign weigh_leave  = weigh_end && weigh_moved && !force_en;
   assign weigh_done   = measure && !measure_next && measure_done && weigh_valid;
   assign probe_chosen = weigh_direct ? probe_direct : probe_exchanged;
   assign probe_move   = 8'(probe_chosen) - 8'(weigh_probe);
   assign weight_next  = probe_move < 0 ? 9'(-probe_move) << 1 : 9'(probe_move) << 1;
 
-  assign band_delta   = band_delta_of(band_fraction, code_weight, ALLOWANCE);
+
+  // dead band as weighed, and one step wider after a reversal in tracking
+  logic [3:0] band_weighed;
+  assign band_weighed = band_delta_of(band_fraction, code_weight, ALLOWANCE);
+  assign band_delta   = band_weighed + {3'd0, widened && band_weighed != 4'd15};
 
   // next code and trim
   // The stored trim takes the midpoint as the measurement hands back to tracking.
@@ -268,7 +288,7 @@ module quadclk_search
     if (!search) begin
       quiet_next     = 3'd0;
       reversals_next = 2'd0;
-    end else if (pair_end) begin
+    end else if (evaluate) begin
       quiet_next     = stepped ? 3'd0 : quiet + 3'd1;
       reversals_next = reversals + {1'b0, reversed};
     end
@@ -284,9 +304,29 @@ module quadclk_search
       run_next = 4'd0;
   end
 
-  assign search_done = search && pair_end
+  assign search_done = search && evaluate
                     && (quiet_next == QUIET_LAST || reversals_next == REVERSAL_LAST);
   assign run_long    = track && (code_up || code_down) && run_next == RUN_LAST;
+
+  // band widening and hunting
+  // A rebound is a code step against the last one, with no held pair between.
+  // Pairs that are not evaluated leave the record, a force clears it.
+  logic       last_stepped, rebound, rebounded, narrow, room;
+  logic signed [7:0] probe_top, band_low, band_high;
+
+  assign rebound = track && last_stepped
+                && ((code_up && code_dir == 2'd2) || (code_down && code_dir == 2'd1));
+  assign hunting = rebound && widened && rebounded;
+
+  // The narrower band holds the present code if the probe's bracket lies
+  // inside it: the QEC holds while trim + delta is above both reversal points,
+  // the DCC while its reversal point is within trim - delta and trim + delta.
+  assign probe_top = probe_exchanged > probe_direct ? 8'(probe_exchanged) : 8'(probe_direct);
+  assign band_low  = 8'(trim_next) - $signed({4'd0, band_weighed});
+  assign band_high = 8'(trim_next) + $signed({4'd0, band_weighed});
+  assign room      = CHOPPED ? band_high >= probe_top + 8'sd1
+                   : 8'(probe_direct) >= band_low && 8'(probe_direct) + 8'sd1 <= band_high;
+  assign narrow    = widened && measure && !measure_next && measure_done && room;
 
   // registers
   always_ff @(posedge clk or negedge rst_n)
@@ -311,9 +351,13 @@ module quadclk_search
       weigh_home   <= 7'sd0;
       weigh_probe  <= 7'sd0;
       weigh_valid  <= 1'b0;
+      weigh_moved  <= 1'b0;
       weighing     <= 1'b0;
       weigh_direct <= 1'b0;
       code_weight  <= WEIGHT_RESET;
+      widened      <= 1'b0;
+      last_stepped <= 1'b0;
+      rebounded    <= 1'b0;
     end else begin
       code      <= code_next;
       trim      <= trim_next;
@@ -335,13 +379,15 @@ module quadclk_search
         if (probe_limit)    probe_stuck <= 1'b1;
       end
 
-      // A refresh has no weighing pass, so it leaves the weight alone.
+      // A refresh has no weighing pass, so it leaves the weight alone. A force
+      // during the weighing spoils it, and the weight stays as it was.
       if (weigh_enter) begin
         weigh_home   <= code_searched;
         weigh_direct <= !CHOPPED || weigh_up == (trim_next >= 0);
       end
-      weighing <= !restart && (weigh_enter || (weighing && !weigh_end));
-      if (restart) weigh_valid <= 1'b0;
+      weighing    <= !restart && (weigh_enter || (weighing && !weigh_end));
+      weigh_moved <= !restart && !force_en && (weigh_enter || (weigh_moved && !weigh_leave));
+      if (restart || force_en) weigh_valid <= 1'b0;
       else if (weigh_leave) begin
         weigh_probe <= probe_chosen;
         weigh_valid <= 1'b1;
@@ -365,6 +411,19 @@ module quadclk_search
         if (code_down) code_dir <= 2'd2;
         if (trim_up && !autozero)   trim_dir <= 2'd1;
         if (trim_down && !autozero) trim_dir <= 2'd2;
+      end
+
+      if (restart)                 widened <= 1'b0;
+      else if (rebound)            widened <= 1'b1;
+      else if (narrow)             widened <= 1'b0;
+
+      // rebounded marks a rebound taken with the band already widened
+      if (!track || force_en || restart) begin
+        last_stepped <= 1'b0;
+        rebounded    <= 1'b0;
+      end else if (evaluate) begin
+        last_stepped <= code_up || code_down;
+        rebounded    <= rebound && widened;
       end
     end
 

@@ -13,11 +13,16 @@
 //
 // After every refresh_period x 64 cycles of tracking we measure the QEC offset
 // again, so that a drift of the detector or comparator offset cannot widen the
-// QEC dead band. Both codes hold meanwhile and locked stays up. A freeze or a
-// force cuts a refresh short, and a probe trim at its limit ends it with lol,
-// both keeping the stored trim. The DCC auto-zero is not refreshed, because
-// tying the comparator's inputs upsets the detector. A drift of its offset
-// moves the DCC's zero, and the QEC takes that up as skew out of its range.
+// QEC dead band. Both codes hold meanwhile and locked stays as it was. A DCC
+// whose band has widened probes its present code in the same refresh, which
+// then ends when both probes have. A freeze or a force cuts a refresh short,
+// and a probe trim at its limit ends it with lol, both keeping the stored trim.
+// The DCC auto-zero is not refreshed, because tying the comparator's inputs
+// upsets the detector. A drift of its offset moves the DCC's zero, and the QEC
+// takes that up as skew out of its range.
+//
+// A weighing pass waits while its loop is frozen or forced, so that the code
+// never returns from it under a freeze.
 
 module quadclk_seq #(
   parameter int WAIT_CYCLES = 8,
@@ -39,8 +44,14 @@ module quadclk_seq #(
   input  logic       dcc_run_long,
   input  logic       qec_run_long,
   input  logic       dcc_measure_done,
+  input  logic       dcc_measure_fail,
   input  logic       qec_measure_done,
   input  logic       qec_measure_fail,
+  input  logic       dcc_hunting,
+  input  logic       qec_hunting,
+  input  logic       dcc_stop,
+  input  logic       qec_stop,
+  input  logic       dcc_refresh_probe,
   input  logic       code_change,
   input  logic [7:0] refresh_period,
   input  logic       refresh_block,
@@ -101,7 +112,8 @@ module quadclk_seq #(
   // preset, so no refresh begins within 64 cycles of either.
   assign refresh_due = refresh_period != 8'd0 && refresh_count >= {refresh_period, 6'd0}
                     && !refresh_block;
-  assign refresh_end = qec_measure_done || qec_measure_fail || refresh_block;
+  assign refresh_end = refresh_block || ((qec_measure_done || qec_measure_fail)
+                     && (!dcc_measure || dcc_measure_done || dcc_measure_fail));
 
   always_comb
     if (state != TRACK || state_next != TRACK) refresh_count_next = 14'd0;
@@ -118,13 +130,13 @@ module quadclk_seq #(
       DCC:      if (limit) state_next = FAIL;
                 else if (dcc_search_done) state_next = DCC_WEIGH;
       DCC_WEIGH: if (limit) state_next = FAIL;
-                 else if (pair_last && dcc_measure_done) state_next = DCC_HOME;
+                 else if (pair_last && dcc_measure_done && !dcc_stop) state_next = DCC_HOME;
       DCC_HOME:  if (limit) state_next = FAIL;
                  else if (pair_last && dcc_measure_done) state_next = QEC;
       QEC:      if (limit) state_next = FAIL;
                 else if (qec_search_done) state_next = WEIGH;
       WEIGH:    if (limit) state_next = FAIL;
-                else if (pair_last && qec_measure_done) state_next = MEASURE;
+                else if (pair_last && qec_measure_done && !qec_stop) state_next = MEASURE;
       MEASURE:  if (limit && !refreshing) state_next = FAIL;
                 else if (pair_last && (refreshing ? refresh_end : qec_measure_done))
                   state_next = TRACK;
@@ -158,30 +170,39 @@ module quadclk_seq #(
   // without the limit, which would close a loop through the probes; a limit in
   // the same cycle ends in FAIL with the codes held wherever they are
   assign dcc_weigh_start  = state == DCC && dcc_search_done && !restart;
-  assign dcc_weigh_end    = state == DCC_WEIGH && pair_last && dcc_measure_done && !restart;
-  assign dcc_measure      = state == DCC_WEIGH || state == DCC_HOME;
-  assign dcc_measure_next = state_next == DCC_WEIGH || state_next == DCC_HOME;
+  assign dcc_weigh_end    = state == DCC_WEIGH && pair_last && dcc_measure_done && !dcc_stop
+                         && !restart;
+  assign dcc_measure      = state == DCC_WEIGH || state == DCC_HOME
+                         || (refreshing && dcc_refresh_probe);
+  assign dcc_measure_next = state_next == DCC_WEIGH || state_next == DCC_HOME
+                         || (refreshing_next && dcc_refresh_probe);
   assign weigh_start      = state == QEC && qec_search_done && !restart;
-  assign weigh_end        = state == WEIGH && pair_last && qec_measure_done && !restart;
+  assign weigh_end        = state == WEIGH && pair_last && qec_measure_done && !qec_stop
+                         && !restart;
   assign measure         = state == MEASURE || state == WEIGH;
   assign measure_next    = state_next == MEASURE || state_next == WEIGH;
   assign dcc_offset_next = running_next;
   assign qec_offset_next = state_next == TRACK;
 
   // lock and loss of lock
-  // locked holds through single tracking steps and refreshes, and falls on a
-  // lol event. lol stays set until status bit 1 is written with 1 or
-  // calibration restarts.
+  // locked rises after LOCK_CYCLES tracking cycles without a code change, not
+  // counting the cycles of a refresh, which holds the codes whatever the loops
+  // decide. It holds through single tracking steps and falls on a lol event: a
+  // run of steps one way, a code at its limit, a probe at its limit in a
+  // refresh, or a loop that hunts with its band widened. lol stays set until
+  // status bit 1 is written with 1 or calibration restarts.
   logic       tracking, tracking_next, lol_event;
   logic [4:0] lock_count, lock_count_next;
 
   assign tracking      = state == TRACK || refreshing;
   assign tracking_next = state_next == TRACK || refreshing_next;
   assign lol_event     = tracking && (dcc_run_long || qec_run_long || dcc_at_limit
-                                   || qec_at_limit || (refreshing && limit));
+                                   || qec_at_limit || (refreshing && limit)
+                                   || dcc_hunting || qec_hunting);
 
   always_comb
     if (!tracking || lol_event || code_change) lock_count_next = 5'd0;
+    else if (refreshing)                       lock_count_next = lock_count;
     else if (lock_count != LOCK_LAST)          lock_count_next = lock_count + 5'd1;
     else                                       lock_count_next = lock_count;
 

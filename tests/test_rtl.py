@@ -38,9 +38,18 @@ CHECKS += ["refresh_min"]
 CHECKS += [f"dcc_drift_{item}" for item in CONVERGE + ("dcc_moved", "no_lol", "residue")]
 CHECKS += [f"band_{label}{k}_{item}" for label in ("half", "double") for k in range(4)
            for item in CONVERGE]
+TRACKED = ("settled", "no_lol", "codes")
+BACK = tuple(f"back_{item}" for item in TRACKED + ("narrowed",))
+CHECKS += [f"rescale{k}_{item}" for k in range(8)
+           for item in CONVERGE + TRACKED + (BACK if k == 4 else ())]
+CHECKS += [f"{name}_{item}" for name in ("rate0", "rate1", "supply_up", "supply_down")
+           for item in CONVERGE + TRACKED]
+CHECKS += [f"hunt_{item}" for item in CONVERGE + ("lol",)]
+CHECKS += [f"{name}_{item}" for name in ("force_dcc", "force_qec", "freeze_qec")
+           for item in ("held", "release") + CONVERGE]
 CHECKS += [f"noise_{item}" for item in CONVERGE]
 CHECKS += ["pair_alignment", "steering_buses", "model_assertions"]
-CONVERGE_RUNS = 42
+CONVERGE_RUNS = 58
 KNOWN_FAILURES = {}
 
 
@@ -117,6 +126,23 @@ def test_reset_bench_fails_on_compile_error(tmp_path, monkeypatch):
     folder = tmp_path / "run"
     folder.mkdir()
     assert logic.reset_bench(folder) != 0
+
+
+def test_refresh_leaves_locked_low(tmp_path):
+    """A DCC whose code weighs 2.5 times what calibration found hunts even with its band
+    widened, which raises lol, and locked stays low through the refreshes that hold its code."""
+    code, log = run(["iverilog", "-g2012", "-s", "refresh_lock_tb", "-o", "tb.vvp", *map(str, RTL),
+                     str(CASES / "refresh_lock_tb.sv")], tmp_path)
+    assert code == 0, log
+    code, log = run(["vvp", "-n", "tb.vvp"], tmp_path)
+    assert code == 0 and re.search(r"^done$", log, re.M), log
+    figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", log, re.M)}
+    assert figures["locked_at"] < 2000, log
+    assert figures["lol"] == 1 and figures["dcc_widened"] == 1, log
+    # three refreshes, each longer than the 16 cycles that raise locked
+    assert figures["refresh_cycles"] >= 3 * 17, log
+    assert figures["dcc_changes"] > 20, log
+    assert figures["refresh_rises"] == 0 and figures["locked_cycles"] == 0, log
 
 
 def test_verilator_lint(tmp_path):
