@@ -732,7 +732,7 @@ module logic_tb;
       place_fractions();
       while ((locked || !lol) && cycle - moved_at < 2 * 64 * dut.refresh_period) cycles(1);
       reg_read(4'd14, data);
-      check("_lol", lol && !locked,
+      check("_lol", lol && !locked && data[1:0] != 2'b00,
             $sformatf("lol %b locked %b %0d cycles after the move, widened %b", lol, locked,
                       cycle - moved_at, data[1:0]));
     end

@@ -205,7 +205,6 @@ module quadclk_search
   assign probe_move   = 8'(probe_chosen) - 8'(weigh_probe);
   assign weight_next  = probe_move < 0 ? 9'(-probe_move) << 1 : 9'(probe_move) << 1;
 
-
   // dead band as weighed, and one step wider after a reversal in tracking
   logic [3:0] band_weighed;
   assign band_weighed = band_delta_of(band_fraction, code_weight, ALLOWANCE);
@@ -413,9 +412,9 @@ module quadclk_search
         if (trim_down && !autozero) trim_dir <= 2'd2;
       end
 
-      if (restart)                 widened <= 1'b0;
-      else if (rebound)            widened <= 1'b1;
-      else if (narrow)             widened <= 1'b0;
+      if (restart)      widened <= 1'b0;
+      else if (rebound) widened <= 1'b1;
+      else if (narrow)  widened <= 1'b0;
 
       // rebounded marks a rebound taken with the band already widened
       if (!track || force_en || restart) begin
