@@ -776,6 +776,43 @@ module logic_tb;
       lock_checks();
     end
 
+    // T-3: a force or freeze inside a weighing pass holds the code there, and
+    // the pass waits. A forced code stays where the force put it, the frozen
+    // one returns with its pass.
+    else if (test == "hold_in_weighing") begin
+      void'($value$plusargs("mode=%s", mode));
+      on_dcc = mode == "force_dcc";
+      void'($value$plusargs("code=%d", held_code));
+      do_reset();
+      while (dut.state != (on_dcc ? DCC_WEIGH : WEIGH) && !cal_fail && cycle < MAX_CYCLES)
+        cycles(1);
+      if (mode == "force_dcc") begin
+        reg_write(4'd2, 8'(held_code));
+        reg_write(4'd0, 8'h04);
+      end else if (mode == "freeze_qec") begin
+        reg_write(4'd0, 8'h02);
+        held_code = sm_value(qec_code);
+      end else $fatal(1, "logic_tb: unknown mode %s", mode);
+      release_at = cycle + 100;
+      moved = 1'b0;
+      while (cycle < release_at) begin
+        cycles(1);
+        if ((on_dcc ? sm_value(dcc_code) : sm_value(qec_code)) != held_code) moved = 1'b1;
+      end
+      check("_held", !moved && dut.state == (on_dcc ? DCC_WEIGH : WEIGH),
+            $sformatf("code %0d, state %0d at cycle %0d", on_dcc ? sm_value(dcc_code)
+                      : sm_value(qec_code), dut.state, cycle));
+      reg_write(4'd0, 8'h00);
+      while ((on_dcc ? sm_value(dcc_code) : sm_value(qec_code)) == held_code
+             && cycle < release_at + 600) cycles(1);
+      first_code = on_dcc ? sm_value(dcc_code) : sm_value(qec_code);
+      check("_release", on_dcc ? first_code - held_code <= 1 && held_code - first_code <= 1
+                               : first_code == dut.u_qec.weigh_home,
+            $sformatf("first change from %0d to %0d at cycle %0d, state %0d", held_code,
+                      first_code, cycle, dut.state));
+      lock_checks();
+    end
+
     else $fatal(1, "logic_tb: unknown case %s", test);
 
     $display("pair_errors = %0d", pair_errors);

@@ -121,13 +121,18 @@ def cases():
         "dcc_at": 0.3, "qec_at": -0.4, "dcc_frac": 0.5, "qec_frac": 0.5, "dcc_cmp_mv": -3.0, "qec_cmp_mv": 4.0,
         "qec_det_mv": 2.0, "seed": 141}))
 
-    # T-3: a loop forced or frozen from reset goes on from its code once released
+    # T-3: a loop forced or frozen from reset, or in its weighing pass, goes on
+    # from its code once released
     runs.append(("force_dcc", "hold_from_reset", {
         "mode": "force_dcc", "code": 2, "dcc_at": -3.4, "qec_at": 1.6, "seed": 151}))
     runs.append(("force_qec", "hold_from_reset", {
         "mode": "force_qec", "code": -3, "dcc_at": 0.8, "qec_at": 2.6, "seed": 152}))
     runs.append(("freeze_qec", "hold_from_reset", {
         "mode": "freeze_qec", "dcc_at": -0.9, "qec_at": -4.3, "seed": 153}))
+    runs.append(("force_dcc_weigh", "hold_in_weighing", {
+        "mode": "force_dcc", "code": -2, "dcc_at": 1.4, "qec_at": -0.7, "seed": 154}))
+    runs.append(("freeze_qec_weigh", "hold_in_weighing", {
+        "mode": "freeze_qec", "dcc_at": 0.6, "qec_at": 2.8, "seed": 155}))
 
     # Every case above runs with deterministic comparators, as DR-1 states
     # the problem. This one keeps the file's comparator noise.

@@ -45,11 +45,12 @@ CHECKS += [f"rescale{k}_{item}" for k in range(8)
 CHECKS += [f"{name}_{item}" for name in ("rate0", "rate1", "supply_up", "supply_down")
            for item in CONVERGE + TRACKED]
 CHECKS += [f"hunt_{item}" for item in CONVERGE + ("lol",)]
-CHECKS += [f"{name}_{item}" for name in ("force_dcc", "force_qec", "freeze_qec")
+CHECKS += [f"{name}_{item}" for name in ("force_dcc", "force_qec", "freeze_qec",
+                                         "force_dcc_weigh", "freeze_qec_weigh")
            for item in ("held", "release") + CONVERGE]
 CHECKS += [f"noise_{item}" for item in CONVERGE]
 CHECKS += ["pair_alignment", "steering_buses", "model_assertions"]
-CONVERGE_RUNS = 58
+CONVERGE_RUNS = 60
 KNOWN_FAILURES = {}
 
 
