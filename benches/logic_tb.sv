@@ -675,20 +675,35 @@ module logic_tb;
       end
       place_fractions();
       track_checks("", cycle);
+    end
 
-      // and back to the calibration's figures, where a widened band has room
-      // to narrow again
-      if ($test$plusargs("and_back")) begin
-        for (int k = 7; k >= 0; k--) begin
-          next_refresh(400);
-          move_figures(1.7 - 0.7 * k / 8.0, 0.77 + 0.23 * k / 8.0, 1.0, 1.0);
-        end
-        moved_at = cycle;
-        track_checks("_back", moved_at);
-        check("_back_narrowed", !dut.dcc_widened && !dut.qec_widened,
-              $sformatf("widened %b%b, bands %0d %0d", dut.qec_widened, dut.dcc_widened,
-                        dut.u_dcc.band_delta, dut.u_qec.band_delta));
+    // T-1: calibrated at the file's figures, then a code weighs twice as much
+    // (trim steps 0.6x, LSBs 1.2x, in eight parts) with the goals halfway
+    // between codes, where the DCC's band must widen, and back again with the
+    // goals on codes, where a refresh must narrow both bands
+    else if (test == "narrow") begin
+      converge();
+      lol_seen = 1'b0;
+      lock_dropped = 1'b0;
+      for (int k = 1; k <= 8; k++) begin
+        next_refresh(400);
+        move_figures(1.0 - 0.4 * k / 8.0, 1.0 + 0.2 * k / 8.0, 1.0, 1.0);
       end
+      place_fractions();
+      track_checks("", cycle);
+      check("_widened", dut.dcc_widened, $sformatf("widened %b%b, bands %0d %0d",
+            dut.qec_widened, dut.dcc_widened, dut.u_dcc.band_delta, dut.u_qec.band_delta));
+      for (int k = 7; k >= 0; k--) begin
+        next_refresh(400);
+        move_figures(1.0 - 0.4 * k / 8.0, 1.0 + 0.2 * k / 8.0, 1.0, 1.0);
+      end
+      dcc_frac = 0.0;
+      qec_frac = 0.0;
+      place_fractions();
+      track_checks("_back", cycle);
+      check("_back_narrowed", !dut.dcc_widened && !dut.qec_widened,
+            $sformatf("widened %b%b, bands %0d %0d", dut.qec_widened, dut.dcc_widened,
+                      dut.u_dcc.band_delta, dut.u_qec.band_delta));
     end
 
     // T-1: calibrated at 4.8 GHz, tracking at 6.4 GHz, where the detectors'

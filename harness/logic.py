@@ -95,16 +95,15 @@ def cases():
     # T-1: a code's signal grown since calibration, by temperature (trim steps
     # 1.7x and LSBs 0.77x through calibration, then restored), by the rate and
     # by the supply, with goals across one code after the move and offsets of
-    # both signs. The goal halfway between codes also goes back to the
-    # calibration's figures, where its widened band must narrow again.
+    # both signs, and a band that widens and narrows again
     for k in range(8):
-        plusargs = {
+        runs.append((f"rescale{k}", "rescale", {
             "dcc_at": 1.3, "qec_at": -2.2, "dcc_frac": k / 8, "qec_frac": k / 8,
             "dcc_cmp_mv": 2.0 if k % 2 else -5.0, "qec_cmp_mv": 5.0 if k % 4 < 2 else -1.0,
-            "qec_det_mv": 5.0 if k < 4 else 0.0, "seed": 121 + k}
-        if k == 4:
-            plusargs["and_back"] = 1
-        runs.append((f"rescale{k}", "rescale", plusargs))
+            "qec_det_mv": 5.0 if k < 4 else 0.0, "seed": 121 + k}))
+    runs.append(("narrow", "narrow", {
+        "dcc_at": -0.8, "qec_at": 1.7, "dcc_frac": 0.5, "qec_frac": 0.5, "dcc_cmp_mv": 2.5,
+        "qec_cmp_mv": -3.0, "qec_det_mv": 4.0, "seed": 129}))
     for k in range(2):
         runs.append((f"rate{k}", "rate", {
             "fin_hz": 4.8e9, "dcc_at": -1.6, "qec_at": 2.3, "dcc_frac": 0.5 - k / 4,

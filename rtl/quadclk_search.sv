@@ -37,10 +37,14 @@
 // by four while the serialisers use the phases. So a tracking loop that
 // reverses its last step with no hold between widens its band by one trim step,
 // and a refresh narrows it again when its probes put the present code inside
-// the narrower band whatever the bracket's rounding. The DCC runs a probe of
-// its own in a refresh for that, which only moves its comparator. A band
-// narrowed too far costs one reversal when the goal next moves, and widens
-// again. A widened loop that still reverses twice in a row is hunting.
+// the narrower band with a trim step to spare beyond the bracket's rounding.
+// The DCC runs a probe of its own in a refresh for that, which only moves its
+// comparator. The spare step keeps comparator noise from stepping a code that
+// sits near the narrower band's edge, which would widen the band again at
+// every refresh. So a DCC band weighed at one step, which leaves no room for
+// the spare step, stays widened until calibration runs again. A band narrowed
+// too far costs one reversal when the goal next moves, and widens again. A
+// widened loop that still reverses twice in a row is hunting.
 //
 // A forced or frozen loop evaluates no pair, so its search never ends, and the
 // code returns from the weighing pass only if no force has moved it since.
@@ -317,14 +321,16 @@ module quadclk_search
                 && ((code_up && code_dir == 2'd2) || (code_down && code_dir == 2'd1));
   assign hunting = rebound && widened && rebounded;
 
-  // The narrower band holds the present code if the probe's bracket lies
-  // inside it: the QEC holds while trim + delta is above both reversal points,
-  // the DCC while its reversal point is within trim - delta and trim + delta.
+  // The narrower band holds the present code if the probe's bracket lies a
+  // step inside it: the QEC holds while trim + delta is above both reversal
+  // points, the DCC while its reversal point is within trim - delta and
+  // trim + delta. Each reversal point lies in [probe, probe + 1).
   assign probe_top = probe_exchanged > probe_direct ? 8'(probe_exchanged) : 8'(probe_direct);
   assign band_low  = 8'(trim_next) - $signed({4'd0, band_weighed});
   assign band_high = 8'(trim_next) + $signed({4'd0, band_weighed});
-  assign room      = CHOPPED ? band_high >= probe_top + 8'sd1
-                   : 8'(probe_direct) >= band_low && 8'(probe_direct) + 8'sd1 <= band_high;
+  assign room      = CHOPPED ? band_high >= probe_top + 8'sd2
+                   : 8'(probe_direct) >= band_low + 8'sd1
+                     && 8'(probe_direct) + 8'sd2 <= band_high;
   assign narrow    = widened && measure && !measure_next && measure_done && room;
 
   // registers

@@ -39,9 +39,9 @@ CHECKS += [f"dcc_drift_{item}" for item in CONVERGE + ("dcc_moved", "no_lol", "r
 CHECKS += [f"band_{label}{k}_{item}" for label in ("half", "double") for k in range(4)
            for item in CONVERGE]
 TRACKED = ("settled", "no_lol", "codes")
-BACK = tuple(f"back_{item}" for item in TRACKED + ("narrowed",))
-CHECKS += [f"rescale{k}_{item}" for k in range(8)
-           for item in CONVERGE + TRACKED + (BACK if k == 4 else ())]
+CHECKS += [f"rescale{k}_{item}" for k in range(8) for item in CONVERGE + TRACKED]
+CHECKS += [f"narrow_{item}" for item in CONVERGE + TRACKED + ("widened",) + tuple(
+    f"back_{item}" for item in TRACKED + ("narrowed",))]
 CHECKS += [f"{name}_{item}" for name in ("rate0", "rate1", "supply_up", "supply_down")
            for item in CONVERGE + TRACKED]
 CHECKS += [f"hunt_{item}" for item in CONVERGE + ("lol",)]
@@ -50,7 +50,7 @@ CHECKS += [f"{name}_{item}" for name in ("force_dcc", "force_qec", "freeze_qec",
            for item in ("held", "release") + CONVERGE]
 CHECKS += [f"noise_{item}" for item in CONVERGE]
 CHECKS += ["pair_alignment", "steering_buses", "model_assertions"]
-CONVERGE_RUNS = 60
+CONVERGE_RUNS = 61
 KNOWN_FAILURES = {}
 
 
