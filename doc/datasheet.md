@@ -23,7 +23,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 | `reg_wdata` | in | 8 | write data |
 | `reg_we` | in | 1 | write enable, sampled on rising `ctl_clk` |
 | `reg_rdata` | out | 8 | read data of the addressed register |
-| `locked` | out | 1 | both loops have held their codes for 16 control cycles in tracking |
+| `locked` | out | 1 | both loops have held their codes for 16 control cycles of tracking outside a refresh |
 | `lol` | out | 1 | loss of lock, sticky until cleared |
 | `cal_fail` | out | 1 | calibration reached a code or trim limit |
 | `vdd`, `vss` | supply | | 0.665 to 0.735 V |
@@ -34,9 +34,11 @@ The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8),
 
 After reset is released the logic waits 8 control cycles for the detectors, auto-zeroes both comparators, lets one pair of decisions pass while the detectors recover, and then runs the DCC search and the QEC search. Each search is followed by a weighing of one code's signal in comparator trim steps, and the QEC search by a measurement of the QEC detector's offset. Tracking follows, and `locked` rises after 16 control cycles with no code step on either loop. From reset to lock takes at most 382, 393 and 431 control cycles at tt, ss_hot and ff_cold in the model (bench `model`, the worst of 48 cases over input duty, both rates and mismatch seeds at each corner, CI run of 5b7e4e7), which is 5.7 µs at 4.8 GHz.
 
-Both loops work on pairs of decisions that take four control cycles, two with the QEC detector's Q and Qb inputs direct and two with them exchanged. Codes, trims and the exchange change on rising `ctl_clk`, the comparators fire on its falling edge, and only the firing 1.5 cycles after a change is read, so every decision sees a settled detector. A QEC pair that agrees steps the code, and a DCC pair, taken at the trim plus and minus the dead band, steps the code only when both decisions agree. The dead band is half a code's signal plus an allowance for the trims' rounding. Every 4 × 64 control cycles of tracking the QEC detector's offset is measured again with both codes held, and `locked` stays up meanwhile.
+Both loops work on pairs of decisions that take four control cycles, two with the QEC detector's Q and Qb inputs direct and two with them exchanged. Codes, trims and the exchange change on rising `ctl_clk`, the comparators fire on its falling edge, and only the firing 1.5 cycles after a change is read, so every decision sees a settled detector. A QEC pair that agrees steps the code, and a DCC pair, taken at the trim plus and minus the dead band, steps the code only when both decisions agree. The dead band is half a code's signal plus an allowance for the trims' rounding. Every 4 × 64 control cycles of tracking the QEC detector's offset is measured again with both codes held (a refresh). `locked` keeps its value through a refresh.
 
-`lol` rises when a tracking loop takes 8 steps in one direction or sits at a code limit, and it stays up until it is cleared through the status register or calibration restarts. `cal_fail` rises when a code or trim reaches its limit during calibration, and both loops then hold their codes. A stopped input clock stops `ctl_clk` too, so the host should watch `ctl_clk` for that case.
+The dead bands are weighed once, at calibration, but temperature, supply and rate can move a code's signal by up to a factor of two afterwards. So a tracking loop that steps its code against its last step, with no held pair between, widens its band by one trim step (for example a DCC band of 2 steps becomes 3). At each refresh the QEC's offset probes, and a widened DCC's own probe, check the present code against the band as weighed, and the band narrows back when the code lies inside it with one trim step to spare. A DCC band weighed at one step has no such room and stays widened until calibration runs again. `BAND` reads the bands as applied and register 14 shows which are widened. In tracking a code never moves by more than one step at a time.
+
+`locked` rises once both loops have tracked for 16 control cycles with no code change. The cycles of a refresh are not counted, and a code change starts the count again. Once up, `locked` stays through single steps and falls only on a `lol` event or when tracking ends (a restart). A `lol` event is any of these in tracking: 8 code steps one way on one loop, a code at ±63, a probe trim at its limit in a refresh, or a widened loop that reverses its step twice in a row with no held pair between (it hunts). `lol` stays up until status bit 1 is written with 1 or calibration restarts, and it rises again if the condition persists. `cal_fail` rises when a code or trim reaches its limit during calibration, and both loops then hold their codes. A stopped input clock stops `ctl_clk` too, so the host should watch `ctl_clk` for that case.
 
 ## Modes
 
@@ -46,7 +48,9 @@ Both loops work on pairs of decisions that take four control cycles, two with th
 | force | `CONTROL` bits 2 and 3, with the code in `DCC_FORCE` or `QEC_FORCE` | the loop takes the written code at once and holds it (a written -64 is taken as -63), and a pair that a force falls in is dropped |
 | restart | `COMMAND` bit 0 | calibration starts again from the detector wait, and `lol` is cleared |
 
-Clearing a force bit lets the loop go on from the forced code, in whichever state it was. Freeze and force leave the stored comparator trims as calibrated.
+A frozen or forced loop evaluates no pair, so during calibration its search never ends and the sequencer waits in that search. In a weighing pass the probe stops and the pass waits too. A frozen code stays at its weighing offset and returns with the pass once released. A forced code stays where the force put it, and that weighing is dropped, so the loop keeps its previous weight (two trim steps a code after reset). A QEC freeze or either force also holds off the refresh or cuts a running one short, and a DCC freeze stops the DCC's refresh probe.
+
+Clearing a force or freeze bit lets the loop go on from its present code, in whichever state it was, with its next step at most one code (or the weighing pass's own move of four codes during calibration). Freeze and force leave the stored comparator trims as calibrated.
 
 ## Registers
 
@@ -68,6 +72,7 @@ Every register is 8 bits wide and is written on rising `ctl_clk` while `reg_we` 
 | 11 | `QEC_WEIGHT` | read | | one QEC code's signal in eighths of a trim step, from calibration |
 | 12 | `BAND` | read | | [3:0] DCC and [7:4] QEC dead band in trim steps, as applied |
 | 13 | `DCC_WEIGHT` | read | | one DCC code's signal in eighths of a trim step, from calibration |
+| 14 | `WIDENED` | read | 0x00 | [0] DCC band widened, [1] QEC band widened, each by one trim step |
 
 The sequencer states in `STATUS` are 0 wait, 1 auto-zero, 2 settle, 3 DCC search, 4 QEC search, 5 tracking, 6 failed, 7 QEC offset measurement, 8 QEC weighing, 9 DCC weighing and 10 DCC probe at the search's code.
 

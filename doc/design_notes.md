@@ -117,6 +117,16 @@ The model (gate resistance, ladder, and the comparator's input switching between
 
 **Some bench `logic` windows were sized for pairs of two cycles.** With pairs of four, 12 DCC steps take 48 cycles, so `lol` could not be cleared 40 cycles after the duty step, a restart written two cycles after a chop change could land in the wrong exchange state, the first refresh came at the first pair boundary after 256 cycles (up to 259), and the refresh after tracking started was still running when the `drift` case moved its offset. The checks are the same, and the windows now follow the pair. The slow QEC drift case counted 18 steps for 19 LSB, because the number of steps depends on where in the band the goal starts, and a band wider than half a code can absorb one LSB. The case now starts its count with the goal at the band's edge, one step just taken. The same count was the reason a later comparator firing was dropped earlier (see the note on the comparator's trim step), so that reason was the bench's and not the logic's.
 
+**A forced or frozen search ended and the weighing undid the force (review T-3).** The search counted every pair end as a quiet pair, including pairs that a freeze or force kept from being evaluated, so a held search ended on its own after four pairs. The weighing then moved the code by four and returned it to the code the search had left, whatever a force had written since. A DCC forced to 2 from reset stalled in the weighing and jumped to 0 on release, and a QEC frozen from reset moved by four codes. Only evaluated pairs now count toward the end of a search, a weighing pass waits while its loop is frozen or forced, and the code returns from the pass only if no force moved it. A force in the pass also spoils the weight, which stays as it was.
+
+**The lock count ran through a refresh (review T-2).** A refresh holds both codes whatever the loops decide, so a loop that hunted every pair showed `locked` high at the end of its first refresh. The count now stops while a refresh runs, and a widened loop that still reverses twice in a row raises `lol`.
+
+**A band weighed at calibration could not hold a code after drift (review T-1).** A code that weighs twice the trim steps it weighed at calibration leaves no code inside a band of half a code, and the loop toggled every pair. The weighing cannot run again in tracking, because it moves the code by four. A tracking loop that reverses its last step with no held pair between now widens its band by one trim step, and a refresh narrows it again.
+
+**Comparator noise widened a narrowed band again at every refresh.** The first narrowing rule took the narrower band as soon as the probe's bracket lay inside it. A code near the narrower band's edge was then stepped by the comparator's noise, which widened the band at the next reversal, and so on at every refresh. The band now narrows only with one trim step to spare beyond the bracket (3626f65). A DCC band weighed at one step has no such room and stays widened until calibration runs again, so bench `logic` shows the narrowing in its own case `narrow`, calibrated where the DCC band is two steps.
+
+**Case `narrow` still misses with comparator noise.** Bench `logic` runs its T-1 cases with noiseless comparators, as it does DR-1. Run by hand with the parameter file's 0.3 mV of noise (seeds 129, 229, 329 and 429 on 3626f65), with both goals halfway between codes and a code weighing twice its calibrated signal, a code still changed 736 to 788 cycles after the move in every seed, past the two refresh periods, and `lol` rose in two of them. Which loop moved and why was not traced. The same runs with the narrowing rule before 3626f65 gave the same result, so the spare step does not cover this case. It is open.
+
 ## Logic flow
 
 `flow/run.sh` takes `rtl/` through the kit's stock OpenROAD flow on ASAP7, synthesised at the slow corner and repaired at the slow and fast corners, and bench `flow` times the routed design with one corner's libraries loaded at a time. The constraints time `clk_div8` at 1,250 ps and `ctl_clk` at 10,000 ps with a 5 % derate early and late. The register port is budgeted as a host that launches on rising `ctl_clk` and uses 4 ns of the period (`reg_*` in, status and `reg_rdata` out, no hold time at the host). The comparators' decisions arrive within 1 ns of falling `ctl_clk` and are read on the next rising edge, and the codes, trims, auto-zero and exchange outputs must settle within 2.5 ns of rising `ctl_clk`, half the time left before the comparators fire. These budgets count from `ctl_clk` where it enters its port's buffer, a few tens of ps ahead of the pin.
