@@ -194,7 +194,7 @@ Cases of the review of the corners and mismatch benches
 Findings of the review in mission mode
 --------------------------------------
 
-A review of the signed-off generator asked what happens after calibration, while the chip tracks for hours, and what mismatch seeds that CI does not draw do to the rows. Each item is entered with the test or run that covers it. T-5 and T-6 are open and stand in ``signoff/pending``.
+A review of the signed-off generator asked what happens after calibration, while the chip tracks for hours, and what mismatch seeds that CI does not draw do to the rows. Each item is entered with the test or run that covers it. T-5 and T-6 are open and stand in ``signoff/pending``, as does T-1 with comparator noise. The whole CI has not run on T-1 to T-3 yet.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +205,21 @@ A review of the signed-off generator asked what happens after calibration, while
      - Severity
      - Fix
      - Test or run, and its state
+   * - T-1
+     - The dead bands are weighed once, at calibration, so a part calibrated cold hunts when hot and a part calibrated at 4.8 GHz keeps little band margin at 6.4 GHz.
+     - serious
+     - A tracking loop that reverses its last step with no held pair between widens its band by one trim step, and a refresh narrows it again when a probe shows a trim step to spare (``rtl/quadclk_search.sv``, ``rtl/quadclk_seq.sv``).
+     - Bench ``logic`` cases ``rescale0`` to ``rescale7``, ``narrow``, ``rate0``, ``rate1``, ``supply_up`` and ``supply_down``, with noiseless comparators: failures = 0 on 3626f65 (RTL and model, run outside CI). Case ``narrow`` with the comparator's 0.3 mV of noise misses, run by hand, and ``review_t1_noise`` stands in ``signoff/pending``.
+   * - T-2
+     - ``locked`` rises at the end of a refresh whatever the loops did before it, and stays high through a loop that hunts every pair.
+     - serious
+     - The lock count stops while a refresh holds the codes, and a loop whose band has widened and that still reverses twice in a row drops ``locked`` and raises ``lol``.
+     - ``tests/test_rtl.py`` with ``tests/cases/refresh_lock_tb.sv`` (547 passed on 3626f65), and bench ``logic`` case ``hunt`` (failures = 0 on 3626f65, run outside CI).
+   * - T-3
+     - A force or freeze set during calibration corrupts the code weighing, and on release the code jumps.
+     - moderate
+     - Only evaluated pairs count towards a search's end, so a forced or frozen search never ends. The weighing pass waits while its loop is held, and the code returns from it only if no force moved it.
+     - Bench ``logic`` cases ``force_dcc``, ``force_qec``, ``freeze_qec``, ``force_dcc_weigh`` and ``freeze_qec_weigh`` (failures = 0 on 3626f65, run outside CI).
    * - T-4
      - A bench can fail at random, and CI with it. ``.spiceinit`` was rewritten in place (truncated, then written) in a run folder while other ngspice runs started there, and a run that read it empty loaded no BSIM-CMG ("Unknown model type bsimcmg_va"). It stopped bench ``loop`` at ff_cold twice in the review's runs, once inside a whole ``.ci/run`` on two cores, which ended SIGNOFF FAIL.
      - serious
