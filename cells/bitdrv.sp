@@ -54,7 +54,7 @@ Nnqi2 qi2 qi2_n vss vss nmos_lvt nfin=6 l=20n $ half the PMOS, least carry glitc
 Npqi1 qi1 qi1_n vdd vdd pmos_lvt nfin=6 l=20n $ 2 load units, three fins each
 Nnqi1 qi1 qi1_n vss vss nmos_lvt nfin=3 l=20n $ half the PMOS, least carry glitch
 Npqi0 qi0 qi0_n vdd vdd pmos_lvt nfin=3 l=20n $ unit load, three fins
-Nnqi0 qi0 qi0_n vss vss nmos_lvt nfin=1 l=20n $ smallest device
+Nnqi0 qi0 qi0_n vss vss nmos_lvt nfin=2 l=20n $ half the PMOS, rounded up
 
 * QEC Q and Qb cells, as the I pair
 Npqq5 qq5 qq5_n vdd vdd pmos_lvt nfin=96 l=20n $ 32 load units, three fins each
@@ -68,7 +68,7 @@ Nnqq2 qq2 qq2_n vss vss nmos_lvt nfin=6 l=20n $ half the PMOS, least carry glitc
 Npqq1 qq1 qq1_n vdd vdd pmos_lvt nfin=6 l=20n $ 2 load units, three fins each
 Nnqq1 qq1 qq1_n vss vss nmos_lvt nfin=3 l=20n $ half the PMOS, least carry glitch
 Npqq0 qq0 qq0_n vdd vdd pmos_lvt nfin=3 l=20n $ unit load, three fins
-Nnqq0 qq0 qq0_n vss vss nmos_lvt nfin=1 l=20n $ smallest device
+Nnqq0 qq0 qq0_n vss vss nmos_lvt nfin=2 l=20n $ half the PMOS, rounded up
 
 * comparator clock into 44 fins of gate on the two sacomp
 Npck1 cmp_clk_b cmp_clk vdd vdd pmos_lvt nfin=2 l=20n $ 4 fins on the logic

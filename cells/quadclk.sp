@@ -4,13 +4,22 @@
 + dt6 dt5 dt4 dt3 dt2 dt1 dt0 qt6 qt5 qt4 qt3 qt2 qt1 qt0
 + dr5_n dr4_n dr3_n dr2_n dr1_n dr0_n df5_n df4_n df3_n df2_n df1_n df0_n
 + qi5_n qi4_n qi3_n qi2_n qi1_n qi0_n qq5_n qq4_n qq3_n qq2_n qq1_n qq0_n
-+ dcc_dec qec_dec vdd vss
++ load dcc_dec qec_dec vdd vss
 
-* bit drivers from the logic, active low except cmp_clk
-xbitdrv dr5_n dr4_n dr3_n dr2_n dr1_n dr0_n dr5 dr4 dr3 dr2 dr1 dr0
-+ df5_n df4_n df3_n df2_n df1_n df0_n df5 df4 df3 df2 df1 df0
-+ qi5_n qi4_n qi3_n qi2_n qi1_n qi0_n qi5 qi4 qi3 qi2 qi1 qi0
-+ qq5_n qq4_n qq3_n qq2_n qq1_n qq0_n qq5 qq4 qq3 qq2 qq1 qq0
+* code latches, written while load is high in each group's quiet phase
+xcoderet dr5_n dr4_n dr3_n dr2_n dr1_n dr0_n df5_n df4_n df3_n df2_n df1_n df0_n
++ qi5_n qi4_n qi3_n qi2_n qi1_n qi0_n qq5_n qq4_n qq3_n qq2_n qq1_n qq0_n
++ ldr5_n ldr4_n ldr3_n ldr2_n ldr1_n ldr0_n ldf5_n ldf4_n ldf3_n ldf2_n ldf1_n ldf0_n
++ lqi5_n lqi4_n lqi3_n lqi2_n lqi1_n lqi0_n lqq5_n lqq4_n lqq3_n lqq2_n lqq1_n lqq0_n
++ dr5 dr4 dr3 dr2 dr1 dr0 df5 df4 df3 df2 df1 df0
++ qi5 qi4 qi3 qi2 qi1 qi0 qq5 qq4 qq3 qq2 qq1 qq0
++ ckt ckc load vdd vss coderet
+
+* bit drivers, active low except cmp_clk
+xbitdrv ldr5_n ldr4_n ldr3_n ldr2_n ldr1_n ldr0_n dr5 dr4 dr3 dr2 dr1 dr0
++ ldf5_n ldf4_n ldf3_n ldf2_n ldf1_n ldf0_n df5 df4 df3 df2 df1 df0
++ lqi5_n lqi4_n lqi3_n lqi2_n lqi1_n lqi0_n qi5 qi4 qi3 qi2 qi1 qi0
++ lqq5_n lqq4_n lqq3_n lqq2_n lqq1_n lqq0_n qq5 qq4 qq3 qq2 qq1 qq0
 + cmp_clk cmp_clk_buf chop_n chop dcc_az_n dcc_az qec_az_n qec_az vdd vss bitdrv
 
 * input and duty-cycle correction

@@ -19,10 +19,10 @@ BIT_EDGE = 15e-12
 OPEN_LOOP_NS = 18.0
 
 CELLS = ["ibuf", "dcc_cell", "split", "div2", "rflop", "qec_cell", "obuf",
-         "dcc_det", "qec_det", "sacomp", "tspc_div2", "bitdrv"]
+         "dcc_det", "qec_det", "sacomp", "tspc_div2", "bitdrv", "loadgate", "bitlatch", "coderet"]
 
 # logic boundary, in the order of the cosim module's vectors
-STATUS = ["load", "locked", "lol", "cal_fail", "ctl_clk", "settled"]
+STATUS = ["locked", "lol", "cal_fail", "ctl_clk", "settled"]
 COSIM_IN = ["clk_div8", "rst_n", "dcc_dec", "qec_dec"]
 COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + [f"dt{b}" for b in range(6, -1, -1)]
@@ -31,7 +31,12 @@ COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + [f"df{b}" for b in range(5, -1, -1)]
              + [f"qi{b}" for b in range(5, -1, -1)]
              + [f"qq{b}" for b in range(5, -1, -1)]
-             + STATUS)
+             + ["load"] + STATUS)
+# code groups of the retimers: bus prefix, signed code they take, and side of the pair
+GROUPS = (("dr", "dcc", 0), ("df", "dcc", 1), ("qi", "qec", 0), ("qq", "qec", 1))
+# In source decks load rises once the bits have moved and stays high for two input
+# periods, so every group sees at least one full write pulse.
+LOAD_PERIODS = 2
 
 
 def joined_lines(path):
@@ -106,7 +111,7 @@ def header_lines(env):
     lines = [f".include {env['header']}"]
     if env.get("behavioural"):
         lines.append(f".include {env['behavioural']}")
-    lines += [f".include {env['netlist']}", f".include {ROOT / 'cells' / 'quadclk.sp'}"]
+    lines += [f".include {env['netlist']}", f".include {env.get('top', ROOT / 'cells' / 'quadclk.sp')}"]
     return lines
 
 
@@ -140,11 +145,31 @@ def behavioural_swap(env, names):
     env["netlist"] = str(netlist)
 
 
-def start_state(env, detector_levels=None):
+def group_loads(dcc, qec):
+    """Load count of each retimed code group for the signed codes dcc and qec."""
+    codes = {"dcc": dcc, "qec": qec}
+    return {prefix: blocks.sign_magnitude_loads(codes[loop])[side] for prefix, loop, side in GROUPS}
+
+
+def latch_state(vdd, loads):
+    """Start values of the code latches, their bit lines and their write gates, for the load
+    count of each group. ckc starts high, so its gate's latch is closed and holds whatever
+    it is given."""
+    values = {"xdut.xcoderet.xgate_t.en_n": vdd, "xdut.xcoderet.xgate_c.en_n": vdd}
+    for prefix, count in loads.items():
+        for bit in range(6):
+            level = (count >> bit) & 1
+            values[f"xdut.l{prefix}{bit}_n"] = vdd * (1 - level)
+            values[f"xdut.{prefix}{bit}"] = vdd * level
+    return values
+
+
+def start_state(env, loads, detector_levels=None):
     """Start values: the divider's and flops' dynamic nodes, which no DC path sets when cold,
-    and the detectors' RC nodes, at mid-rail or at the levels given (volts by node side)."""
+    the code latches at each group's load count, and the detectors' RC nodes, at
+    mid-rail or at the levels given (volts by node side)."""
     vdd = env["vdd"]
-    swapped = env.get("behavioural_names", ())
+    swapped = env.get("behavioural_names", ()) + env.get("dropped", ())
     levels = detector_levels or {}
     ladder = {}
     for det in ("dcc", "qec"):
@@ -169,14 +194,16 @@ def start_state(env, detector_levels=None):
     for block, start in nodes.items():
         if block not in swapped:
             values.update(start)
+    values.update(latch_state(vdd, loads))
     if not values:
         return []
     return [".ic " + " ".join(f"v({node})={level:.5g}" for node, level in values.items())]
 
 
-def deck_head(env, title, detector_levels=None, supply="{vdd}"):
+def deck_head(env, title, loads, detector_levels=None, supply="{vdd}"):
     """Title, models and cells, supplies, the input clock through the PLL's wire, the
-    generator, its output loads and its start values: the same for every whole-generator deck.
+    generator, its output loads and its start values, with the code latches at each group's
+    load count (group_loads): the same for every whole-generator deck.
     The input clock's source is its own, whatever the generator's supply does."""
     vdd = env["vdd"]
     period = 1.0 / FIN
@@ -192,7 +219,7 @@ def deck_head(env, title, detector_levels=None, supply="{vdd}"):
         f"xdut {' '.join(top_ports())} quadclk",
     ]
     lines += [f"cl_{p} out_{p} 0 {LOAD}" for p in ("i", "q", "ib", "qb")]
-    lines += start_state(env, detector_levels)
+    lines += start_state(env, loads, detector_levels)
 
     # The compiled BSIM-CMG keeps 1 mOhm to each device's internal source and drain and
     # puts no gmin on its junctions, so the switched loads, with source and drain on the
@@ -218,7 +245,7 @@ def boundary_sources(env, dcc_changes, qec_changes):
             level = 1 - level
         lines.append(f"v_{node} {node} 0 {vdd * level}")
 
-    # bitdrv takes the code bits active low, as the loads' PWL gives them
+    # the code latches take the bits active low, as the loads' PWL gives them
     for changes, cells in ((dcc_changes, ("dr", "df")), (qec_changes, ("qi", "qq"))):
         for side, prefix in enumerate(cells):
             loads = [(when, blocks.sign_magnitude_loads(code)[side]) for when, code in changes]
@@ -227,7 +254,26 @@ def boundary_sources(env, dcc_changes, qec_changes):
                 if node != f"{prefix}{bit}_n":
                     raise BenchError(f"bit {prefix}{bit} does not reach quadclk active low")
                 lines.append(f"v_{node} {node} 0 {blocks._code_pwl(vdd, loads, bit)}")
+
+    # load after every change but the start, whose codes the latches start from
+    times = sorted({when for when, _ in dcc_changes[1:] + qec_changes[1:]})
+    lines.append(f"v_load load 0 {load_pwl(vdd, times)}")
     return lines
+
+
+def load_pwl(vdd, times, periods=LOAD_PERIODS):
+    """load high for the input periods given after each time given, once the bits are in."""
+    if not times:
+        return "0"
+    points = [(0.0, 0.0)]
+    high = periods / FIN
+    for when in times:
+        rise = when + BIT_EDGE
+        if rise <= points[-1][0]:
+            raise BenchError(f"a code change at {when * 1e12:.1f} ps comes while load is still high")
+        points += [(rise, 0.0), (rise + BIT_EDGE, vdd), (rise + BIT_EDGE + high, vdd),
+                   (rise + 2 * BIT_EDGE + high, 0.0)]
+    return "pwl(" + " ".join(f"{blocks._s(t)} {v:.4g}" for t, v in points) + ")"
 
 
 def open_loop_deck(env, dcc_code, qec_code, stop_ns):
@@ -237,7 +283,8 @@ def open_loop_deck(env, dcc_code, qec_code, stop_ns):
     time constants before they are read, as they do before a decision in the loop."""
     vdd = env["vdd"]
     nodes = boundary_nodes()
-    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}")
+    lines = deck_head(env, f"quadclk open loop, dcc {dcc_code}, qec {qec_code}",
+                      group_loads(dcc_code, qec_code))
     lines += boundary_sources(env, [(0.0, dcc_code)], [(0.0, qec_code)])
 
     # chop low for the first half, then high
@@ -308,11 +355,13 @@ def direct_levels(run):
             for det in ("dcc", "qec") for side in ("p", "n")}
 
 
-def loop_deck(env, stop_ns, detector_levels):
+def loop_deck(env, stop_ns, codes, detector_levels):
+    """The whole loop from the signed codes (dcc, qec) that the logic is preset to."""
     vdd = env["vdd"]
     half = vdd / 2
     nodes = boundary_nodes()
-    lines = deck_head(env, "quadclk whole loop at 6.4 GHz, logic co-simulated", detector_levels)
+    lines = deck_head(env, "quadclk whole loop at 6.4 GHz, logic co-simulated", group_loads(*codes),
+                      detector_levels)
     lines.append("vrst rst_n 0 {vdd}")
 
     # logic boundary: the logic's own output inverters where bitdrv takes a line active low

@@ -207,7 +207,8 @@ def run_loop(env):
     control = DIVIDE / FIN
     stop_ns = (LAST_ROW + 2) * control * 1e9
     started = time.time()
-    body, loop_cpu = ngspice.run(folder, "loop.sp", generator.loop_deck(env, stop_ns, detector_levels), "loop_done")
+    deck = generator.loop_deck(env, stop_ns, (dcc_start, qec_start), detector_levels)
+    body, loop_cpu = ngspice.run(folder, "loop.sp", deck, "loop_done")
 
     bands = re.findall(r"loop_cosim: preset .* dcc_band (\d+) qec_band (\d+)", body)
     if len(bands) != 1:

@@ -36,7 +36,8 @@ def generator_deck(env, title, dcc_changes, qec_changes, stop, columns, data_fil
     """The whole generator with its codes as given, comparators idle and the chop held."""
     vdd = env["vdd"]
     chop = generator.boundary_nodes()["chop"]
-    lines = generator.deck_head(env, title, supply=supply)
+    start = generator.group_loads(dcc_changes[0][1], qec_changes[0][1])
+    lines = generator.deck_head(env, title, start, supply=supply)
     lines += generator.boundary_sources(env, dcc_changes, qec_changes)
     lines.append(f"v_chop {chop} 0 {vdd if chop != 'chop' else 0}")
     marker = f"{data_file.split('.')[0]}_done"

@@ -15,7 +15,7 @@ LEVELS = {"dcc_avp": 0.33, "dcc_avn": 0.33, "qec_avp": 0.38, "qec_avn": 0.38}
 
 def decks():
     return {"open": generator.open_loop_deck(ENV, -9, -1, generator.OPEN_LOOP_NS),
-            "loop": generator.loop_deck(ENV, 220.0, LEVELS)}
+            "loop": generator.loop_deck(ENV, 220.0, (-9, -1), LEVELS)}
 
 
 def test_decks_keep_the_kit_step():
