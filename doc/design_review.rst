@@ -43,8 +43,8 @@ Findings of the first review
    * - DR-6
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
-     - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell.
-     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock, clocking the I bits from cka changes nothing, and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (the decks ``bit_retime_flop.sp``, ``bit_retime_cka.sp`` and ``bit_retime.sp`` with their cells, held in commit ab233b0). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785), none of which is built, so ``bit_retiming`` stands in ``signoff/pending``.
+     - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell. Each bit is held in a latch on its ``bitdrv`` inverter's input, and a gate per clock phase turns the logic's ``load`` into one whole write pulse in the high phase of ckt (rise cell and Q pair) or ckc (fall cell and I pair), 132 devices in all (``cells/bitlatch.sp``, ``cells/loadgate.sp``, ``cells/coderet.sp``).
+     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock, clocking the I bits from cka changes nothing, and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (the decks ``bit_retime_flop.sp``, ``bit_retime_cka.sp`` and ``bit_retime.sp`` with their cells, held in commit ab233b0). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785). Those stay the record of the attempts. Bench ``glitch`` (CI, row ``update_glitch``) steps every group through the latches and ``bitdrv`` 15 to 16 and 31 to 32 and back, at eight update phases and with no skew, ±5 and ±25 ps: the worst edge moves @@GLITCH@@ LSB beyond its two codes at tt, ss_hot and ff_cold in the CI run.
    * - DR-7
      - A pair that starts in the exchanged state takes the offset's sign from the inverted decision, and the trim walks to its limit with ``cal_fail`` low.
      - moderate
@@ -120,12 +120,12 @@ Cases of the review of the first closed loop
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
      - ``cells/bitdrv.sp``: an inverter a code bit with one PMOS fin a load unit (three on the QEC lines since the widening of C-3, whose loads are three times as long) and an NMOS half that size, a two-stage buffer for ``cmp_clk`` into both StrongARM tails, and an inverter each for ``chop`` and the auto-zero lines. The logic drives them active low. The deck has 355 transistors with the prescaler's own buffer of L-4.
-     - ``benches/bit_step.sp`` (outside CI, every corner): every step within 0.09 LSB of an ideal driver. The excursion with bit skew is DR-6, still open.
+     - ``benches/bit_step.sp`` (outside CI, every corner): every step within 0.09 LSB of an ideal driver. The excursion of an update on a moving edge is DR-6, closed by the code latches.
    * - L-4
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
      - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``). The whole loop still sat 0.41 to 0.60 ps high, for two reasons found in open-loop runs of the whole deck: the prescaler's first TSPC stage loaded ckb differently in its two states, which alternated the periods of ckt and ckc by up to ±0.17 ps and now has its own buffer, and the QEC code lines move with their loads' edge charge behind ``bitdrv``. Decoupling on the lines fixed the second but slowed them against DR-6, so it is not in the design.
-     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open. Of three attempts run with ``benches/high_time.sp`` by hand, a ``qec_cell`` with 40- and 100-fin pull-downs and 284 nm loads gives 0.085, 0.166 and 0.246 ps at tt, ss_hot and ff_cold but raises the QEC bit-step excursions with no skew to 2.5 to 3.9 LSB, so it waits for DR-6.
+     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open. Of three attempts run with ``benches/high_time.sp`` by hand, a ``qec_cell`` with 40- and 100-fin pull-downs and 284 nm loads gives 0.085, 0.166 and 0.246 ps at tt, ss_hot and ff_cold but raised the QEC bit-step excursions with no skew to 2.5 to 3.9 LSB before the code latches of DR-6, and it has not been tried behind them yet.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate
@@ -187,14 +187,14 @@ Cases of the review of the corners and mismatch benches
    * - M-7
      - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
      - moderate
-     - Open: the code bits updated in each cell's quiet phase. The pending reason of ``bit_retiming`` now says so.
-     - ``benches/bit_step.sp`` and the three ``bit_retime*.sp`` attempts of DR-6 (outside CI, by hand, held in commit ab233b0). ``bit_retiming`` stands in ``signoff/pending``.
+     - The code latches of DR-6, written by the logic's ``load`` through one pulse gate per clock phase, at 132 devices against the 430 of the recorded flops. The whole deck has 487 devices.
+     - Bench ``glitch`` (CI): @@GLITCH@@ LSB at tt, ss_hot and ff_cold in the CI run. Bench ``loop`` at tt side by side with the tree before the latches (eb9700d): @@LOOPRATIO@@ of its whole-loop CPU minutes (README, "Cost of the proof").
 
 
 Findings of the review in mission mode
 --------------------------------------
 
-A review of the signed-off generator asked what happens after calibration, while the chip tracks for hours, and what mismatch seeds that CI does not draw do to the rows. Each item is entered with the test or run that covers it. T-5 and T-6 are open and stand in ``signoff/pending``, as does T-1 with comparator noise. The whole CI has not run on T-1 to T-3 yet.
+A review of the signed-off generator asked what happens after calibration, while the chip tracks for hours, and what mismatch seeds that CI does not draw do to the rows. Each item is entered with the test or run that covers it. T-5 and T-6 are open and stand in ``signoff/pending``, as does T-1 with comparator noise.
 
 .. list-table::
    :header-rows: 1

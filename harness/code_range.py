@@ -152,8 +152,7 @@ def main():
     # Auto-zero ties the comparator's inputs, so it takes out the comparator's own
     # offset to within a trim step but not the detector's.
     print(f"dcc_cover_less_3sigma_ps = {min(rate['dcc'].worst_ps - rate['offset_ps'] for rate in rates):.3f}")
-    print(f"cpu_minutes = {(ngspice.cpu_seconds() - started) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+    ngspice.print_cost(started, wall)
     return 0
 
 

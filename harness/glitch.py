@@ -217,8 +217,7 @@ def main():
             worst = max(worst, in_lsb)
             print(f"  {cell}: {move / PS:.4f} ps, {in_lsb:.3f} LSB")
     print(f"edge_move_lsb = {worst:.3f}")
-    print(f"cpu_minutes = {(ngspice.cpu_seconds() - started) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+    ngspice.print_cost(started, wall)
     return 0
 
 

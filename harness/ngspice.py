@@ -3,6 +3,7 @@ import os
 import resource
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
 
@@ -85,6 +86,12 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cost(cpu_start, wall_start):
+    """The bench's CPU and wall minutes since the readings given, as every bench prints them."""
+    print(f"cpu_minutes = {(cpu_seconds() - cpu_start) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - wall_start) / 60:.2f}")
 
 
 def read_params(path):

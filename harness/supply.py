@@ -176,8 +176,7 @@ def main():
     print(f"worst output: out_{worst}")
     print(f"delay_ps = {max(delays.values()):.2f}")
     print(f"jitter_pp_ps = {jitter:.3f}")
-    print(f"cpu_minutes = {(ngspice.cpu_seconds() - started) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+    ngspice.print_cost(started, wall)
     return 0
 
 

@@ -1,8 +1,10 @@
-"""The whole-generator decks of bench loop: time step and saved vectors."""
+"""The whole-generator decks: time step, saved vectors, the code latches' start state and load."""
 
 import re
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -33,3 +35,24 @@ def test_decks_save_what_they_write_and_measure():
         assert set(written) <= set(saved) and set(measured) <= set(saved), name
     measured = [line for line in decks()["open"].splitlines() if line.startswith("meas tran ")]
     assert len(measured) == 8
+
+
+def test_latches_start_at_each_groups_code():
+    loads = generator.group_loads(-9, 40)
+    assert loads == {"dr": 9, "df": 0, "qi": 0, "qq": 40}
+    values = generator.latch_state(0.7, loads)
+    # active-low latch nodes, active-high bit lines
+    assert values["xdut.ldr0_n"] == 0 and values["xdut.dr0"] == 0.7
+    assert values["xdut.ldr1_n"] == 0.7 and values["xdut.dr1"] == 0
+    assert values["xdut.lqq5_n"] == 0 and values["xdut.lqq3_n"] == 0 and values["xdut.lqq4_n"] == 0.7
+    ics = next(line for line in decks()["loop"].splitlines() if line.startswith(".ic "))
+    assert "v(xdut.ldr0_n)=0 " in ics and "v(xdut.ldf0_n)=0.7 " in ics
+
+
+def test_load_follows_each_change_and_refuses_one_inside_it():
+    period = 1 / generator.FIN
+    text = generator.load_pwl(0.7, [1e-9, 2e-9])
+    assert text.startswith("pwl(") and text.count(" 0.7") == 4
+    assert generator.load_pwl(0.7, []) == "0"
+    with pytest.raises(generator.BenchError, match="while load is still high"):
+        generator.load_pwl(0.7, [1e-9, 1e-9 + period])

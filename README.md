@@ -2,7 +2,7 @@
 
 rampart-quad is the quadrature clock generator of a wide stacked-memory PHY. It takes the 4.8 to 6.4 GHz clock of the chip's PLL and delivers four phases (I, Q, Ib, Qb) at half that rate to the DQ serialisers, each phase driving 20 fF. It is built from ASAP7 LVT FinFETs at 0.7 V ±5 % over -40 to 125 °C, as a pre-layout design on the kit's predictive models.
 
-A divide-by-2 makes the four phases, and flops clocked on both edges of the input clock retime them, so the divider's own delay drops out and the input's high time sets the I-to-Q spacing. Two loops hold that spacing. A duty-cycle corrector (DCC) ahead of the divider moves one input edge against the other with switched MOS loads, read by an RC-averaging detector and a StrongARM comparator. A quadrature-error corrector (QEC) after the retimers trims the rest with switched-load delay cells, read by an XOR/XNOR detector whose Q/Qb inputs are exchanged on alternate decisions so that detector offset cancels. The control logic is SystemVerilog clocked at the input divided by 64, and every code bit, the comparator clock, the exchange and the auto-zero lines reach the analog blocks through transistor drivers (`bitdrv`).
+A divide-by-2 makes the four phases, and flops clocked on both edges of the input clock retime them, so the divider's own delay drops out and the input's high time sets the I-to-Q spacing. Two loops hold that spacing. A duty-cycle corrector (DCC) ahead of the divider moves one input edge against the other with switched MOS loads, read by an RC-averaging detector and a StrongARM comparator. A quadrature-error corrector (QEC) after the retimers trims the rest with switched-load delay cells, read by an XOR/XNOR detector whose Q/Qb inputs are exchanged on alternate decisions so that detector offset cancels. The control logic is SystemVerilog clocked at the input divided by 64, and every code bit, the comparator clock, the exchange and the auto-zero lines reach the analog blocks through transistor drivers (`bitdrv`). The code bits pass through latches beside the cells (`coderet`), which a `load` strobe from the logic writes in each cell group's quiet phase, so a code update never lands on a moving edge.
 
 ```
  ck_in ─ ibuf ─┬─ dcc_cell(rise) ─ dcc_cell(fall) ─ split ─┬─ ckt ──┬─ div2 ─ rflop x4 ─ qec_cell x4 ─ obuf x4 ─ out_i/q/ib/qb
@@ -10,7 +10,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
                │                          dcc_det (RC average of ckt, ckc at the rflop pins) ─ sacomp ─┐          │
                │                          qec_det (XOR/XNOR of the output pins, Q/Qb chop) ── sacomp ──┤          │
                └─ tspc_div2 x3 (÷8) ─ clk_div8 ► quadclk_ctl (÷8 to ctl_clk, searches, sequencer, registers)
-                                                  └─ bitdrv (code bits sized by weight, cmp_clk, chop, auto-zero) ─┘
+                                                  └─ coderet (code latches) ─ bitdrv (code bits sized by weight, cmp_clk, chop, auto-zero) ─┘
 ```
 
 ## Results
@@ -66,7 +66,7 @@ Block figures (schematic), each from the named block bench run outside CI on the
 | obuf edge, 20 to 80 % into 20 fF | 6.2 ps | 8.6 ps | 4.5 ps | `qec_cell` |
 | comparator decision time | 165 ps | 190 ps | 141 ps | `sacomp` |
 
-The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set against that at tt, so the cell's own shifts differ with ideal lines. They track the lines only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold (the whole loop, near code 0, stays within it). `benches/bit_step.sp` was last run on the widened paths before the split's first stage went back to 3 fins, with a few more fins of load on dcc_cell B than now: every step through `bitdrv` lies within 0.079, 0.090 and 0.066 LSB of an ideal driver at tt, ss_hot and ff_cold, but an update that lands on a cell's edge moves it by up to 2.1 to 2.9 LSB with no bit skew and 21 to 27 LSB with ±25 ps, against the one-LSB aim, because the retiming of the code bits into each cell's quiet phase is not built.
+The QEC code lines move with their loads' edge charge behind `bitdrv`, which shortens the loaded phases' high time, and `qec_cell`'s rise and fall shifts are set against that at tt, so the cell's own shifts differ with ideal lines. They track the lines only partly over the corners, so the `high_time` figure at the ±15 ps codes misses the 0.3 ps budget for the systematic part at ff_cold (the whole loop, near code 0, stays within it). `benches/bit_step.sp` was last run on the widened paths before the split's first stage went back to 3 fins, with a few more fins of load on dcc_cell B than now: every step through `bitdrv` lies within 0.079, 0.090 and 0.066 LSB of an ideal driver at tt, ss_hot and ff_cold. Through `bitdrv` alone an update that lands on a cell's edge moves it by up to 2.1 to 2.9 LSB with no bit skew and 21 to 27 LSB with ±25 ps, which is why the code bits now reach `bitdrv` through the latches of `coderet`, written in each cell group's quiet phase (bench `glitch`, row `update_glitch`).
 
 ## Cost of the proof
 
@@ -111,7 +111,7 @@ Two commands do all the set-up and work:
 | `make jitter CORNER=tt` | added random jitter of the I path, an estimate | 3.0 to 3.1 |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow` (bench `flow` runs the same script and times the result) | 6.2 |
 
-Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make cost BEFORE=REV` runs every bench at tt on that tree and this one side by side, `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The recorded attempts at the code-bit retiming of DR-6, which is not in the top netlist yet, are described in `doc/design_notes.md` and held in commit ab233b0 (the decks `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
+Longer runs stay outside CI and write their results into `doc/`, each generated file naming its generator and its runs: `make mismatch` runs benches `trim` and `path` over 64 seeds at every corner and rate (`doc/mismatch.md`), `make wires` runs every bench with the wire load of every local net doubled to 0.30 fF (`doc/wire_loads.md`), and `make crossings` runs each block's shortest bench at the four crossing corners (`doc/crossings.md`). `make cost BEFORE=REV` runs every bench at tt on that tree and this one side by side, `make benches CORNER=tt` runs the block benches at one corner, of which `bit_step` and `high_time` take 3 to 10 CPU minutes, and `make plot`, `make plot-codes`, `make plot-jitter` and `make plot-layout` redraw `doc/lock_transient.png`, `doc/delay_codes.png`, `doc/jitter_sources.png` and `doc/logic_layout.png` from the last whole sign-off run, the last `make jitter` and the last `make flow`. The three recorded attempts at the code-bit retiming of DR-6 that came before the code latches are described in `doc/design_notes.md` and held in commit ab233b0 (the decks `bit_retime*.sp` with `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
 
 ## Layout of the repository
 

@@ -8,7 +8,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
  ck_in ─ ibuf ─┬─ dcc_cell(rise) ─ dcc_cell(fall) ─ split ─┬─ ckt ──┬─ div2 ─ rflop x4 ─ qec_cell x4 ─ obuf x4 ─ out_i/q/ib/qb
                │                                          └─ ckc ──┘
                │                          dcc_det ─ sacomp ─┐        qec_det (Q/Qb exchanged) ─ sacomp ─┐
-               └─ tspc_div2 x3 (÷8) ─ clk_div8 ► quadclk_ctl (÷8 to ctl_clk) ─ bitdrv ─ codes, trims, cmp_clk, chop
+               └─ tspc_div2 x3 (÷8) ─ clk_div8 ► quadclk_ctl (÷8 to ctl_clk) ─ coderet ─ bitdrv ─ codes, trims, cmp_clk, chop
 ```
 
 ## Ports
@@ -28,11 +28,13 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 | `cal_fail` | out | 1 | calibration reached a code or trim limit |
 | `vdd`, `vss` | supply | | 0.665 to 0.735 V |
 
-The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8), the two comparator decisions, the comparator clock `cmp_clk` (inverted `ctl_clk`), the exchange state `chop`, the two auto-zero lines, the comparator trims and the four 6-bit code words in sign and magnitude. These stay inside the IP.
+The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8), the two comparator decisions, the comparator clock `cmp_clk` (inverted `ctl_clk`), the exchange state `chop`, the two auto-zero lines, the comparator trims, the four 6-bit code words in sign and magnitude, and `load`, which writes the code words into the code latches. These stay inside the IP.
 
 ## Operation
 
 After reset is released the logic waits 8 control cycles for the detectors, auto-zeroes both comparators, lets one pair of decisions pass while the detectors recover, and then runs the DCC search and the QEC search. Each search is followed by a weighing of one code's signal in comparator trim steps, and the QEC search by a measurement of the QEC detector's offset. Tracking follows, and `locked` rises after 16 control cycles with no code step on either loop. From reset to lock takes at most 382, 393 and 431 control cycles at tt, ss_hot and ff_cold in the model (bench `model`, the worst of 48 cases over input duty, both rates and mismatch seeds at each corner, CI run of 5b7e4e7), which is 5.7 µs at 4.8 GHz.
+
+Every code reaches its delay cells through a latch held on the input of its `bitdrv` inverter (`cells/bitlatch.sp`), so a code never changes while a cell's loaded node is switching. The logic changes a code bus on rising `ctl_clk`, raises `load` for the whole next control cycle, and changes the buses at most every third cycle, so the latches never see a bus move, whatever the skew between its bits. Two clock gates (`cells/loadgate.sp`) sample `load` while ckt or ckc is low and open their latches for the whole high phase that follows. The DCC rise cell and the Q pair take their codes while ckt is high, and the DCC fall cell and the I pair while ckc is high. Each of those phases starts just after the group's own moving edges. In a glitch deck at tt and 6.4 GHz (run by hand) ckt rises 21 ps after the rise cell's output edge and ckc 16 ps after the fall cell's, the I and Q pairs switch 12 to 30 ps after ckt and ckc rise, and a write pulse starts 15 ps after its clock, so a group's bit lines move and settle between its cells' edges (`cells/coderet.sp`). A code update therefore lands in the control cycle after the bus change, up to one input period later, and moves no edge by more than its step (bench `glitch`).
 
 Both loops work on pairs of decisions that take four control cycles, two with the QEC detector's Q and Qb inputs direct and two with them exchanged. Codes, trims and the exchange change on rising `ctl_clk`, the comparators fire on its falling edge, and only the firing 1.5 cycles after a change is read, so every decision sees a settled detector. A QEC pair that agrees steps the code, and a DCC pair, taken at the trim plus and minus the dead band, steps the code only when both decisions agree. The dead band is half a code's signal plus an allowance for the trims' rounding. Every 4 × 64 control cycles of tracking the QEC detector's offset is measured again with both codes held (a refresh). `locked` keeps its value through a refresh.
 
@@ -124,7 +126,6 @@ These items are the project's own aims beyond the rows, open and listed in `sign
 
 | Item | Where it stands |
 |---|---|
-| code-bit retiming (DR-6) | an update that lands on a cell's edge moves it by up to 2.9 LSB, and by 27 LSB at a carry with ±25 ps of bit skew, against 1 LSB; flops that take the code on a one-bit load hold it within 0.16 LSB in a bench, but are not in the top netlist |
 | systematic high time | 0.82 ps at ff_cold at the codes that correct 15 ps (`benches/high_time.sp`), against the 0.3 ps budget; the whole loop holds 0.18 ps |
 | QEC detector ripple | 0.56 mV sampled at ff_cold and 4.8 GHz against 0.3 mV |
 | edge spread after the clocks | 0.25 to 0.39 ps sigma against the 0.15 ps aim of review C-3 |

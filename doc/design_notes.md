@@ -34,6 +34,18 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **The retiming bench's first edges carried the flops' start-up state.** The dynamic flops and the load loop come up from the operating point in no known state, and the first I-pair fall was 9.5 ps late, which read as about 2.2 LSB of QEC excursion at every update phase. The bench loads the starting code with a first `load` pulse and measures only edges after about 400 ps. With the load flops in, the operating point also fails from code 0 at ss_hot, so the LSB run goes from 63 to 0.
 
+**Code latches with one write pulse a clock group close DR-6 (review M-7).** The flops of the third attempt cost 430 devices, so we looked for fewer. Each code bit now sits in a latch whose forward half is its own `bitdrv` inverter: a pass gate sized with that inverter's gate writes the inverter's input, and a weak long-channel keeper closes the loop from the bit line (`cells/bitlatch.sp`, 4 devices a bit). Per clock phase one gate samples `load` while its clock is low and opens its latches for the whole following high phase (`cells/loadgate.sp`, 18 devices), so a pulse is always whole and `load` can only be a period early or late. The logic already gives `load` a control cycle after every bus change, with buses that change at most every third cycle, so the latches never see a bit move. The rise cell and the Q pair are written while ckt is high, the fall cell and the I pair while ckc is high. The 24 latches and the two gates add 132 devices to the whole deck (487 in all) and take no extra clock. Bench `glitch` steps every group 15 to 16 and 31 to 32 and back, through the latches and `bitdrv`, at eight update phases and five skews, and the worst edge moved 0.154, 0.193 and 0.167 LSB beyond its two codes at tt, ss_hot and ff_cold (schematic, `signoff sim` by hand on 6e4de57).
+
+**The first write pulses served the DCC cells on the wrong clocks.** We first wrote the rise cell with the I pair on ckc and the fall cell with the Q pair on ckt. But ckc is high from about 16 ps after the fall cell's edge to about 21 ps after the rise cell's (tt, 6.4 GHz), so a write on ckc lands on the rise cell's next edge. In a glitch deck at tt that edge read 18.94 ps after a 15 to 16 update, against 18.18 and 18.45 ps at the two codes (1.9 LSB). The DCC cells swapped clocks, and each group is now written in the phase that starts just after its own cells' edges.
+
+**Bench glitch moved the bits under a late write pulse.** The first schedule changed the bus a period after `load` fell. A gate that samples `load` just before it falls still fires a whole high phase, up to half a period after the fall, and the next bits went straight through the open latches with their skew. With the wrong clocks above, that first run read 13 to 24 LSB at tt with ±25 ps. The bench now holds every bit until any such pulse has ended, and `tests/test_glitch.py` checks that for every update. In the chip the buses wait a whole control cycle after `load`.
+
+**The QEC lines did not settle in ckc's high phase at ss_hot.** With 8 pass fins on QEC bit 5 and one NMOS fin on the QEC LSB drivers, an I-pair edge after a 15 to 16 update moved by 1.64 LSB at ss_hot. The LSB line fell from 90 to 10 % between 853 and 886 ps while the I cells began to switch at about 875 ps, and ckc was high for only 70 ps, because the bench's DCC codes of 15 and 31 tilt ckt's duty by 16 codes. One QEC pass fin for each 9 fins of `bitdrv` gate (two at least) and two NMOS fins on the QEC LSB drivers end that line at 852 ps, and the I pair then moves by 0.06 LSB. We kept the tilted DCC codes in the bench, since a DCC search writes its codes while the input duty is still uncorrected.
+
+**A weak load latch fired a late second pulse.** With the pulse gate widened to 10 fins, the 1-fin latch in front of it took so long to follow `load` down at ss_hot that the next high phase of ckc still fired, while the bench had already moved the bits: 20 LSB at ±25 ps of skew. The latch devices went to 3 fins, which follow `load` within about 20 ps.
+
+**Bench glitch within its budget.** The first bench ran five 17 ns decks of the whole deck and took 11.7 CPU minutes at tt. It now holds each update for 2.75 input periods, reads each code's settled edges once, sweeps the second code pair at two phases only, and leaves out the detectors, comparators and prescaler, which only load the clock nets (374 devices), for 6.5 to 7.0 CPU minutes a corner (the runs above, three corners at once). A 2 ps maximum step halves the time points but spread the settled edges enough to read 0.44 LSB at tt against 0.135 at 1 ps on the same deck, so the bench keeps the kit's 1 ps step.
+
 ## Detectors and comparators
 
 **A MOS-capacitor trim on the StrongARM's integrating nodes was not monotonic.** During integration the capacitor current bounced the lines that drive the capacitors, so trim -1 tripped at -6.8 mV. The offset follows the ratio of the two node capacitances, so a scheme whose total capacitance changes at a carry steps the wrong way there (15 to 16 moved the trip by 10 mV). The trim is now a 4-fin auxiliary pair on its own tail, whose gates take an offset-binary R-2R level against a fixed reference, so nothing switches on the integrating nodes.
