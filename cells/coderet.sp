@@ -13,12 +13,25 @@
 + qq5 qq4 qq3 qq2 qq1 qq0
 + ckt ckc load vdd vss
 
+* load delay
+* load leaves the logic on the same clock edge as the bits, with up to 25 ps of
+* skew either way. The gates see it about 65, 90 and 125 ps later (ff_cold,
+* tt, ss_hot), once every bit has settled.
+Npd1 ld1 load vdd vdd pmos_lvt nfin=1 l=100n $ long, for delay
+Nnd1 ld1 load vss vss nmos_lvt nfin=1 l=100n $ long, for delay
+Npd2 ld2 ld1 vdd vdd pmos_lvt nfin=1 l=100n $ long, for delay
+Nnd2 ld2 ld1 vss vss nmos_lvt nfin=1 l=100n $ long, for delay
+Npd3 ld3 ld2 vdd vdd pmos_lvt nfin=1 l=100n $ long, for delay
+Nnd3 ld3 ld2 vss vss nmos_lvt nfin=1 l=100n $ long, for delay
+Npd4 load_late ld3 vdd vdd pmos_lvt nfin=1 l=100n $ long, for delay
+Nnd4 load_late ld3 vss vss nmos_lvt nfin=1 l=100n $ long, for delay
+
 * write pulses
 * Each group is written in the clock phase that starts just after its own cells'
 * moving edges: ckt rises after the rise cell's edge and before the Q pair
 * switches on ckc, ckc after the fall cell's edge and before the I pair.
-xgate_t ckt load pulse_t pulse_t_n vdd vss loadgate
-xgate_c ckc load pulse_c pulse_c_n vdd vss loadgate
+xgate_t ckt load_late pulse_t pulse_t_n vdd vss loadgate
+xgate_c ckc load_late pulse_c pulse_c_n vdd vss loadgate
 
 * Pass gates follow the bitdrv gate they drive, one fin for about 12 fins of
 * DCC gate and 9 of QEC gate, so a bit line moves in the same time whatever
@@ -56,4 +69,9 @@ xqq3 qq3_n lqq3_n qq3 pulse_t pulse_t_n vdd vss bitlatch npass=4
 xqq2 qq2_n lqq2_n qq2 pulse_t pulse_t_n vdd vss bitlatch npass=2
 xqq1 qq1_n lqq1_n qq1 pulse_t pulse_t_n vdd vss bitlatch npass=2
 xqq0 qq0_n lqq0_n qq0 pulse_t pulse_t_n vdd vss bitlatch npass=2
+
+Cw_ld1 ld1 vss {cwire}
+Cw_ld2 ld2 vss {cwire}
+Cw_ld3 ld3 vss {cwire}
+Cw_load_late load_late vss {cwire}
 .ends coderet

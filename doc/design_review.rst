@@ -43,7 +43,7 @@ Findings of the first review
    * - DR-6
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
-     - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell. Each bit is held in a latch on its ``bitdrv`` inverter's input, and a gate per clock phase turns the logic's ``load`` into one whole write pulse in the high phase of ckt (rise cell and Q pair) or ckc (fall cell and I pair), 132 devices in all (``cells/bitlatch.sp``, ``cells/loadgate.sp``, ``cells/coderet.sp``).
+     - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell. Each bit is held in a latch on its ``bitdrv`` inverter's input, and a gate per clock phase turns the logic's ``load`` into one whole write pulse in the high phase of ckt (rise cell and Q pair) or ckc (fall cell and I pair), with ``load`` delayed behind the bits' skew, 140 devices in all (``cells/bitlatch.sp``, ``cells/loadgate.sp``, ``cells/coderet.sp``).
      - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock, clocking the I bits from cka changes nothing, and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (the decks ``bit_retime_flop.sp``, ``bit_retime_cka.sp`` and ``bit_retime.sp`` with their cells, held in commit ab233b0). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785). Those stay the record of the attempts. Bench ``glitch`` (CI, row ``update_glitch``) steps every group through the latches and ``bitdrv`` 15 to 16 and 31 to 32 and back, at eight update phases and with no skew, ±5 and ±25 ps: the worst edge moves @@GLITCH@@ LSB beyond its two codes at tt, ss_hot and ff_cold in the CI run.
    * - DR-7
      - A pair that starts in the exchanged state takes the offset's sign from the inverted decision, and the trim walks to its limit with ``cal_fail`` low.
@@ -187,7 +187,7 @@ Cases of the review of the corners and mismatch benches
    * - M-7
      - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
      - moderate
-     - The code latches of DR-6, written by the logic's ``load`` through one pulse gate per clock phase, at 132 devices against the 430 of the recorded flops. The whole deck has 487 devices.
+     - The code latches of DR-6, written by the logic's ``load`` through one pulse gate per clock phase, at 140 devices against the 430 of the recorded flops. The whole deck has 495 devices.
      - Bench ``glitch`` (CI): @@GLITCH@@ LSB at tt, ss_hot and ff_cold in the CI run. Bench ``loop`` at tt side by side with the tree before the latches (eb9700d): @@LOOPRATIO@@ of its whole-loop CPU minutes (README, "Cost of the proof").
 
 

@@ -34,8 +34,8 @@ COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + ["load"] + STATUS)
 # code groups of the retimers: bus prefix, signed code they take, and side of the pair
 GROUPS = (("dr", "dcc", 0), ("df", "dcc", 1), ("qi", "qec", 0), ("qq", "qec", 1))
-# In source decks load rises once the bits have moved and stays high for two input
-# periods, so every group sees at least one full write pulse.
+# In source decks load rises with the bits, as the logic gives it, and stays high for two
+# input periods, so every group sees at least one full write pulse.
 LOAD_PERIODS = 2
 
 
@@ -262,17 +262,16 @@ def boundary_sources(env, dcc_changes, qec_changes):
 
 
 def load_pwl(vdd, times, periods=LOAD_PERIODS):
-    """load high for the input periods given after each time given, once the bits are in."""
+    """load rising at each time given and high for the input periods given."""
     if not times:
         return "0"
     points = [(0.0, 0.0)]
     high = periods / FIN
     for when in times:
-        rise = when + BIT_EDGE
-        if rise <= points[-1][0]:
+        if when <= points[-1][0]:
             raise BenchError(f"a code change at {when * 1e12:.1f} ps comes while load is still high")
-        points += [(rise, 0.0), (rise + BIT_EDGE, vdd), (rise + BIT_EDGE + high, vdd),
-                   (rise + 2 * BIT_EDGE + high, 0.0)]
+        points += [(when, 0.0), (when + BIT_EDGE, vdd), (when + BIT_EDGE + high, vdd),
+                   (when + 2 * BIT_EDGE + high, 0.0)]
     return "pwl(" + " ".join(f"{blocks._s(t)} {v:.4g}" for t, v in points) + ")"
 
 

@@ -16,11 +16,12 @@ SKEWS_PS = (0, 5, -5, 25, -25)
 PHASES = 8
 # input periods: start-up, each update, the load pulse, and the settled span read
 LEAD = 4
-SPACING = 2.75
+SPACING = 3
 LOAD_HIGH = 1.1
 READ = 2
-# bits settled (15 ps edge after the latest of +-25 ps of skew) before load rises
-LOAD_AFTER = 45 * PS
+# The latches' load delay (about 125 ps at ss_hot) and a pulse gate's own delay. A pulse
+# can end this long plus half a period after load falls, and no bit may move before that.
+LOAD_LATE = 155 * PS
 
 # Each group starts at 15 or 31 and steps up one code and back at every phase. Then the
 # groups swap their codes in one move, which is not judged, and step again at two phases
@@ -109,8 +110,7 @@ def deck(env, skew, updates, stop):
         for bit in range(6):
             pwl = bit_pwl(vdd, START[prefix], updates, prefix, bit, skew * PS)
             lines.append(f"v_{prefix}{bit}_n {prefix}{bit}_n 0 {pwl}")
-    loads = generator.load_pwl(vdd, [when + LOAD_AFTER - generator.BIT_EDGE for when, _, _ in updates],
-                               LOAD_HIGH)
+    loads = generator.load_pwl(vdd, [when for when, _, _ in updates], LOAD_HIGH)
     lines.append(f"v_load load 0 {loads}")
 
     columns = sorted({f"v(xdut.{node})" for _, inp, out, _ in CELLS.values() for node in (inp, out)})

@@ -281,11 +281,14 @@ module quadclk_ctl (
   );
 
   // code loading
-  // The retimers beside the cells take the buses while load is high, in each
-  // cell's quiet phase. load is high for the whole cycle after a bus change,
-  // and the buses change at most every third cycle, so a retimer never sees
-  // the bits move, whatever their skew. Steps come a pair apart, so only a
-  // forced code or a restart can wait here, for up to two cycles.
+  // The code latches beside the cells take the buses while load is high, in
+  // each cell's quiet phase. load rises with a bus change and stays high for
+  // that cycle, and the latches see it through a delay longer than the bits'
+  // skew, so the new code reaches the cells well ahead of the firing that the
+  // pair reads 1.5 cycles later. The buses change at most every third cycle,
+  // so a latch never sees the bits move while load is high. Steps come a pair
+  // apart, so only a forced code or a restart can wait here, for up to two
+  // cycles.
   logic [1:0] bus_age;
 
   assign bus_update = bus_age == 2'd2;
@@ -296,7 +299,7 @@ module quadclk_ctl (
       load    <= 1'b0;
     end else begin
       bus_age <= dcc_change || qec_change ? 2'd0 : bus_age + {1'b0, bus_age != 2'd2};
-      load    <= bus_age == 2'd0;
+      load    <= dcc_change || qec_change;
     end
 
 endmodule

@@ -45,9 +45,10 @@ def test_bits_move_only_once_every_write_pulse_has_ended():
         bit_moves = sorted({t for node, text in found.items() if re.fullmatch(r"(dr|df|qi|qq)\d_n", node)
                             and text.startswith("pwl") for t, _ in pwl_points(text)[1::2]})
         for rise, fall in zip(rises, falls):
-            # one full low phase of the clock is sampled, and a pulse ends half a period after load
+            # a whole clock period lies inside load, and a pulse ends half a period after
+            # the delayed load falls
             assert fall - rise >= period
-            assert not [t for t in bit_moves if rise - generator.BIT_EDGE <= t <= fall + period / 2]
+            assert not [t for t in bit_moves if rise + 30 * PS < t <= fall + glitch.LOAD_LATE + period / 2]
 
 
 def edges_wave(t, rises, falls):

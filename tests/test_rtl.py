@@ -221,8 +221,8 @@ def test_cosim_preset_and_port_order(tmp_path, reset):
                 int(level["ctl_clk"][index]), int(level["cmp_clk"][index]),
                 int(level["settled"][index]), int(level["load"][index])]
         # the codes move in every pair here, so settled rises only after row 20, and
-        # load is high in the row after each change
-        moved = number >= 2 and bool(np.any(rows[number - 1, 1:3] != rows[number - 2, 1:3]))
+        # load is high in the row of each change
+        moved = number >= 1 and bool(np.any(rows[number, 1:3] != rows[number - 1, 1:3]))
         assert seen == [*row[1:6], *row[8:11], 1, 0, int(number > 20), int(moved)], \
             f"at {row[0]} ps"
 
