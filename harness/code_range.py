@@ -23,11 +23,11 @@ SETTLED_PS = 0.05
 SIGMAS = 3
 
 
-def schedule(period, count=len(CODES), read=SEGMENT - SETTLE):
+def schedule(period, count=len(CODES), read=SEGMENT - SETTLE, settle=SETTLE):
     """Time each of count codes is set (the first from time 0), each reading window of read
-    periods, and the stop."""
-    first = LEAD - SEGMENT + SETTLE
-    segment = SETTLE + read
+    periods after settle periods, and the stop."""
+    first = LEAD - SEGMENT + settle
+    segment = settle + read
     windows = [((first + segment * k) * period, (first + read + segment * k) * period)
                for k in range(count)]
     starts = [0.0] + [window[1] for window in windows[:-1]]

@@ -34,9 +34,9 @@ COSIM_OUT = (["cmp_clk", "chop", "dcc_az", "qec_az"]
              + ["load"] + STATUS)
 # code groups of the retimers: bus prefix, signed code they take, and side of the pair
 GROUPS = (("dr", "dcc", 0), ("df", "dcc", 1), ("qi", "qec", 0), ("qq", "qec", 1))
-# In source decks load rises with the bits, as the logic gives it, and stays high for two
-# input periods, so every group sees at least one full write pulse.
-LOAD_PERIODS = 2
+# In source decks load rises with the bits, as the logic gives it, and stays high for just
+# over an input period, so every group sees one full write pulse.
+LOAD_PERIODS = 1.25
 
 
 def joined_lines(path):

@@ -56,7 +56,9 @@ def lock_codes(env):
     """
     vdd, period = env["vdd"], 1 / generator.FIN
     pairs = [(0, 0), (PROBE, 0), (PROBE, PROBE)]
-    starts, windows, stop = schedule(period, len(pairs))
+    # The code latches take a code up to a period and their load delay after it changes,
+    # and the I-to-Q reading pairs each Q rise in the window with the I rise before it.
+    starts, windows, stop = schedule(period, len(pairs), settle=4)
     columns = ["v(out_i)", "v(out_q)", "v(xdut.ckt)"]
     deck, marker = generator_deck(
         env, "quadclk codes stepped for the lock search, no ripple",

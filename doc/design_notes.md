@@ -34,7 +34,7 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **The retiming bench's first edges carried the flops' start-up state.** The dynamic flops and the load loop come up from the operating point in no known state, and the first I-pair fall was 9.5 ps late, which read as about 2.2 LSB of QEC excursion at every update phase. The bench loads the starting code with a first `load` pulse and measures only edges after about 400 ps. With the load flops in, the operating point also fails from code 0 at ss_hot, so the LSB run goes from 63 to 0.
 
-**Code latches with one write pulse a clock group close DR-6 (review M-7).** The flops of the third attempt cost 430 devices, so we looked for fewer. Each code bit now sits in a latch whose forward half is its own `bitdrv` inverter: a pass gate sized with that inverter's gate writes the inverter's input, and a weak long-channel keeper closes the loop from the bit line (`cells/bitlatch.sp`, 4 devices a bit). Per clock phase one gate samples `load` while its clock is low and opens its latches for the whole following high phase (`cells/loadgate.sp`, 18 devices), so a pulse is always whole and `load` can only be a period early or late. The logic raises `load` with every bus change for that control cycle, the latches see it through four long-channel inverters (about 65 to 125 ps over the corners, in a deck of the chain and its load run by hand), longer than the bits' skew, and the buses change at most every third cycle, so the latches never see a bit move. The rise cell and the Q pair are written while ckt is high, the fall cell and the I pair while ckc is high. The 24 latches, the delay and the two gates add 140 devices to the whole deck (495 in all) and take no extra clock. Bench `glitch` steps every group 15 to 16 and 31 to 32 and back, through the latches and `bitdrv`, at eight update phases and five skews, and the worst edge moved 0.154, 0.193 and 0.167 LSB beyond its two codes at tt, ss_hot and ff_cold (schematic, `signoff sim` by hand on 6e4de57).
+**Code latches with one write pulse a clock group close DR-6 (review M-7).** The flops of the third attempt cost 430 devices, so we looked for fewer. Each code bit now sits in a latch whose forward half is its own `bitdrv` inverter: a pass gate sized with that inverter's gate writes the inverter's input, and a weak long-channel keeper closes the loop from the bit line (`cells/bitlatch.sp`, 4 devices a bit). Per clock phase one gate samples `load` while its clock is low and opens its latches for the whole following high phase (`cells/loadgate.sp`, 18 devices), so a pulse is always whole and `load` can only be a period early or late. The logic raises `load` with every bus change for that control cycle, the latches see it through four long-channel inverters (about 65 to 125 ps over the corners, in a deck of the chain and its load run by hand), longer than the bits' skew, and the buses change at most every third cycle, so the latches never see a bit move. The rise cell and the Q pair are written while ckt is high, the fall cell and the I pair while ckc is high. The 24 latches, the delay and the two gates add 140 devices to the whole deck (495 in all) and take no extra clock. Bench `glitch` steps every group 15 to 16 and 31 to 32 and back, through the latches and `bitdrv`, at eight update phases and five skews, and the worst edge moved 0.162, 0.196 and 0.226 LSB beyond its two codes at tt, ss_hot and ff_cold (schematic, `signoff sim` by hand on 1d79186). The bench runs at 6.4 GHz, where the quiet phases are shortest. The same bench at 4.8 GHz, run by hand on the same cells, gave 0.198 and 0.144 LSB at ss_hot and ff_cold.
 
 **A load a cycle after the bus change would have starved the detectors.** The logic first raised `load` for the whole control cycle after each bus change, so the latches took a new code a cycle after the logic's code register moved. The pair reads the comparator firing 1.5 cycles after a change, so the detectors would have had half a cycle to settle instead of 1.5: with time constants of 1.6 and 2.0 ns (DCC and QEC detectors at tt, bench `loop`), about 8 % of a code step would still be left at the firing that counts, against 0.06 %, and the model, which applies a code on its bus edge, would no longer match the transistors. `load` now rises with the bus change, and the delay in front of the gates keeps it behind the bits. `tests/test_rtl.py` checks that `load` is high in the cycle of each change.
 
@@ -46,7 +46,7 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **A weak load latch fired a late second pulse.** With the pulse gate widened to 10 fins, the 1-fin latch in front of it took so long to follow `load` down at ss_hot that the next high phase of ckc still fired, while the bench had already moved the bits: 20 LSB at ±25 ps of skew. The latch devices went to 3 fins, which follow `load` within about 20 ps.
 
-**Bench glitch within its budget.** The first bench ran five 17 ns decks of the whole deck and took 11.7 CPU minutes at tt. It now holds each update for 2.75 input periods, reads each code's settled edges once, sweeps the second code pair at two phases only, and leaves out the detectors, comparators and prescaler, which only load the clock nets (374 devices), for 6.5 to 7.0 CPU minutes a corner (the runs above, three corners at once). A 2 ps maximum step halves the time points but spread the settled edges enough to read 0.44 LSB at tt against 0.135 at 1 ps on the same deck, so the bench keeps the kit's 1 ps step.
+**Bench glitch within its budget.** The first bench ran five 17 ns decks of the whole deck and took 11.7 CPU minutes at tt. It now holds each update for 3 input periods, reads each code's settled edges once, sweeps the second code pair at two phases only, and leaves out the detectors, comparators and prescaler, which only load the clock nets (382 devices), for 6.1 to 6.7 CPU minutes a corner (the runs on 1d79186 above, three corners at once). A 2 ps maximum step halves the time points but spread the settled edges enough to read 0.44 LSB at tt against 0.135 at 1 ps on the same deck, so the bench keeps the kit's 1 ps step.
 
 ## Detectors and comparators
 
