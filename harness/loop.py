@@ -27,6 +27,9 @@ DIVIDE = 64
 HOLD_CYCLES = 4
 LAST_ROW = 16 + HOLD_CYCLES
 PRESET_OFFSET = 2
+# comparator trip points for the model: span (V) and halvings, 0.02 mV resolution
+TRIP_SPAN_V = 0.02
+TRIP_STEPS = 11
 
 
 def code_slopes(params):
@@ -260,8 +263,9 @@ def run_loop(env):
         print(f"open_loop_average_{name}_mv = {second[name + '_mv']:.3f}")
         print(f"open_loop_sampled_{name}_mv = {sampled[name + '_mv']:.3f}")
     transistor_rows = lock_rows(log, rises, period_out)
+    comparators = comparator_terms(env, folder, log, levels, params)
     agreement = model_agreement(folder, params_path, params, preset, near, dict(second, **sampled),
-                                transistor_rows)
+                                transistor_rows, comparators)
 
     print(f"settle_cycles = {settle}")
     print(f"spacing_error_ps = {spacing:.3f}")
@@ -276,9 +280,54 @@ def run_loop(env):
     print(f"loop_wall_minutes = {(time.time() - started) / 60:.2f}")
 
 
-def model_agreement(folder, params_path, params, preset, near, run, transistor_rows):
+def comparator_terms(env, folder, log, levels, params):
+    """Offset and trim step (mV) of each comparator for the model, from the transistor
+    comparator's trip points at the trims the loop run used, at its detector's level.
+
+    The block bench fits one offset and step over the trim range at mid-rail, and a
+    decision at the edge of a dead band turns on a fraction of a trim step, so the
+    model takes the transistor comparator's own thresholds where the run read it. Where
+    a comparator used one trim, the step stays the block figure.
+    """
+    commons = {"dcc": (levels["dcc_p_direct"] + levels["dcc_n_direct"]) / 2e3,
+               "qec": (levels["qec_p_direct"] + levels["qec_n_direct"]) / 2e3}
+    used = {side: sorted({int(t) for t in log[f"{side}_trim"]}) for side in commons}
+    ends = [(side, trim) for side in commons for trim in sorted({used[side][0], used[side][-1]})]
+    instances = [{"cell": "sacomp", "source": side, "cm": commons[side], "span": TRIP_SPAN_V, "trim": trim}
+                 for side, trim in ends]
+    found, _ = blocks.trip_points(dict(env, dir=Path(folder)), "loop_trips.sp", instances, TRIP_STEPS)
+    trips = {end: value * 1e3 for end, value in zip(ends, found)}
+    offsets, steps = [], []
+    for k, side in enumerate(commons):
+        first, last = used[side][0], used[side][-1]
+        low, high = trips[(side, first)], trips[(side, last)]
+        # the model decides 1 where input + offset + trim * step > 0
+        step = (low - high) / (last - first) if last > first else params["cmp_trim_step_mv"][k]
+        offsets.append(-low - first * step)
+        steps.append(step)
+        print(f"{side}_trims_used = {' '.join(str(t) for t in used[side])}")
+        print(f"{side}_trip_mv = {low:.3f} {high:.3f}")
+    print(f"model_cmp_offset_mv = {offsets[0]:.3f} {offsets[1]:.3f}")
+    print(f"model_cmp_trim_step_mv = {steps[0]:.4f} {steps[1]:.4f}")
+    return {"cmp_offset_mv": offsets, "cmp_trim_step_mv": steps}
+
+
+def with_terms(params_path, terms, path):
+    """A copy of the parameter file with the named entries given anew."""
+    lines = []
+    for line in Path(params_path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in terms:
+            line = words[0] + " " + " ".join(f"{v:.6g}" for v in terms[words[0]])
+        lines.append(line)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def model_agreement(folder, params_path, params, preset, near, run, transistor_rows, comparators):
     """The model from the transistor run's preset, codes, trims and detector levels,
-    against that run's rows; writes lock_data.txt for the plot."""
+    with the transistor comparators' thresholds, against that run's rows; writes
+    lock_data.txt for the plot."""
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     model_run.compile_model(model_folder)
@@ -290,7 +339,8 @@ def model_agreement(folder, params_path, params, preset, near, run, transistor_r
     uncalibrated = model_run.preset_run(model_folder, params_path, FIN, model_preset, cycles, noiseless=True)
     print(f"model_error_uncalibrated_pct = {measure.model_error_pct(transistor_rows, uncalibrated).worst_pct:.1f}")
     duty, q_skew = model_static_terms(model_folder, params_path, params, preset, near, run)
-    model_rows = model_run.preset_run(model_folder, params_path, FIN, model_preset, cycles,
+    calibrated = with_terms(params_path, comparators, model_folder / "model_params_loop.txt")
+    model_rows = model_run.preset_run(model_folder, calibrated, FIN, model_preset, cycles,
                                       duty=duty, q_skew_ps=q_skew, noiseless=True)
     write_lock_data(folder, transistor_rows, model_rows)
     return measure.model_error_pct(transistor_rows, model_rows)

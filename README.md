@@ -89,6 +89,10 @@ The tree before stopped its bench `loop` on an empty `.spiceinit` in that run (r
 
 On all 8 cores, `.ci/run` on a fresh clone of dc8322a took 27 minutes of wall time and 154.2 CPU minutes (the run of 5b7e4e7 took 67 and 447.6 on a busier host, and a rerun of ab233b0 took 35 and 201 on an idle one). That run ended SIGNOFF FAIL: bench `trim` at ff_cold and 4.8 GHz stopped on its settling deck, which that commit ran at a 2 ps step, and the deck went back to 1 ps (ffbd4ae). On two cores (`taskset -c 0,1`), `.ci/run` on a fresh clone of ffbd4ae, the tree as it stands but for documents, had run 72 minutes when this was written, with the unit tests, benches loop, trim, path, supply and range done at every point and none failed, and benches jitter, model, flow, logic and reset and the four faults still to run. It cannot finish within 75 minutes, and at 154.2 CPU minutes a run (the 8-core figure) two cores cannot either. It shared the host with the side-by-side cost runs on the other six cores for its first 52 minutes, and it did not end within this session, so it has no verdict or total here. The whole CI on the final tree therefore ran only in parts this session: the 8-core run of dc8322a, whose one failure the settling deck's revert mends, and bench `trim` at ff_cold and 4.8 GHz on the reverted deck by hand (0.795 ps spacing and 0.498 ps residue, as in the results table).
 
+### This round: the code latches
+
+The code latches add 140 devices to the whole deck (495 against 355). Bench `loop` at tt ran side by side on one host on the tree before them (eb9700d) and on 1d79186, whose loop deck is the CI run's: the whole-loop run took 14.66 against 20.23 CPU minutes, 1.38 times the tree before, within the 1.6 allowed, and the whole bench 21.13 against 27.42 (1.30). Both settled in 9 cycles, from presets one code apart (the lock estimate moved from -9.42 to -9.56). Bench `glitch` runs five decks a corner, one for each bit skew, on the top netlist less its detectors, comparators and prescaler (382 devices), and took 6.1 to 6.7 CPU minutes a corner by hand on 1d79186 with three corners at once. @@CIGLITCH@@
+
 ## Set-up and use
 
 The project needs ngspice 45 with its Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog, Verilator, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Python 3.11 with the packages in `requirements.txt`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row and every part not built yet. signoff judges the specification's rows and the planted faults. The other items of `signoff/pending` are the project's own: aims of the design review that no row holds, the crossing corners, runs outside CI and the cost of the proof. signoff does not judge them, so they stay open under a SIGNOFF PASS, and CI prints them.

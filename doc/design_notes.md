@@ -219,6 +219,8 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 
 ## Model
 
+**The model missed a decision at the edge of the DCC band at ff_cold.** In the first CI run with the code latches (1fb23d4) `model_agreement` read 25.2 % at ff_cold against 20 %: at DCC code -8 the transistor loop stepped to -9 at cycle 9 and the model held. The latches move the whole deck's DCC detector by about 0.3 mV at ff_cold (open-loop runs at codes -8 and -9, before and after them, by hand), which put the reading at -8 about 0.13 mV short of the band edge in the model. There the model's comparator, with the block bench's offset and step fitted over the whole trim range at mid-rail, tripped at 2.07 mV at trim 2, while the transistor comparator at the detector's own level trips at 1.82 mV. Bench `loop` now gives the model each comparator's thresholds from the transistor comparator's trip points at the trims the run used, at the detector's level (offset and step from the two end trims of the DCC pair, offset alone for the QEC comparator, which keeps one trim in tracking). On the CI run's own files the model then gives 2.9 % at ff_cold, and the same 13.7 and 9.4 % at tt and ss_hot (run by hand).
+
 **DR-1 cases with comparator noise take one late step.** With 0.3 mV of noise, the QEC search can end 0.75 to 0.83 codes from its goal, inside the +-delta band, and noise then completes one pair at the band edge, so the code takes a single step after `locked` has risen. There is no limit cycle and `locked` holds. The DR-1 cases of bench `logic` run without noise as the review states the problem, and the `noise` case keeps noise on.
 
 **The first model agreement figure turned on one decision.** `model_error_pct` first took the worst single cycle. In a CI attempt at tt the model and the transistors moved both loops by the same codes, but one DCC decision at the edge of its dead band fell the other way in the model, which put that one step a cycle late and the figure at 25 %. The row is about the settling of the whole step, so the figure now sums the code and I-to-Q differences over the settling, each run taken against its own last row, and divides by the transistor run's own sums. The same attempt gives 12.5 % (codes) and 13 % (I-to-Q) that way, and the tests in `tests/test_measure.py` keep a model with twice or half the step (100 and 50 %) and one that steps a cycle late on every step (29 %) beyond 20 %.
