@@ -44,7 +44,7 @@ Findings of the first review
      - Bits leaving separate flops with tens of ps of skew pass a 31-to-32 step through 63 or 0, which moves an edge by 31 LSB.
      - moderate
      - The code bits are retimed beside each cell so that they change together in a quiet phase of that cell. Each bit is held in a latch on its ``bitdrv`` inverter's input, and a gate per clock phase turns the logic's ``load`` into one whole write pulse in the high phase of ckt (rise cell and Q pair) or ckc (fall cell and I pair), with ``load`` delayed behind the bits' skew, 140 devices in all (``cells/bitlatch.sp``, ``cells/loadgate.sp``, ``cells/coderet.sp``).
-     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock, clocking the I bits from cka changes nothing, and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (the decks ``bit_retime_flop.sp``, ``bit_retime_cka.sp`` and ``bit_retime.sp`` with their cells, held in commit ab233b0). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785). Those stay the record of the attempts. Bench ``glitch`` (CI, row ``update_glitch``) steps every group through the latches and ``bitdrv`` 15 to 16 and 31 to 32 and back, at eight update phases and with no skew, ±5 and ±25 ps: the worst edge moves @@GLITCH@@ LSB beyond its two codes at tt, ss_hot and ff_cold in the CI run.
+     - ``benches/bit_step.sp`` (outside CI, every corner) steps ``dcc_cell`` and ``qec_cell`` 15 to 16 and 31 to 32 through ``bitdrv`` with the update swept over one input period: with no bit skew an update on a cell's edge moves it by up to 2.1 to 2.9 LSB over the corners, with ±5 ps by up to 8.8 to 15.4 LSB and with ±25 ps by up to 21 to 27 LSB, against 1 LSB (run on the cells widened for C-3). Three retiming attempts were run by hand with the sweep cut down (tt, ss_hot and ff_cold, schematic): a plain TSPC flop a bit leaves 30 to 41 LSB where an update straddles its clock, clocking the I bits from cka changes nothing, and flops that take the code on a one-bit ``load`` hold every edge within 0.16 LSB (the decks ``bit_retime_flop.sp``, ``bit_retime_cka.sp`` and ``bit_retime.sp`` with their cells, held in commit ab233b0). That needs a ``load`` output in the logic, a clock for the Q group and 430 more devices in the loop deck (785). Those stay the record of the attempts. Bench ``glitch`` (CI, row ``update_glitch``) steps every group through the latches and ``bitdrv`` 15 to 16 and 31 to 32 and back, at eight update phases and with no skew, ±5 and ±25 ps: the worst edge moves 0.162, 0.196 and 0.226 LSB beyond its two codes at tt, ss_hot and ff_cold in the CI run.
    * - DR-7
      - A pair that starts in the exchanged state takes the offset's sign from the inverted decision, and the trim walks to its limit with ``cal_fail`` low.
      - moderate
@@ -188,7 +188,7 @@ Cases of the review of the corners and mismatch benches
      - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
      - moderate
      - The code latches of DR-6, written by the logic's ``load`` through one pulse gate per clock phase, at 140 devices against the 430 of the recorded flops. The whole deck has 495 devices.
-     - Bench ``glitch`` (CI): @@GLITCH@@ LSB at tt, ss_hot and ff_cold in the CI run. Bench ``loop`` at tt side by side with the tree before the latches (eb9700d): @@LOOPRATIO@@ of its whole-loop CPU minutes (README, "Cost of the proof").
+     - Bench ``glitch`` (CI): 0.162, 0.196 and 0.226 LSB at tt, ss_hot and ff_cold in the CI run. Bench ``loop`` at tt side by side with the tree before the latches (eb9700d), by hand on 1d79186: 1.38 times its whole-loop CPU minutes (README, "Cost of the proof").
 
 
 Findings of the review in mission mode
@@ -209,17 +209,17 @@ A review of the signed-off generator asked what happens after calibration, while
      - The dead bands are weighed once, at calibration, so a part calibrated cold hunts when hot and a part calibrated at 4.8 GHz keeps little band margin at 6.4 GHz.
      - serious
      - A tracking loop that reverses its last step with no held pair between widens its band by one trim step, and a refresh narrows it again when a probe shows a trim step to spare (``rtl/quadclk_search.sv``, ``rtl/quadclk_seq.sv``).
-     - Bench ``logic`` cases ``rescale0`` to ``rescale7``, ``narrow``, ``rate0``, ``rate1``, ``supply_up`` and ``supply_down``, with noiseless comparators: failures = 0 on 3626f65 (RTL and model, run outside CI). Case ``narrow`` with the comparator's 0.3 mV of noise misses, run by hand, and ``review_t1_noise`` stands in ``signoff/pending``.
+     - Bench ``logic`` cases ``rescale0`` to ``rescale7``, ``narrow``, ``rate0``, ``rate1``, ``supply_up`` and ``supply_down``, with noiseless comparators: failures = 0 on 3626f65 (RTL and model, run outside CI) and in the CI run of 3337fb4 (``logic_bench``). Case ``narrow`` with the comparator's 0.3 mV of noise misses, run by hand, and ``review_t1_noise`` stands in ``signoff/pending``.
    * - T-2
      - ``locked`` rises at the end of a refresh whatever the loops did before it, and stays high through a loop that hunts every pair.
      - serious
      - The lock count stops while a refresh holds the codes, and a loop whose band has widened and that still reverses twice in a row drops ``locked`` and raises ``lol``.
-     - ``tests/test_rtl.py`` with ``tests/cases/refresh_lock_tb.sv`` (547 passed on 3626f65), and bench ``logic`` case ``hunt`` (failures = 0 on 3626f65, run outside CI).
+     - ``tests/test_rtl.py`` with ``tests/cases/refresh_lock_tb.sv`` (547 passed on 3626f65, and in the CI run of 3337fb4), and bench ``logic`` case ``hunt`` (failures = 0 on 3626f65 outside CI and in the CI run of 3337fb4).
    * - T-3
      - A force or freeze set during calibration corrupts the code weighing, and on release the code jumps.
      - moderate
      - Only evaluated pairs count towards a search's end, so a forced or frozen search never ends. The weighing pass waits while its loop is held, and the code returns from it only if no force moved it.
-     - Bench ``logic`` cases ``force_dcc``, ``force_qec``, ``freeze_qec``, ``force_dcc_weigh`` and ``freeze_qec_weigh`` (failures = 0 on 3626f65, run outside CI).
+     - Bench ``logic`` cases ``force_dcc``, ``force_qec``, ``freeze_qec``, ``force_dcc_weigh`` and ``freeze_qec_weigh`` (failures = 0 on 3626f65 outside CI and in the CI run of 3337fb4).
    * - T-4
      - A bench can fail at random, and CI with it. ``.spiceinit`` was rewritten in place (truncated, then written) in a run folder while other ngspice runs started there, and a run that read it empty loaded no BSIM-CMG ("Unknown model type bsimcmg_va"). It stopped bench ``loop`` at ff_cold twice in the review's runs, once inside a whole ``.ci/run`` on two cores, which ended SIGNOFF FAIL.
      - serious
