@@ -125,7 +125,7 @@ Cases of the review of the first closed loop
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.
      - serious
      - The rise and fall delays of the rflop, ``qec_cell`` and ``obuf`` were balanced together over the corners (the flop's long output PMOS, a strong second pull-down in ``qec_cell``, a wider first NMOS in ``obuf``). The whole loop still sat 0.41 to 0.60 ps high, for two reasons found in open-loop runs of the whole deck: the prescaler's first TSPC stage loaded ckb differently in its two states, which alternated the periods of ckt and ckc by up to ±0.17 ps and now has its own buffer, and the QEC code lines move with their loads' edge charge behind ``bitdrv``. Decoupling on the lines fixed the second but slowed them against DR-6, so it is not in the design.
-     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open. Of three attempts run with ``benches/high_time.sp`` by hand, a ``qec_cell`` with 40- and 100-fin pull-downs and 284 nm loads gives 0.085, 0.166 and 0.246 ps at tt, ss_hot and ff_cold but raised the QEC bit-step excursions with no skew to 2.5 to 3.9 LSB before the code latches of DR-6, and it has not been tried behind them yet.
+     - Bench ``loop`` prints each phase's high-time error (CI): in the CI run of aeaf1b2 every phase lies within 0.11, 0.11 and 0.18 ps of half its period at tt, ss_hot and ff_cold, inside the 0.3 ps aim (0.41, 0.44 and 0.27 ps before the output paths were widened). ``benches/high_time.sp`` (outside CI, through ``bitdrv``) still gives up to 0.83 ps at ff_cold at the ±15 ps codes, and the crossings 0.40 to 0.82 ps, so ``high_time_systematic`` stays open. Of three attempts run with ``benches/high_time.sp`` by hand, a ``qec_cell`` with 40- and 100-fin pull-downs and 284 nm loads gives 0.085, 0.166 and 0.246 ps at tt, ss_hot and ff_cold but raised the QEC bit-step excursions with no skew to 2.5 to 3.9 LSB before the code latches of DR-6; behind them bench ``glitch`` holds with it (run by hand), and it waits for a whole CI run of its own.
    * - L-5
      - The pending row for a DCC auto-zero refresh asked for something the design does not need.
      - moderate

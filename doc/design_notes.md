@@ -28,7 +28,7 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **Bit drivers sized by weight keep the step, but an update on an edge still moves it.** `cells/bitdrv.sp` gives each code bit one inverter with one PMOS fin per load unit and an NMOS half that size, which holds every step within 0.09 LSB of an ideal driver at all three corners (`benches/bit_step.sp`). An update that lands while a cell's loaded node is switching still moves that edge by 1.5 to 2.9 LSB with no bit skew, and by 21 to 27 LSB at a carry with the +-25 ps of skew that bits have as they leave the logic. A bit line caught between the rails engages its MOS-capacitor loads over part of the swing only, and its swing couples through the loads into the loaded node. The driver ratio only tunes this: NMOS equal to the PMOS gave 4.3 / 6.6 LSB, a quarter 3.7 / 4.9 LSB and the half we kept 2.3 / 1.1 LSB (dcc / qec, tt, exploratory runs). Excursions above 1 LSB come only from updates between about 25 ps before and 15 ps after the rising input edge. The cure is the retiming of DR-6 into the cells' quiet phase. A dynamic flop beside each bit adds 8 devices a bit (about 543 in the whole deck) and a static one about 16 (about 735), against the deck's budget of 360, so it is not built and the item stays open. Timing the update inside the logic costs no transistors, with the rise-cell and I bits updated away from the rising input edge and the fall-cell and Q bits half a period later. Note also that the weight sets each driver's input gate, so the logic's bit-5 outputs see 48 fins and need about x4 output cells on bits 3 to 5.
 
-**Stiffer QEC bit drivers do not close the high time, and a tracking qec_cell does so at a cost in bit_step.** A set QEC bit line sits at vdd and feeds four PMOS-capacitor loads in two cells that switch opposite ways at each clock edge. A rising node gives back its channel charge early in its swing and a falling node takes it late, so the line bumps in the middle of every edge, by as much as the driver's PMOS lets it, and that shortens the loaded phases. We made three attempts, each run with `benches/high_time.sp` through `bitdrv` at tt, ss_hot and ff_cold (schematic, no mismatch, 4.8 and 6.4 GHz together, against 0.328, 0.233 and 0.821 ps on the cells as drawn). Twice the driver conductance (six PMOS fins a unit) raised the loaded phases by 0.32 to 0.42 ps at every corner and gave 0.117, 0.559 and 0.411 ps, because the spread over corners comes from qec_cell itself: with ideal lines its fall shift exceeds its rise shift by more at ss_hot than at ff_cold, and stiffer lines only bare that 0.7 ps spread. Four times the conductance could not be measured, because the ff_cold transient's step fell to 0.02 to 0.09 ps. Stronger pull-downs in qec_cell shorten the loaded part of each falling edge, so its rise and fall shifts keep their ratio over corners. With 40- and 100-fin pull-downs, a 36-fin second PMOS and loads at 284 nm, and `bitdrv` as drawn, the worst error is 0.085, 0.166 and 0.246 ps, the QEC step 0.305, 0.355 and 0.286 ps, and bench `range` gives 16.0 ps of QEC cover at ff_cold. A wider qec_cell input slowed the rflop most at ss_hot and moved every phase there 0.4 ps lower, and pull-downs alone cut the step so far that 63 codes covered 12.9 ps at ff_cold, which the longer loads restore. The same sizes raise the QEC bit-step excursions with no skew from 1.8 to 2.7 LSB to 2.5 to 3.9 LSB (`benches/bit_step.sp` with its skews cut to 0), while twice-stiff drivers cut them to 1.2 and 1.3 LSB at tt. So the tracking qec_cell is not in the design. With the retiming of the next note the excursions no longer depend on these sizes, and it can go in then. The attempts are the commits of the merged branch h-hightime (the last, eed8678, and its revert).
+**Stiffer QEC bit drivers do not close the high time, and a tracking qec_cell does so at a cost in bit_step.** A set QEC bit line sits at vdd and feeds four PMOS-capacitor loads in two cells that switch opposite ways at each clock edge. A rising node gives back its channel charge early in its swing and a falling node takes it late, so the line bumps in the middle of every edge, by as much as the driver's PMOS lets it, and that shortens the loaded phases. We made three attempts, each run with `benches/high_time.sp` through `bitdrv` at tt, ss_hot and ff_cold (schematic, no mismatch, 4.8 and 6.4 GHz together, against 0.328, 0.233 and 0.821 ps on the cells as drawn). Twice the driver conductance (six PMOS fins a unit) raised the loaded phases by 0.32 to 0.42 ps at every corner and gave 0.117, 0.559 and 0.411 ps, because the spread over corners comes from qec_cell itself: with ideal lines its fall shift exceeds its rise shift by more at ss_hot than at ff_cold, and stiffer lines only bare that 0.7 ps spread. Four times the conductance could not be measured, because the ff_cold transient's step fell to 0.02 to 0.09 ps. Stronger pull-downs in qec_cell shorten the loaded part of each falling edge, so its rise and fall shifts keep their ratio over corners. With 40- and 100-fin pull-downs, a 36-fin second PMOS and loads at 284 nm, and `bitdrv` as drawn, the worst error is 0.085, 0.166 and 0.246 ps, the QEC step 0.305, 0.355 and 0.286 ps, and bench `range` gives 16.0 ps of QEC cover at ff_cold. A wider qec_cell input slowed the rflop most at ss_hot and moved every phase there 0.4 ps lower, and pull-downs alone cut the step so far that 63 codes covered 12.9 ps at ff_cold, which the longer loads restore. The same sizes raise the QEC bit-step excursions with no skew from 1.8 to 2.7 LSB to 2.5 to 3.9 LSB (`benches/bit_step.sp` with its skews cut to 0), while twice-stiff drivers cut them to 1.2 and 1.3 LSB at tt. So the tracking qec_cell is not in the design. With the retiming of the next notes the excursions no longer depend on these sizes: behind the code latches bench `glitch` holds with that cell at 0.161, 0.196 and 0.226 LSB at tt, ss_hot and ff_cold, its QEC cells at 0.054, 0.050 and 0.168 LSB (`signoff sim` by hand on 5b0da73 with the cell of eed8678). It is still not in the design, because it moves every row of the output paths, the `high_time` row has only 0.007 ps to spare at ss_hot (CI run of 3337fb4), and fault `qec_msb_fins` follows its load length, so it waits for a whole CI run of its own. The attempts are the commits of the merged branch h-hightime (the last, eed8678, and its revert).
 
 **A flop on each code bit only moves the carry glitch, and a one-bit load removes it (DR-6).** We put a TSPC flop in front of each `bitdrv` input (`cells/bitflop.sp`), clocked through a local buffer (`cells/bitclk.sp`), with each cell's bits on the clock that follows its own loaded edge: the rise cell on ckt, the fall cell and the I pair on ckc. With no update near a flop's clock the DCC edges moved by 0.20 LSB at most. But bits that straddle the flop's clock edge are caught half changed, and that mixed code then holds for a whole period. This happens with ±25 ps of skew, and with none too, because the flop can sample a bit's own 15 ps edge. It moved edges by 30.4, 32.2 and 41.2 LSB (rise, fall and QEC cells) at tt and 31.2, 34.3 and 33.9 LSB at ss_hot, and half of all runs went over 1 LSB (`benches/bit_retime_flop.sp`). Clocking the I bits from cka, about 30 ps earlier, changed nothing (`benches/bit_retime_cka.sp`, tt). The logic must therefore never change a bit while a flop samples it. In the third attempt the logic moves the code and at least 60 ps later raises one `load` bit for two periods, each clock group retimes `load` in its own flop, and each bit flop takes its code through a mux only while the retimed `load` is high (`cells/bitload.sp`). A one-bit signal can only be a period early or late, never half changed. `benches/bit_retime.sp` then held every edge within 0.095, 0.163 and 0.051 LSB at tt, ss_hot and ff_cold (31 to 32 upward, ±25 ps of skew, eight load phases, schematic, run by hand with the sweep cut down). It costs 430 devices in the whole deck (785 in all), which would take the three whole-loop runs from about 128 to about 283 CPU minutes, and it needs a `load` output in the logic and a clock for the Q group, neither of which is built. The 15 to 16 and downward steps and skews of 0 and ±5 ps were not run. These cells and decks are the record of the attempts and were never in `cells/quadclk.sp`. They left the tree with the move of the bench harness, and commit ab233b0 holds them (`benches/bit_retime_flop.sp`, `benches/bit_retime_cka.sp`, `benches/bit_retime.sp`, `cells/bitflop.sp`, `cells/bitclk.sp` and `cells/bitload.sp`).
 
