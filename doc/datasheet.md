@@ -127,7 +127,7 @@ These items are the project's own aims beyond the rows, open and listed in `sign
 
 | Item | Where it stands |
 |---|---|
-| systematic high time | 0.82 ps at ff_cold at the codes that correct 15 ps (`benches/high_time.sp`), against the 0.3 ps budget; the whole loop holds 0.18 ps |
+| systematic high time | 0.82 ps at ff_cold at the codes that correct 15 ps (`benches/high_time.sp`), against the 0.3 ps budget; the whole loop holds 0.19 ps |
 | QEC detector ripple | 0.56 mV sampled at ff_cold and 4.8 GHz against 0.3 mV |
 | edge spread after the clocks | 0.25 to 0.39 ps sigma against the 0.15 ps aim of review C-3 |
 | crossing corners | comparator decision 239 ps at ss_cold, DCC trim range 43 mV at ff_hot, QEC step 0.269 ps at ss_cold |
