@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 3337fb4 (2026-12-22, `signoff run signoff/quadclk.toml`, verdict SIGNOFF PASS, exit 0, 22 of 22 rows passed, faults 4 of 4 caught), which took 40 minutes of wall time and 250.41 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). CPU figures move with the host's load, so they compare only within one run. The analog figures are from the schematic: the whole generator on transistors (495 MOS devices, the code latches and bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range, supply, glitch and jitter benches on the transistor paths (the trim, path, QEC-range and jitter decks start at both `dcc_cell`s at code 0, or at `ibuf` for the jitter, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator; the glitch deck is the top netlist less its detectors, comparators and prescaler). The model figures are from the real-number model, with parameters from block simulations at the same corner, and the flow figures from the control logic routed by the kit's stock OpenROAD flow (layout). The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim`, `path` and `jitter` only. The analog blocks are not drawn yet. `doc/datasheet.md` gives the ports, registers, modes and register timing with these results.
+The figures below come from one run of `bash .ci/run` with an empty HOME on a fresh clone of commit 3337fb4, the tree as it stands but for documents and plots (2026-12-22, `signoff run signoff/quadclk.toml`, verdict SIGNOFF PASS, exit 0, 22 of 22 rows passed, faults 4 of 4 caught), which took 40 minutes of wall time and 250.41 CPU minutes on 8 cores, against the project's budget of 60 minutes and 160 CPU minutes (listed in `signoff/pending`). CPU figures move with the host's load, so they compare only within one run. The analog figures are from the schematic: the whole generator on transistors (495 MOS devices, the code latches and bit drivers included) at 6.4 GHz with the control logic co-simulated in Icarus through ngspice's `d_cosim`, and the mismatch, range, supply, glitch and jitter benches on the transistor paths (the trim, path, QEC-range and jitter decks start at both `dcc_cell`s at code 0, or at `ibuf` for the jitter, driven from an ideal source, and drive the code bits through inverters sized as `bitdrv` sizes them; the DCC-range and supply decks start at ck_in and the supply deck is the whole generator; the glitch deck is the top netlist less its detectors, comparators and prescaler). The model figures are from the real-number model, with parameters from block simulations at the same corner, and the flow figures from the control logic routed by the kit's stock OpenROAD flow (layout). The corner ss_cold (SS, 0.665 V, -40 °C, passives +20 %) holds the rows of benches `trim`, `path` and `jitter` only. The analog blocks are not drawn yet. `doc/datasheet.md` gives the ports, registers, modes and register timing with these results.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
