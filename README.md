@@ -125,7 +125,7 @@ Longer runs stay outside CI and write their results into `doc/`, each generated 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top netlist `quadclk.sp` |
 | `benches/` | plain ngspice decks: the block benches, the behavioural models used for bring-up only and their check; and the SystemVerilog testbenches: the logic bench `logic_tb.sv`, the reset test `reset_test.sv`, the d_cosim wrapper of the logic `loop_cosim.sv` and the landing testbench of bench trim `landing_tb.sv` |
-| `harness/` | the Python package that builds, runs and measures the benches, one module a bench on shared modules: `ngspice.py` runs every deck (run folder, `.spiceinit`, CPU time, failure on a missing marker or an ngspice error), `measure.py` holds the waveform measurements, `blocks.py` the block decks and measurements behind the model's parameters, `generator.py` the whole-generator deck, `model_run.py` the model runs in Icarus and `seeded.py` the seeded output paths; the bench commands are `loop.py` (benches model and loop), `trim.py`, `path.py`, `code_range.py` (bench range), `supply.py`, `jitter.py`, `logic.py` (benches logic and reset) and `flow.py`, each run as `python3 -m harness.NAME` from the root; `crossings.py` writes `doc/crossings.md`, and `run_block.sh` runs one block deck at one corner |
+| `harness/` | the Python package that builds, runs and measures the benches, one module a bench on shared modules: `ngspice.py` runs every deck (run folder, `.spiceinit`, CPU time, failure on a missing marker or an ngspice error), `measure.py` holds the waveform measurements, `blocks.py` the block decks and measurements behind the model's parameters, `generator.py` the whole-generator deck, `model_run.py` the model runs in Icarus and `seeded.py` the seeded output paths; the bench commands are `loop.py` (benches model and loop), `trim.py`, `path.py`, `code_range.py` (bench range), `supply.py`, `glitch.py`, `jitter.py`, `logic.py` (benches logic and reset) and `flow.py`, each run as `python3 -m harness.NAME` from the root; `crossings.py` writes `doc/crossings.md`, and `run_block.sh` runs one block deck at one corner |
 | `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic, and `budget.py`, the sum of the random-jitter estimate |
 | `rtl/` | the control logic |
 | `flow/` | the logic's flow script, its configuration for the stock OpenROAD flow, the constraints and the timing script of bench `flow` |
