@@ -26,9 +26,9 @@ LOAD_LATE = 155 * PS
 # Each group starts at 15 or 31 and steps up one code and back at every phase. Then the
 # groups swap their codes in one move, which is not judged, and step again at two phases
 # half a period apart, so every cell type takes both steps at every phase and every cell
-# instance takes both. load stays high for just over a period, which holds one full write pulse, and the
-# bits move again only once any later pulse has ended. In the chip load stays high for a
-# control cycle, and the later pulses write the same code again.
+# instance takes both. load stays high for just over a period, which holds one full write
+# pulse, and the bits move again only once any later pulse has ended. In the chip load
+# stays high for a control cycle, and the later pulses write the same code again.
 START = {"dr": 15, "df": 31, "qi": 15, "qq": 31}
 SWAP = {15: 31, 31: 15}
 HALVES = (range(PHASES), range(0, PHASES, PHASES // 2))
@@ -82,16 +82,8 @@ def schedule():
 def bit_pwl(vdd, start, updates, prefix, bit, skew):
     """Active-low PWL of one bus bit, the even bits skew early and the odd ones skew late."""
     shift = -skew if bit % 2 == 0 else skew
-    level = vdd * (1 - ((start >> bit) & 1))
-    points = [(0.0, level)]
-    for when, _, codes in updates:
-        new = vdd * (1 - ((codes[prefix] >> bit) & 1))
-        if new != level:
-            points += [(when + shift, level), (when + shift + generator.BIT_EDGE, new)]
-            level = new
-    if len(points) == 1:
-        return f"{level:.4g}"
-    return "pwl(" + " ".join(f"{blocks._s(t)} {v:.4g}" for t, v in points) + ")"
+    changes = [(0.0, start)] + [(when + shift, codes[prefix]) for when, _, codes in updates]
+    return blocks._code_pwl(vdd, changes, bit)
 
 
 def deck(env, skew, updates, stop):
@@ -170,16 +162,16 @@ def excursions(t, waves, vdd, updates, settled):
 
 
 def clock_path(folder):
-    """The top netlist without the comparators and the prescaler, written into folder."""
-    source = generator.ROOT / "cells" / "quadclk.sp"
-    kept = [line for line in source.read_text().splitlines() if line.split()[:1] not in ([n] for n in DROPPED)]
-    dropped = len(source.read_text().splitlines()) - len(kept)
-    if dropped != len(DROPPED):
-        raise ngspice.BenchError(f"{dropped} instance lines left out of cells/quadclk.sp, "
+    """The top netlist without the instances of DROPPED, written into folder, and the cells
+    of the instances left out."""
+    lines = (generator.ROOT / "cells" / "quadclk.sp").read_text().splitlines()
+    dropped = [line for line in lines if line.split()[:1] in ([name] for name in DROPPED)]
+    if len(dropped) != len(DROPPED):
+        raise ngspice.BenchError(f"{len(dropped)} instance lines left out of cells/quadclk.sp, "
                                  f"not the {len(DROPPED)} named")
     path = folder / "quadclk_path.sp"
-    path.write_text("\n".join(kept) + "\n")
-    return path
+    path.write_text("\n".join(line for line in lines if line not in dropped) + "\n")
+    return path, tuple(sorted({line.split()[-1] for line in dropped}))
 
 
 def run_skew(env, skew):
@@ -200,8 +192,7 @@ def main():
     try:
         env = ngspice.corner_env()
         env["dir"].mkdir(parents=True, exist_ok=True)
-        env["top"] = clock_path(env["dir"])
-        env["dropped"] = ("tspc_div2", "dcc_det", "qec_det")
+        env["top"], env["dropped"] = clock_path(env["dir"])
         print(f"transistors = {generator.transistor_count([env['netlist'], env['top']])}")
         with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
             results = dict(zip(SKEWS_PS, pool.map(lambda skew: run_skew(env, skew), SKEWS_PS)))

@@ -235,8 +235,7 @@ def run(env, fin):
     print(f"edge_sigma_ps = {max(columns['path'].values()):.3f}")
     print(f"edge_sigma_rise_ps = {max(columns['path'][(p, 'rise')] for p in PHASES):.3f}")
 
-    print(f"cpu_minutes = {(ngspice.cpu_seconds() - cpu_before) / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+    ngspice.print_cost(cpu_before, started)
 
 
 def main(argv):
