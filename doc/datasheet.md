@@ -34,7 +34,7 @@ The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8),
 
 After reset is released the logic waits 8 control cycles for the detectors, auto-zeroes both comparators, lets one pair of decisions pass while the detectors recover, and then runs the DCC search and the QEC search. Each search is followed by a weighing of one code's signal in comparator trim steps, and the QEC search by a measurement of the QEC detector's offset. Tracking follows, and `locked` rises after 16 control cycles with no code step on either loop. From reset to lock takes at most 382, 377 and 401 control cycles at tt, ss_hot and ff_cold in the model (bench `model`, the worst of 48 cases over input duty, both rates and mismatch seeds at each corner, CI run of 3337fb4), which is 5.3 µs at 4.8 GHz.
 
-Every code reaches its delay cells through a latch held on the input of its `bitdrv` inverter (`cells/bitlatch.sp`), so a code never changes while a cell's loaded node is switching. The logic changes a code bus on rising `ctl_clk` and raises `load` on the same edge for that control cycle, and it changes the buses at most every third cycle. The latches see `load` through a delay of about 65, 90 and 125 ps at ff_cold, tt and ss_hot, longer than the ±25 ps of skew between the bits, so they never take a bus that is still moving. Two clock gates (`cells/loadgate.sp`) sample the delayed `load` while ckt or ckc is low and open their latches for the whole high phase that follows. The DCC rise cell and the Q pair take their codes while ckt is high, and the DCC fall cell and the I pair while ckc is high. Each of those phases starts just after the group's own moving edges. In a glitch deck at tt and 6.4 GHz (run by hand) ckt rises 21 ps after the rise cell's output edge and ckc 16 ps after the fall cell's, the I and Q pairs switch 12 to 30 ps after ckt and ckc rise, and a write pulse starts 15 ps after its clock, so a group's bit lines move and settle between its cells' edges (`cells/coderet.sp`). A code update therefore reaches its cells at most one input period after the delayed `load`, well ahead of the decision that reads it 1.5 control cycles after the change, and moves no edge beyond its two codes (bench `glitch`).
+Every code reaches its delay cells through a latch held on the input of its `bitdrv` inverter (`cells/bitlatch.sp`), so a code never changes while a cell's loaded node is switching. The logic changes a code bus on rising `ctl_clk` and raises `load` on the same edge for that control cycle, and it changes the buses at most every third cycle. The latches see `load` through a delay of about 65, 90 and 125 ps at ff_cold, tt and ss_hot, longer than the ±25 ps of skew between the bits, so they never take a bus that is still moving. Two clock gates (`cells/loadgate.sp`) sample the delayed `load` while ckt or ckc is low and open their latches for the whole high phase that follows. The DCC rise cell and the Q pair take their codes while ckt is high, and the DCC fall cell and the I pair while ckc is high. Each of those phases starts just after the group's own moving edges. In a glitch deck at tt and 6.4 GHz (schematic, run by hand during design, before the latches and gates took their final sizes) ckt rose 21 ps after the rise cell's output edge and ckc 16 ps after the fall cell's, and the I and Q pairs switched 12 to 30 ps after ckt and ckc rose, so a group's bit lines move and settle between its cells' edges (`cells/coderet.sp`). A code update therefore reaches its cells at most one input period after the delayed `load`, well ahead of the decision that reads it 1.5 control cycles after the change, and moves no edge beyond its two codes (bench `glitch`).
 
 Both loops work on pairs of decisions that take four control cycles, two with the QEC detector's Q and Qb inputs direct and two with them exchanged. Codes, trims and the exchange change on rising `ctl_clk`, the comparators fire on its falling edge, and only the firing 1.5 cycles after a change is read, so every decision sees a settled detector. A QEC pair that agrees steps the code, and a DCC pair, taken at the trim plus and minus the dead band, steps the code only when both decisions agree. The dead band is half a code's signal plus an allowance for the trims' rounding. Every 4 × 64 control cycles of tracking the QEC detector's offset is measured again with both codes held (a refresh). `locked` keeps its value through a refresh.
 

@@ -46,6 +46,8 @@ Each failure we met while building the generator, with its cause and the fix. Fi
 
 **A weak load latch fired a late second pulse.** With the pulse gate widened to 10 fins, the 1-fin latch in front of it took so long to follow `load` down at ss_hot that the next high phase of ckc still fired, while the bench had already moved the bits: 20 LSB at ±25 ps of skew. The latch devices went to 3 fins, which follow `load` within about 20 ps.
 
+**Bench supply's code search read a step still on its way.** With the code latches in, the search deck of bench `supply` failed at tt: the high time at DCC code 8 read 4.551 and 4.494 ps in the two halves of its window, and with a longer wait the I-to-Q spacing read 4.564 and 4.463 ps. The latches take a code up to a period and their load delay after the change, and the I-to-Q reading pairs each Q rise in the window with the I rise ahead of it, so the two periods of settling that the whole deck had before were no longer enough. The search now waits four periods after each change and holds `load` in its source decks for 1.25 periods, and it passed at tt with 1.323 ps of jitter (`signoff sim` by hand on 499aa1b, and in the CI run of 3337fb4).
+
 **Bench glitch within its budget.** The first bench ran five 17 ns decks of the whole deck and took 11.7 CPU minutes at tt. It now holds each update for 3 input periods, reads each code's settled edges once, sweeps the second code pair at two phases only, and leaves out the detectors, comparators and prescaler, which only load the clock nets (382 devices), for 6.1 to 6.7 CPU minutes a corner (the runs on 1d79186 above, three corners at once). A 2 ps maximum step halves the time points but spread the settled edges enough to read 0.44 LSB at tt against 0.135 at 1 ps on the same deck, so the bench keeps the kit's 1 ps step.
 
 ## Detectors and comparators
