@@ -5,7 +5,7 @@ FIN ?= 6.4e9
 PYTHON_EXE ?= /opt/eda/bin/python3
 BLOCK_BENCHES := dcc_cell qec_cell retime high_time bit_step tspc_div2 sacomp dcc_det qec_det chop
 
-.PHONY: test pytest signoff loop model trim path range supply glitch jitter logic flow benches crossings plot plot-codes plot-jitter plot-layout wires mismatch cost clean
+.PHONY: test pytest signoff loop model trim path range reach supply glitch jitter logic flow benches crossings plot plot-codes plot-jitter plot-layout wires mismatch cost clean
 
 # the test command of CI: unit tests, then the whole sign-off
 test: pytest signoff
@@ -32,6 +32,10 @@ range:
 
 supply:
 	signoff sim $(CONFIG) supply --corner $(CORNER)
+
+# the DCC's reach at 45 and 55 % input duty, 4.8 GHz, with mismatch seeds
+reach:
+	signoff sim $(CONFIG) reach --corner $(CORNER)
 
 # code updates through the code latches and bitdrv at one corner
 glitch:

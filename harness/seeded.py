@@ -36,13 +36,14 @@ class PathRun(NamedTuple):
     stop: float
 
 
-def seeded_cells(netlist_text, seed):
-    """Subcircuit of every instance and the text of the copies: the cells themselves
-    without a seed, else one mismatch copy an instance."""
+def seeded_cells(netlist_text, seed, instances=None):
+    """Subcircuit of every instance (INSTANCES unless others are given) and the text of the
+    copies: the cells themselves without a seed, else one mismatch copy an instance."""
+    instances = INSTANCES if instances is None else instances
     if seed is None:
-        return dict(INSTANCES), ""
+        return dict(instances), ""
     names, text = {}, ""
-    for instance, cell in INSTANCES.items():
+    for instance, cell in instances.items():
         names[instance], copy = blocks.mismatch_copy(netlist_text, cell, seed, instance)
         text += copy
     return names, text
