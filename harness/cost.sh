@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
 # CPU of every bench at tt on two trees run side by side: harness/cost.sh BEFORE [AFTER] [PAIRS]
 # Each bench of BEFORE runs at the same time as the same bench of AFTER, so both see the
-# same load; trim and path run at 6.4 GHz. AFTER defaults to HEAD, PAIRS (pairs at once) to 2,
-# and the work goes to build/cost or COST_DIR.
+# same load; trim and path run at 6.4 GHz. A bench that BEFORE does not have counts 0 there.
+# AFTER defaults to HEAD, PAIRS (pairs at once) to 2, and the work goes to build/cost or COST_DIR.
 set -euo pipefail
 top=$(cd "$(dirname "$0")/.." && pwd)
 before=${1:?usage: harness/cost.sh BEFORE [AFTER] [PAIRS]}
 after=${2:-HEAD}
 pairs=${3:-2}
-benches="loop model trim path jitter supply range logic reset flow"
+benches="loop model trim glitch path jitter supply range reach logic reset flow"
 work=${COST_DIR:-$top/build/cost}
 rm -rf "$work"
 mkdir -p "$work"
@@ -26,6 +26,11 @@ run_one() {
   local side=$1 bench=$2 extra=""
   case $bench in trim|path) extra="--at fin=6.4e9" ;; esac
   cd "$work/$side/tree"
+  if ! grep -q "^name = \"$bench\"" signoff/quadclk.toml; then
+    echo "0 0 0" > "$work/$side/$bench.time"
+    : > "$work/$side/$bench.log"
+    return
+  fi
   /usr/bin/time -f "%U %S %e" -o "$work/$side/$bench.time" \
     signoff sim signoff/quadclk.toml "$bench" --corner tt $extra --out "$work/$side/$bench" \
     > "$work/$side/$bench.log" 2>&1 || echo "failed" > "$work/$side/$bench.failed"
@@ -56,7 +61,9 @@ for bench in $benches; do
   read -r bu bs _ < "$work/before/$bench.time"
   read -r au as _ < "$work/after/$bench.time"
   awk -v b="$bench" -v x="$bu" -v y="$bs" -v p="$au" -v q="$as" \
-    'BEGIN { printf "%-8s %12.2f %12.2f %7.3f\n", b, (x + y) / 60, (p + q) / 60, (p + q) / (x + y) }'
+    'BEGIN { before = x + y; after = p + q
+      if (before > 0) printf "%-8s %12.2f %12.2f %7.3f\n", b, before / 60, after / 60, after / before
+      else printf "%-8s %12.2f %12.2f %7s\n", b, before / 60, after / 60, "new" }'
 done >> "$work/table.txt"
 awk 'NR > 1 { b += $2; a += $3 } END { printf "%-8s %12.2f %12.2f %7.3f\n", "sum", b, a, a / b }' \
   "$work/table.txt" >> "$work/table.txt"
