@@ -235,3 +235,22 @@ A review of the signed-off generator asked what happens after calibration, while
      - moderate
      - Open: the estimate at the codes that correct 45 and 55 % input duty and +-15 ps of skew, reporting the worst.
      - Not built. ``review_t6_jitter_codes`` stands in ``signoff/pending``.
+
+
+Findings of the project's own benches
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R-1
+     - At ss_cold, 4.8 GHz and 55 % input, 3 of 8 seeds needed DCC codes past -63, so calibration ended in ``cal_fail``.
+     - serious
+     - Wider split PMOS. Code 0 sits within 0.7 ps of 50 %.
+     - Bench ``reach``, row ``dcc_reach`` (CI).

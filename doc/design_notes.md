@@ -203,6 +203,10 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The doubled split took the DCC's range.** Doubling the split's first stage and pass gate with its drivers loaded dcc_cell B enough to put 3.0 ps on ckt's high time at code 0 at ff_cold, against 1.0 ps with the old split (bench `range` by `signoff sim`, ff_cold). That left 11.5 ps of DCC cover, and 10.5 ps once the detector's offset at 3 sigma is taken off, against 11 ps. The first stage and pass gate went back to 3 and 2 fins behind the 12-fin drivers, which gives 2.1 ps at code 0 and 12.4 ps of cover (11.4 ps less 3 sigma) and costs about 6 % of edge sigma at ss_hot.
 
+**The DCC's range sat about 12 codes off 50 % input.** With 55 % input at 4.8 GHz and ss_cold, three of eight seeds read +5.5, +6.6 and +11.1 mV on `dcc_det` at DCC code -63, the same sign as at code 0, so their search would have asked for a step past the last code and calibration would have ended in `cal_fail` (bench `reach`, `signoff sim` on 8ebc95a, schematic). The 45 % side kept 41.3 mV at its end code and the 55 % side 8.2 mV, with no mismatch. The cause was the split. A PMOS fin drives less than an NMOS fin, and with equal fins inb rose late, which delayed ckt's fall, while ckc's single inversion rose late, so at code 0 and 50 % input ckt's high time was 2.0 to 3.5 ps long and ckc's 2.2 to 2.8 ps short (a deck from ck_in at 4.8 GHz, run by hand at each corner). The detector compares the two, so its null lay 4.2 to 6.3 ps of that difference from code 0. Runs with one instance's draw at a time at ss_cold and 55 % put the reading's 10.3 mV sigma in the split (6.0 mV), the fall cell (5.5), the rise cell (4.0), `ibuf` (2.9) and `dcc_det` (2.3), and less than 0.1 mV in the divider, flops and write gates. A 5-fin first-stage PMOS alone centred the range (24.9 and 24.3 mV to spare with no mismatch at ss_cold), but ckt then fell 2.1 to 3.0 ps ahead of ckc's rise, past the split's 2 ps skew budget. The split now has a 4-fin first-stage PMOS and a 16-fin ckc PMOS. ckt and ckc stay within 0.7 ps of half the period at code 0 and their crossings within 1.3 ps at every corner and both rates, and with no mismatch the two sides keep 36.8 and 36.4 mV at tt, 54.5 and 56.1 at ss_hot, 31.3 and 28.1 at ff_cold and 24.7 and 24.1 at ss_cold. The worst of the eight seeds is then 6.3 mV past its null at ss_cold, and the split's share of the spread falls to 5.5 mV (bench `reach` and the one-instance runs by `signoff sim` on the split of c89729c, schematic, run by hand). The margin at ss_cold is only 2.4 times the spread there (9.9 mV sigma at 55 %), so about one part in a hundred with that input at that corner would still end in `cal_fail`. Wider cells and buffers in front of the split would cut the spread, and they are not tried.
+
+**Bench reach first fitted the wrong curve.** Its deck without mismatch started the ladder at mid-rail and fitted a time constant to avp - avn. That difference first overshoots and then settles on two time constants, and at tt sp - sn moved by only 0.03 mV after 3 ns, so the fit found no single exponential and the bench stopped. The deck now starts avp - avn 80 mV from its end on the far side from the null, fits the time constant to avp - avn from two guessed time constants on, and reads each level from sp - sn with that time constant. Against decks run for 16 ns at ss_cold, the bench's readings of two seeds came within 0.04 mV. One seed at ff_cold lost its operating point under KLU, source stepping included, and found it under Sparse 1.3, so the bench runs such a deck again under Sparse 1.3 and says so.
+
 **The 64-seed runs hit the benches' time-outs.** `make mismatch` first ran benches `trim` and `path` with 64 seeds through the CI configuration, whose time-outs are set for 8 seeds, and signoff stopped every trim point at its 20 minutes with nothing printed. The generator now runs a copy of the configuration with signoff's patience raised, and took its commit when the runs start rather than when they end, so that a commit made meanwhile is not named.
 
 **A planted slip stopped applying after a resizing.** The QEC MSB fault's patch quoted the load lines at 80 nm, and the widening for C-3 drew them at 252 nm, so the patch no longer applied. It was made again against the new lines and checked on a copy with bench `range` at ff_cold (13.1 ps with it, 17.7 ps without).
