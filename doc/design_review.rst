@@ -119,7 +119,7 @@ Cases of the review of the first closed loop
    * - L-3
      - Code bits, ``cmp_clk``, ``chop`` and the auto-zero lines came from ideal bridges, while a 3 kOhm bit driver turns a carry step of ``dcc_cell`` into -34 LSB.
      - serious
-     - ``cells/bitdrv.sp``: an inverter a code bit with one PMOS fin a load unit (three on the QEC lines since the widening of C-3, whose loads are three times as long) and an NMOS half that size, a two-stage buffer for ``cmp_clk`` into both StrongARM tails, and an inverter each for ``chop`` and the auto-zero lines. The logic drives them active low. The deck has 355 transistors with the prescaler's own buffer of L-4.
+     - ``cells/bitdrv.sp``: an inverter a code bit with one PMOS fin a load unit (three on the QEC lines since the widening of C-3, whose loads are three times as long) and an NMOS half that size, a two-stage buffer for ``cmp_clk`` into both StrongARM tails, and an inverter each for ``chop`` and the auto-zero lines. The logic drives the code words, ``chop`` and the auto-zero lines active high, and each reaches its active-low pin of ``quadclk`` through one inverter, while the trims, ``cmp_clk`` and ``load`` connect directly. The deck has 355 transistors with the prescaler's own buffer of L-4.
      - ``benches/bit_step.sp`` (outside CI, every corner): every step within 0.09 LSB of an ideal driver. The excursion of an update on a moving edge is DR-6, closed by the code latches.
    * - L-4
      - With no mismatch, every phase's high time was 0.8 to 1.1 ps above half its period at tt.

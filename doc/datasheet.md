@@ -15,7 +15,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 
 | Port | Dir | Width | Description |
 |---|---|---|---|
-| `ck_in` | in | 1 | input clock, 4.8 to 6.4 GHz, 45 to 55 % duty |
+| `ck_in` | in | 1 | input clock, 4.8 to 6.4 GHz, 45 to 55 % duty, 12 ps edges (0 to 100 %) from 100 Ω, as the figures assume |
 | `out_i`, `out_q`, `out_ib`, `out_qb` | out | 1 each | the four phases at half the input rate, 20 fF each |
 | `rst_n` | in | 1 | reset, asserted low asynchronously, released synchronously inside |
 | `ctl_clk` | out | 1 | control clock, the input divided by 64 (75 to 100 MHz), the register port's clock |
@@ -28,7 +28,7 @@ A divide-by-2 makes the four phases, and flops clocked on both edges of the inpu
 | `cal_fail` | out | 1 | calibration reached a code or trim limit |
 | `vdd`, `vss` | supply | | 0.665 to 0.735 V |
 
-The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8), the two comparator decisions, the comparator clock `cmp_clk` (inverted `ctl_clk`), the exchange state `chop`, the two auto-zero lines, the comparator trims, the four 6-bit code words in sign and magnitude, and `load`, which writes the code words into the code latches. These stay inside the IP.
+The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8), the two comparator decisions, the comparator clock `cmp_clk` (inverted `ctl_clk`), the exchange state `chop`, the two auto-zero lines, the comparator trims, the four 6-bit code words in sign and magnitude, and `load`, which writes the code words into the code latches. These stay inside the IP. The logic (`quadclk_ctl`) drives the code words, `chop` and the two auto-zero lines active high, and each of them reaches its active-low pin of `quadclk` (`dr*_n`, `df*_n`, `qi*_n`, `qq*_n`, `chop_n`, `dcc_az_n` and `qec_az_n`) through one inverter. The trims, `cmp_clk` and `load` connect directly.
 
 ## Operation
 
