@@ -58,8 +58,9 @@ done
 
 printf '%-8s %12s %12s %7s\n' bench before_min after_min ratio > "$work/table.txt"
 for bench in $benches; do
-  read -r bu bs _ < "$work/before/$bench.time"
-  read -r au as _ < "$work/after/$bench.time"
+  # time puts a line of its own ahead of the figures when the command fails
+  read -r bu bs _ < <(tail -n 1 "$work/before/$bench.time")
+  read -r au as _ < <(tail -n 1 "$work/after/$bench.time")
   awk -v b="$bench" -v x="$bu" -v y="$bs" -v p="$au" -v q="$as" \
     'BEGIN { before = x + y; after = p + q
       if (before > 0) printf "%-8s %12.2f %12.2f %7.3f\n", b, before / 60, after / 60, after / before
