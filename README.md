@@ -112,6 +112,7 @@ Two commands do all the set-up and work:
 | `make trim CORNER=tt FIN=6.4e9` | detector and trim with 8 mismatch seeds and the cells as drawn | 5.6 to 9.0 |
 | `make path CORNER=tt FIN=6.4e9` | untrimmed high time and retiming margin with 8 seeds | 1.0 to 1.6 |
 | `make range CORNER=ff_cold` | QEC and DCC cover at both code ends | 1.4 |
+| `make reach CORNER=ss_cold` | the DCC detector's reading at its end code toward the null, 45 and 55 % input at 4.8 GHz, 8 seeds from ck_in | 2.3 to 5.2 (by hand on c89729c) |
 | `make supply CORNER=tt` | output jitter for supply ripple | 2.3 to 2.6 |
 | `make glitch CORNER=tt` | edge excursions of code updates through the code latches and `bitdrv` | 7.2 to 8.0 |
 | `make jitter CORNER=tt` | added random jitter of the I path, an estimate | 3.1 to 3.5 |
@@ -125,7 +126,7 @@ Longer runs stay outside CI and write their results into `doc/`, each generated 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top netlist `quadclk.sp` |
 | `benches/` | plain ngspice decks: the block benches, the behavioural models used for bring-up only and their check; and the SystemVerilog testbenches: the logic bench `logic_tb.sv`, the reset test `reset_test.sv`, the d_cosim wrapper of the logic `loop_cosim.sv` and the landing testbench of bench trim `landing_tb.sv` |
-| `harness/` | the Python package that builds, runs and measures the benches, one module a bench on shared modules: `ngspice.py` runs every deck (run folder, `.spiceinit`, CPU time, failure on a missing marker or an ngspice error), `measure.py` holds the waveform measurements, `blocks.py` the block decks and measurements behind the model's parameters, `generator.py` the whole-generator deck, `model_run.py` the model runs in Icarus and `seeded.py` the seeded output paths; the bench commands are `loop.py` (benches model and loop), `trim.py`, `path.py`, `code_range.py` (bench range), `supply.py`, `glitch.py`, `jitter.py`, `logic.py` (benches logic and reset) and `flow.py`, each run as `python3 -m harness.NAME` from the root; `crossings.py` writes `doc/crossings.md`, and `run_block.sh` runs one block deck at one corner |
+| `harness/` | the Python package that builds, runs and measures the benches, one module a bench on shared modules: `ngspice.py` runs every deck (run folder, `.spiceinit`, CPU time, failure on a missing marker or an ngspice error), `measure.py` holds the waveform measurements, `blocks.py` the block decks and measurements behind the model's parameters, `generator.py` the whole-generator deck, `model_run.py` the model runs in Icarus and `seeded.py` the seeded output paths; the bench commands are `loop.py` (benches model and loop), `trim.py`, `path.py`, `code_range.py` (bench range), `reach.py`, `supply.py`, `glitch.py`, `jitter.py`, `logic.py` (benches logic and reset) and `flow.py`, each run as `python3 -m harness.NAME` from the root; `crossings.py` writes `doc/crossings.md`, and `run_block.sh` runs one block deck at one corner |
 | `model/` | the real-number SystemVerilog model of the analog blocks, wrapped around the real logic, and `budget.py`, the sum of the random-jitter estimate |
 | `rtl/` | the control logic |
 | `flow/` | the logic's flow script, its configuration for the stock OpenROAD flow, the constraints and the timing script of bench `flow` |
