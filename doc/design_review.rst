@@ -29,7 +29,7 @@ Findings of the first review
      - An untrimmed DCC comparator offset of 15 to 21 mV sigma moves the DCC target by 2 to 3 ps sigma and one seed in ten hits a code limit at 45 % input duty.
      - serious
      - Both comparators are auto-zeroed with their inputs tied, the input pair is 28 fins at 80 nm (37 times the 3-fin 20 nm unit) behind longer regeneration devices and 4 fF on the integrating nodes, and both trims cover ±73 to ±87 mV in steps of 1.14 to 1.35 mV behind their detectors, wide enough for the dead band's rule at ss_hot.
-     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched, and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing and the wider trim ladder, bench ``model`` (CI) measures 6.3 / 6.8 / 6.1 mV sigma (8 seeds) and all 48 reset cases converge at every corner (worst 176 / 177 / 183 cycles in the CI run of aeaf1b2). Bench ``logic`` case ``cal_fail`` raises ``cal_fail`` and holds the codes. Bench ``range`` (CI, ff_cold) gives 12.4 ps of DCC cover in the shorter direction, counted from a clean input so that ckt's own 2.1 ps at code 0 counts against it, and 11.4 ps once the DCC detector's offset at 3 sigma is taken off, against 11 ps. The model's 64-seed run is not yet run.
+     - The block measurements of bench ``model`` found the first comparator at 46 to 54 mV sigma with every device mismatched, and 6 to 12 of 48 reset cases a corner ended in ``cal_fail``. After the resizing and the wider trim ladder, bench ``model`` (CI) measures 6.3 / 6.8 / 6.1 mV sigma (8 seeds) and all 48 reset cases converge at every corner (worst 176 / 177 / 183 cycles in the CI run of aeaf1b2). Bench ``logic`` case ``cal_fail`` raises ``cal_fail`` and holds the codes. Bench ``range`` (CI, ff_cold) gives 14.3 ps of DCC cover in the shorter direction, counted from a clean input so that ckt's own 0.24 ps at code 0 counts against it, and 13.3 ps once the DCC detector's offset at 3 sigma is taken off, against 11 ps (CI run of 1096dc7). The model's 64-seed run is not yet run.
    * - DR-4
      - Terms the detector cannot see (half the Q/Qb path mismatch, rise/fall asymmetry, the spread of the load step) took the I-to-Q residue to 1.5 to 2 ps.
      - serious
@@ -140,7 +140,7 @@ Cases of the review of the first closed loop
      - The power row left out the drivers and the logic without saying so.
      - moderate
      - ``bitdrv`` is in the deck, and the README states what the figure holds.
-     - Bench ``loop`` at tt (CI): 0.522 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.
+     - Bench ``loop`` at tt (CI): 0.540 mW, the analog blocks with ``bitdrv`` and the 20 fF loads, and not the logic, which runs in Icarus.
 
 Cases of the review of the corners and mismatch benches
 -------------------------------------------------------
@@ -158,7 +158,7 @@ Cases of the review of the corners and mismatch benches
      - The loop decided on a detector that had not settled. The comparators fired half a control cycle after each exchange and code step, when 0.248 of a chop reversal was left at ss_hot, so the loop took an extra QEC step the way it was moving (ss_hot -1 to -2, ff_cold 0 to -1) and the block measurements fitted the ladder with the comparator idle.
      - serious
      - A pair takes four control cycles, two in each exchange state, and the logic reads only the firing in the second cycle of each state, 1.5 cycles (96 input periods) after any change of code, trim or chop (``rtl/quadclk_seq.sv``). The block measurements take each detector's settling with a real comparator firing on that schedule (``measure_settling`` in ``harness/blocks.py``) and write the time constants that leave as much, which the model, bench ``trim`` (from its own run) and bench ``logic`` (whose pair gain takes the same schedule) use.
-     - Bench ``loop`` (CI) prints ``chop_left`` and ``step_left`` from its own block measurement: 0.04, 0.36 and 0.002 % and 0.06, 0.45 and 0.002 % at tt, ss_hot and ff_cold, within 5 %. Bench ``trim`` (CI) prints them at every corner and rate, worst 0.36 and 0.45 % at ss_hot and 6.4 GHz. In the CI run the whole loop takes the model's codes in every cycle at tt, ss_hot and ff_cold. Bench ``trim`` with no mismatch lands the QEC at -1 at tt, ss_hot and ff_cold (6.4 GHz), the code the whole loop ends at in the same CI run (-1), and at -2 at ss_cold, which has no loop row. Its path decks now start at both ``dcc_cell``s, and the ``dcc_det`` block deck carries the real divider and flops, which brought the block detector's zero to the whole deck's (design notes).
+     - Bench ``loop`` (CI) prints ``chop_left`` and ``step_left`` from its own block measurement: 0.04, 0.36 and 0.002 % and 0.06, 0.45 and 0.002 % at tt, ss_hot and ff_cold, within 5 %. Bench ``trim`` (CI) prints them at every corner and rate, worst 0.36 and 0.45 % at ss_hot and 6.4 GHz. In the CI run the whole loop takes the model's codes in every cycle at tt, ss_hot and ff_cold. Bench ``trim`` with no mismatch lands the QEC at -4 at tt and ss_hot and -3 at ff_cold (6.4 GHz), the codes the whole loop ends at in the same CI run, and at -6 at ss_cold, which has no loop row. Its path decks now start at both ``dcc_cell``s, and the ``dcc_det`` block deck carries the real divider and flops, which brought the block detector's zero to the whole deck's (design notes).
    * - M-2
      - The dead band was two trim steps, and a trim step weighs 1.14 to 3.17 mV over corner and common mode, so the band in picoseconds moved with them (0.805 ps of residue at ss_cold on 8 seeds).
      - serious
@@ -168,7 +168,7 @@ Cases of the review of the corners and mismatch benches
      - ``model_agreement`` missed at ss_hot and ff_cold (38.8 and 37.8 %) with its cause not found.
      - serious
      - The model takes M-1's settling. At ff_cold a second cause remained: the block fit of the QEC detector's gain used a 1.5 ns guess that left six output periods to fit and read 8.41 mV/ps where the whole deck gives about 9.4. The fit now takes the 3 ns guess of bench ``trim``. The figure's definition and its tests are unchanged.
-     - Bench ``loop`` (CI): ``model_error_pct`` 9.2, 8.5 and 3.4 % at tt, ss_hot and ff_cold (9.3, 38.8 and 37.8 % before). The three attempts at ff_cold are in the design notes (settled decisions, the comparators' thresholds, the detector's gain).
+     - Bench ``loop`` (CI): ``model_error_pct`` 4.9, 7.4 and 3.9 % at tt, ss_hot and ff_cold in the CI run (9.3, 38.8 and 37.8 % before the fix). The three attempts at ff_cold are in the design notes (settled decisions, the comparators' thresholds, the detector's gain).
    * - M-4
      - The CPU budget's pending reason proposed that bench ``loop`` reuse bench ``model``'s block measurement, which benches may not do, and the block measurement took 7.5 to 9.3 CPU minutes a corner, nine times in CI.
      - moderate
@@ -188,7 +188,7 @@ Cases of the review of the corners and mismatch benches
      - The pending reason for DR-6 rested on the 360-transistor limit of the loop deck, which no longer binds, and a code update that lands on a cell's edge still moves it by up to 27 LSB at a carry.
      - moderate
      - The code latches of DR-6, written by the logic's ``load`` through one pulse gate per clock phase, at 140 devices against the 430 of the recorded flops. The whole deck has 495 devices.
-     - Bench ``glitch`` (CI): 0.162, 0.196 and 0.226 LSB at tt, ss_hot and ff_cold in the CI run. Bench ``loop`` at tt side by side with the tree before the latches (eb9700d), by hand on 1d79186: 1.38 times its whole-loop CPU minutes (README, "Cost of the proof").
+     - Bench ``glitch`` (CI): 0.188, 0.118 and 0.194 LSB at tt, ss_hot and ff_cold in the CI run. Bench ``loop`` at tt side by side with the tree before the latches (eb9700d), by hand on 1d79186: 1.38 times its whole-loop CPU minutes (README, "Cost of the proof").
 
 
 Findings of the review in mission mode

@@ -32,7 +32,9 @@ The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8),
 
 ## Operation
 
-After reset is released the logic waits 8 control cycles for the detectors, auto-zeroes both comparators, lets one pair of decisions pass while the detectors recover, and then runs the DCC search and the QEC search. Each search is followed by a weighing of one code's signal in comparator trim steps, and the QEC search by a measurement of the QEC detector's offset. Tracking follows, and `locked` rises after 16 control cycles with no code step on either loop. From reset to lock takes at most 382, 377 and 401 control cycles at tt, ss_hot and ff_cold in the model (bench `model`, the worst of 48 cases over input duty, both rates and mismatch seeds at each corner, CI run of 3337fb4), which is 5.3 µs at 4.8 GHz.
+After reset is released the logic waits 8 control cycles for the detectors, auto-zeroes both comparators, lets one pair of decisions pass while the detectors recover, and then runs the DCC search and the QEC search. Each search is followed by a weighing of one code's signal in comparator trim steps, and the QEC search by a measurement of the QEC detector's offset. Tracking follows, and `locked` rises after 16 control cycles with no code step on either loop. From reset to lock takes at most 373, 385 and 383 control cycles at tt, ss_hot and ff_cold in the model (bench `model`, the worst of 48 cases over input duty, both rates and mismatch seeds at each corner, CI run of 1096dc7), which is 5.1 µs at 4.8 GHz.
+
+The DCC corrects input duty cycles from 45 to 55 %. At code 0 ckt and ckc sit within 0.7 ps of half the period at every corner, so its 63 codes each way are centred on 50 % input. The hardest case is 4.8 GHz, where the input's error in ps is largest. There, with 45 or 55 % input, the DCC detector reads past its null at the end code toward it by 6.3 mV on the worst of eight mismatch seeds at ss_cold and by 13.5 to 31.0 mV at the other corners (row `dcc_reach`, CI run of 1096dc7, schematic). At ss_cold the seeds spread by 9.9 mV sigma against 24 mV of margin without mismatch, so we estimate from those figures that about one part in a hundred would reach a code limit there with such an input and end calibration in `cal_fail`.
 
 Every code reaches its delay cells through a latch held on the input of its `bitdrv` inverter (`cells/bitlatch.sp`), so a code never changes while a cell's loaded node is switching. The logic changes a code bus on rising `ctl_clk` and raises `load` on the same edge for that control cycle, and it changes the buses at most every third cycle. The latches see `load` through a delay of about 65, 90 and 125 ps at ff_cold, tt and ss_hot, longer than the ±25 ps of skew between the bits, so they never take a bus that is still moving. Two clock gates (`cells/loadgate.sp`) sample the delayed `load` while ckt or ckc is low and open their latches for the whole high phase that follows. The DCC rise cell and the Q pair take their codes while ckt is high, and the DCC fall cell and the I pair while ckc is high. Each of those phases starts just after the group's own moving edges. In a glitch deck at tt and 6.4 GHz (schematic, run by hand during design, before the latches and gates took their final sizes) ckt rose 21 ps after the rise cell's output edge and ckc 16 ps after the fall cell's, and the I and Q pairs switched 12 to 30 ps after ckt and ckc rose, so a group's bit lines move and settle between its cells' edges (`cells/coderet.sp`). A code update therefore reaches its cells at most one input period after the delayed `load`, well ahead of the decision that reads it 1.5 control cycles after the change, and moves no edge beyond its two codes (bench `glitch`).
 
@@ -91,35 +93,37 @@ The period is 10 ns at 6.4 GHz in and 13.3 ns at 4.8 GHz. Inside the IP the comp
 
 ## Results
 
-Every figure below comes from one run of the project's CI (`bash .ci/run` on a fresh clone of commit 3337fb4, `signoff run signoff/quadclk.toml`, verdict SIGNOFF PASS, 22 of 22 rows passed, four planted faults caught). A row's least margin is the distance from its limit of the worst corner, and a stretch row is printed but gates nothing.
+Every figure below comes from one run of the project's CI (`bash .ci/run` on a fresh clone of commit 1096dc7, `signoff run signoff/quadclk.toml`, verdict SIGNOFF OPEN, 23 of 24 rows passed, four planted faults caught). The open row, `flow_code_skew`, is not built yet and stands in `signoff/pending`. A row's least margin is the distance from its limit of the worst corner, and a stretch row is printed but gates nothing.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Least margin | From |
 |---|---|---|---|---|---|---|---|
 | `lock_typical`, `lock`: control cycles to settle after the skew step | ≤ 16 | 9 (met) | 9 (met) | 9 (met) |  | 7 | schematic, loop |
-| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.17 ps (met) | 0.25 ps (met) | 0.33 ps (met) | | 2.67 ps | schematic, loop |
-| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.01 ps (met) | 0.22 ps (met) | 0.21 ps (met) | | 0.78 ps | schematic, loop |
-| `spacing_trim`: worst adjacent spacing after trim, 8 mismatch seeds, 4.8 and 6.4 GHz | ≤ 3 ps | 0.79 ps (met) | 1.16 ps (met) | 0.80 ps (met) | 0.86 ps (met) | 1.84 ps | schematic, trim |
-| `iq_residue`: rising-edge I-to-Q residue after trim, 8 seeds, both rates | ≤ 1 ps | 0.31 ps (met) | 0.80 ps (met) | 0.50 ps (met) | 0.80 ps (met) | 0.20 ps | schematic, trim |
-| `offset_before_trim` (stretch): I-to-Q offset before trim, 8 seeds, both rates | reported | -1.32 to 1.13 ps | -2.04 to 1.26 ps | -1.00 to 0.85 ps | -1.41 to 1.89 ps | | schematic, trim |
-| `high_time`: untrimmed high time from half its period, 8 seeds, codes 0 and ±15 ps, both rates | ≤ 2 ps | 1.13 ps (met) | 1.99 ps (met) | 1.53 ps (met) | 1.76 ps (met) | 0.01 ps | schematic, path |
-| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 60.4 ps (met) | 55.6 ps (met) | 63.8 ps (met) | 57.9 ps (met) | 35.6 ps | schematic, path |
-| `update_glitch`: largest edge excursion beyond a code update's two codes, through the code latches, swept over an input period with up to 25 ps of bit skew | ≤ 1 LSB | 0.162 LSB (met) | 0.196 LSB (met) | 0.226 LSB (met) |  | 0.774 LSB | schematic, glitch |
-| `qec_range`: I-to-Q skew the QEC covers in each direction | ≥ 15 ps | | | 16.1 ps (met) | | 1.1 ps | schematic, range |
-| `dcc_range`: high-time error the DCC covers in each direction | ≥ 11 ps | | | 12.4 ps (met) | | 1.4 ps | schematic, range |
-| `supply_jitter`: output jitter for 10 mV p-p at 100 MHz, codes frozen | ≤ 4 ps p-p | 1.32 ps (met) | 1.87 ps (met) | 0.86 ps (met) | | 2.13 ps | schematic, supply |
-| `random_jitter` (stretch): added random jitter of the I path, 1 MHz to 1.6 GHz, an estimate | ≤ 0.3 ps rms | 0.158 ps (met) | 0.251 ps (met) | 0.103 ps (met) | 0.179 ps (met) | 0.050 ps | schematic, jitter |
-| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.537 mW (met) | 0.459 mW (printed only) | 0.661 mW (printed only) | | 3.463 mW | schematic, loop |
-| `model_agreement`: model against transistors on the settling | ≤ 20 % | 13.7 % (met) | 9.4 % (met) | 2.9 % (met) | | 6.3 % | model and schematic |
-| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 382 (met) | 377 (met) | 401 (met) | | 1599 | model |
+| `spacing_loop`: worst adjacent spacing from a quarter period after trim | ≤ 3 ps | 0.23 ps (met) | 0.44 ps (met) | 0.15 ps (met) | | 2.56 ps | schematic, loop |
+| `iq_residue_loop`: I-to-Q residue after trim | ≤ 1 ps | 0.14 ps (met) | 0.43 ps (met) | 0.03 ps (met) | | 0.57 ps | schematic, loop |
+| `spacing_trim`: worst adjacent spacing after trim, 8 mismatch seeds, 4.8 and 6.4 GHz | ≤ 3 ps | 0.79 ps (met) | 1.01 ps (met) | 0.71 ps (met) | 0.87 ps (met) | 1.99 ps | schematic, trim |
+| `iq_residue`: rising-edge I-to-Q residue after trim, 8 seeds, both rates | ≤ 1 ps | 0.54 ps (met) | 0.58 ps (met) | 0.38 ps (met) | 0.86 ps (met) | 0.14 ps | schematic, trim |
+| `offset_before_trim` (stretch): I-to-Q offset before trim, 8 seeds, both rates | reported | -0.54 to 2.06 ps | -0.97 to 2.54 ps | -0.34 to 1.60 ps | -0.58 to 2.97 ps | | schematic, trim |
+| `high_time`: untrimmed high time from half its period, 8 seeds, codes 0 and ±15 ps, both rates | ≤ 2 ps | 1.20 ps (met) | 1.84 ps (met) | 1.59 ps (met) | 1.70 ps (met) | 0.16 ps | schematic, path |
+| `retime_margin` (stretch): least setup or hold margin of the retiming flops | ≥ 20 ps | 62.6 ps (met) | 57.8 ps (met) | 65.6 ps (met) | 60.3 ps (met) | 37.8 ps | schematic, path |
+| `update_glitch`: largest edge excursion beyond a code update's two codes, through the code latches, swept over an input period with up to 25 ps of bit skew | ≤ 1 LSB | 0.188 LSB (met) | 0.118 LSB (met) | 0.194 LSB (met) |  | 0.806 LSB | schematic, glitch |
+| `qec_range`: I-to-Q skew the QEC covers in each direction | ≥ 15 ps | | | 17.1 ps (met) | | 2.1 ps | schematic, range |
+| `dcc_range`: high-time error the DCC covers in each direction | ≥ 11 ps | | | 14.3 ps (met) | | 3.3 ps | schematic, range |
+| `dcc_reach`: dcc_det's reading at the DCC's end code toward its null, past the null counted positive, 45 and 55 % input at 4.8 GHz, 8 seeds from ck_in | ≥ 0 mV | 18.2 mV (met) | 31.0 mV (met) | 13.5 mV (met) | 6.3 mV (met) | 6.3 mV | schematic, reach |
+| `supply_jitter`: output jitter for 10 mV p-p at 100 MHz, codes frozen | ≤ 4 ps p-p | 1.30 ps (met) | 1.83 ps (met) | 0.90 ps (met) | | 2.17 ps | schematic, supply |
+| `random_jitter` (stretch): added random jitter of the I path, 1 MHz to 1.6 GHz, an estimate | ≤ 0.3 ps rms | 0.159 ps (met) | 0.252 ps (met) | 0.103 ps (met) | 0.179 ps (met) | 0.048 ps | schematic, jitter |
+| `power`: supply power at 6.4 GHz | ≤ 4 mW | 0.540 mW (met) | 0.462 mW (printed only) | 0.663 mW (printed only) | | 3.460 mW | schematic, loop |
+| `model_agreement`: model against transistors on the settling | ≤ 20 % | 4.9 % (met) | 7.4 % (met) | 3.9 % (met) | | 12.6 % | model and schematic |
+| `reset_convergence`: cycles from reset, worst of 48 cases | ≤ 2,000 | 373 (met) | 385 (met) | 383 (met) | | 1615 | model |
 | `logic_bench`: failed checks around the model | 0 | 0 (met) | | | | 0 | RTL and model |
 | `logic_reset`: outputs unknown after reset | 0 | 0 (met) | | | | 0 | RTL |
 | `flow_violations`: routing violations of the logic | 0 | 0 (met) | | | | 0 | layout, flow |
 | `flow_setup`: worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ps | 990.7 ps (met) | | | | 990.7 ps | layout, flow |
 | `flow_hold`: worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ps | 13.1 ps (met) | | | | 13.1 ps | layout, flow |
+| `flow_code_skew`: spread of the code bits and load at the routed logic's outputs | ≤ 25 ps | not measured (pending) | | | | | layout, flow |
 | `flow_ctl_period`: period the flow times ctl_clk at | ≤ 10,000 ps | 10000 ps (met) | | | | 0 ps | layout, flow |
 | `flow_div8_period`: period the flow times clk_div8 at | ≤ 1,250 ps | 1250 ps (met) | | | | 0 ps | layout, flow |
 | `flow_derate`: derate early and late | ≥ 5 % | 5 % (met) | | | | 0 % | layout, flow |
-| `loop_cpu` (stretch): CPU minutes of the transistor loop | ≤ 30 | 22.0 (met) | 20.1 (met) | 23.2 (met) | | 6.85 | schematic, loop |
+| `loop_cpu` (stretch): CPU minutes of the transistor loop | ≤ 30 | 18.2 (met) | 16.9 (met) | 19.3 (met) | | 10.7 | schematic, loop |
 
 The analog figures are from the schematic: the whole generator on transistors (495 devices with the code latches and bit drivers) at 6.4 GHz with the logic co-simulated, and the mismatch, range, supply, glitch and jitter benches on the transistor paths. The model figures come from the real-number model with parameters from block simulations at the same corner, and the flow figures from the routed logic (layout). Nothing of the analog blocks is drawn yet. The random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient, and it covers the I path from ck_in to out_i. The corner ss_cold holds the rows of the mismatch benches and the jitter estimate only.
 
@@ -127,25 +131,26 @@ These items are the project's own aims beyond the rows, open and listed in `sign
 
 | Item | Where it stands |
 |---|---|
-| systematic high time | 0.82 ps at ff_cold at the codes that correct 15 ps (`benches/high_time.sp`), against the 0.3 ps budget; the whole loop holds 0.19 ps |
+| systematic high time | 0.82 ps at ff_cold at the codes that correct 15 ps (`benches/high_time.sp`), against the 0.3 ps budget; the whole loop holds 0.14 ps |
 | QEC detector ripple | 0.56 mV sampled at ff_cold and 4.8 GHz against 0.3 mV |
 | edge spread after the clocks | 0.25 to 0.39 ps sigma against the 0.15 ps aim of review C-3 |
 | crossing corners | comparator decision 239 ps at ss_cold, DCC trim range 43 mV at ff_hot, QEC step 0.269 ps at ss_cold |
 | doubled wire load | I-to-Q residue 1.25 ps at ss_hot with every local net at 0.30 fF |
 | 64 mismatch seeds | one seed of 64 gives 1.11 ps of I-to-Q residue at ss_hot |
-| CPU of the proof | the 8-core CI run of 3337fb4 took 250.4 CPU minutes and 40 minutes against 160 and 60, so a two-core host cannot finish it in 100 minutes; the code latches cost 1.38 times the whole-loop CPU of the tree before at tt (README, "Cost of the proof") |
+| CPU of the proof | the two-core CI run of 1096dc7 took 113 minutes and 226.6 CPU minutes against 90 minutes, and bench `reach` took every bench together at tt to 1.065 times the CPU of the tree before it (README, "Cost of the proof") |
+| code bits' spread at the routed logic | row `flow_code_skew` of the locked limits, which bench `flow` neither constrains nor prints yet (review F-2) |
 
 ## Plots
 
-Delay added by each cell against its code magnitude at the three corners, rising and falling edges, from the block measurements of bench `model` at 6.4 GHz (schematic, CI run of 3337fb4, drawn by `doc/plot_codes.py`):
+Delay added by each cell against its code magnitude at the three corners, rising and falling edges, from the block measurements of bench `model` at 6.4 GHz (schematic, CI run of 1096dc7, drawn by `doc/plot_codes.py`):
 
 ![Delay against code](delay_codes.png)
 
-The lock transient at tt, codes and I-to-Q error of the transistor loop and of the model against control cycles (schematic and model, CI run of 3337fb4, drawn by `doc/plot_lock.py`):
+The lock transient at tt, codes and I-to-Q error of the transistor loop and of the model against control cycles (schematic and model, CI run of 1096dc7, drawn by `doc/plot_lock.py`):
 
 ![Lock transient](lock_transient.png)
 
-Added random jitter by stage, an estimate on the schematic at tt and 6.4 GHz (bench `jitter` in the CI run of 3337fb4, drawn by `doc/plot_jitter.py`):
+Added random jitter by stage, an estimate on the schematic at tt and 6.4 GHz (bench `jitter` in the CI run of 1096dc7, drawn by `doc/plot_jitter.py`):
 
 ![Jitter by source](jitter_sources.png)
 
