@@ -252,5 +252,5 @@ Findings of the project's own benches
    * - R-1
      - At ss_cold, 4.8 GHz and 55 % input, 3 of 8 seeds needed DCC codes past -63, so calibration ended in ``cal_fail``.
      - serious
-     - Wider split PMOS. Code 0 sits within 0.7 ps of 50 %.
-     - Bench ``reach``, row ``dcc_reach`` (CI).
+     - Wider split PMOS centres code 0 on 50 %.
+     - Bench ``reach``, ``dcc_reach``, CI run of 1096dc7.

@@ -34,7 +34,7 @@ The logic and the analog blocks meet at `clk_div8` (the TSPC prescaler's fin/8),
 
 After reset is released the logic waits 8 control cycles for the detectors, auto-zeroes both comparators, lets one pair of decisions pass while the detectors recover, and then runs the DCC search and the QEC search. Each search is followed by a weighing of one code's signal in comparator trim steps, and the QEC search by a measurement of the QEC detector's offset. Tracking follows, and `locked` rises after 16 control cycles with no code step on either loop. From reset to lock takes at most 373, 385 and 383 control cycles at tt, ss_hot and ff_cold in the model (bench `model`, the worst of 48 cases over input duty, both rates and mismatch seeds at each corner, CI run of 1096dc7), which is 5.1 µs at 4.8 GHz.
 
-The DCC corrects input duty cycles from 45 to 55 %. At code 0 ckt and ckc sit within 0.7 ps of half the period at every corner, so its 63 codes each way are centred on 50 % input. The hardest case is 4.8 GHz, where the input's error in ps is largest. There, with 45 or 55 % input, the DCC detector reads past its null at the end code toward it by 6.3 mV on the worst of eight mismatch seeds at ss_cold and by 13.5 to 31.0 mV at the other corners (row `dcc_reach`, CI run of 1096dc7, schematic). At ss_cold the seeds spread by 9.9 mV sigma against 24 mV of margin without mismatch, so we estimate from those figures that about one part in a hundred would reach a code limit there with such an input and end calibration in `cal_fail`.
+The DCC corrects input duty cycles from 45 to 55 %. At code 0 ckt and ckc sit within 0.7 ps of half the period at every corner (a deck from ck_in run by hand on the split of c89729c, schematic), so its 63 codes each way are centred on 50 % input. The hardest case is 4.8 GHz, where the input's error in ps is largest. There, with 45 or 55 % input, the DCC detector reads past its null at the end code toward it by 6.3 mV on the worst of eight mismatch seeds at ss_cold and by 13.5 to 31.0 mV at the other corners (row `dcc_reach`, CI run of 1096dc7, schematic). At ss_cold the seeds spread by 9.9 mV sigma against 24 mV of margin without mismatch, so we estimate from those figures that about one part in a hundred would reach a code limit there with such an input and end calibration in `cal_fail`.
 
 Every code reaches its delay cells through a latch held on the input of its `bitdrv` inverter (`cells/bitlatch.sp`), so a code never changes while a cell's loaded node is switching. The logic changes a code bus on rising `ctl_clk` and raises `load` on the same edge for that control cycle, and it changes the buses at most every third cycle. The latches see `load` through a delay of about 65, 90 and 125 ps at ff_cold, tt and ss_hot, longer than the ±25 ps of skew between the bits, so they never take a bus that is still moving. Two clock gates (`cells/loadgate.sp`) sample the delayed `load` while ckt or ckc is low and open their latches for the whole high phase that follows. The DCC rise cell and the Q pair take their codes while ckt is high, and the DCC fall cell and the I pair while ckc is high. Each of those phases starts just after the group's own moving edges. In a glitch deck at tt and 6.4 GHz (schematic, run by hand during design, before the latches and gates took their final sizes) ckt rose 21 ps after the rise cell's output edge and ckc 16 ps after the fall cell's, and the I and Q pairs switched 12 to 30 ps after ckt and ckc rose, so a group's bit lines move and settle between its cells' edges (`cells/coderet.sp`). A code update therefore reaches its cells at most one input period after the delayed `load`, well ahead of the decision that reads it 1.5 control cycles after the change, and moves no edge beyond its two codes (bench `glitch`).
 

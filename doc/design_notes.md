@@ -203,7 +203,7 @@ We closed the loop on the behavioural models of `benches/behavioural.sp` first a
 
 **The doubled split took the DCC's range.** Doubling the split's first stage and pass gate with its drivers loaded dcc_cell B enough to put 3.0 ps on ckt's high time at code 0 at ff_cold, against 1.0 ps with the old split (bench `range` by `signoff sim`, ff_cold). That left 11.5 ps of DCC cover, and 10.5 ps once the detector's offset at 3 sigma is taken off, against 11 ps. The first stage and pass gate went back to 3 and 2 fins behind the 12-fin drivers, which gives 2.1 ps at code 0 and 12.4 ps of cover (11.4 ps less 3 sigma) and costs about 6 % of edge sigma at ss_hot.
 
-**The DCC's range sat about 12 codes off 50 % input.** With 55 % input at 4.8 GHz and ss_cold, three of eight seeds read +5.5, +6.6 and +11.1 mV on `dcc_det` at DCC code -63, the same sign as at code 0, so their search would have asked for a step past the last code and calibration would have ended in `cal_fail` (bench `reach`, `signoff sim` on 8ebc95a, schematic). The 45 % side kept 41.3 mV at its end code and the 55 % side 8.2 mV, with no mismatch. The cause was the split. A PMOS fin drives less than an NMOS fin, and with equal fins inb rose late, which delayed ckt's fall, while ckc's single inversion rose late, so at code 0 and 50 % input ckt's high time was 2.0 to 3.5 ps long and ckc's 2.2 to 2.8 ps short (a deck from ck_in at 4.8 GHz, run by hand at each corner). The detector compares the two, so its null lay 4.2 to 6.3 ps of that difference from code 0. Runs with one instance's draw at a time at ss_cold and 55 % put the reading's 10.3 mV sigma in the split (6.0 mV), the fall cell (5.5), the rise cell (4.0), `ibuf` (2.9) and `dcc_det` (2.3), and less than 0.1 mV in the divider, flops and write gates. A 5-fin first-stage PMOS alone centred the range (24.9 and 24.3 mV to spare with no mismatch at ss_cold), but ckt then fell 2.1 to 3.0 ps ahead of ckc's rise, past the split's 2 ps skew budget. The split now has a 4-fin first-stage PMOS and a 16-fin ckc PMOS. ckt and ckc stay within 0.7 ps of half the period at code 0 and their crossings within 1.3 ps at every corner and both rates, and with no mismatch the two sides keep 36.8 and 36.4 mV at tt, 54.5 and 56.1 at ss_hot, 31.3 and 28.1 at ff_cold and 24.7 and 24.1 at ss_cold. The worst of the eight seeds is then 6.3 mV past its null at ss_cold, and the split's share of the spread falls to 5.5 mV (bench `reach` and the one-instance runs by `signoff sim` on the split of c89729c, schematic, run by hand). The margin at ss_cold is only 2.4 times the spread there (9.9 mV sigma at 55 %), so about one part in a hundred with that input at that corner would still end in `cal_fail`. Wider cells and buffers in front of the split would cut the spread, and they are not tried.
+**The DCC's range sat about 12 codes off 50 % input.** With 55 % input at 4.8 GHz and ss_cold, three of eight seeds read +5.5, +6.6 and +11.1 mV on `dcc_det` at DCC code -63, the same sign as at code 0, so their search would have asked for a step past the last code and calibration would have ended in `cal_fail` (bench `reach`, `signoff sim` on 8ebc95a, schematic). The 45 % side kept 41.3 mV at its end code and the 55 % side 8.2 mV, with no mismatch. The cause was the split. A PMOS fin drives less than an NMOS fin, and with equal fins inb rose late, which delayed ckt's fall, while ckc's single inversion rose late, so at code 0 and 50 % input ckt's high time was 2.0 to 3.5 ps long and ckc's 2.2 to 2.8 ps short (a deck from ck_in at 4.8 GHz, run by hand at each corner). The detector compares the two, so its null lay 4.2 to 6.3 ps of that difference from code 0. Runs with one instance's draw at a time at ss_cold and 55 % put the reading's 10.3 mV sigma in the split (6.0 mV), the fall cell (5.5), the rise cell (4.0), `ibuf` (2.9) and `dcc_det` (2.3), and less than 0.1 mV in the divider, flops and write gates. A 5-fin first-stage PMOS alone centred the range (24.9 and 24.3 mV to spare with no mismatch at ss_cold), but ckt then fell 2.1 to 3.0 ps ahead of ckc's rise, past the split's 2 ps skew budget. The split now has a 4-fin first-stage PMOS and a 16-fin ckc PMOS. ckt and ckc stay within 0.7 ps of half the period at code 0 and their crossings within 1.3 ps at every corner and both rates (the same deck by hand, 4.8 and 6.4 GHz), and with no mismatch the two sides keep 36.8 and 36.4 mV at tt, 54.5 and 56.1 at ss_hot, 31.3 and 28.1 at ff_cold and 24.7 and 24.1 at ss_cold. The worst of the eight seeds is then 6.3 mV past its null at ss_cold, and the split's share of the spread falls to 5.5 mV (bench `reach` and the one-instance runs by `signoff sim` on the split of c89729c, schematic, run by hand). The margin at ss_cold is only 2.4 times the spread there (9.9 mV sigma at 55 %), so about one part in a hundred with that input at that corner would still end in `cal_fail`. Wider cells and buffers in front of the split would cut the spread, and they are not tried.
 
 **Bench reach first fitted the wrong curve.** Its deck without mismatch started the ladder at mid-rail and fitted a time constant to avp - avn. That difference first overshoots and then settles on two time constants, and at tt sp - sn moved by only 0.03 mV after 3 ns, so the fit found no single exponential and the bench stopped. The deck now starts avp - avn 80 mV from its end on the far side from the null, fits the time constant to avp - avn from two guessed time constants on, and reads each level from sp - sn with that time constant. Against decks run for 16 ns at ss_cold, the bench's readings of two seeds came within 0.04 mV. One seed at ff_cold lost its operating point under KLU, source stepping included, and found it under Sparse 1.3, so the bench runs such a deck again under Sparse 1.3 and says so.
 
@@ -278,6 +278,8 @@ Bench `jitter` estimates the added random jitter of the I path at 6.4 GHz from c
 **The whole-loop run has no slack to cut.** Bench `loop` at tt spends about 70 % of its CPU in the whole-loop run, and 85 % of that in the kit's BSIM-CMG evaluation: 149,783 time points (one a ps at the 1 ps maximum step, plus about 7 % at the input clock's breakpoints) at 3.7 Newton iterations each over 355 devices. Icarus takes 0.1 %. The logic releases the preset at row 1 (14.14 ns), the first decision that counts fires at 29.1 ns, the codes change at rows 5 and 9, and the hold of one whole pair ends at row 13, so the run can neither start later nor stop earlier without moving `settle_cycles` or the figures' window. KLU took the whole-loop run from 16.47 to 15.21 CPU minutes at tt, 13.74 to 12.71 at ss_hot and 18.46 to 14.17 at ff_cold, side by side with every figure, code, trim, band and time point the same. The open-loop deck now saves only the vectors it writes and measures, about 2 % of that deck. Two cuts moved figures and were dropped: an input clock from a B-source with no breakpoints saved about 8 % but moved the spacing by 0.009 ps, `model_error_pct` from 9.2 to 10.2 % at tt and the high-time error from 0.182 to 0.154 ps at ff_cold (a 0.25 ps reference shows the pulse's figure is the right one), and an open-loop run of 8 to 9 ns leaves the detectors 0.1 to 0.15 mV from settled, which moves the lock estimates by several hundredths of a code. Against a 0.25 ps reference the open-loop lock estimates sit 0.02 to 0.06 code and its edge figures up to 0.015 ps from their values at 1 ps, which is those figures' own resolution. Looser tolerances save little (reltol 2e-3 saves 2.5 % of the iterations) and change accuracy, so they were not tried on a full run.
 
 **Bench flow routes in three passes.** Most of the router's first-pass violations were end-of-line and spacing on M1 and M2 around the pins of abutting cells. With one site of padding beside every cell and 85 % of M2 held back from global routing (`flow/fastroute.tcl`), the passes go 424, 4 and 0 instead of 626, 50, 7 and 0, with the same cell area, core and die. The flow now runs on one thread (two cost 8 % more CPU for the same result), skips antenna repair, which can only check again on a platform without a diode (the check after detailed routing stays), and bench `flow` asks the stock flow for the final report and SDC only, so the GDS and the layout images are made by `make flow` alone. Side by side on one host the bench took 361 against 519 CPU seconds (0.695), with no violation, setup slack 990.45 ps against 989.82 and hold slack 12.85 ps against 11.27 (layout, fast corner), and the same constraints. Two routing passes remain 60 % of the bench, because about 70 % of the first pass's violations lie on the router's own worker boundaries. A density of 0.40, two sites of padding, 70 or 95 % of M2 held back, M5 as the top layer, a 0.5 µm core margin and placement without its timing- and routability-driven modes were tried and were no cheaper.
+
+**The cost comparison lost a failing bench's CPU.** `harness/cost.sh` read each bench's CPU from the first line of its `time` record, and `time` heads that record with a line of its own when the command exits non-zero. Bench `flow` exits non-zero under `signoff sim` while the locked row `flow_code_skew` has no figure, so the first side-by-side run against e7b330e counted it as 0. The script now reads the record's last line, and the README quotes the corrected 7.26 against 7.23 CPU minutes.
 
 ## Bring-up models
 
